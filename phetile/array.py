@@ -1,0 +1,274 @@
+"""The array compiler: one pattern, one object, three views."""
+
+import argparse
+import sys
+
+from . import tech
+from .cell import Cell
+from .pattern import DUMMY, PatternError, parse
+from .primitives.contact import via1
+from .primitives.mos import ENDCAP, GATE_HEAD, GATE_HEAD_GAP, STRAP, draw_unit, region_widths
+from .primitives.wire import port_label
+
+R = tech.RULES
+
+TRACK = 260
+TRACK_PITCH = 540
+ISLAND_GAP = 340
+STRAP_TO_UNITS = 400
+VIA_REACH = R["via.1a"] // 2 + R["via.5a"]
+
+
+def default_nets(letter):
+    low = letter.lower()
+    return {"drain": f"d{low}", "gate": f"g{low}", "source": "s"}
+
+
+def row_map(first, row):
+    """Letter map that turns the first row into this one, or None."""
+    mapping = {}
+    for a, b in zip(first, row):
+        if mapping.setdefault(a, b) != b:
+            return None
+    if len(set(mapping.values())) != len(mapping):
+        return None
+    return mapping
+
+
+class Array:
+    def __init__(self, pattern, device="nfet_01v8_lvt", w=1500, l=600, nf=2, nets=None,
+                 body="vss", name="array", ratio=None, groups=None):
+        self.spec = tech.device(device)
+        self.pattern = parse(pattern, groups=groups, ratio=ratio)
+        self.device = self.spec["name"]
+        self.w, self.l, self.nf = w, l, nf
+        if w % nf or (w // nf) % tech.GRID:
+            raise tech.TechError(f"W = {w} nm does not split into {nf} fingers on the {tech.GRID} nm grid")
+        tech.check_size(w // nf, l)
+        self.body = body
+        self.name = name
+        self.nets = {letter: dict(default_nets(letter), **(nets or {}).get(letter, {}))
+                     for letter in self.pattern.groups}
+        self.nets[DUMMY] = {"drain": body, "gate": body, "source": body}
+        self.mirror = self.pattern.mirror_map()
+
+    # net orders
+
+    def source_nets(self):
+        return sorted({self.nets[g]["source"] for g in self.pattern.groups} - {self.body})
+
+    def base_sd_order(self):
+        order = self.source_nets()
+        for letter in self.pattern.groups:
+            net = self.nets[letter]["drain"]
+            if net not in order and net != self.body:
+                order.append(net)
+        return order + [self.body]
+
+    def base_gate_order(self):
+        order = []
+        for letter in self.pattern.groups:
+            net = self.nets[letter]["gate"]
+            if net not in order and net != self.body:
+                order.append(net)
+        return order + [self.body]
+
+    def rename(self, order, mapping):
+        """Apply a letter map to a list of nets, by the groups that own them."""
+        if not mapping:
+            return list(order)
+        lookup = {}
+        for letter, image in mapping.items():
+            for role in ("drain", "gate", "source"):
+                lookup.setdefault(self.nets[letter][role], self.nets[image][role])
+        return [lookup.get(net, net) for net in order]
+
+    def strap_order(self, side):
+        order = [self.body] + self.source_nets()
+        for letter in self.pattern.groups:
+            for role in ("drain", "gate"):
+                net = self.nets[letter][role]
+                if net not in order:
+                    order.append(net)
+        if side == "right":
+            order = self.rename(order, self.mirror)
+        return order
+
+    # unit terminals
+
+    def terminal_nets(self, letter, mirrored):
+        nets = self.nets[letter]
+        return [nets["source"] if (index % 2 == 0) != mirrored else nets["drain"] for index in range(self.nf + 1)]
+
+    def build(self):
+        pattern = self.pattern
+        rows = pattern.rows
+        columns = len(rows[0])
+        finger = self.w // self.nf
+        cell = Cell(self.name)
+
+        # mirror odd-finger units so that neighbours share a terminal where they can
+        mirrored = []
+        for row in rows:
+            flags = []
+            for column, letter in enumerate(row):
+                flip = False
+                if self.nf % 2 and column:
+                    previous = self.terminal_nets(row[column - 1], flags[-1])[-1]
+                    flip = self.terminal_nets(letter, False)[0] != previous and \
+                        self.terminal_nets(letter, True)[0] == previous
+                flags.append(flip)
+            mirrored.append(flags)
+
+        # a column boundary is shared only where it is shared in every row
+        shared = []
+        for column in range(columns - 1):
+            shared.append(all(
+                self.terminal_nets(row[column], mirrored[r][column])[-1]
+                == self.terminal_nets(row[column + 1], mirrored[r][column + 1])[0]
+                for r, row in enumerate(rows)))
+
+        strap_left = self.strap_order("left")
+        strap_right = self.strap_order("right")
+        x_strap_left = [TRACK // 2 + index * TRACK_PITCH for index in range(len(strap_left))]
+        x = x_strap_left[-1] + STRAP // 2 + STRAP_TO_UNITS
+        unit_x = []
+        for column in range(columns):
+            left = column > 0 and shared[column - 1]
+            right = column < columns - 1 and shared[column]
+            unit_x.append((x, left, right))
+            x += sum(region_widths(self.nf, left, right)) + self.nf * self.l
+            if column < columns - 1 and not shared[column]:
+                x += ISLAND_GAP
+        units_right = x
+        x_strap_right = [units_right + STRAP_TO_UNITS + STRAP // 2 + (len(strap_right) - 1 - index) * TRACK_PITCH
+                         for index in range(len(strap_right))]
+
+        # rows, bottom row first
+        tracks = {}
+        diffusion = []
+        cursor = 0
+        count = {}
+        row_devices = {}
+        for r in reversed(range(len(rows))):
+            row = rows[r]
+            mapping = row_map(rows[0], row)
+            present = {self.nets[letter][role] for letter in set(row) for role in ("drain", "source")}
+            sd_order = [net for net in self.rename(self.base_sd_order(), mapping) if net in present]
+            gates = {self.nets[letter]["gate"] for letter in set(row)}
+            gate_order = [net for net in self.rename(self.base_gate_order(), mapping) if net in gates]
+
+            sd_y = {}
+            for net in reversed(sd_order):
+                sd_y[net] = cursor + TRACK // 2
+                cursor += TRACK_PITCH
+            y_diff = cursor - TRACK_PITCH + TRACK + 300 + ENDCAP
+            head_top = y_diff + finger + GATE_HEAD_GAP + GATE_HEAD
+            gate_y = {}
+            for index, net in enumerate(gate_order):
+                gate_y[net] = head_top + 300 + TRACK // 2 + index * TRACK_PITCH
+            cursor = head_top + 300 + len(gate_order) * TRACK_PITCH
+
+            for column, letter in enumerate(row):
+                x0, left, right = unit_x[column]
+                nets = self.nets[letter]
+                count[letter] = count.get(letter, 0) + 1
+                name = f"{letter}{count[letter]}" if letter != DUMMY else f"D{count[letter]}"
+                device, terminals, width = draw_unit(
+                    cell, self.device, self.w, self.l, self.nf, nets["drain"], nets["gate"], nets["source"],
+                    self.body, x0, y_diff, name, left_shared=left, right_shared=right,
+                    mirrored=mirrored[r][column])
+                diffusion.append((x0, y_diff, x0 + width, y_diff + finger))
+                row_devices[(r, column)] = (device, letter)
+                for terminal in terminals:
+                    if terminal.kind == "gate":
+                        ty = gate_y[terminal.net]
+                        cell.add("met1", terminal.x - STRAP // 2, terminal.y0, terminal.x + STRAP // 2, ty + VIA_REACH)
+                    else:
+                        ty = sd_y[terminal.net]
+                        cell.add("met1", terminal.x - STRAP // 2, ty - VIA_REACH, terminal.x + STRAP // 2, terminal.y1)
+                    via1(cell, terminal.x, ty)
+                    tracks.setdefault(terminal.net, set()).add(ty)
+            for net, ty in list(sd_y.items()) + list(gate_y.items()):
+                tracks.setdefault(net, set()).add(ty)
+
+        # renumber devices in reading order, top row first
+        count = {}
+        for r in range(len(rows)):
+            for column in range(columns):
+                device, letter = row_devices[(r, column)]
+                count[letter] = count.get(letter, 0) + 1
+                name = f"{letter}{count[letter]}"
+                cell.devices.append(device.__class__(**{**device.__dict__, "name": name, "group": letter,
+                                                        "row": r, "column": column}))
+
+        # tracks across the array, and straps joining the rows at both sides
+        track_x0 = x_strap_left[0] - STRAP // 2
+        track_x1 = x_strap_right[0] + STRAP // 2
+        for net, ys in tracks.items():
+            for ty in ys:
+                cell.add("met2", track_x0, ty - TRACK // 2, track_x1, ty + TRACK // 2)
+        self.body_straps = []
+        for order, xs in ((strap_left, x_strap_left), (strap_right, x_strap_right)):
+            for net, sx in zip(order, xs):
+                ys = sorted(tracks.get(net, ()))
+                if not ys:
+                    continue
+                strap = cell.add("met1", sx - STRAP // 2, ys[0] - VIA_REACH, sx + STRAP // 2, ys[-1] + VIA_REACH)
+                if net == self.body:
+                    self.body_straps.append(strap)
+                for ty in ys:
+                    via1(cell, sx, ty)
+        for net, sx in zip(strap_left, x_strap_left):
+            ys = sorted(tracks.get(net, ()))
+            if ys:
+                port_label(cell, "met1", net, sx, tech.snap((ys[0] + ys[-1]) / 2))
+
+        # implant and threshold layers over every unit
+        x0 = min(d[0] for d in diffusion)
+        y0 = min(d[1] for d in diffusion)
+        x1 = max(d[2] for d in diffusion)
+        y1 = max(d[3] for d in diffusion)
+        grow = R["nsd.5a"]
+        cell.add(self.spec["implant"], x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+        grow = R["lvtn.4b"]
+        cell.add(self.spec["vt_layer"], x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+
+        self.ports = [net for net in strap_left if net in tracks]
+        cell.ports = self.ports
+        cell.notes.append(f"pattern {pattern.text}")
+        cell.notes.append(self.centroid_note())
+        return cell
+
+    def centroid_note(self):
+        centres = {letter: self.pattern.centroid(letter) for letter in self.pattern.groups}
+        text = ", ".join(f"{letter} at column {float(c[0]):g} row {float(c[1]):g}" for letter, c in centres.items())
+        verdict = "common centroid" if self.pattern.common_centroid() else "groups do not share a centroid"
+        return f"{verdict}: {text}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m phetile.array", description="Compile a placement pattern.")
+    parser.add_argument("pattern")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--name", default="array")
+    parser.add_argument("--device", default="nfet_01v8_lvt")
+    parser.add_argument("--w", type=float, default=1.5, help="unit width over all fingers, um")
+    parser.add_argument("--l", type=float, default=0.6, help="gate length, um")
+    parser.add_argument("--nf", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        array = Array(args.pattern, device=args.device, w=tech.um(args.w), l=tech.um(args.l), nf=args.nf,
+                      name=args.name)
+        cell = array.build()
+    except (PatternError, tech.TechError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    command = "python3 -m phetile.array " + " ".join(argv if argv is not None else sys.argv[1:])
+    base = cell.write_views(args.out, command)
+    print(base + ".gds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
