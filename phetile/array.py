@@ -7,6 +7,7 @@ from . import tech
 from .cell import Cell
 from .pattern import DUMMY, PatternError, parse
 from .primitives.contact import via1
+from .primitives.guard_ring import guard_ring
 from .primitives.mos import ENDCAP, GATE_HEAD, GATE_HEAD_GAP, STRAP, draw_unit, region_widths
 from .primitives.wire import port_label
 
@@ -17,6 +18,7 @@ TRACK_PITCH = 540
 ISLAND_GAP = 340
 STRAP_TO_UNITS = 400
 VIA_REACH = R["via.1a"] // 2 + R["via.5a"]
+RING_CLEARANCE = 400
 
 
 def default_nets(letter):
@@ -37,7 +39,7 @@ def row_map(first, row):
 
 class Array:
     def __init__(self, pattern, device="nfet_01v8_lvt", w=1500, l=600, nf=2, nets=None,
-                 body="vss", name="array", ratio=None, groups=None):
+                 body="vss", name="array", ratio=None, groups=None, ring=False, ports=None):
         self.spec = tech.device(device)
         self.pattern = parse(pattern, groups=groups, ratio=ratio)
         self.device = self.spec["name"]
@@ -51,6 +53,8 @@ class Array:
                      for letter in self.pattern.groups}
         self.nets[DUMMY] = {"drain": body, "gate": body, "source": body}
         self.mirror = self.pattern.mirror_map()
+        self.ring = ring
+        self.port_order = ports
 
     # net orders
 
@@ -83,16 +87,43 @@ class Array:
                 lookup.setdefault(self.nets[letter][role], self.nets[image][role])
         return [lookup.get(net, net) for net in order]
 
+    def row_nets(self, row):
+        sd = {self.nets[letter][role] for letter in set(row) for role in ("drain", "source")}
+        gates = {self.nets[letter]["gate"] for letter in set(row)}
+        return sd, gates
+
+    def strapped_nets(self):
+        """Nets whose tracks lie in more than one row, and the body."""
+        tracks = {}
+        for row in self.pattern.rows:
+            sd, gates = self.row_nets(row)
+            for net in list(sd) + list(gates):
+                tracks[net] = tracks.get(net, 0) + 1
+        return {net for net, count in tracks.items() if count > 1} | {self.body}
+
     def strap_order(self, side):
-        order = [self.body] + self.source_nets()
+        """Straps on one side, innermost first; the body strap is always outermost.
+
+        A net goes on one side only, and its mirror image on the other, so the two
+        halves of a mirror-symmetric pattern carry equal wiring.
+        """
+        strapped = self.strapped_nets()
+        order = self.source_nets()
         for letter in self.pattern.groups:
             for role in ("drain", "gate"):
                 net = self.nets[letter][role]
-                if net not in order:
+                if net not in order and net != self.body:
                     order.append(net)
+        order = [net for net in order if net in strapped]
+        if self.mirror:
+            image = dict(zip(order, self.rename(order, self.mirror)))
+            left = [net for net in order
+                    if image[net] not in order or order.index(net) <= order.index(image[net])]
+        else:
+            left = order
         if side == "right":
-            order = self.rename(order, self.mirror)
-        return order
+            left = self.rename(left, self.mirror) if self.mirror else []
+        return left + [self.body]
 
     # unit terminals
 
@@ -130,8 +161,8 @@ class Array:
 
         strap_left = self.strap_order("left")
         strap_right = self.strap_order("right")
-        x_strap_left = [TRACK // 2 + index * TRACK_PITCH for index in range(len(strap_left))]
-        x = x_strap_left[-1] + STRAP // 2 + STRAP_TO_UNITS
+        x_strap_left = [TRACK // 2 + (len(strap_left) - 1 - index) * TRACK_PITCH for index in range(len(strap_left))]
+        x = x_strap_left[0] + STRAP // 2 + STRAP_TO_UNITS
         unit_x = []
         for column in range(columns):
             left = column > 0 and shared[column - 1]
@@ -141,7 +172,7 @@ class Array:
             if column < columns - 1 and not shared[column]:
                 x += ISLAND_GAP
         units_right = x
-        x_strap_right = [units_right + STRAP_TO_UNITS + STRAP // 2 + (len(strap_right) - 1 - index) * TRACK_PITCH
+        x_strap_right = [units_right + STRAP_TO_UNITS + STRAP // 2 + index * TRACK_PITCH
                          for index in range(len(strap_right))]
 
         # rows, bottom row first
@@ -153,9 +184,8 @@ class Array:
         for r in reversed(range(len(rows))):
             row = rows[r]
             mapping = row_map(rows[0], row)
-            present = {self.nets[letter][role] for letter in set(row) for role in ("drain", "source")}
+            present, gates = self.row_nets(row)
             sd_order = [net for net in self.rename(self.base_sd_order(), mapping) if net in present]
-            gates = {self.nets[letter]["gate"] for letter in set(row)}
             gate_order = [net for net in self.rename(self.base_gate_order(), mapping) if net in gates]
 
             sd_y = {}
@@ -188,9 +218,7 @@ class Array:
                         ty = sd_y[terminal.net]
                         cell.add("met1", terminal.x - STRAP // 2, ty - VIA_REACH, terminal.x + STRAP // 2, terminal.y1)
                     via1(cell, terminal.x, ty)
-                    tracks.setdefault(terminal.net, set()).add(ty)
-            for net, ty in list(sd_y.items()) + list(gate_y.items()):
-                tracks.setdefault(net, set()).add(ty)
+                    tracks.setdefault((terminal.net, ty), set()).add(terminal.x)
 
         # renumber devices in reading order, top row first
         count = {}
@@ -202,16 +230,11 @@ class Array:
                 cell.devices.append(device.__class__(**{**device.__dict__, "name": name, "group": letter,
                                                         "row": r, "column": column}))
 
-        # tracks across the array, and straps joining the rows at both sides
-        track_x0 = x_strap_left[0] - STRAP // 2
-        track_x1 = x_strap_right[0] + STRAP // 2
-        for net, ys in tracks.items():
-            for ty in ys:
-                cell.add("met2", track_x0, ty - TRACK // 2, track_x1, ty + TRACK // 2)
+        # straps join the rows at the sides; each track runs from its first to its last via
         self.body_straps = []
         for order, xs in ((strap_left, x_strap_left), (strap_right, x_strap_right)):
             for net, sx in zip(order, xs):
-                ys = sorted(tracks.get(net, ()))
+                ys = sorted(ty for track_net, ty in tracks if track_net == net)
                 if not ys:
                     continue
                 strap = cell.add("met1", sx - STRAP // 2, ys[0] - VIA_REACH, sx + STRAP // 2, ys[-1] + VIA_REACH)
@@ -219,10 +242,21 @@ class Array:
                     self.body_straps.append(strap)
                 for ty in ys:
                     via1(cell, sx, ty)
-        for net, sx in zip(strap_left, x_strap_left):
-            ys = sorted(tracks.get(net, ()))
-            if ys:
-                port_label(cell, "met1", net, sx, tech.snap((ys[0] + ys[-1]) / 2))
+                    tracks[(net, ty)].add(sx)
+        for (net, ty), xs in tracks.items():
+            cell.add("met2", min(xs) - VIA_REACH, ty - TRACK // 2, max(xs) + VIA_REACH, ty + TRACK // 2)
+
+        # one port label a net, on its left strap or else its track
+        self.labelled = {}
+        for net, sx in list(zip(strap_left, x_strap_left)) + list(zip(strap_right, x_strap_right)):
+            ys = sorted(ty for track_net, ty in tracks if track_net == net)
+            if ys and net not in self.labelled:
+                self.labelled[net] = ("met1", sx, tech.snap((ys[0] + ys[-1]) / 2))
+        for (net, ty), xs in sorted(tracks.items(), key=lambda item: item[0][1]):
+            if net not in self.labelled:
+                self.labelled[net] = ("met2", tech.snap((min(xs) + max(xs)) / 2), ty)
+        for net, (metal, lx, ly) in self.labelled.items():
+            port_label(cell, metal, net, lx, ly)
 
         # implant and threshold layers over every unit
         x0 = min(d[0] for d in diffusion)
@@ -234,11 +268,31 @@ class Array:
         grow = R["lvtn.4b"]
         cell.add(self.spec["vt_layer"], x0 - grow, y0 - grow, x1 + grow, y1 + grow)
 
-        self.ports = [net for net in strap_left if net in tracks]
+        nets = {net for net, _ in tracks}
+        self.ports = [self.body] + sorted(nets - {self.body})
+        if self.port_order is not None:
+            if sorted(self.port_order) != sorted(self.ports):
+                raise ValueError(f"ports {self.port_order} are not the array's nets {self.ports}")
+            self.ports = list(self.port_order)
         cell.ports = self.ports
         cell.notes.append(f"pattern {pattern.text}")
         cell.notes.append(self.centroid_note())
+        if self.ring:
+            self.add_ring(cell)
         return cell
+
+    def add_ring(self, cell):
+        """Close the array in a p-tap ring and tie the outer body straps to it."""
+        x0, y0, x1, y1 = cell.bbox()
+        hole = (x0 - RING_CLEARANCE, y0 - RING_CLEARANCE, x1 + RING_CLEARANCE, y1 + RING_CLEARANCE)
+        outer = guard_ring(cell, *hole)
+        for strap in self.body_straps:
+            middle = tech.snap((strap.y0 + strap.y1) / 2)
+            if strap.x1 < (x0 + x1) // 2:
+                cell.add("met1", hole[0], middle - 200, strap.x1, middle + 200)
+            else:
+                cell.add("met1", strap.x0, middle - 200, hole[2], middle + 200)
+        port_label(cell, "met1", self.body, tech.snap((outer[0] + hole[0]) / 2), tech.snap((hole[1] + hole[3]) / 2))
 
     def centroid_note(self):
         centres = {letter: self.pattern.centroid(letter) for letter in self.pattern.groups}
@@ -256,10 +310,11 @@ def main(argv=None):
     parser.add_argument("--w", type=float, default=1.5, help="unit width over all fingers, um")
     parser.add_argument("--l", type=float, default=0.6, help="gate length, um")
     parser.add_argument("--nf", type=int, default=2)
+    parser.add_argument("--ring", action="store_true", help="close the array in a p-tap ring on the body net")
     args = parser.parse_args(argv)
     try:
         array = Array(args.pattern, device=args.device, w=tech.um(args.w), l=tech.um(args.l), nf=args.nf,
-                      name=args.name)
+                      name=args.name, ring=args.ring)
         cell = array.build()
     except (PatternError, tech.TechError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,0 +1,40 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS = signoff/double_tail_comparator.toml signoff/offset_preamp.toml
+
+CELL_SOURCES = $(wildcard phetile/*.py phetile/primitives/*.py phetile/cells/*.py)
+
+.PHONY: all views netlists setup check test signoff clean
+
+all: views
+
+views: build/input_pair/input_pair.gds build/cases/array_dabbad.gds
+
+build/input_pair/input_pair.gds: $(CELL_SOURCES)
+	$(PYTHON) -m phetile.cells.input_pair build/input_pair
+
+# a compiler case, drawn from the command line as a user would
+build/cases/array_dabbad.gds: $(CELL_SOURCES)
+	$(PYTHON) -m phetile.array DABBAD/DBAABD --out build/cases --name array_dabbad --ring
+
+netlists: views
+	cp build/input_pair/input_pair.spice netlists/input_pair.spice
+
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	$(PYTHON) -m pip install -q -e ".[test]"
+	mkdir -p build && touch $@
+
+check: test signoff
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	@status=0; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build
