@@ -1,0 +1,34 @@
+# Phetile
+
+Phetile is a Python library of SKY130 layout primitives and a small array compiler for comparators at reduced supply. Every cell is described once, as a Python object, and that object writes its GDS (drawn with klayout.db), the SPICE netlist that LVS holds the layout to, and a record of each device's position. The first block is a double-tail latch comparator for a 1.2 V supply that must still work at 1.0 V.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | writes every layout, netlist and position record under `build/` from source |
+| `make check` | installs the test dependencies, runs the pytest suites and runs `signoff run` on each configuration in `signoff/` |
+
+Both run on a fresh machine of the project's kind, which carries the sky130A PDK under `$PDK_ROOT`, KLayout, Magic, netgen and ngspice. The Python packages `klayout` and `numpy` come from PyPI, and `pytest` for the tests.
+
+## Sign-off
+
+Sign-off is the `signoff` command installed on the machine, which the project needs and does not ship. It runs the PDK's DRC and LVS, extracts parasitics and runs the benches against the specification tables in `signoff/*.limits.toml`, which are locked copies and are never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`, each with its reason, and CI prints that list.
+
+## Array compiler
+
+```
+python3 -m phetile.array DABBAD/DBAABD --out build/cases --name array_dabbad --ring
+```
+
+The pattern lists rows top first, separated by `/`. Each capital letter is one unit device of its group, and `D` is a dummy with every terminal on the body net. The command writes `NAME.gds`, `NAME.spice` and `NAME.csv`. A malformed pattern exits with status 2 and one line naming the row and column, and writes no file.
+
+| option | default | meaning |
+|---|---|---|
+| `--device` | `nfet_01v8_lvt` | device of every unit |
+| `--w` | 1.5 | unit width over all fingers, in um |
+| `--l` | 0.6 | gate length, in um (0.35 at least) |
+| `--nf` | 2 | fingers a unit |
+| `--ring` | off | closes the array in a p-tap ring on the body net |
+
+The reference manual is in `doc/`.
