@@ -231,13 +231,24 @@ class Array:
                                                         "row": r, "column": column}))
 
         # straps join the rows at the sides; each track runs from its first to its last via
+        # a strap spans its mirror image's rows too, so both halves carry equal metal
         self.body_straps = []
+        span = {}
+        for net, ty in tracks:
+            low, high = span.get(net, (ty, ty))
+            span[net] = (min(low, ty), max(high, ty))
+        image = dict(zip(self.strap_order("left"), strap_right)) if self.mirror else {}
+        image.update({value: key for key, value in image.items()})
         for order, xs in ((strap_left, x_strap_left), (strap_right, x_strap_right)):
             for net, sx in zip(order, xs):
                 ys = sorted(ty for track_net, ty in tracks if track_net == net)
                 if not ys:
                     continue
-                strap = cell.add("met1", sx - STRAP // 2, ys[0] - VIA_REACH, sx + STRAP // 2, ys[-1] + VIA_REACH)
+                low, high = span[net]
+                if image.get(net, net) in span:
+                    low = min(low, span[image[net]][0]) if net in image else low
+                    high = max(high, span[image[net]][1]) if net in image else high
+                strap = cell.add("met1", sx - STRAP // 2, low - VIA_REACH, sx + STRAP // 2, high + VIA_REACH)
                 if net == self.body:
                     self.body_straps.append(strap)
                 for ty in ys:

@@ -1,0 +1,97 @@
+Primitives and array compiler
+=============================
+
+Every cell is one ``phetile.cell.Cell`` object. It holds the drawn boxes and labels, the devices with their terminal nets, sizes and gate centres, and the port order. The tiler (``Cell.write_gds``), the netlister (``Cell.write_spice``) and the position record (``Cell.write_record``) all read that object, so a size or a net can only differ between the views where the drawing code is wrong, and LVS finds that. Coordinates are integers in nanometres on the 5 nm grid, and every drawing rule the primitives use is named in ``phetile/tech.py`` as in the PDK's rule manual.
+
+Primitives
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - primitive
+     - file
+     - drawing
+   * - MOS unit
+     - ``primitives/mos.py``
+     - ``nfet_01v8_lvt`` fingers with source and drain alternating, a poly head joining the gates and one gate contact on it, contacts up to met1 on every source and drain
+   * - p-tap
+     - ``primitives/tap.py``
+     - tap under psdm, licon.7 enclosure all round, contacted up to met1
+   * - guard ring
+     - ``primitives/guard_ring.py``
+     - four p-taps closing a ring around a box
+   * - contacts and vias
+     - ``primitives/contact.py``
+     - centred cut arrays, single mcon, and via1 with the wide enclosure along each wire
+   * - wire and label
+     - ``primitives/wire.py``
+     - straight wires, port text with a pin shape on li, met1 or met2
+
+The project's floor on device size is L = 0.35 um and W = 0.42 um a finger. A smaller size raises ``TechError`` naming the rule, and so does a device the library does not draw (the pMOS unit, n-tap and vias above met2 come with the comparator's layout).
+
+A MOS unit of ``nf`` fingers spans ``nf * L`` of gate plus its source and drain regions. A region between two gates is 0.28 um wide (licon.1 plus licon.11 on both sides), an end region is 0.29 um (licon.11, licon.1 and the licon.5c enclosure), and a region shared with the next unit is drawn as half of an inner one by each unit. The poly head sits 0.25 um above the diffusion, which clears licon.14 for its contact and li.3 and m1.2 against the drain contacts below.
+
+Patterns
+--------
+
+A pattern lists rows top first, separated by ``/``. Each capital letter is one unit of its group, and ``D`` is a dummy. ``phetile.pattern.parse`` refuses a pattern, with ``PatternError``, for:
+
+* rows of unequal length, an empty row, a space, a lower-case letter or a letter outside the groups given, each naming the row and column (counted from 1)
+* group unit counts that differ from the ratio the caller gives (1:1 unless stated)
+* a pattern of dummies only
+
+A pattern whose groups do not share a centroid is accepted, and the first note lines of its position record say so. The input pair uses ``DABABD/DBABAD``, whose mirror about the vertical axis exchanges A and B. ``DABBAD/DBAABD`` maps A onto A under that mirror and is kept as a compiler case.
+
+Array compiler
+--------------
+
+``phetile.array.Array`` places one unit a letter on a common column grid, so a column sits at the same x in every row. Neighbours share a diffusion where the touching terminals carry the same net in every row, otherwise a 0.34 um gap separates the islands. Units with an odd finger count are mirrored where that lets them share. Dummies have gate, source and drain on the body net, so LVS drops them as shorted devices.
+
+Each row has its source and drain tracks in met2 below the diffusion and its gate tracks in met2 above the poly heads, 0.26 um wide on a 0.54 um pitch. Every terminal's met1 strap runs straight to its own track and drops a via there. Each track runs only from its first to its last via. A net with tracks in more than one row is joined by a vertical met1 strap at the side of the array. The pair of nets that the pattern's mirror exchanges (``dip`` and ``din``, ``inp`` and ``inn``) are strapped on opposite sides, so the two halves of a mirror-symmetric pattern carry the same wiring. Row by row the track order follows the letter map that turns the first row into that row, so each drain takes the near and the far track position equally often. The body net is strapped on both outer edges, and with ``ring=True`` those straps are tied to a p-tap guard ring 0.4 um outside the array.
+
+The netlister writes one kit device instance a unit, dummies included, with ``nf`` and with ``ad``, ``as``, ``pd`` and ``ps`` from the drawn regions, and never uses ``m=``.
+
+Position record
+---------------
+
+The record is a CSV file with one row a unit, after note lines that start with ``#`` and give the pattern and whether its groups share a centroid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - meaning
+   * - ``device``
+     - instance name in the netlist, without its ``X``
+   * - ``group``
+     - pattern letter, ``D`` for a dummy
+   * - ``row``, ``column``
+     - place in the pattern, from 0, top row first
+   * - ``x_um``, ``y_um``
+     - centre of the unit's gates in the top cell's frame
+   * - ``w_um``, ``l_um``, ``nf``
+     - unit width over all fingers, gate length, fingers
+   * - ``mirrored``
+     - 1 where source and drain are exchanged to share a diffusion
+
+Input pair
+----------
+
+``phetile.cells.input_pair`` draws ``DABABD/DBABAD`` with 1.5/0.6 um units of two fingers (6/0.6 um a side) inside a p-tap ring. The sizing study of the comparator will set the final size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - ``dip``, ``din``
+     - drains of the A (``inp``) and B (``inn``) groups
+   * - ``inp``, ``inn``
+     - gates
+   * - ``tail``
+     - common source
+   * - ``vss``
+     - dummies, body and guard ring
+
+Extracted wiring of this cell (``signoff run signoff/double_tail_comparator.toml``, Magic capacitance extraction at commit level of this document) is in ``runs/input_pair.md``.

@@ -1,0 +1,104 @@
+Comparator testbenches
+======================
+
+None of these testbenches is built yet, and their rows stay on the pending list until they are.
+
+The double-tail comparator is measured by four ngspice decks and one bench command in ``benches/``. Signoff runs each of them on the extracted netlist at the corners, supplies and mismatch samples that the specification names, and holds the printed figures to the specification's limits.
+
+Stimulus
+--------
+
+Every bench drives the comparator from the ideal sources below. They exist in the bench only and never in a cell netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Node
+     - Source
+   * - ``vdd``
+     - ``{vdd}``, set by signoff for each run
+   * - ``clk``
+     - pulse from 0 V to VDD at 100 MHz, 50 % duty, with 50 ps rise and fall times
+   * - ``inp``
+     - VDD/2 plus half the differential input
+   * - ``inn``
+     - VDD/2 minus half the differential input
+   * - ``outp``, ``outn``
+     - 5 fF to ``vss`` each
+
+The comparator evaluates while ``clk`` is high and resets while it is low. Only the offset bench changes the clock, by holding it high for longer at each step of its search.
+
+Decisions
+---------
+
+A comparison is decided when one output (the winner) rises through VDD/2 while the other (the loser) stays below VDD/2 from the rising clock edge until the next reset. The decision time runs from ``clk`` crossing VDD/2 to the winner crossing VDD/2. Every bench applies this rule, and a run in which the loser crosses VDD/2 fails even if it falls back later. Where the bench knows the sign of the input, a decision for the wrong output also fails the run.
+
+At the start of evaluation both latch nodes rise together from ground to the latch's balance point, and only then does one of them regenerate. The comparator's output buffers must therefore trip above that balance point. A buffer that trips below it puts a pulse on both outputs, and the first crossing would be timed as an early, false decision.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 22 56
+
+   * - Bench
+     - Kind
+     - Prints
+     - Method
+   * - ``decision``
+     - deck
+     - ``time_ns``, once for each sign
+     - One transient at +1 mV and one at -1 mV, each timed as a decision. A wrong winner, a loser crossing or no decision fails the measure and voids the run.
+   * - ``energy``
+     - deck
+     - ``per_comparison_fj``
+     - At 1 mV, the integral of the ``vdd`` supply current over the second full clock period, times VDD.
+   * - ``offset``
+     - deck
+     - ``input_mv``, ``bracket_mv``, ``vth_first_mv``, ``vth_last_mv``
+     - A search for the input at which the decision changes sign, in one ngspice run (see below).
+   * - ``yield``
+     - deck
+     - ``resolved``
+     - 1 when +20 mV and -20 mV are each decided correctly within 5 ns of the rising clock edge, otherwise 0.
+   * - ``noise``
+     - command
+     - ``input_mv``
+     - An input-referred figure from transient noise (see below).
+
+Offset search
+-------------
+
+The offset bench bisects a bracket on the differential input that starts at plus and minus 200 mV, wide enough to hold the half-width fault (about 55 mV). Both ends are evaluated first, and each must be decided correctly (``outp`` at the positive end, ``outn`` at the negative end). Each further step evaluates the centre of the bracket and moves the end that gave the same decision to it. The input is stepped with ``alterparam``, with a ``reset`` before each step, so the whole search is one ngspice run. A step is one reset and one evaluation in which ``clk`` stays high for up to 20 ns, ended at the decision where ngspice allows. The search must cost at most 10 s of CPU a sample on the extracted netlist. The bench prints the centre of the final bracket as ``input_mv`` and its width as ``bracket_mv``.
+
+A run is one mismatch sample, and the search is only valid if that mismatch holds for every step. The sign-off command states that a run keeps its mismatch across ``alterparam`` and ``reset``, but a search that drew new mismatch at each step would read a sigma well below the true one. The bench therefore prints the threshold voltage of one input device at the first step (``vth_first_mv``) and at the last (``vth_last_mv``), and the sample fails if the two differ. Note that signoff renumbers the devices of an extracted netlist, so the device must be found by its name in the netlist that the bench is handed.
+
+A step that is still undecided at the end of its evaluation is a tie. A tie ends the search, with the bracket centre as the offset, only when both ends have given correct, opposite decisions and the bracket is narrower than 0.5 mV. The decision measure of that step is listed in the bench's ``may_fail``. Any other tie, or an end that is undecided or decided wrongly, fails the sample and with it the row. A comparator that never decides is therefore never reported as zero offset.
+
+Noise
+-----
+
+A transient run in ngspice has no device noise, so the noise bench adds ``trnoise`` voltage sources in series with the gates. It is a bench command that reads the extracted netlist that signoff hands it, sizes the sources, writes its own decks and prints ``input_mv``. Each source is sized at the point where its device acts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Devices
+     - Sizing point
+   * - input pair, tail switches
+     - start of evaluation (``clk`` high, ``dip`` and ``din`` at VDD, inputs at VDD/2)
+   * - latch, release devices
+     - balanced regeneration point, the instant in a 0 V input run at which the latch nodes cross their trip point
+   * - reset switches
+     - no gate source (their noise enters as kT/C on ``dip`` and ``din``)
+
+A source has the white density S = 4kT gamma/gm of its device, with gm from the operating point and gamma from ``.noise`` of the same device at the same bias. It is written as ``trnoise(NA NT 0 0)`` with NA = sqrt(S / (2 NT)). NT is set from the noise bandwidth that ``.noise`` shows, and it must not divide the clock's edge time evenly, because ngspice then stops with "Timestep too small". A source above 10 mV rms is refused and the command exits non-zero, since a source that large means its device was sized where it does not conduct.
+
+The reset switches are off during evaluation, and their noise is the charge that they leave on ``dip`` and ``din`` when reset ends. Every cycle therefore starts with ``dip`` and ``din`` at VDD plus independent random offsets, drawn afresh for each node and each cycle, of variance kT/C with C the node's capacitance in the extracted netlist.
+
+Decision counts are not used as the figure, because a run that CI can afford gives too few decisions an input and ``trnoise`` does not repeat between runs. The bench instead runs a fixed count of evaluation-only cycles at 0 V differential input and reads the latch differential at one fixed instant inside the latch's linear range. Its standard deviation, divided by the gain at the same instant, is ``input_mv``. The gain comes from two deterministic runs at plus and minus a small input, with the noise sources and the reset offsets off. The cycle count is set for a relative error of 10 % or less and is at least 50, and the bench records the count and its CPU time.
+
+Two cross-checks stand beside the bench. The first biases one input device and one latch device at their sizing points and compares the output variance from ``.noise``, integrated over the band of the source, with the variance of the same node in a transient run with the sized source. The two must agree within 20 %. The second compares the continuous figure once, at tt and 1.2 V and outside CI, with a probit fit of decision counts at three inputs around the trip point, and its result is kept in ``runs/``.

@@ -1,0 +1,101 @@
+Design review
+=============
+
+This table is the project's record of *Design review of the plan* (findings 1 to 13) and of *Cases from a second review of the plan* (cases 1 to 4). Each row gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
+
+The only fix built so far is the input pair's placement pattern. Every other fix below is a decision for parts that are not built yet, and a row whose test or run is missing names the key that holds it in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Finding 1
+     - Sized at clock high, the latch nMOS is cut off (gm down to 1e-13 S) because the release devices hold the latch nodes near ground. Its gate source comes out at volts rms and every decision is random.
+     - serious
+     - Each source is sized where its device acts. The pair and tails are sized at the start of evaluation, the latch and release devices at the balanced regeneration point (reset devices as in case 4). A source above 10 mV rms is refused.
+     - Not built. The sizing test that fails above 10 mV and the ``.noise`` comparison on one latch device (``unbuilt:noise:crosscheck``, ``double_tail_comparator:spec:noise_sigma``).
+   * - Finding 2
+     - At about 3 s of CPU a cycle, a 60 s run gives 6 decisions an input. A probit fit on so few counts often carries no information, and trnoise does not repeat, so a row that is met would fail at random.
+     - serious
+     - The gate uses a continuous figure, the latch differential at a fixed instant over at least 50 evaluation-only cycles divided by the deterministic gain, with the cycle count set for 10 % and its CPU time recorded. The probit fit stays as a second method at tt, outside CI.
+     - Not built. The noise bench's error test (``double_tail_comparator:spec:noise_sigma``) and the comparison of the two methods in ``runs/`` (``unbuilt:noise:probit``).
+   * - Finding 3
+     - The offset budget counted the input pair alone (4.1 mV at 6/0.6). A latch pMOS pair at 2/0.35 adds 3.7 mV at a sensitivity of 0.2 and the release pair 1.4 mV, 5.7 mV in quadrature, and a 40-sample sigma can read 1.18 times the true value.
+     - serious
+     - Every device is budgeted with its own mismatch coefficient and measured sensitivity. The target is a true sigma of 4.2 mV, and candidates are judged by a 40-sample Monte Carlo of the whole comparator.
+     - Not built. The sizing study's report in ``runs/`` (``unbuilt:study:sizing``).
+   * - Finding 4
+     - Extraction uses up the start point's margins. At ff and 125 C each fF on ``dip`` or ``din`` costs 4.8 fJ, so the 8 fJ energy margin lasts 1.7 fF, and 3 fF a node adds 0.5 ns at ss, -40 C and 1.08 V against a 0.46 ns margin.
+     - serious
+     - The sizing netlists carry junction areas from the drawn geometry and 2 fF of wiring on each critical node. The study's named levers are the second-stage crowbar current, the clock buffer and a dynamic-bias first stage.
+     - Not built. The sizing study (``unbuilt:study:sizing``), then the extracted rows (``double_tail_comparator:spec:energy``, ``double_tail_comparator:spec:decision_time``).
+   * - Finding 5
+     - Five corners, two supplies and 40 samples came to about 118 CPU minutes, which does not fit 60 minutes even on 2 cores, and to about 216 with a usable noise bench.
+     - serious
+     - CI holds four corners. Offset sigma is held at 1.0 V on tt, ss_cold and ff_hot and at 1.2 V on tt, and the rest by ``make montecarlo`` and ``make crossings``. The offset search costs at most 10 s of CPU a sample, for about 70 CPU minutes in all.
+     - Not built. The measured budget in ``runs/ci_budget.md`` from the first full run (``review1:5``).
+   * - Finding 6
+     - ``DABBAD`` and ``DBAABD`` read the same backwards, so a patch that mirrors a row draws the same GDS, and swapping the groups of row 2 leaves both centroids where they were. The planted fault could never be caught.
+     - serious
+     - The patch draws every row with the first row's letters (``DABABD/DABABD``), which moves the A centroid by one pitch. A test holds that each planted pattern fault moves a centroid by at least one pitch.
+     - Not built. The fault, its test and the centroid check (``unbuilt:fault:centroid_pattern``, ``unbuilt:check:centroid``).
+   * - Finding 7
+     - The vertical mirror of ``DABBAD/DBAABD`` maps A onto A, so ``dip`` and ``din`` cannot be drawn as mirror images. In a schematic at ss, -40 C and 1.08 V, 0.2 fF more on one drain cost 0.17 ns, and 0.5 fF flipped a +1 mV decision.
+     - serious
+     - The input pair is drawn as ``DABABD/DBABAD``, whose mirror swaps A and B. This is built in the ``input_pair`` cell. ``make check-symmetry`` will fail unless mirrored nets carry the same extracted capacitance within 0.1 fF.
+     - The symmetry check is not built (``unbuilt:check:symmetry``).
+   * - Finding 8
+     - At ss_cold and 1.0 V a 1 mV input takes 4.78 ns to decide. The search's late steps, down to 24 uV, stay undecided in a 5 ns evaluation and void the run or bias the result.
+     - serious
+     - The offset bench evaluates each step for up to 20 ns. An undecided step is a tie that ends the search, with the bracket printed and the step's measure listed in ``may_fail``. Case 3 narrows when a tie is accepted.
+     - Not built. The offset bench's test with a sample forced near its trip point (``double_tail_comparator:spec:offset_sigma``).
+   * - Finding 9
+     - Side-by-side groups share their y centroid, so a y gradient has no reference offset to compare against. With the gradient on every device, the mirrored latch and release pairs keep about 18 % of the side-by-side offset under an x gradient, against a 2 % bar.
+     - serious
+     - Acceptance is held with the gradient on the pair only, against ``DAABBD/DAABBD`` along x and at 45 degrees and against the stacked ``DAAAAD/DBBBBD`` along y. The offset with the gradient on every device is printed as a separate figure.
+     - Not built. The gradient study's tests (``unbuilt:study:gradient``).
+   * - Finding 10
+     - A clean ``make`` runs before ``signoff run``, so the datasheet's inputs do not exist yet, and its noise figure changes on every run. The behavioural Verilog has no generator to rebuild it from.
+     - serious
+     - The datasheet is made after a full sign-off run and committed with the run it names, and CI form-tests a fresh copy. Neither the datasheet nor the Verilog is held by ``[[rebuilt]]``.
+     - Not built. The datasheet's form test (``unbuilt:view:datasheet``).
+   * - Finding 11
+     - In a schematic, narrowing the tail switch from 4 um to 0.42 um raised the ss_cold decision time only from 2.17 ns to 3.28 ns, so a fast enough design meets 3 ns with the fault in place.
+     - minor
+     - The faulted figure is recorded at every corner. If it still meets 3 ns, the fault is listed as a miss with that figure. The design is not slowed to catch it.
+     - Not built. The sizing study's record and signoff's ``faults`` check (``unbuilt:study:sizing``, ``unbuilt:fault:tail_switch``).
+   * - Finding 12
+     - With one group of the pair at half width (0.75 um units), the offset at tt and 1.2 V is about 55 mV, so a bracket of plus and minus 50 mV never contains it.
+     - minor
+     - The offset search's bracket starts at plus and minus 200 mV. This is written into the offset bench's description, and the bench is not built.
+     - Not built. Signoff's ``faults`` check on ``offset_mean`` (``unbuilt:fault:half_width``, ``double_tail_comparator:spec:offset_mean``).
+   * - Finding 13
+     - With 50 ps clock edges, a trnoise time step of 2 ps makes ngspice stop with "Timestep too small".
+     - minor
+     - NT must not divide the clock's edge time evenly, and a test holds this.
+     - Not built. The noise bench's tests (``double_tail_comparator:spec:noise_sigma``).
+   * - Case 1
+     - If ``reset`` re-evaluates the random parameters of the ``_mm`` sections, each step of the offset search sees new mismatch, and a true sigma of 6 mV reads about 4 mV.
+     - serious, if it occurs
+     - The sign-off command's documentation states that a run is one sample and keeps its mismatch across ``alterparam`` and ``reset``, so the search is kept. The offset bench prints the threshold of one input device at the first and last step and fails the sample if the two differ.
+     - Not built (``review2:offset_mismatch_held``).
+   * - Case 2
+     - At the start of evaluation the two latch nodes rise together from ground to their balance point before either wins. Output buffers that switch below that point put a pulse on both outputs, and the bench would time the loser's brief crossing as an early decision.
+     - serious
+     - In every bench a decision is the winner above VDD/2 with the loser below VDD/2 until reset, and a run in which the loser crosses VDD/2 fails. The output buffers must trip above the latch's balance point.
+     - Not built. Every bench's decision measure and the comparator's buffers (``review2:decision_both_outputs``).
+   * - Case 3
+     - A sample that never decides is undecided at the first step (0 mV), which the search takes as a tie at the bracket centre. Dead samples then report zero offset and pull sigma down.
+     - serious
+     - A tie is accepted only after correct, opposite decisions at both bracket ends and once the bracket is narrower than 0.5 mV. Otherwise the sample fails, and the row with it.
+     - Not built (``review2:offset_dead_sample``).
+   * - Case 4
+     - Sized at clock high, the reset switches are off and their gate sources are refused by the 10 mV rule, so the noise bench as planned cannot run. Their real noise is the kT/C left on ``dip`` and ``din`` when reset ends, about 0.86 mV rms differential for 15 fF at 125 C, or about 0.2 mV at the input for a first-stage gain of 4.
+     - serious
+     - Each noise cycle starts from independent random offsets on ``dip`` and ``din`` of variance kT/C, with C from the extracted node capacitance. The reset devices get no gate sources.
+     - Not built. The noise bench (``review2:noise_reset_ktc``).

@@ -1,0 +1,32 @@
+import klayout.db as kdb
+import pytest
+
+from phetile.array import Array
+from phetile.cells import input_pair
+
+
+def drawn_junction_area(cell):
+    layout = cell.layout()
+    top = layout.top_cell()
+    diff = kdb.Region(top.begin_shapes_rec(layout.layer(65, 20)))
+    poly = kdb.Region(top.begin_shapes_rec(layout.layer(66, 20)))
+    return (diff - poly).area()
+
+
+@pytest.mark.parametrize("build", [
+    lambda: input_pair.build(),
+    lambda: Array("DABBAD/DBAABD").build(),
+    lambda: Array("DAABBD", w=840, l=350, nf=1).build(),
+])
+def test_netlist_junctions_add_up_to_the_drawn_diffusion(build):
+    cell = build()
+    listed = sum(device.ad + device.as_ for device in cell.devices)
+    assert listed == drawn_junction_area(cell)
+
+
+def test_shared_source_is_split_between_neighbours():
+    cell = Array("DABD", w=1500, l=600, nf=2).build()
+    devices = {device.name: device for device in cell.devices}
+    # both outer sources of A and B are ends or shared halves; the drain is always an inner region
+    assert devices["A1"].ad == devices["B1"].ad == 280 * 750
+    assert devices["A1"].as_ == devices["B1"].as_ == (290 + 140) * 750
