@@ -94,4 +94,4 @@ Input pair
    * - ``vss``
      - dummies, body and guard ring
 
-Extracted wiring of this cell (``signoff run signoff/double_tail_comparator.toml``, Magic capacitance extraction at commit level of this document) is in ``runs/input_pair.md``.
+The extracted wiring of this cell, by net, is reported in ``runs/input_pair.md`` with the run that made it.

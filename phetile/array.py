@@ -42,6 +42,8 @@ class Array:
                  body="vss", name="array", ratio=None, groups=None, ring=False, ports=None):
         self.spec = tech.device(device)
         self.pattern = parse(pattern, groups=groups, ratio=ratio)
+        if nf < 1:
+            raise tech.TechError(f"nf = {nf}, at least one finger is needed")
         self.device = self.spec["name"]
         self.w, self.l, self.nf = w, l, nf
         if w % nf or (w // nf) % tech.GRID:
@@ -131,6 +133,24 @@ class Array:
         nets = self.nets[letter]
         return [nets["source"] if (index % 2 == 0) != mirrored else nets["drain"] for index in range(self.nf + 1)]
 
+    def best_flips(self, row):
+        """Mirror odd-finger units so that the most neighbours share a terminal."""
+        if self.nf % 2 == 0:
+            return [False] * len(row)
+        # for each orientation of the latest unit, the most shared boundaries and the fewest flips
+        best = {flip: (0, [flip]) for flip in (False, True)}
+        for column in range(1, len(row)):
+            step = {}
+            for flip in (False, True):
+                left = self.terminal_nets(row[column], flip)[0]
+                options = []
+                for previous, (score, flips) in best.items():
+                    touch = self.terminal_nets(row[column - 1], previous)[-1] == left
+                    options.append((score + touch, flips + [flip]))
+                step[flip] = max(options, key=lambda option: (option[0], -sum(option[1])))
+            best = step
+        return max(best.values(), key=lambda option: (option[0], -sum(option[1])))[1]
+
     def build(self):
         pattern = self.pattern
         rows = pattern.rows
@@ -138,18 +158,7 @@ class Array:
         finger = self.w // self.nf
         cell = Cell(self.name)
 
-        # mirror odd-finger units so that neighbours share a terminal where they can
-        mirrored = []
-        for row in rows:
-            flags = []
-            for column, letter in enumerate(row):
-                flip = False
-                if self.nf % 2 and column:
-                    previous = self.terminal_nets(row[column - 1], flags[-1])[-1]
-                    flip = self.terminal_nets(letter, False)[0] != previous and \
-                        self.terminal_nets(letter, True)[0] == previous
-                flags.append(flip)
-            mirrored.append(flags)
+        mirrored = [self.best_flips(row) for row in rows]
 
         # a column boundary is shared only where it is shared in every row
         shared = []
@@ -287,7 +296,7 @@ class Array:
             self.ports = list(self.port_order)
         cell.ports = self.ports
         cell.notes.append(f"pattern {pattern.text}")
-        cell.notes.append(self.centroid_note())
+        cell.notes.append(self.centroid_note(cell))
         if self.ring:
             self.add_ring(cell)
         return cell
@@ -305,32 +314,53 @@ class Array:
                 cell.add("met1", strap.x0, middle - 200, hole[2], middle + 200)
         port_label(cell, "met1", self.body, tech.snap((outer[0] + hole[0]) / 2), tech.snap((hole[1] + hole[3]) / 2))
 
-    def centroid_note(self):
-        centres = {letter: self.pattern.centroid(letter) for letter in self.pattern.groups}
-        text = ", ".join(f"{letter} at column {float(c[0]):g} row {float(c[1]):g}" for letter, c in centres.items())
-        verdict = "common centroid" if self.pattern.common_centroid() else "groups do not share a centroid"
+    def centroid_note(self, cell):
+        """Say whether the drawn groups share a centroid, within one grid step."""
+        centres = {}
+        for letter in self.pattern.groups:
+            devices = [device for device in cell.devices if device.group == letter]
+            centres[letter] = (sum(d.x for d in devices) / len(devices), sum(d.y for d in devices) / len(devices))
+        first = centres[self.pattern.groups[0]]
+        common = all(abs(c[0] - first[0]) <= tech.GRID and abs(c[1] - first[1]) <= tech.GRID for c in centres.values())
+        text = ", ".join(f"{letter} at x {c[0] / 1000:.3f} y {c[1] / 1000:.3f} um" for letter, c in centres.items())
+        verdict = "common centroid" if common else "groups do not share a centroid"
         return f"{verdict}: {text}"
 
 
+def grid_size(text, what):
+    """A size in um that must lie on the drawing grid."""
+    value = float(text)
+    nm = value * 1000
+    if abs(nm - tech.snap(nm)) > 1e-6:
+        raise tech.TechError(f"{what} = {text} um is off the {tech.GRID} nm grid")
+    return tech.snap(nm)
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python3 -m phetile.array", description="Compile a placement pattern.")
-    parser.add_argument("pattern")
+    parser.add_argument("pattern", nargs="?")
     parser.add_argument("--out", required=True)
     parser.add_argument("--name", default="array")
     parser.add_argument("--device", default="nfet_01v8_lvt")
-    parser.add_argument("--w", type=float, default=1.5, help="unit width over all fingers, um")
-    parser.add_argument("--l", type=float, default=0.6, help="gate length, um")
+    parser.add_argument("--w", default="1.5", help="unit width over all fingers, um")
+    parser.add_argument("--l", default="0.6", help="gate length, um")
     parser.add_argument("--nf", type=int, default=2)
     parser.add_argument("--ring", action="store_true", help="close the array in a p-tap ring on the body net")
-    args = parser.parse_args(argv)
+    # a malformed pattern may start with a dash, so it is taken from what argparse leaves over
+    args, extra = parser.parse_known_args(argv)
+    if args.pattern is None and len(extra) == 1:
+        args.pattern = extra[0]
+    elif extra or args.pattern is None:
+        parser.error("give one pattern")
     try:
-        array = Array(args.pattern, device=args.device, w=tech.um(args.w), l=tech.um(args.l), nf=args.nf,
-                      name=args.name, ring=args.ring)
+        array = Array(args.pattern, device=args.device, w=grid_size(args.w, "W"), l=grid_size(args.l, "L"),
+                      nf=args.nf, name=args.name, ring=args.ring)
         cell = array.build()
-    except (PatternError, tech.TechError) as error:
+    except (PatternError, tech.TechError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    command = "python3 -m phetile.array " + " ".join(argv if argv is not None else sys.argv[1:])
+    command = "python3 -m phetile.array " + " ".join(argv)
     base = cell.write_views(args.out, command)
     print(base + ".gds")
     return 0

@@ -1,0 +1,245 @@
+import csv
+import math
+import re
+from collections import Counter
+
+import klayout.db as kdb
+import pytest
+
+from phetile import tech
+from phetile.array import Array
+from phetile.cells import input_pair
+
+STEP = 0.005
+COLUMNS = ["device", "group", "row", "column", "x_um", "y_um", "w_um", "l_um", "nf", "mirrored"]
+SHARED = ["DABBAD/DBAABD", "DABABD/DBABAD"]
+SPLIT = ["DAABBD/DAABBD", "DBBAAD/DBBAAD"]
+
+
+@pytest.fixture(scope="module")
+def views(tmp_path_factory):
+    built = {}
+
+    def compile_views(text, **options):
+        key = (text, tuple(sorted(options.items())))
+        if key not in built:
+            folder = tmp_path_factory.mktemp("views")
+            cell = Array(text, **options).build()
+            built[key] = cell.write_views(str(folder), "pytest")
+        return built[key]
+    return compile_views
+
+
+def read_record(base):
+    with open(base + ".csv", newline="") as handle:
+        lines = handle.read().splitlines()
+    notes = [line.lstrip("# ") for line in lines if line.startswith("#")]
+    table = [line for line in lines if not line.startswith("#")]
+    assert lines[:len(notes)] == [line for line in lines if line.startswith("#")], "notes must come first"
+    reader = csv.DictReader(table)
+    assert reader.fieldnames == COLUMNS
+    return notes, list(reader)
+
+
+def centroids(units):
+    places = {}
+    for unit in units:
+        places.setdefault(unit["group"], []).append((float(unit["x_um"]), float(unit["y_um"])))
+    return {group: (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))
+            for group, points in places.items()}
+
+
+def unit_count(text):
+    return len(text.replace("/", ""))
+
+
+# centroids in the record
+
+@pytest.mark.parametrize("nf", [1, 2, 3])
+@pytest.mark.parametrize("text", SHARED)
+def test_record_centroids_coincide(views, text, nf):
+    notes, units = read_record(views(text, nf=nf))
+    a, b = centroids(units)["A"], centroids(units)["B"]
+    assert math.dist(a, b) <= STEP, (a, b)
+    assert any(note.startswith("common centroid") for note in notes), notes
+
+
+@pytest.mark.parametrize("text", SPLIT)
+def test_record_centroids_differ(views, text):
+    notes, units = read_record(views(text))
+    a, b = centroids(units)["A"], centroids(units)["B"]
+    assert math.dist(a, b) > STEP, (a, b)
+    assert (a[0] < b[0]) == text.startswith("DA")
+    assert any("not share a centroid" in note for note in notes), notes
+    assert not any(note.startswith("common centroid") for note in notes), notes
+
+
+@pytest.mark.parametrize("nf", [1, 3])
+def test_odd_fingers_keep_the_noted_centroid(views, nf):
+    notes, units = read_record(views("DABBAD/DABBAD", nf=nf))
+    assert any(note.startswith("common centroid") for note in notes)
+    a, b = centroids(units)["A"], centroids(units)["B"]
+    assert math.dist(a, b) <= STEP, (a, b)
+
+
+# record against the drawn gates
+
+def drawn_gates(path):
+    layout = kdb.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    poly = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["poly"])))
+    diff = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["diff"])))
+    gates = []
+    for polygon in (poly & diff).each():
+        box = polygon.bbox()
+        gates.append(((box.left + box.right) / 2 * layout.dbu, (box.bottom + box.top) / 2 * layout.dbu))
+    return gates
+
+
+@pytest.mark.parametrize("text, options", [
+    ("DABBAD/DBAABD", {}),
+    ("DABBAD/DBAABD", {"nf": 1}),
+    ("DABBAD/DBAABD", {"nf": 3}),
+    ("DABABD/DBABAD", {}),
+    ("DABABD/DBABAD", {"ring": True}),
+    ("DAABBD/DAABBD", {}),
+])
+def test_record_matches_drawn_gates(views, text, options):
+    base = views(text, **options)
+    _, units = read_record(base)
+    gates = drawn_gates(base + ".gds")
+    assert len(gates) == sum(int(unit["nf"]) for unit in units)
+
+    # nearest unit centre, and only if the gate lies across that unit's finger
+    members = {index: [] for index in range(len(units))}
+    stray = []
+    for gate in gates:
+        index = min(range(len(units)),
+                    key=lambda i: math.dist(gate, (float(units[i]["x_um"]), float(units[i]["y_um"]))))
+        unit = units[index]
+        finger = float(unit["w_um"]) / int(unit["nf"])
+        if abs(gate[1] - float(unit["y_um"])) <= finger / 2:
+            members[index].append(gate)
+        else:
+            stray.append(gate)
+    assert not stray
+
+    for index, unit in enumerate(units):
+        found = members[index]
+        assert len(found) == int(unit["nf"]), unit["device"]
+        x = sum(g[0] for g in found) / len(found)
+        y = sum(g[1] for g in found) / len(found)
+        assert abs(x - float(unit["x_um"])) <= STEP, unit["device"]
+        assert abs(y - float(unit["y_um"])) <= STEP, unit["device"]
+
+
+# netlist
+
+def instances(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [line.split() for line in lines if line[:1].upper() in ("X", "M")]
+
+
+@pytest.mark.parametrize("text, options", [
+    ("DABBAD/DBAABD", {}),
+    ("DABABD/DBABAD", {"nf": 3}),
+    ("DAABBD/DAABBD", {"nf": 1, "w": 840, "l": 350}),
+])
+def test_netlist_has_one_instance_a_unit(views, text, options):
+    base = views(text, **options)
+    with open(base + ".spice") as handle:
+        netlist = handle.read()
+    _, units = read_record(base)
+    words = [line.split()[0].lower() for line in netlist.splitlines() if line.strip()]
+    assert words.count(".subckt") == 1
+    assert words.count(".ends") == 1
+    assert "m=" not in netlist.lower()
+
+    found = instances(netlist)
+    assert len(found) == unit_count(text) == len(units)
+    record = {unit["device"]: unit for unit in units}
+    assert sorted(line[0][1:] for line in found) == sorted(record)
+    for line in found:
+        unit = record[line[0][1:]]
+        values = dict(word.split("=", 1) for word in line if "=" in word)
+        assert float(values["W"]) == pytest.approx(float(unit["w_um"]), abs=1e-6), line[0]
+        assert float(values["L"]) == pytest.approx(float(unit["l_um"]), abs=1e-6), line[0]
+        assert int(values["nf"]) == int(unit["nf"]), line[0]
+
+
+# device look-up
+
+@pytest.mark.parametrize("device", ["nokit", "nokit__nfet_01v8_lvt"])
+def test_unknown_device_is_refused(device):
+    with pytest.raises(tech.TechError, match=re.escape(device)):
+        Array("DABBAD/DBAABD", device=device)
+
+
+@pytest.mark.parametrize("device", ["nokit", "nokit__nfet_01v8_lvt"])
+def test_unknown_device_through_the_cli(cli, tmp_path, device):
+    out = tmp_path / "out"
+    result = cli("DABBAD/DBAABD", "--out", str(out), "--device", device)
+    assert result.returncode == 2
+    assert device in result.stderr
+    assert not out.exists() or not any(out.iterdir())
+
+
+# size limits
+
+def test_length_at_the_floor_passes():
+    Array("DABBAD/DBAABD", l=350).build()
+
+
+def test_length_below_the_floor_names_l():
+    with pytest.raises(tech.TechError, match=r"\bL\b"):
+        Array("DABBAD/DBAABD", l=345)
+
+
+@pytest.mark.parametrize("w, nf", [(420, 1), (840, 2)])
+def test_finger_width_at_the_floor_passes(w, nf):
+    Array("DABBAD/DBAABD", w=w, nf=nf).build()
+
+
+@pytest.mark.parametrize("w, nf", [(415, 1), (830, 2)])
+def test_finger_width_below_the_floor_names_difftap_2(w, nf):
+    with pytest.raises(tech.TechError, match=r"difftap\.2"):
+        Array("DABBAD/DBAABD", w=w, nf=nf)
+
+
+def test_zero_fingers_is_a_tech_error():
+    with pytest.raises(tech.TechError, match="nf"):
+        Array("DABBAD/DBAABD", nf=0)
+
+
+# input pair
+
+@pytest.fixture(scope="module")
+def pair():
+    return input_pair.build()
+
+
+def test_input_pair_ports(pair):
+    assert pair.ports == ["dip", "din", "inp", "inn", "tail", "vss"]
+    subckt = next(line for line in pair.spice("pytest").splitlines() if line.startswith(".subckt"))
+    assert subckt.split()[2:] == ["dip", "din", "inp", "inn", "tail", "vss"]
+
+
+def test_input_pair_devices(pair):
+    assert len(pair.devices) == 12
+    assert Counter(device.group for device in pair.devices) == {"A": 4, "B": 4, "D": 4}
+
+
+def test_input_pair_dummies_sit_on_vss(pair):
+    dummies = [device for device in pair.devices if device.group == "D"]
+    assert dummies
+    for device in dummies:
+        assert (device.drain, device.gate, device.source, device.body) == ("vss",) * 4, device.name
+    for line in instances(pair.spice("pytest")):
+        if line[0].startswith("XD"):
+            assert line[1:5] == ["vss"] * 4, line[0]
