@@ -1,0 +1,14 @@
+# CI budget
+
+Measured on commit 7762d9e, in a fresh clone beside a copy of the shared folder, with an empty HOME, each step of `.ci/run` timed alone with `/usr/bin/time` on a machine of 8 cores. Times are in seconds.
+
+| step | command | wall | CPU (user + sys) |
+|---|---|---|---|
+| install | `python3 -m pip install -q -e ".[test]"` | 5.1 | 4.9 |
+| build | `make` | 0.7 | 0.7 |
+| pytest | `python3 -m pytest -q tests` (82 tests) | 6.1 | 6.1 |
+| comparator sign-off | `signoff run signoff/double_tail_comparator.toml` | 5.3 | 8.8 |
+| preamp sign-off | `signoff run signoff/offset_preamp.toml` | 1.0 | 1.7 |
+| whole | `bash .ci/run` (timed as one, in a clone without the shared folder) | 25.7 | 29.3 |
+
+The comparator's sign-off used more CPU than wall time (8.8 s against 5.3 s), so it ran part of its work on more than one core. At this stage it runs DRC, LVS and extraction on two small cells (`input_pair` and the compiler case `array_dabbad`) and no bench, since no bench is built. The budget of the whole gate, with benches, Monte Carlo and faults, is not measured yet and stays on the pending list as `review1:5`.
