@@ -188,7 +188,6 @@ class Array:
         tracks = {}
         diffusion = []
         cursor = 0
-        count = {}
         row_devices = {}
         for r in reversed(range(len(rows))):
             row = rows[r]
@@ -211,11 +210,9 @@ class Array:
             for column, letter in enumerate(row):
                 x0, left, right = unit_x[column]
                 nets = self.nets[letter]
-                count[letter] = count.get(letter, 0) + 1
-                name = f"{letter}{count[letter]}" if letter != DUMMY else f"D{count[letter]}"
                 device, terminals, width = draw_unit(
                     cell, self.device, self.w, self.l, self.nf, nets["drain"], nets["gate"], nets["source"],
-                    self.body, x0, y_diff, name, left_shared=left, right_shared=right,
+                    self.body, x0, y_diff, letter, left_shared=left, right_shared=right,
                     mirrored=mirrored[r][column])
                 diffusion.append((x0, y_diff, x0 + width, y_diff + finger))
                 row_devices[(r, column)] = (device, letter)
@@ -246,7 +243,7 @@ class Array:
         for net, ty in tracks:
             low, high = span.get(net, (ty, ty))
             span[net] = (min(low, ty), max(high, ty))
-        image = dict(zip(self.strap_order("left"), strap_right)) if self.mirror else {}
+        image = dict(zip(strap_left, strap_right)) if self.mirror else {}
         image.update({value: key for key, value in image.items()})
         for order, xs in ((strap_left, x_strap_left), (strap_right, x_strap_right)):
             for net, sx in zip(order, xs):
@@ -254,9 +251,9 @@ class Array:
                 if not ys:
                     continue
                 low, high = span[net]
-                if image.get(net, net) in span:
-                    low = min(low, span[image[net]][0]) if net in image else low
-                    high = max(high, span[image[net]][1]) if net in image else high
+                partner = image.get(net)
+                if partner in span:
+                    low, high = min(low, span[partner][0]), max(high, span[partner][1])
                 strap = cell.add("met1", sx - STRAP // 2, low - VIA_REACH, sx + STRAP // 2, high + VIA_REACH)
                 if net == self.body:
                     self.body_straps.append(strap)
@@ -266,7 +263,7 @@ class Array:
         for (net, ty), xs in tracks.items():
             cell.add("met2", min(xs) - VIA_REACH, ty - TRACK // 2, max(xs) + VIA_REACH, ty + TRACK // 2)
 
-        # one port label a net, on its left strap or else its track
+        # one port label a net, on a strap or else on its track
         self.labelled = {}
         for net, sx in list(zip(strap_left, x_strap_left)) + list(zip(strap_right, x_strap_right)):
             ys = sorted(ty for track_net, ty in tracks if track_net == net)
