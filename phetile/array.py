@@ -5,7 +5,7 @@ import sys
 
 from . import tech
 from .cell import Cell
-from .pattern import DUMMY, PatternError, parse
+from .pattern import DUMMY, PatternError, letter_map, parse
 from .primitives.contact import via1
 from .primitives.guard_ring import guard_ring
 from .primitives.mos import ENDCAP, GATE_HEAD, GATE_HEAD_GAP, STRAP, draw_unit, region_widths
@@ -24,17 +24,6 @@ RING_CLEARANCE = 400
 def default_nets(letter):
     low = letter.lower()
     return {"drain": f"d{low}", "gate": f"g{low}", "source": "s"}
-
-
-def row_map(first, row):
-    """Letter map that turns the first row into this one, or None."""
-    mapping = {}
-    for a, b in zip(first, row):
-        if mapping.setdefault(a, b) != b:
-            return None
-    if len(set(mapping.values())) != len(mapping):
-        return None
-    return mapping
 
 
 class Array:
@@ -191,7 +180,7 @@ class Array:
         row_devices = {}
         for r in reversed(range(len(rows))):
             row = rows[r]
-            mapping = row_map(rows[0], row)
+            mapping = letter_map(rows[0], row)
             present, gates = self.row_nets(row)
             sd_order = [net for net in self.rename(self.base_sd_order(), mapping) if net in present]
             gate_order = [net for net in self.rename(self.base_gate_order(), mapping) if net in gates]

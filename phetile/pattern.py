@@ -55,14 +55,18 @@ class Pattern:
 
     def mirror_map(self):
         """Letter map that the mirror about the vertical axis applies, or None."""
-        mapping = {}
-        for row, mirror in zip(self.rows, self.mirrored().rows):
-            for letter, image in zip(row, mirror):
-                if mapping.setdefault(letter, image) != image:
-                    return None
-        if len(set(mapping.values())) != len(mapping):
+        return letter_map("".join(self.rows), "".join(self.mirrored().rows))
+
+
+def letter_map(source, target):
+    """One-to-one letter map that turns source into target, place by place, or None."""
+    mapping = {}
+    for letter, image in zip(source, target):
+        if mapping.setdefault(letter, image) != image:
             return None
-        return mapping
+    if len(set(mapping.values())) != len(mapping):
+        return None
+    return mapping
 
 
 def parse(text, groups=None, ratio=None):
