@@ -21,4 +21,4 @@ Made by `make && signoff run signoff/double_tail_comparator.toml` at commit 98e0
 
 The drains differ by 0.001 fF. Before the straps of a mirrored pair were drawn over the same span, the `dip` strap ran two track pitches further than the `din` strap and the drains differed by 0.14 fF. The symmetry check of the comparator (`make check-symmetry`) is not built, so these sums are a reading of one extraction and not a gate.
 
-The sizing start point of the plan allows 2 fF of wiring on `dip` and `din`. The drawn input pair alone carries about 6.3 fF on each, so the comparator's sizing study must take its wiring from this cell's extraction rather than from that allowance.
+Phetile architecture, section "Sizing start point", allows 2 fF of wiring on `dip` and `din`. The drawn input pair alone carries about 6.3 fF on each, so the comparator's sizing study must take its wiring from this cell's extraction rather than from that allowance.
