@@ -29,10 +29,6 @@ class Box:
     def moved(self, dx, dy):
         return replace(self, x0=self.x0 + dx, y0=self.y0 + dy, x1=self.x1 + dx, y1=self.y1 + dy)
 
-    def mirrored_x(self, axis2):
-        """Mirror about the vertical line x = axis2 / 2."""
-        return replace(self, x0=axis2 - self.x1, x1=axis2 - self.x0)
-
 
 @dataclass(frozen=True)
 class Label:
@@ -166,13 +162,3 @@ class Cell:
         self.write_spice(base + ".spice", command)
         self.write_record(base + ".csv")
         return base
-
-
-def read_record(path):
-    """Read a position record, skipping its note lines."""
-    with open(path, newline="") as handle:
-        rows = [line for line in handle if not line.startswith("#")]
-    reader = csv.DictReader(rows)
-    if reader.fieldnames != RECORD_COLUMNS:
-        raise ValueError(f"{path}: columns {reader.fieldnames} are not {RECORD_COLUMNS}")
-    return list(reader)

@@ -33,10 +33,6 @@ def region_widths(nf, left_shared, right_shared):
     return widths
 
 
-def unit_width(l, nf, left_shared=False, right_shared=False):
-    return sum(region_widths(nf, left_shared, right_shared)) + nf * l
-
-
 def draw_unit(cell, kind, w, l, nf, drain, gate, source, body, x, y, name,
               left_shared=False, right_shared=False, mirrored=False):
     """Draw a unit with its left diffusion edge at x and its diffusion bottom at y.

@@ -2,6 +2,7 @@ import klayout.db as kdb
 import pytest
 
 from phetile.array import Array
+from phetile.cell import Cell
 from phetile.cells import input_pair
 
 
@@ -30,3 +31,11 @@ def test_shared_source_is_split_between_neighbours():
     # both outer sources of A and B are ends or shared halves; the drain is always an inner region
     assert devices["A1"].ad == devices["B1"].ad == 280 * 750
     assert devices["A1"].as_ == devices["B1"].as_ == (290 + 140) * 750
+
+
+def test_placed_cell_moves_its_devices_and_shapes():
+    core = Array("DABBAD/DBAABD").build()
+    top = Cell("top")
+    top.place(core, 1000, -2000)
+    assert [(d.x, d.y) for d in top.devices] == [(d.x + 1000, d.y - 2000) for d in core.devices]
+    assert top.bbox() == tuple(edge + shift for edge, shift in zip(core.bbox(), (1000, -2000, 1000, -2000)))
