@@ -3,6 +3,7 @@ import pytest
 
 from phetile.array import Array
 from phetile.cell import Cell
+from phetile.primitives.wire import wire
 from phetile.cells import input_pair
 
 
@@ -39,3 +40,16 @@ def test_placed_cell_moves_its_devices_and_shapes():
     top.place(core, 1000, -2000)
     assert [(d.x, d.y) for d in top.devices] == [(d.x + 1000, d.y - 2000) for d in core.devices]
     assert top.bbox() == tuple(edge + shift for edge, shift in zip(core.bbox(), (1000, -2000, 1000, -2000)))
+
+
+def test_wire_is_a_box_around_its_centre_line():
+    cell = Cell("wire")
+    box = wire(cell, "met1", 0, 0, 2000, 0, 260)
+    assert (box.x0, box.y0, box.x1, box.y1) == (-130, -130, 2130, 130)
+
+
+@pytest.mark.parametrize("points, width", [((0, 0, 1000, 1000), 260), ((0, 0, 1000, 0), 265)],
+                         ids=["bent", "width off the grid"])
+def test_wire_that_cannot_be_drawn_is_refused(points, width):
+    with pytest.raises(ValueError):
+        wire(Cell("wire"), "met1", *points, width)

@@ -36,14 +36,6 @@ def cut_array(cell, layer, x0, y0, x1, y1):
     return boxes
 
 
-def mcon(cell, cx, cy):
-    """li to met1 at one point: cut, li and met1 landing."""
-    half = R["ct.1"] // 2
-    cell.add("mcon", cx - half, cy - half, cx + half, cy + half)
-    cell.add("li", cx - half, cy - half - R["li.5"], cx + half, cy + half + R["li.5"])
-    cell.add("met1", cx - half - R["m1.4"], cy - half - R["m1.5"], cx + half + R["m1.4"], cy + half + R["m1.5"])
-
-
 def via1(cell, cx, cy, vertical_met1=True):
     """met1 to met2 at one point, with the wide enclosure along each wire."""
     half = R["via.1a"] // 2
