@@ -46,7 +46,7 @@ A pattern whose groups do not share a centroid is accepted, and the first note l
 Array compiler
 --------------
 
-``phetile.array.Array`` places one unit a letter on a common column grid, so a column sits at the same x in every row. Neighbours share a diffusion where the touching terminals carry the same net in every row, otherwise a 0.34 um gap separates the islands. Units with an odd finger count are mirrored where that lets them share. Dummies have gate, source and drain on the body net, so LVS drops them as shorted devices.
+``phetile.array.Array`` places one unit a letter on a common column grid, so a column sits at the same x in every row. Neighbours share a diffusion where the touching terminals carry the same net in every row, otherwise a 0.34 um gap separates the islands. Units with an odd finger count are mirrored where that lets them share. Where the pattern is mirror-symmetric, the flips of each row are chosen symmetric whenever that shares as many boundaries, because an uneven choice moves the column pitch on one side and with it the centroid of every group. Dummies have gate, source and drain on the body net, so LVS drops them as shorted devices.
 
 Each row has its source and drain tracks in met2 below the diffusion and its gate tracks in met2 above the poly heads, 0.26 um wide on a 0.54 um pitch. Every terminal's met1 strap runs straight to its own track and drops a via there. Each track runs only from its first to its last via. A net with tracks in more than one row is joined by a vertical met1 strap at the side of the array. The pair of nets that the pattern's mirror exchanges (``dip`` and ``din``, ``inp`` and ``inn``) are strapped on opposite sides, so the two halves of a mirror-symmetric pattern carry the same wiring. Row by row the track order follows the letter map that turns the first row into that row, so each drain takes the near and the far track position equally often. The body net is strapped on both outer edges, and with ``ring=True`` those straps are tied to a p-tap guard ring 0.4 um outside the array.
 

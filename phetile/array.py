@@ -122,23 +122,44 @@ class Array:
         nets = self.nets[letter]
         return [nets["source"] if (index % 2 == 0) != mirrored else nets["drain"] for index in range(self.nf + 1)]
 
-    def best_flips(self, row):
-        """Mirror odd-finger units so that the most neighbours share a terminal."""
-        if self.nf % 2 == 0:
-            return [False] * len(row)
-        # for each orientation of the latest unit, the most shared boundaries and the fewest flips
+    def touches(self, left, left_flip, right, right_flip):
+        return self.terminal_nets(left, left_flip)[-1] == self.terminal_nets(right, right_flip)[0]
+
+    def most_shared(self, row, closing=None):
+        """Flips of a row with the most shared boundaries, then the fewest flips.
+
+        closing(flip) scores the last unit's outer boundary; a symmetric row counts its half twice.
+        """
+        weight = 1 if closing is None else 2
         best = {flip: (0, [flip]) for flip in (False, True)}
         for column in range(1, len(row)):
             step = {}
             for flip in (False, True):
-                left = self.terminal_nets(row[column], flip)[0]
-                options = []
-                for previous, (score, flips) in best.items():
-                    touch = self.terminal_nets(row[column - 1], previous)[-1] == left
-                    options.append((score + touch, flips + [flip]))
+                options = [(score + weight * self.touches(row[column - 1], previous, row[column], flip), flips + [flip])
+                           for previous, (score, flips) in best.items()]
                 step[flip] = max(options, key=lambda option: (option[0], -sum(option[1])))
             best = step
-        return max(best.values(), key=lambda option: (option[0], -sum(option[1])))[1]
+        if closing is not None:
+            best = {flip: (score + closing(flip), flips) for flip, (score, flips) in best.items()}
+        return max(best.values(), key=lambda option: (option[0], -sum(option[1])))
+
+    def best_flips(self, row):
+        """Mirror odd-finger units so that the most neighbours share a terminal.
+
+        Where the pattern is mirror-symmetric, a symmetric choice is taken whenever it shares as
+        many boundaries, so the columns keep a symmetric pitch and a common centroid stays common.
+        """
+        if self.nf % 2 == 0:
+            return [False] * len(row)
+        score, flips = self.most_shared(row)
+        half = len(row) // 2
+        if self.mirror and len(row) % 2 == 0:
+            left = row[:half]
+            image = self.mirror[left[-1]]
+            mirrored_score, mirrored = self.most_shared(left, lambda flip: self.touches(left[-1], flip, image, not flip))
+            if mirrored_score >= score:
+                return mirrored + [not flip for flip in reversed(mirrored)]
+        return flips
 
     def build(self):
         pattern = self.pattern

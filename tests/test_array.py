@@ -82,6 +82,16 @@ def test_odd_fingers_keep_the_noted_centroid(views, nf):
     assert math.dist(a, b) <= STEP, (a, b)
 
 
+@pytest.mark.parametrize("nf", [1, 3, 5])
+def test_odd_fingers_keep_three_groups_on_one_centroid(views, nf):
+    # taking the fewest flips alone draws these rows with an uneven column pitch
+    notes, units = read_record(views("DABCCBAD/DCBAABCD", nf=nf, w=420 * nf, l=350))
+    found = centroids(units)
+    assert math.dist(found["A"], found["B"]) <= STEP, found
+    assert math.dist(found["A"], found["C"]) <= STEP, found
+    assert any(note.startswith("common centroid") for note in notes), notes
+
+
 # record against the drawn gates
 
 def drawn_gates(path):
