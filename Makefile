@@ -2,9 +2,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = signoff/double_tail_comparator.toml signoff/offset_preamp.toml
 
+# cells that hold an input pair, held to its common centroid
+PAIR_CELLS = input_pair
+
 CELL_SOURCES = $(wildcard phetile/*.py phetile/primitives/*.py phetile/cells/*.py)
 
-.PHONY: all views netlists setup check test signoff clean
+.PHONY: all views netlists setup check test check-layout signoff clean
 
 all: views
 
@@ -26,7 +29,12 @@ build/.setup: pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
 	mkdir -p build && touch $@
 
-check: test signoff
+check: test check-layout signoff
+
+check-layout: views
+	@status=0; for cell in $(PAIR_CELLS); do \
+		$(PYTHON) -m phetile.checks.centroid $$cell build/$$cell || status=1; \
+	done; exit $$status
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -3,7 +3,7 @@ Design review
 
 This table is the project's record of *Design review of the plan* (findings 1 to 13) and of *Cases from a second review of the plan* (cases 1 to 4). Each row gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
 
-The only fix built so far is the input pair's placement pattern. Every other fix below is a decision for parts that are not built yet, and a row whose test or run is missing names the key that holds it in ``signoff/pending``.
+The fixes built so far are the input pair's placement pattern (finding 7) and the planted centroid fault with its check (finding 6). Every other fix below is a decision for parts that are not built yet, and a row whose test or run is missing names the key that holds it in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ The only fix built so far is the input pair's placement pattern. Every other fix
      - ``DABBAD`` and ``DBAABD`` read the same backwards, so a patch that mirrors a row draws the same GDS, and swapping the groups of row 2 leaves both centroids where they were. The planted fault could never be caught.
      - serious
      - The patch draws every row with the first row's letters (``DABABD/DABABD``), which moves the A centroid by one pitch. A test holds that each planted pattern fault moves a centroid by at least one pitch.
-     - Not built. The fault, its test and the centroid check (``unbuilt:fault:centroid_pattern``, ``unbuilt:check:centroid``).
+     - ``test_planted_patch_moves_a_centroid_by_a_pitch`` in ``tests/test_centroid.py``, the centroid check's cases in ``tests/cases/centroid_layouts.csv``, and signoff's ``faults`` check on ``centroid_pattern``.
    * - Finding 7
      - The vertical mirror of ``DABBAD/DBAABD`` maps A onto A, so ``dip`` and ``din`` cannot be drawn as mirror images. In a schematic at ss, -40 C and 1.08 V, 0.2 fF more on one drain cost 0.17 ns, and 0.5 fF flipped a +1 mV decision.
      - serious

@@ -6,6 +6,7 @@ from ..array import Array
 
 NAME = "input_pair"
 PATTERN = "DABABD/DBABAD"
+BODY = "vss"
 PORTS = ["dip", "din", "inp", "inn", "tail", "vss"]
 NETS = {
     "A": {"drain": "dip", "gate": "inp", "source": "tail"},
@@ -17,7 +18,7 @@ FINGERS = 2
 
 
 def array(pattern=PATTERN, w=UNIT_W, l=UNIT_L, nf=FINGERS):
-    return Array(pattern, w=w, l=l, nf=nf, nets=NETS, body="vss", name=NAME, ring=True, ports=PORTS)
+    return Array(pattern, w=w, l=l, nf=nf, nets=NETS, body=BODY, name=NAME, ring=True, ports=PORTS)
 
 
 def build(**sizes):

@@ -1,0 +1,39 @@
+Layout checks
+=============
+
+Parasitic extraction cannot see where a device is placed, so a broken common centroid passes DRC, LVS and every extracted bench. The project therefore reads the drawn GDS of each cell that holds an input pair and holds it to the pair's pattern. ``make check-layout`` runs the check on every cell in ``PAIR_CELLS`` of the Makefile, after building them, and ``make check`` runs ``make check-layout``.
+
+Common centroid
+---------------
+
+``python3 -m phetile.checks.centroid CELL FOLDER`` reads ``FOLDER/CELL.gds`` and the position record ``FOLDER/CELL.csv``, and takes the pattern, the gate net of each group and the body net from ``PATTERN``, ``NETS`` and ``BODY`` of ``phetile.cells.CELL``.
+
+The MOS devices are extracted with KLayout's ``LayoutToNetlist``. A gate is poly over diffusion outside the tap, and the nets follow the PDK's connections from diffusion, tap and poly through licon (on poly only where npc covers it), li, mcon, met1 and via to met2, named by the text labels on li, met1 and met2. Every finger on one poly island is one unit, named by the net of its gate. Units whose gates overlap in y form a row, rows are read top first and units left to right. A gate on the body net reads as ``D``, a gate on a group's net as that group's letter.
+
+The check fails, printing a line that starts with ``FAIL``, when:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - condition
+     - message
+   * - the GDS or the record is missing or cannot be read, a record line does not parse, or the cell has no MOS device
+     - names the file and the fault
+   * - a unit's gate is on a net of no group and not on the body
+     - ``... which is no group of the pattern``
+   * - the pattern read back differs from the cell's
+     - ``pattern read back ... is not the cell's ...``
+   * - a row does not start and end with a dummy
+     - ``row N (...) does not start and end with a dummy``
+   * - a group's gate centroid, weighted by gate area, lies more than one grid step (5 nm) from the first group's in x or in y
+     - ``centroids differ: ...``
+   * - a drawn unit is not in the record, a record device is not drawn, or a record device's group or position (more than 5 nm off in x or y) disagrees with the drawn unit at its row and column
+     - ``... not in the record``, ``... is not drawn``, ``record device ...``
+
+It prints the pattern it read and each group's centroid, and ends with ``centroid check passed`` or ``centroid check failed``. Its exit status is 1 when the check fails.
+
+Planted fault
+-------------
+
+``tests/faults/centroid_first_row.patch`` is a deliberate test bug in the array compiler. The tiler draws every row with the letters of the first row, so the input pair's ``DABABD/DBABAD`` is drawn as ``DABABD/DABABD``. The netlist follows the drawing, so LVS passes, and the A centroid lies one column pitch (1.76 um) from the B centroid. The ``centroid_pattern`` fault of ``signoff/double_tail_comparator.toml`` applies it to a copy of the project, runs ``make check-layout`` there and expects it to fail with ``centroids differ``. A mirrored row would be no use as a fault here, because both rows of ``DABBAD/DBAABD`` read the same backwards and the drawn layout would not change.
