@@ -36,4 +36,4 @@ It prints the pattern it read and each group's centroid, and ends with ``centroi
 Planted fault
 -------------
 
-``tests/faults/centroid_first_row.patch`` is a deliberate test bug in the array compiler. The tiler draws every row with the letters of the first row, so the input pair's ``DABABD/DBABAD`` is drawn as ``DABABD/DABABD``. The netlist follows the drawing, so LVS passes, and the A centroid lies one column pitch (1.76 um) from the B centroid. The ``centroid_pattern`` fault of ``signoff/double_tail_comparator.toml`` applies it to a copy of the project, runs ``make check-layout`` there and expects it to fail with ``centroids differ``. A mirrored row would be no use as a fault here, because both rows of ``DABBAD/DBAABD`` read the same backwards and the drawn layout would not change.
+``tests/faults/centroid_first_row.patch`` is a deliberate test bug in the array compiler. The tiler draws every row with the letters of the first row, so the input pair's ``DABABD/DBABAD`` is drawn as ``DABABD/DABABD``. The netlist follows the drawing, so LVS passes, and the A centroid lies one column pitch from the B centroid (1.76 um, printed by ``make check-layout`` on a copy of commit e4f7f44 with the patch applied). The ``centroid_pattern`` fault of ``signoff/double_tail_comparator.toml`` applies it to a copy of the project, runs ``make check-layout`` there and expects it to fail with ``centroids differ``. A mirrored row would be no use as a fault here, because both rows of ``DABBAD/DBAABD`` read the same backwards and the drawn layout would not change.

@@ -23,6 +23,7 @@ PATCH = ROOT / "tests" / "faults" / "centroid_first_row.patch"
 GATES = {"A": "inp", "B": "inn"}
 PITCH = 2500
 ROW_PITCH = 4000
+WIDTH = 2000
 
 
 def load_cases():
@@ -30,7 +31,7 @@ def load_cases():
         return list(csv.DictReader(handle))
 
 
-def draw(folder, drawn, unit="", dx=0, dy=0, record_dx=0, record_dy=0):
+def draw(folder, drawn, unit="", dx=0, dy=0, record_dx=0, record_dy=0, unit_w=WIDTH):
     """Loose units on a regular grid, one shifted, each gate labelled with its net; writes GDS and record."""
     cell = Cell("pair")
     rows = drawn.split("/")
@@ -42,7 +43,8 @@ def draw(folder, drawn, unit="", dx=0, dy=0, record_dx=0, record_dy=0):
             gate = "vss" if letter == DUMMY else GATES.get(letter, f"g{letter.lower()}")
             x = column * PITCH + (dx if name == unit else 0)
             y = (len(rows) - 1 - r) * ROW_PITCH + (dy if name == unit else 0)
-            device, terminals, _ = draw_unit(cell, "nfet_01v8_lvt", 1500, 600, 2, f"d{r}{column}", gate,
+            width = unit_w if name == unit else WIDTH
+            device, terminals, _ = draw_unit(cell, "nfet_01v8_lvt", width, 600, 2, f"d{r}{column}", gate,
                                              f"s{r}{column}", "vss", x, y, name)
             pin = next(terminal for terminal in terminals if terminal.kind == "gate")
             port_label(cell, "met1", gate, pin.x, (pin.y0 + pin.y1) // 2)
@@ -59,7 +61,7 @@ def draw(folder, drawn, unit="", dx=0, dy=0, record_dx=0, record_dy=0):
 @pytest.mark.parametrize("case", load_cases(), ids=lambda case: case["case"])
 def test_drawn_case(tmp_path, case):
     base = draw(str(tmp_path), case["drawn"], case["unit"], int(case["dx_nm"]), int(case["dy_nm"]),
-                int(case["record_dx_nm"]), int(case["record_dy_nm"]))
+                int(case["record_dx_nm"]), int(case["record_dy_nm"]), int(case["unit_w_nm"]))
     result = centroid.check(base + ".gds", base + ".csv", case["expected"], GATES)
     if case["verdict"] == "pass":
         assert not result.failures, result.failures
@@ -67,7 +69,7 @@ def test_drawn_case(tmp_path, case):
         assert result.failures
         assert any(case["says"] in failure for failure in result.failures), result.failures
 
-    # centroid of B less that of A, against the shift worked out for each case
+    # centroid of B less that of A, against the shift worked out for each case (gate-area weights)
     a, b = result.centroids["A"], result.centroids["B"]
     assert b[0] - a[0] == pytest.approx(float(case["centroid_dx_nm"]), abs=0.01)
     assert b[1] - a[1] == pytest.approx(float(case["centroid_dy_nm"]), abs=0.01)
