@@ -135,8 +135,8 @@ class Array:
         for column in range(1, len(row)):
             step = {}
             for flip in (False, True):
-                options = [(score + weight * self.touches(row[column - 1], previous, row[column], flip), flips + [flip])
-                           for previous, (score, flips) in best.items()]
+                options = [(score + weight * self.touches(row[column - 1], previous, row[column], flip),
+                            flips + [flip]) for previous, (score, flips) in best.items()]
                 step[flip] = max(options, key=lambda option: (option[0], -sum(option[1])))
             best = step
         if closing is not None:
@@ -152,9 +152,8 @@ class Array:
         if self.nf % 2 == 0:
             return [False] * len(row)
         score, flips = self.most_shared(row)
-        half = len(row) // 2
         if self.mirror and len(row) % 2 == 0:
-            left = row[:half]
+            left = row[:len(row) // 2]
             image = self.mirror[left[-1]]
             mirrored_score, mirrored = self.most_shared(left, lambda flip: self.touches(left[-1], flip, image, not flip))
             if mirrored_score >= score:

@@ -51,7 +51,6 @@ def draw(folder, drawn, unit="", dx=0, dy=0, record_dx=0, record_dy=0, unit_w=WI
             if name == unit:
                 device = replace(device, x=device.x + record_dx, y=device.y + record_dy)
             cell.devices.append(replace(device, name=name, group=letter, row=r, column=column))
-    cell.ports = []
     base = os.path.join(folder, "pair")
     cell.write_gds(base + ".gds")
     cell.write_record(base + ".csv")

@@ -100,16 +100,13 @@ def extract_units(layout, top):
     islands = list(kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["poly"]))).merged().each())
     units = {}
     for device in circuit.each_device():
-        gate = device.device_class().terminal_id("G")
-        net = device.net_for_terminal(gate)
-        if net is None:
+        terminal = device.terminal_ref("G")
+        if terminal.net() is None:
             raise LayoutError(f"device {device.id()} has no gate net")
-        name = net.name or "(unlabelled)"
+        name = terminal.net().name or "(unlabelled)"
         finger = kdb.Box()
-        for reference in net.each_terminal():
-            if reference.device().id() == device.id() and reference.terminal_id() == gate:
-                for region in l2n.shapes_of_terminal(reference, kdb.ICplxTrans()).values():
-                    finger += region.bbox()
+        for region in l2n.shapes_of_terminal(terminal, kdb.ICplxTrans()).values():
+            finger += region.bbox()
         if finger.empty():
             raise LayoutError(f"device {device.id()} has no gate shape")
         owners = [index for index, island in enumerate(islands) if island.inside(finger.center())]
