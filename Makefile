@@ -11,14 +11,24 @@ CELL_SOURCES = $(wildcard phetile/*.py phetile/primitives/*.py phetile/cells/*.p
 
 all: views
 
-views: build/input_pair/input_pair.gds build/cases/array_dabbad.gds
+# compiler size cases, one a row: name, pattern, nf, W and L in um, options ("-" for the default)
+SIZE_CASES = tests/cases/array_sizes.tsv
+CASE_NAMES := $(shell awk -F'\t' 'NR > 1 {print $$1}' $(SIZE_CASES))
+case_arguments = $(shell awk -F'\t' -v name=$(1) '$$1 == name { \
+	printf "%s", $$2; \
+	if ($$3 != "-") printf " --nf %s", $$3; \
+	if ($$4 != "-") printf " --w %s", $$4; \
+	if ($$5 != "-") printf " --l %s", $$5; \
+	if ($$6 != "-") printf " %s", $$6 }' $(SIZE_CASES))
+
+views: build/input_pair/input_pair.gds $(CASE_NAMES:%=build/cases/%.gds)
 
 build/input_pair/input_pair.gds: $(CELL_SOURCES)
 	$(PYTHON) -m phetile.cells.input_pair build/input_pair
 
-# a compiler case, drawn from the command line as a user would
-build/cases/array_dabbad.gds: $(CELL_SOURCES)
-	$(PYTHON) -m phetile.array DABBAD/DBAABD --out build/cases --name array_dabbad --ring
+# drawn from the command line as a user would
+build/cases/%.gds: $(CELL_SOURCES) $(SIZE_CASES)
+	$(PYTHON) -m phetile.array $(call case_arguments,$*) --out build/cases --name $*
 
 netlists: views
 	cp build/input_pair/input_pair.spice netlists/input_pair.spice

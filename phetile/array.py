@@ -20,6 +20,10 @@ STRAP_TO_UNITS = 400
 VIA_REACH = R["via.1a"] // 2 + R["via.5a"]
 RING_CLEARANCE = 400
 
+# Magic's LU.2 check grows 14.915 um from the tap contacts, which sit licon.7 inside the ring,
+# so n-diffusion is kept within 14.5 um of the ring's inner edge
+LATCHUP_REACH = 14500
+
 
 def default_nets(letter):
     low = letter.lower()
@@ -28,7 +32,7 @@ def default_nets(letter):
 
 class Array:
     def __init__(self, pattern, device="nfet_01v8_lvt", w=1500, l=600, nf=2, nets=None,
-                 body="vss", name="array", ratio=None, groups=None, ring=False, ports=None):
+                 body="vss", name="array", ratio=None, groups=None, bare=False, ports=None):
         self.spec = tech.device(device)
         self.pattern = parse(pattern, groups=groups, ratio=ratio)
         if nf < 1:
@@ -44,7 +48,7 @@ class Array:
                      for letter in self.pattern.groups}
         self.nets[DUMMY] = {"drain": body, "gate": body, "source": body}
         self.mirror = self.pattern.mirror_map()
-        self.ring = ring
+        self.bare = bare
         self.port_order = ports
 
     # net orders
@@ -216,6 +220,7 @@ class Array:
                 gate_y[net] = head_top + 300 + TRACK // 2 + index * TRACK_PITCH
             cursor = head_top + 300 + len(gate_order) * TRACK_PITCH
 
+            gate_npc = []
             for column, letter in enumerate(row):
                 x0, left, right = unit_x[column]
                 nets = self.nets[letter]
@@ -225,6 +230,7 @@ class Array:
                     mirrored=mirrored[r][column])
                 diffusion.append((x0, y_diff, x0 + width, y_diff + finger))
                 row_devices[(r, column)] = (device, letter)
+                gate_npc += [terminal.npc for terminal in terminals if terminal.kind == "gate"]
                 for terminal in terminals:
                     if terminal.kind == "gate":
                         ty = gate_y[terminal.net]
@@ -234,6 +240,10 @@ class Array:
                         cell.add("met1", terminal.x - STRAP // 2, ty - VIA_REACH, terminal.x + STRAP // 2, terminal.y1)
                     via1(cell, terminal.x, ty)
                     tracks.setdefault((terminal.net, ty), set()).add(terminal.x)
+
+            # npc of neighbouring gate contacts closer than npc.2 is merged
+            for bridge in gap_bridges(gate_npc, R["npc.2"]):
+                cell.add("npc", *bridge)
 
         # renumber devices in reading order, top row first
         count = {}
@@ -303,14 +313,17 @@ class Array:
         cell.ports = self.ports
         cell.notes.append(f"pattern {pattern.text}")
         cell.notes.append(self.centroid_note(cell))
-        if self.ring:
-            self.add_ring(cell)
+        if self.bare:
+            cell.notes.append(f"bare array without taps: the parent cell must tie {self.body} within LU.2 of every unit")
+        else:
+            self.add_ring(cell, diffusion)
         return cell
 
-    def add_ring(self, cell):
+    def add_ring(self, cell, diffusion):
         """Close the array in a p-tap ring and tie the outer body straps to it."""
         x0, y0, x1, y1 = cell.bbox()
         hole = (x0 - RING_CLEARANCE, y0 - RING_CLEARANCE, x1 + RING_CLEARANCE, y1 + RING_CLEARANCE)
+        check_latchup(diffusion, hole)
         outer = guard_ring(cell, *hole)
         for strap in self.body_straps:
             middle = tech.snap((strap.y0 + strap.y1) / 2)
@@ -333,6 +346,28 @@ class Array:
         return f"{verdict}: {text}"
 
 
+def gap_bridges(boxes, space):
+    """Boxes that fill each gap narrower than space between boxes side by side in one row."""
+    ordered = sorted(boxes, key=lambda box: box.x0)
+    return [(left.x1, left.y0, right.x0, left.y1) for left, right in zip(ordered, ordered[1:])
+            if 0 < right.x0 - left.x1 < space]
+
+
+def check_latchup(diffusion, hole):
+    farthest = max(ring_distance(box, hole) for box in diffusion)
+    if farthest > LATCHUP_REACH:
+        raise tech.TechError(
+            f"diffusion lies {farthest / 1000:.3f} um inside the p-tap ring, over the "
+            f"{LATCHUP_REACH / 1000:.1f} um that keeps LU.2; draw fewer or smaller units")
+
+
+def ring_distance(box, hole):
+    """Distance from the point of box farthest inside hole to the nearest side of hole."""
+    x = min(max((hole[0] + hole[2]) / 2, box[0]), box[2])
+    y = min(max((hole[1] + hole[3]) / 2, box[1]), box[3])
+    return min(x - hole[0], hole[2] - x, y - hole[1], hole[3] - y)
+
+
 def grid_size(text, what):
     """A size in um that must lie on the drawing grid."""
     value = float(text)
@@ -352,7 +387,9 @@ def main(argv=None):
     parser.add_argument("--w", default="1.5", help="unit width over all fingers, um")
     parser.add_argument("--l", default="0.6", help="gate length, um")
     parser.add_argument("--nf", type=int, default=2)
-    parser.add_argument("--ring", action="store_true", help="close the array in a p-tap ring on the body net")
+    parser.add_argument("--bare", action="store_true",
+                        help="leave out the p-tap ring, for an array placed inside a parent cell that ties the body; "
+                             "a bare array fails DRC (LU.2) and LVS on its own")
     # a malformed pattern may start with a dash, so it is taken from what argparse leaves over
     args, extra = parser.parse_known_args(argv)
     if args.pattern is None and len(extra) == 1:
@@ -361,7 +398,7 @@ def main(argv=None):
         parser.error("give one pattern")
     try:
         array = Array(args.pattern, device=args.device, w=grid_size(args.w, "W"), l=grid_size(args.l, "L"),
-                      nf=args.nf, name=args.name, ring=args.ring)
+                      nf=args.nf, name=args.name, bare=args.bare)
         cell = array.build()
     except (PatternError, tech.TechError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -128,7 +128,8 @@ class Cell:
         self.layout().write(path)
 
     def spice(self, command):
-        lines = [f"* written by {command}", f".subckt {self.name} {' '.join(self.ports)}"]
+        lines = [f"* written by {command}"] + [f"* {note}" for note in self.notes]
+        lines.append(f".subckt {self.name} {' '.join(self.ports)}")
         for device in self.devices:
             model = tech.device(device.kind)["model"]
             lines.append(
@@ -145,8 +146,6 @@ class Cell:
 
     def write_record(self, path):
         with open(path, "w", newline="") as handle:
-            for note in self.notes:
-                handle.write(f"# {note}\n")
             writer = csv.writer(handle)
             writer.writerow(RECORD_COLUMNS)
             for device in self.devices:

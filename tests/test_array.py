@@ -31,14 +31,19 @@ def views(tmp_path_factory):
 
 
 def read_record(base):
+    """Notes from the netlist's header comments, and the record read as plain CSV."""
+    with open(base + ".spice") as handle:
+        header = []
+        for line in handle:
+            if not line.startswith("*"):
+                break
+            header.append(line[1:].strip())
+    assert header[0].startswith("written by"), header
     with open(base + ".csv", newline="") as handle:
-        lines = handle.read().splitlines()
-    notes = [line.lstrip("# ") for line in lines if line.startswith("#")]
-    table = [line for line in lines if not line.startswith("#")]
-    assert lines[:len(notes)] == [line for line in lines if line.startswith("#")], "notes must come first"
-    reader = csv.DictReader(table)
+        reader = csv.DictReader(handle)
+        units = list(reader)
     assert reader.fieldnames == COLUMNS
-    return notes, list(reader)
+    return header[1:], units
 
 
 def centroids(units):
@@ -112,7 +117,7 @@ def drawn_gates(path):
     ("DABBAD/DBAABD", {"nf": 1}),
     ("DABBAD/DBAABD", {"nf": 3}),
     ("DABABD/DBABAD", {}),
-    ("DABABD/DBABAD", {"ring": True}),
+    ("DABABD/DBABAD", {"bare": True}),
     ("DAABBD/DAABBD", {}),
 ])
 def test_record_matches_drawn_gates(views, text, options):
@@ -253,3 +258,29 @@ def test_input_pair_dummies_sit_on_vss(pair):
     for line in instances(pair.spice("pytest")):
         if line[0].startswith("XD"):
             assert line[1:5] == ["vss"] * 4, line[0]
+
+
+# record and netlist header, as the command writes them
+
+@pytest.mark.parametrize("text", SHARED + SPLIT)
+def test_record_is_plain_csv_with_one_row_a_device(cli, tmp_path, text):
+    result = cli(text, "--out", str(tmp_path), "--name", "case")
+    assert result.returncode == 0, result.stderr
+    with open(tmp_path / "case.csv", newline="") as handle:
+        reader = csv.DictReader(handle)
+        rows = list(reader)
+    assert reader.fieldnames == COLUMNS
+    netlist = (tmp_path / "case.spice").read_text()
+    assert len(rows) == len(instances(netlist)) == unit_count(text)
+    assert sorted("X" + row["device"] for row in rows) == sorted(line[0] for line in instances(netlist))
+
+
+@pytest.mark.parametrize("text, verdict", [(text, "common centroid") for text in SHARED]
+                         + [(text, "groups do not share a centroid") for text in SPLIT])
+def test_netlist_header_names_pattern_and_verdict(cli, tmp_path, text, verdict):
+    result = cli(text, "--out", str(tmp_path), "--name", "case")
+    assert result.returncode == 0, result.stderr
+    header = (tmp_path / "case.spice").read_text().split(".subckt")[0].splitlines()
+    assert all(line.startswith("*") for line in header)
+    assert f"* pattern {text}" in header
+    assert sum(line.startswith(f"* {verdict}:") for line in header) == 1, header

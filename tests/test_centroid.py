@@ -88,7 +88,7 @@ def test_pattern_is_read_top_row_first(tmp_path):
 @pytest.mark.parametrize("nf, w", [(1, 420), (3, 1260)])
 def test_fingers_are_gates_alone(tmp_path, nf, w):
     # dummies carry gate, source and drain on one net, and must still give only their gate shapes
-    cell = Array("DDABBADD/DDBAABDD", w=w, l=350, nf=nf, ring=True).build()
+    cell = Array("DDABBADD/DDBAABDD", w=w, l=350, nf=nf).build()
     base = cell.write_views(str(tmp_path), "pytest")
     layout, top = centroid.read_layout(base + ".gds")
     units = centroid.extract_units(layout, top)

@@ -18,7 +18,7 @@ FINGERS = 2
 
 
 def array(pattern=PATTERN, w=UNIT_W, l=UNIT_L, nf=FINGERS):
-    return Array(pattern, w=w, l=l, nf=nf, nets=NETS, body=BODY, name=NAME, ring=True, ports=PORTS)
+    return Array(pattern, w=w, l=l, nf=nf, nets=NETS, body=BODY, name=NAME, ports=PORTS)
 
 
 def build(**sizes):

@@ -24,6 +24,7 @@ class Terminal:
     x: int
     y0: int
     y1: int
+    npc: object = None
 
 
 def region_widths(nf, left_shared, right_shared):
@@ -73,13 +74,13 @@ def draw_unit(cell, kind, w, l, nf, drain, gate, source, body, x, y, name,
     half = R["licon.1"] // 2
     licon_y0 = head_y0 + R["licon.8a"]
     cell.add("licon", gate_x - half, licon_y0, gate_x + half, licon_y0 + R["licon.1"])
-    cell.add("npc", gate_x - half - R["licon.15"], licon_y0 - R["licon.15"],
-             gate_x + half + R["licon.15"], licon_y0 + R["licon.1"] + R["licon.15"])
+    npc = cell.add("npc", gate_x - half - R["licon.15"], licon_y0 - R["licon.15"],
+                   gate_x + half + R["licon.15"], licon_y0 + R["licon.1"] + R["licon.15"])
     cell.add("li", gate_x - half - 100, licon_y0, gate_x + half + 100, licon_y0 + R["licon.1"])
     cell.add("mcon", gate_x - half, licon_y0, gate_x + half, licon_y0 + R["ct.1"])
     met1_y0 = licon_y0 - R["m1.5"]
     cell.add("met1", gate_x - STRAP // 2, met1_y0, gate_x + STRAP // 2, licon_y0 + R["ct.1"] + R["m1.5"])
-    terminals.append(Terminal(gate, "gate", gate_x, met1_y0, licon_y0 + R["ct.1"] + R["m1.5"]))
+    terminals.append(Terminal(gate, "gate", gate_x, met1_y0, licon_y0 + R["ct.1"] + R["m1.5"], npc))
 
     # source and drain contacts
     nets = []
@@ -112,9 +113,11 @@ def draw_unit(cell, kind, w, l, nf, drain, gate, source, body, x, y, name,
         terminals.append(Terminal(net, "sd", centre, strap_y0, strap_y1))
         role = "source" if (index % 2 == 0) != mirrored else "drain"
         area[role] += width * finger
+        # gate edges count, as in the models (permod = 1) and in Magic's extraction
         shared = (index == 0 and left_shared) or (index == nf and right_shared)
         end = index in (0, nf) and not shared
-        perimeter[role] += 2 * width + (finger if end else 0)
+        gate_edges = 1 if index in (0, nf) else 2
+        perimeter[role] += 2 * width + (finger if end else 0) + gate_edges * finger
         edge += width + (l if index < nf else 0)
 
     centre_x = tech.snap((gates[0] + gates[-1] + l) / 2)

@@ -1,0 +1,105 @@
+import subprocess
+
+import pytest
+
+from phetile.array import Array
+from phetile.cells import input_pair
+
+from conftest import ROOT
+
+CONFIG = "signoff/double_tail_comparator.toml"
+JUNCTION_NETS = ["dip", "din", "tail"]
+
+
+def junctions(path):
+    """Junction area (um2) and perimeter (um) summed by net over the drain and source of every device."""
+    sums = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0][0] not in "Xx":
+                continue
+            values = {}
+            for word in words[6:]:
+                key, _, value = word.partition("=")
+                values[key.lower()] = float(value)
+            drain, _, source = words[1:4]
+            for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+                total = sums.setdefault(net, [0.0, 0.0])
+                total[0] += values[area]
+                total[1] += values[perimeter]
+    if not sums:
+        raise ValueError(f"{path}: no devices")
+    return sums
+
+
+def instance(cell, name):
+    return next(device for device in cell.devices if device.name == name)
+
+
+# hand calculation, 0.75 um fingers
+
+def test_unit_with_an_inner_drain():
+    # A1 of DABBAD: source end 0.29 um, inner drain 0.28 um, source half of a shared 0.28 um region
+    cell = Array("DABBAD/DBAABD", w=1500, l=600, nf=2).build()
+    unit = instance(cell, "A1")
+    assert unit.ad == 280 * 750
+    assert unit.pd == 2 * 280 + 2 * 750
+    assert unit.as_ == 290 * 750 + 140 * 750
+    assert unit.ps == (2 * 290 + 750 + 750) + (2 * 140 + 750)
+
+
+def test_dummy_island():
+    # two end regions of 0.29 um with an outer edge and one gate edge each
+    cell = input_pair.build()
+    unit = instance(cell, "D1")
+    assert unit.pd == 2 * 280 + 2 * 750
+    assert unit.ps == 2 * (2 * 290 + 750 + 750)
+
+
+def test_netlist_writes_the_perimeters_in_um():
+    line = next(line for line in input_pair.build().spice("pytest").splitlines() if line.startswith("XD1 "))
+    assert "pd=2.06 ps=4.16" in line
+
+
+# against signoff's extraction
+
+@pytest.fixture(scope="module")
+def extracted():
+    assert input_pair.main([str(ROOT / "build" / "input_pair")]) == 0
+    result = subprocess.run(["signoff", "extract", CONFIG, "input_pair"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return junctions(ROOT / "build" / "extracted" / "input_pair.spice")
+
+
+@pytest.mark.parametrize("net", JUNCTION_NETS)
+def test_input_pair_junctions_match_the_extraction(extracted, net):
+    # vss is left out: Magic sums the shorted dummies' regions on both terminals
+    drawn = junctions(ROOT / "build" / "input_pair" / "input_pair.spice")
+    assert drawn[net][0] == pytest.approx(extracted[net][0], rel=0.01), "area"
+    assert drawn[net][1] == pytest.approx(extracted[net][1], rel=0.01), "perimeter"
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        junctions(tmp_path / "none.spice")
+
+
+@pytest.mark.parametrize("line", [
+    "X1 d g s b model ad=0.1 as=0.1 pd=1",
+    "X1 d g s b model ad=0.1 as=abc pd=1 ps=1",
+    "X1 d g",
+])
+def test_garbled_netlist_fails(tmp_path, line):
+    path = tmp_path / "garbled.spice"
+    path.write_text(".subckt x d g s b\n" + line + "\n.ends\n")
+    with pytest.raises((KeyError, ValueError)):
+        junctions(path)
+
+
+def test_netlist_without_devices_fails(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text(".subckt x d\n.ends\n")
+    with pytest.raises(ValueError):
+        junctions(path)

@@ -19,10 +19,10 @@ Sign-off is the `signoff` command installed on the machine, which the project ne
 ## Array compiler
 
 ```
-python3 -m phetile.array DABBAD/DBAABD --out build/cases --name array_dabbad --ring
+python3 -m phetile.array DABBAD/DBAABD --out build/cases --name array_dabbad
 ```
 
-The pattern lists rows top first, separated by `/`. Each capital letter is one unit device of its group, and `D` is a dummy with every terminal on the body net. The command writes `NAME.gds`, `NAME.spice` and `NAME.csv`. A malformed pattern exits with status 2 and one line naming the row and column, and writes no file.
+The pattern lists rows top first, separated by `/`. Each capital letter is one unit device of its group, and `D` is a dummy with every terminal on the body net. The command writes `NAME.gds`, `NAME.spice` and `NAME.csv`, and the cell it writes is closed in a p-tap ring on the body net, so it passes DRC and LVS on its own. A malformed pattern, a size under the floor and an array too large for its ring to keep LU.2 exit with status 2 and one line saying why, and write no file.
 
 | option | default | meaning |
 |---|---|---|
@@ -30,6 +30,8 @@ The pattern lists rows top first, separated by `/`. Each capital letter is one u
 | `--w` | 1.5 | unit width over all fingers, in um |
 | `--l` | 0.6 | gate length, in um (0.35 at least) |
 | `--nf` | 2 | fingers a unit |
-| `--ring` | off | closes the array in a p-tap ring on the body net |
+| `--bare` | off | leaves out the ring, for an array placed inside a parent cell that ties the body; such a cell fails DRC (LU.2) and LVS on its own |
+
+`make` draws each size case of `tests/cases/array_sizes.tsv` with this command, and `signoff/double_tail_comparator.toml` lists every case as a cell, so each is held to DRC and LVS.
 
 The reference manual is in `doc/`.
