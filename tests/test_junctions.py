@@ -66,10 +66,9 @@ def test_netlist_writes_the_perimeters_in_um():
 
 @pytest.fixture(scope="module")
 def extracted():
-    assert input_pair.main([str(ROOT / "build" / "input_pair")]) == 0
-    result = subprocess.run(["signoff", "extract", CONFIG, "input_pair"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
+    for command in (["make", "build/input_pair/input_pair.gds"], ["signoff", "extract", CONFIG, "input_pair"]):
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+        assert result.returncode == 0, result.stdout + result.stderr
     return junctions(ROOT / "build" / "extracted" / "input_pair.spice")
 
 
