@@ -50,7 +50,7 @@ Array compiler
 
 Each row has its source and drain tracks in met2 below the diffusion and its gate tracks in met2 above the poly heads, 0.26 um wide on a 0.54 um pitch. Every terminal's met1 strap runs straight to its own track and drops a via there. Each track runs only from its first to its last via. A net with tracks in more than one row is joined by a vertical met1 strap at the side of the array. The pair of nets that the pattern's mirror exchanges (``dip`` and ``din``, ``inp`` and ``inn``) are strapped on opposite sides, so the two halves of a mirror-symmetric pattern carry the same wiring. Row by row the track order follows the letter map that turns the first row into that row, so each drain takes the near and the far track position equally often. The body net is strapped on both outer edges, and those straps are tied to a p-tap guard ring 0.4 um outside the array. Only ``bare=True`` (``--bare``) leaves the ring out, for an array that a parent cell places and taps. A bare array fails LU.2 and has an untied body on its own, so it is never signed off as a cell.
 
-The ring is the array's only tap, so it must reach every diffusion within LU.2. Magic's rule grows 14.915 um from the ring's contacts, which sit 0.12 um (licon.7) inside its inner edge. The compiler refuses, with ``TechError``, an array with any diffusion more than 14.5 um inside that edge. The margin comes from a probe in ``runs/array_sizes.md``, in which Magic passed diffusion 14.75 um inside the ring and flagged it at 14.95 um.
+The ring is the array's only tap, so it must reach every diffusion within LU.2. Magic's rule grows 14.915 um from the ring's contacts, which sit 0.12 um (licon.7) inside its inner edge. The compiler refuses, with ``TechError``, an array with any diffusion more than 14.5 um inside that edge. The margin comes from a probe in ``runs/array_sizes.md``, in which Magic passed diffusion 14.75 um inside the ring and flagged it at 14.85 um.
 
 Neighbouring gate contacts of one row can sit closer than npc.2 (0.27 um) where units share a diffusion and the gate is short, as with single 0.35 um fingers. The compiler then fills the gap between their NPC shapes, as the rule asks.
 
