@@ -82,6 +82,14 @@ class Array:
                 lookup.setdefault(self.nets[letter][role], self.nets[image][role])
         return [lookup.get(net, net) for net in order]
 
+    def row_order(self, base, mapping, present):
+        """Track order of a row's nets; a net that two groups share keeps a track where renaming drops it."""
+        order = []
+        for net in self.rename(base, mapping) + base:
+            if net in present and net not in order:
+                order.append(net)
+        return order
+
     def row_nets(self, row):
         sd = {self.nets[letter][role] for letter in set(row) for role in ("drain", "source")}
         gates = {self.nets[letter]["gate"] for letter in set(row)}
@@ -206,8 +214,8 @@ class Array:
             row = rows[r]
             mapping = letter_map(rows[0], row)
             present, gates = self.row_nets(row)
-            sd_order = [net for net in self.rename(self.base_sd_order(), mapping) if net in present]
-            gate_order = [net for net in self.rename(self.base_gate_order(), mapping) if net in gates]
+            sd_order = self.row_order(self.base_sd_order(), mapping, present)
+            gate_order = self.row_order(self.base_gate_order(), mapping, gates)
 
             sd_y = {}
             for net in reversed(sd_order):
@@ -228,7 +236,11 @@ class Array:
                     cell, self.device, self.w, self.l, self.nf, nets["drain"], nets["gate"], nets["source"],
                     self.body, x0, y_diff, letter, left_shared=left, right_shared=right,
                     mirrored=mirrored[r][column])
-                diffusion.append((x0, y_diff, x0 + width, y_diff + finger))
+                # source and drain regions, as LU.2 leaves the channel out
+                edge = x0
+                for region in region_widths(self.nf, left, right):
+                    diffusion.append((edge, y_diff, edge + region, y_diff + finger))
+                    edge += region + self.l
                 row_devices[(r, column)] = (device, letter)
                 gate_npc += [terminal.npc for terminal in terminals if terminal.kind == "gate"]
                 for terminal in terminals:
@@ -357,7 +369,7 @@ def check_latchup(diffusion, hole):
     farthest = max(ring_distance(box, hole) for box in diffusion)
     if farthest > LATCHUP_REACH:
         raise tech.TechError(
-            f"diffusion lies {farthest / 1000:.3f} um inside the p-tap ring, over the "
+            f"source or drain diffusion lies {farthest / 1000:.3f} um inside the p-tap ring, over the "
             f"{LATCHUP_REACH / 1000:.1f} um that keeps LU.2; draw fewer or smaller units")
 
 
@@ -392,6 +404,9 @@ def main(argv=None):
                              "a bare array fails DRC (LU.2) and LVS on its own")
     # a malformed pattern may start with a dash, so it is taken from what argparse leaves over
     args, extra = parser.parse_known_args(argv)
+    unknown = [word for word in extra if word.startswith("--")]
+    if unknown:
+        parser.error(f"unrecognized option {unknown[0]}")
     if args.pattern is None and len(extra) == 1:
         args.pattern = extra[0]
     elif extra or args.pattern is None:

@@ -284,3 +284,11 @@ def test_netlist_header_names_pattern_and_verdict(cli, tmp_path, text, verdict):
     assert all(line.startswith("*") for line in header)
     assert f"* pattern {text}" in header
     assert sum(line.startswith(f"* {verdict}:") for line in header) == 1, header
+
+
+def test_gate_on_another_groups_drain_keeps_its_track():
+    # a current mirror: B's gate is A's diode-connected drain, which the row letter map renames away
+    nets = {"A": {"source": "vss", "gate": "da"}, "B": {"source": "vss", "gate": "da"}}
+    cell = Array("DABBAD/DBAABD", nets=nets).build()
+    assert cell.ports == ["vss", "da", "db"]
+    assert Counter(device.gate for device in cell.devices if device.group != "D") == {"da": 8}

@@ -8,7 +8,13 @@ from phetile.cells import input_pair
 from conftest import ROOT
 
 CONFIG = "signoff/double_tail_comparator.toml"
-JUNCTION_NETS = ["dip", "din", "tail"]
+
+# vss is left out: Magic sums the shorted dummies' regions on both terminals
+COMPARED = [
+    ("input_pair", "build/input_pair/input_pair.gds", ["dip", "din", "tail"]),
+    ("array_min_nf3", "build/cases/array_min_nf3.gds", ["da", "db", "s"]),
+    ("array_three", "build/cases/array_three.gds", ["da", "db", "dc", "s"]),
+]
 
 
 def junctions(path):
@@ -57,6 +63,18 @@ def test_dummy_island():
     assert unit.ps == 2 * (2 * 290 + 750 + 750)
 
 
+def test_single_flipped_finger():
+    # A1 of DABBAD with one 0.42 um finger is flipped to share its source with B1:
+    # drain end 0.29 um with its outer edge, source half of a shared 0.28 um region
+    cell = Array("DABBAD/DBAABD", w=420, l=350, nf=1).build()
+    unit = instance(cell, "A1")
+    assert unit.mirrored
+    assert unit.ad == 290 * 420
+    assert unit.pd == 2 * 290 + 420 + 420
+    assert unit.as_ == 140 * 420
+    assert unit.ps == 2 * 140 + 420
+
+
 def test_netlist_writes_the_perimeters_in_um():
     line = next(line for line in input_pair.build().spice("pytest").splitlines() if line.startswith("XD1 "))
     assert "pd=2.06 ps=4.16" in line
@@ -66,18 +84,19 @@ def test_netlist_writes_the_perimeters_in_um():
 
 @pytest.fixture(scope="module")
 def extracted():
-    for command in (["make", "build/input_pair/input_pair.gds"], ["signoff", "extract", CONFIG, "input_pair"]):
+    cells = [cell for cell, _, _ in COMPARED]
+    for command in (["make"] + [layout for _, layout, _ in COMPARED], ["signoff", "extract", CONFIG, *cells]):
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
         assert result.returncode == 0, result.stdout + result.stderr
-    return junctions(ROOT / "build" / "extracted" / "input_pair.spice")
+    return {cell: junctions(ROOT / "build" / "extracted" / f"{cell}.spice") for cell in cells}
 
 
-@pytest.mark.parametrize("net", JUNCTION_NETS)
-def test_input_pair_junctions_match_the_extraction(extracted, net):
-    # vss is left out: Magic sums the shorted dummies' regions on both terminals
-    drawn = junctions(ROOT / "build" / "input_pair" / "input_pair.spice")
-    assert drawn[net][0] == pytest.approx(extracted[net][0], rel=0.01), "area"
-    assert drawn[net][1] == pytest.approx(extracted[net][1], rel=0.01), "perimeter"
+@pytest.mark.parametrize("cell, layout, nets", COMPARED, ids=[cell for cell, _, _ in COMPARED])
+def test_junctions_match_the_extraction(extracted, cell, layout, nets):
+    drawn = junctions(ROOT / layout.replace(".gds", ".spice"))
+    for net in nets:
+        assert drawn[net][0] == pytest.approx(extracted[cell][net][0], rel=0.01), (net, "area")
+        assert drawn[net][1] == pytest.approx(extracted[cell][net][1], rel=0.01), (net, "perimeter")
 
 
 def test_missing_netlist_fails(tmp_path):

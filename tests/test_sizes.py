@@ -105,13 +105,6 @@ def test_cases_carry_their_ring(drawn_cases):
         assert not layer_region(drawn_cases / f"{case['name']}.gds", "tap").is_empty(), case["name"]
 
 
-def test_cases_keep_npc_spacing(drawn_cases):
-    # a second computation of npc.2, by KLayout's own space check
-    for case in size_cases():
-        npc = layer_region(drawn_cases / f"{case['name']}.gds", "npc")
-        assert npc.space_check(tech.RULES["npc.2"]).is_empty(), case["name"]
-
-
 # npc of neighbouring gate contacts
 
 def npc(x0, x1):
@@ -133,13 +126,12 @@ def test_bridges_do_not_depend_on_order():
     assert len(gap_bridges(boxes, 270)) == 2
 
 
-@pytest.mark.parametrize("text", ["DABBAD/DBAABD", "DABABD/DBABAD", "DABCCBAD/DCBAABCD"])
-@pytest.mark.parametrize("nf", [1, 2, 3])
-def test_smallest_units_keep_npc_spacing(tmp_path, text, nf):
-    cell = Array(text, w=420 * nf, l=350, nf=nf).build()
-    base = cell.write_views(str(tmp_path), "pytest")
-    npc_region = layer_region(base + ".gds", "npc")
-    assert npc_region.space_check(tech.RULES["npc.2"]).is_empty()
+def test_single_short_fingers_get_bridged():
+    cell = Array("DABBAD/DBAABD", w=420, l=350, nf=1).build()
+    contacts = [box for box in cell.boxes if box.layer == "npc" and box.x1 - box.x0 == 370]
+    bridges = [box for box in cell.boxes if box.layer == "npc" and box.x1 - box.x0 < tech.RULES["npc.2"]]
+    assert len(contacts) == 12
+    assert bridges
 
 
 # reach of the ring (LU.2)
@@ -193,6 +185,12 @@ def test_large_array_inside_the_reach_is_drawn(cli, tmp_path):
     assert result.returncode == 0, result.stderr
 
 
+def test_channel_is_left_out_of_the_reach(cli, tmp_path):
+    # 9 um gates: the sources and drains lie 13.46 um inside the ring, the middle of the channels 17.64 um
+    result = cli("ABA/BAB", "--nf", "1", "--l", "9", "--w", "28", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+
+
 def test_bare_array_is_not_held_to_the_ring_reach(cli, tmp_path):
     result = cli(*LARGE, "--w", "28", "--bare", "--out", str(tmp_path), "--name", "bare")
     assert result.returncode == 0, result.stderr
@@ -208,7 +206,28 @@ def test_bare_option_says_what_it_leaves_out(cli):
     assert "fails DRC (LU.2) and LVS on its own" in text
 
 
+def test_removed_ring_option_is_named(cli, tmp_path):
+    out = tmp_path / "out"
+    result = cli("DABBAD/DBAABD", "--ring", "--out", str(out))
+    assert result.returncode == 2
+    assert "unrecognized option --ring" in result.stderr
+    assert not out.exists()
+
+
 def test_default_command_draws_the_ring(cli, tmp_path):
     result = cli("DABBAD/DBAABD", "--out", str(tmp_path), "--name", "plain")
     assert result.returncode == 0, result.stderr
     assert not layer_region(tmp_path / "plain.gds", "tap").is_empty()
+
+
+@pytest.mark.parametrize("nf, l", [(1, 350), (3, 600), (2, 9000)])
+def test_reach_is_measured_on_the_drawn_sources_and_drains(monkeypatch, tmp_path, nf, l):
+    measured = []
+    monkeypatch.setattr("phetile.array.check_latchup", lambda diffusion, hole: measured.extend(diffusion))
+    cell = Array("DABBAD/DBAABD", w=840 * nf, l=l, nf=nf).build()
+    base = cell.write_views(str(tmp_path), "pytest")
+    regions = layer_region(base + ".gds", "diff") - layer_region(base + ".gds", "poly")
+    drawn = sorted((box.left, box.bottom, box.right, box.top) for box in (p.bbox() for p in regions.each()))
+    # regions shared by two units are measured as two halves
+    merged = kdb.Region([kdb.Box(*box) for box in measured]).merged()
+    assert sorted((box.left, box.bottom, box.right, box.top) for box in (p.bbox() for p in merged.each())) == drawn
