@@ -48,13 +48,13 @@ Array compiler
 
 ``phetile.array.Array`` places one unit a letter on a common column grid, so a column sits at the same x in every row. Neighbours share a diffusion where the touching terminals carry the same net in every row, otherwise a 0.34 um gap separates the islands. Units with an odd finger count are mirrored where that lets them share. Where the pattern is mirror-symmetric, the flips of each row are chosen symmetric whenever that shares as many boundaries, because an uneven choice moves the column pitch on one side and with it the centroid of every group. Dummies have gate, source and drain on the body net, so LVS drops them as shorted devices.
 
-Each row has its source and drain tracks in met2 below the diffusion and its gate tracks in met2 above the poly heads, 0.26 um wide on a 0.54 um pitch. Every terminal's met1 strap runs straight to its own track and drops a via there. Each track runs only from its first to its last via. A net with tracks in more than one row is joined by a vertical met1 strap at the side of the array. The pair of nets that the pattern's mirror exchanges (``dip`` and ``din``, ``inp`` and ``inn``) are strapped on opposite sides, so the two halves of a mirror-symmetric pattern carry the same wiring. Row by row the track order follows the letter map that turns the first row into that row, so each drain takes the near and the far track position equally often. The body net is strapped on both outer edges, and those straps are tied to a p-tap guard ring 0.4 um outside the array. Only ``bare=True`` (``--bare``) leaves the ring out, for an array that a parent cell places and taps. A bare array fails LU.2 and has an untied body on its own, so it is never signed off as a cell.
+Each row has its source and drain tracks in met2 below the diffusion and its gate tracks in met2 above the poly heads, 0.26 um wide on a 0.54 um pitch. Every terminal's met1 strap runs straight to its own track and drops a via there. Each track runs only from its first to its last via. A net with tracks in more than one row is joined by a vertical met1 strap at the side of the array. The pair of nets that the pattern's mirror exchanges (``dip`` and ``din``, ``inp`` and ``inn``) are strapped on opposite sides, so the two halves of a mirror-symmetric pattern carry the same wiring. Row by row the track order follows the letter map that turns the first row into that row, so each drain takes the near and the far track position equally often. A net that two groups share, such as a current mirror's gate on the other group's drain, keeps a track in every row that uses it. The body net is strapped on both outer edges, and those straps are tied to a p-tap guard ring 0.4 um outside the array. Only ``bare=True`` (``--bare``) leaves the ring out, for an array that a parent cell places and taps. A bare array fails LU.2 and has an untied body on its own, so it is never signed off as a cell.
 
-The ring is the array's only tap, so it must reach every diffusion within LU.2. Magic's rule grows 14.915 um from the ring's contacts, which sit 0.12 um (licon.7) inside its inner edge. The compiler refuses, with ``TechError``, an array with any diffusion more than 14.5 um inside that edge. The margin comes from a probe in ``runs/array_sizes.md``, in which Magic passed diffusion 14.75 um inside the ring and flagged it at 14.85 um.
+The ring is the array's only tap, so it must reach every diffusion within LU.2. Magic's rule grows 14.915 um from the ring's contacts, which sit 0.12 um (licon.7) inside its inner edge. The compiler refuses, with ``TechError``, an array with any source or drain region more than 14.5 um inside that edge. The channels are left out, as in Magic's rule. The margin comes from a probe in ``runs/array_sizes.md``, in which Magic passed diffusion 14.75 um inside the ring and flagged it at 14.85 um.
 
 Neighbouring gate contacts of one row can sit closer than npc.2 (0.27 um) where units share a diffusion and the gate is short, as with single 0.35 um fingers. The compiler then fills the gap between their NPC shapes, as the rule asks.
 
-The netlister writes one kit device instance a unit, dummies included, with ``nf`` and with ``ad``, ``as``, ``pd`` and ``ps`` from the drawn regions, and never uses ``m=``. The perimeters count the gate edges, as the kit's models expect (``permod = 1``) and as Magic's extraction writes them. A region between two gates has a perimeter of twice its width plus two finger widths, an end region adds its outer edge and one gate edge, and a region shared with the next unit is split in halves, each with one gate edge. Summed by net, the input pair's drains and tail agree with signoff's extracted netlist, and ``tests/test_junctions.py`` holds this within 1 %.
+The netlister writes one kit device instance a unit, dummies included, with ``nf`` and with ``ad``, ``as``, ``pd`` and ``ps`` from the drawn regions, and never uses ``m=``. The perimeters count the gate edges, as the kit's models expect (``permod = 1``) and as Magic's extraction writes them. A region between two gates has a perimeter of twice its width plus two finger widths, an end region adds its outer edge and one gate edge, and a region shared with the next unit is split in halves, each with one gate edge. Summed by net, the drains and sources of the input pair and of the size cases ``array_min_nf3`` and ``array_three`` agree with signoff's extracted netlist, and ``tests/test_junctions.py`` holds this within 1 %.
 
 The netlist's header comments name the command that wrote it, the pattern, and whether the groups share a centroid, with the centroid of each group.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table is the project's record of *Design review of the plan* (findings 1 to 13) and of *Cases from a second review of the plan* (cases 1 to 4). Each row gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
+The first table is the project's record of *Design review of the plan* (findings 1 to 13) and of *Cases from a second review of the plan* (cases 1 to 4). Each row gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
 
 The fixes built so far are the input pair's placement pattern (finding 7) and the planted centroid fault with its check (finding 6). Every other fix below is a decision for parts that are not built yet, and a row whose test or run is missing names the key that holds it in ``signoff/pending``.
 
@@ -99,3 +99,58 @@ The fixes built so far are the input pair's placement pattern (finding 7) and th
      - serious
      - Each noise cycle starts from independent random offsets on ``dip`` and ``din`` of variance kT/C, with C from the extracted node capacitance. The reset devices get no gate sources.
      - Not built. The noise bench (``review2:noise_reset_ktc``).
+
+Review of the compiler's ring, reach and junctions
+--------------------------------------------------
+
+The array command was changed to draw its p-tap ring by default, to refuse arrays that the ring cannot keep within LU.2, to merge the NPC of close gate contacts, to count gate edges in ``pd`` and ``ps``, and to move the pattern and the centroid verdict from the position record to the netlist's header. The verdict's new place departs from Phetile architecture, section "Array compiler", which has the record say whether the groups share a centroid. One fresh reviewer read commits fd3386f and 412855e against the architecture and the requirements. It drew the size cases, 20 further cells and 40 random legal patterns, ran ``signoff run --only drc,lvs`` and ``signoff extract`` on them, and probed the LU.2 reach with the refusal lifted. It did not run extraction with parasitics, simulate the new junctions in ngspice, or run ``make check-layout`` or the faults. Every cell it drew passed DRC and LVS, and every net but ``vss`` had the same junction sums as Magic's extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Ring 1
+     - A p-tap reaches about 14.8 um in Magic's LU.2 rule. Six bare input pairs placed in one ring of 36.4 by 36.6 um (1331 um2, inside the 1500 um2 area row) gave 4 LU.2 markers, so a square comparator in one outer ring fails.
+     - serious
+     - The comparator's layout must keep every source and drain within 14.5 um of a p-tap, through the input pair's own ring, the block's aspect or tap rows inside the outer ring. The guard-ring check is to require that reach as well as the closed outer ring. Signoff's DRC holds LU.2 on the comparator cell in any case.
+     - Not built (``review3:comparator_latchup``).
+   * - Ring 2
+     - ``phetile.cells.input_pair`` gives no way to draw the pair bare, so the comparator would nest the pair's ring in its own. The pair's ring costs 55 um2 (238 against 183 um2), 3.7 % of the area row.
+     - minor
+     - Whether the pair keeps its ring is decided with the comparator's layout, together with Ring 1, and its area is counted there.
+     - Not built (``review3:comparator_latchup``).
+   * - Ring 3
+     - The reach was measured from whole units, channels included, so ``ABA/BAB`` with 9 um gates (nf 1, W 28) was refused at 17.64 um although it passes Magic's LU.2.
+     - minor
+     - The reach is measured from the source and drain regions, which Magic's rule measures. The case is drawn and passes DRC and LVS (``runs/array_sizes.md``).
+     - ``test_channel_is_left_out_of_the_reach`` and ``test_reach_is_measured_on_the_drawn_sources_and_drains`` in ``tests/test_sizes.py``.
+   * - Ring 4
+     - The architecture has the position record carry the centroid verdict, which now sits in the netlist's header. ``Cell.place`` copies boxes, labels and devices but not notes, so a parent cell loses the verdict and the bare array's warning.
+     - minor
+     - The record stays a plain CSV table, which every reader takes without options, and the verdict stays in the netlist's header. A cell that places an array writes its own header notes in its own frame, because the placed array's centroids are in the array's frame.
+     - ``test_netlist_header_names_pattern_and_verdict`` in ``tests/test_array.py``. The comparator's header is not built.
+   * - Ring 5
+     - The probe records behind the 14.5 um limit were not committed, and the bare-array DRC record still named ``--ring``.
+     - minor
+     - Both were committed in f87c836, with the probe's script and results.
+     - ``runs/array_sizes.md`` and ``runs/array_dabbad_drc.md``.
+   * - Ring 6
+     - The removed ``--ring`` option was refused as "give one pattern".
+     - minor
+     - An unknown option is refused by name.
+     - ``test_removed_ring_option_is_named`` in ``tests/test_sizes.py``.
+   * - Ring 7
+     - Two tests re-ran npc.2 with KLayout's space check, which is a rule that signoff checks. The junction hand calculations held two fingers only, and the comparison with extraction the input pair only.
+     - minor
+     - The two npc tests were removed, and npc.2 is held by signoff on ``array_min_nf1`` and ``array_min_nf3``. A hand calculation of a flipped single finger was added, and the comparison with extraction covers ``array_min_nf3`` and ``array_three`` too.
+     - ``test_single_flipped_finger`` and ``test_junctions_match_the_extraction`` in ``tests/test_junctions.py``.
+   * - Ring 8
+     - With B's gate on A's drain (a current mirror), ``Array.build`` raised ``KeyError: 'da'`` because the row's letter map renamed ``da`` away. This was in the compiler before the change.
+     - minor
+     - A net that the letter map drops keeps its track in base order. The case passes DRC and LVS (``runs/array_sizes.md``).
+     - ``test_gate_on_another_groups_drain_keeps_its_track`` in ``tests/test_array.py``.

@@ -48,6 +48,15 @@ for w in (24000, 28000, 28800, 29200, 29600):
 
 Magic's reach from the inner edge therefore lies between 14.75 and 14.85 um, which agrees with its 14.915 um grown from contacts 0.12 um inside the edge. The compiler refuses anything past 14.5 um, so the 28 um case above is refused by the command.
 
+At commit eb32af0 the compiler measures the reach from the source and drain regions only, since Magic's rule leaves the channel out. A second probe script, again with the limit lifted, drew four cells and ran `signoff run --only drc,lvs` on them. All four passed DRC and LVS.
+
+| cell | drawn with | distance (um) | command |
+|---|---|---|---|
+| `reach_27800` | `DABBAD/DBAABD/DABBAD/DBAABD`, nf 8, W 27.8, L 0.35 | 14.50 | accepted |
+| `long_gate` | `ABA/BAB`, nf 1, W 28, L 9 | 13.46 | accepted (refused at 17.64 um before eb32af0, when the channel counted) |
+| `long_gate_far` | `ABA/BAB`, nf 1, W 30, L 9 | 13.46 | accepted |
+| `mirror_nets` | `DABBAD/DBAABD`, B's gate on A's drain `da`, sources on `vss` | 2.95 | accepted (a `KeyError` before eb32af0) |
+
 ## Junctions of the input pair
 
 Summed by net by `tests/test_junctions.py` at commit 412855e, from the netlist that `make` writes and from `build/extracted/input_pair.spice`, which `signoff extract signoff/double_tail_comparator.toml input_pair` writes.
