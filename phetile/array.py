@@ -21,7 +21,7 @@ VIA_REACH = R["via.1a"] // 2 + R["via.5a"]
 RING_CLEARANCE = 400
 
 # Magic's LU.2 check grows 14.915 um from the tap contacts, which sit licon.7 inside the ring,
-# so n-diffusion is kept within 14.5 um of the ring's inner edge
+# so sources and drains are kept within 14.5 um of the ring's inner edge
 LATCHUP_REACH = 14500
 
 
