@@ -14,3 +14,5 @@ Measured on commit 7762d9e, in a fresh clone beside a copy of the shared folder,
 The comparator's sign-off used more CPU than wall time (8.8 s against 5.3 s), so it ran part of its work on more than one core. At this stage it runs DRC, LVS and extraction on two small cells (`input_pair` and the compiler case `array_dabbad`) and no bench, since no bench is built. The budget of the whole gate, with benches, Monte Carlo and faults, is not measured yet and stays on the pending list as `review1:5`.
 
 At commit e4f7f44, which adds the centroid check and its planted fault, `bash .ci/run` in a fresh clone with an empty HOME took 53.6 s of wall time and 56.9 s of CPU (user + sys), timed as one with `time`, with 129 pytest tests. Its comparator sign-off reported 3 s for the `faults` check. The centroid check of `input_pair`, timed alone with `time`, took 0.6 s. The other steps were not timed alone on that run.
+
+At commit 791f6d7, which adds the compiler's eight size cases to sign-off and the junction comparison with `signoff extract`, `bash .ci/run` in a fresh clone with an empty HOME took 56.7 s of wall time and 70.6 s of CPU (user + sys), timed as one with `time`, with 180 pytest tests taking 20.8 s. Its comparator sign-off reported 7 s for DRC and 2 s each for LVS and extraction over nine cells, and 5 s for the `faults` check. The other steps were not timed alone on that run.
