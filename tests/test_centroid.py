@@ -148,12 +148,12 @@ def test_missing_record(good):
     (lambda text: text + "A9,A,0,9,30.000,0.000,1.500,0.600,2,0\n", "is not drawn"),
     (lambda text: text.replace("B1,B,", "B1,A,"), "record device B1 is group A"),
     (lambda text: text.split("\n")[0] + "\n", "lists no device"),
+    (lambda text: "# pattern DABBAD\n" + text, "lacks the columns"),
 ])
 def test_damaged_record(good, tmp_path, damage, says):
     text = Path(good + ".csv").read_text()
-    lines = [line for line in text.splitlines(keepends=True) if not line.startswith("#")]
     damaged = tmp_path / "damaged.csv"
-    damaged.write_text(damage("".join(lines)))
+    damaged.write_text(damage(text))
     failures = failures_of(good, record=str(damaged))
     assert any(says in failure for failure in failures), failures
 
@@ -168,7 +168,7 @@ def test_input_pair_passes(tmp_path):
 
     # both groups sit at the middle of columns 0 and 5 and of the two rows
     with open(tmp_path / "input_pair.csv", newline="") as handle:
-        units = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+        units = list(csv.DictReader(handle))
     x = {int(unit["column"]): float(unit["x_um"]) * 1000 for unit in units}
     y = {int(unit["row"]): float(unit["y_um"]) * 1000 for unit in units}
     for letter in "AB":
@@ -220,7 +220,7 @@ def test_planted_patch_moves_a_centroid_by_a_pitch(tmp_path):
     clean = tmp_path / "clean"
     input_pair.build().write_views(str(clean), "pytest")
     with open(clean / "input_pair.csv", newline="") as handle:
-        units = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+        units = list(csv.DictReader(handle))
     x = sorted({float(unit["x_um"]) * 1000 for unit in units})
     pitch = min(b - a for a, b in zip(x, x[1:]))
     a, b = result.centroids["A"], result.centroids["B"]

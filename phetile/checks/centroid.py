@@ -135,7 +135,7 @@ def read_record(path):
     if not os.path.isfile(path):
         raise LayoutError(f"no position record at {path}")
     with open(path, newline="") as handle:
-        lines = [line for line in handle.read().splitlines() if not line.startswith("#")]
+        lines = handle.read().splitlines()
     reader = csv.DictReader(lines)
     missing = {"device", "group", "row", "column", "x_um", "y_um"} - set(reader.fieldnames or [])
     if missing:
