@@ -9,7 +9,7 @@ from conftest import ROOT
 
 CONFIG = "signoff/double_tail_comparator.toml"
 
-# vss is left out: Magic sums the shorted dummies' regions on both terminals
+# vss is left out: Magic counts part of the shorted dummies' diffusion twice
 COMPARED = [
     ("input_pair", "build/input_pair/input_pair.gds", ["dip", "din", "tail"]),
     ("array_min_nf3", "build/cases/array_min_nf3.gds", ["da", "db", "s"]),

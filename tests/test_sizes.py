@@ -1,6 +1,7 @@
 import csv
 import shlex
 import subprocess
+import sys
 import tomllib
 
 import klayout.db as kdb
@@ -87,7 +88,7 @@ def drawn_cases(tmp_path_factory):
     for name, words in commands.items():
         words = list(words)
         words[words.index("--out") + 1] = str(folder)
-        result = subprocess.run(["python3", "-m", "phetile.array", *words], cwd=ROOT,
+        result = subprocess.run([sys.executable, "-m", "phetile.array", *words], cwd=ROOT,
                                 capture_output=True, text=True, timeout=120)
         assert result.returncode == 0, (name, result.stderr)
     return folder
@@ -101,6 +102,7 @@ def test_signoff_ports_are_the_cases_ports(drawn_cases):
 
 
 def test_cases_carry_their_ring(drawn_cases):
+    # array_dabbad is drawn with the command's defaults
     for case in size_cases():
         assert not layer_region(drawn_cases / f"{case['name']}.gds", "tap").is_empty(), case["name"]
 
@@ -212,12 +214,6 @@ def test_removed_ring_option_is_named(cli, tmp_path):
     assert result.returncode == 2
     assert "unrecognized option --ring" in result.stderr
     assert not out.exists()
-
-
-def test_default_command_draws_the_ring(cli, tmp_path):
-    result = cli("DABBAD/DBAABD", "--out", str(tmp_path), "--name", "plain")
-    assert result.returncode == 0, result.stderr
-    assert not layer_region(tmp_path / "plain.gds", "tap").is_empty()
 
 
 @pytest.mark.parametrize("nf, l", [(1, 350), (3, 600), (2, 9000)])
