@@ -7,7 +7,7 @@ PAIR_CELLS = input_pair
 
 CELL_SOURCES = $(wildcard phetile/*.py phetile/primitives/*.py phetile/cells/*.py)
 
-.PHONY: all views netlists setup check test check-layout signoff clean
+.PHONY: all views netlists setup check test check-layout signoff sizing clean
 
 all: views
 
@@ -21,10 +21,15 @@ case_arguments = $(shell awk -F'\t' -v name=$(1) '$$1 == name { \
 	if ($$5 != "-") printf " --l %s", $$5; \
 	if ($$6 != "-") printf " %s", $$6 }' $(SIZE_CASES))
 
-views: build/input_pair/input_pair.gds $(CASE_NAMES:%=build/cases/%.gds)
+views: build/input_pair/input_pair.gds build/double_tail_comparator/double_tail_comparator.spice \
+	$(CASE_NAMES:%=build/cases/%.gds)
 
 build/input_pair/input_pair.gds: $(CELL_SOURCES)
 	$(PYTHON) -m phetile.cells.input_pair build/input_pair
+
+# schematic only until the comparator is laid out
+build/double_tail_comparator/double_tail_comparator.spice: $(CELL_SOURCES)
+	$(PYTHON) -m phetile.cells.double_tail_comparator build/double_tail_comparator
 
 # drawn from the command line as a user would
 build/cases/%.gds: $(CELL_SOURCES) $(SIZE_CASES)
@@ -32,6 +37,7 @@ build/cases/%.gds: $(CELL_SOURCES) $(SIZE_CASES)
 
 netlists: views
 	cp build/input_pair/input_pair.spice netlists/input_pair.spice
+	cp build/double_tail_comparator/double_tail_comparator.spice netlists/double_tail_comparator.spice
 
 setup: build/.setup
 
@@ -53,6 +59,10 @@ signoff: views
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# the comparator sizing study, outside CI (about 20 CPU minutes)
+sizing: setup
+	$(PYTHON) -m phetile.studies.sizing report --out runs/sizing_tables.md
 
 clean:
 	rm -rf build

@@ -1,9 +1,7 @@
 Comparator testbenches
 ======================
 
-None of these testbenches is built yet, and their rows stay on the pending list until they are.
-
-The double-tail comparator is measured by four ngspice decks and one bench command in ``benches/``. Signoff runs each of them on the extracted netlist at the corners, supplies and mismatch samples that the specification names, and holds the printed figures to the specification's limits.
+The double-tail comparator is measured by four ngspice decks and one bench command in ``benches/``. Signoff runs each of them on the extracted netlist at the corners, supplies and mismatch samples that the specification names, and holds the printed figures to the specification's limits. The ``decision`` and ``energy`` decks are built. Until the comparator is laid out, signoff runs them on its schematic (``build/double_tail_comparator/double_tail_comparator.spice``) at every corner of the locked table. The ``offset``, ``yield`` and ``noise`` benches are not built, and their rows stay on the pending list.
 
 Stimulus
 --------
@@ -50,11 +48,11 @@ Benches
    * - ``decision``
      - deck
      - ``time_ns``, once for each sign
-     - One transient at +1 mV and one at -1 mV, each timed as a decision. A wrong winner, a loser crossing or no decision fails the measure and voids the run.
+     - One transient at +1 mV and one at -1 mV, each timed as a decision in the second evaluation, from 12 ns. The first evaluation is driven with the opposite sign, so the timed one starts from the other decision. A wrong winner, a loser crossing or no decision before the clock falls is echoed with the sign and ends ngspice with exit status 1, which voids the run.
    * - ``energy``
      - deck
      - ``per_comparison_fj``
-     - At 1 mV, the integral of the ``vdd`` supply current over the second full clock period, times VDD.
+     - At +1 mV, the integral of the ``vdd`` supply current over the second full clock period (12 ns to 22 ns), times VDD. The measured cycle must be decided for ``outp`` as in the decision rule, otherwise the deck exits with status 1.
    * - ``offset``
      - deck
      - ``input_mv``, ``bracket_mv``, ``vth_first_mv``, ``vth_last_mv``
@@ -67,6 +65,8 @@ Benches
      - command
      - ``input_mv``
      - An input-referred figure from transient noise (see below).
+
+Both built decks are tested with stand-in comparators wrapped around the real schematic (``tests/test_benches.py``). Swapped outputs, outputs pinned to one side, a clock held low and a copy of ``outp`` on ``outn`` each fail the decision deck for the sign they break, and the energy deck fails on an undecided cycle. A capacitor of 95 fF, charged from ``vdd`` once a period by ideal switches and loaded by the deck's own 5 fF, gives C V^2 = 144 fJ at 1.2 V, and the energy deck reads it within 2 %.
 
 Offset search
 -------------

@@ -3,7 +3,7 @@ Design review
 
 The first table is the project's record of *Design review of the plan* (findings 1 to 13) and of *Cases from a second review of the plan* (cases 1 to 4). Each row gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
 
-The fixes built so far are the input pair's placement pattern (finding 7) and the planted centroid fault with its check (finding 6). Every other fix below is a decision for parts that are not built yet, and a row whose test or run is missing names the key that holds it in ``signoff/pending``.
+The fixes built so far are the input pair's placement pattern (finding 7), the planted centroid fault with its check (finding 6), the decision rule of the built benches (case 2), and the sizing study's offset budget, junctions and wiring (findings 3, 4 and 11). Every other fix below is a decision for parts that are not built yet, and a row whose test or run is missing names the key that holds it in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -28,12 +28,12 @@ The fixes built so far are the input pair's placement pattern (finding 7) and th
      - The offset budget counted the input pair alone (4.1 mV at 6/0.6). A latch pMOS pair at 2/0.35 adds 3.7 mV at a sensitivity of 0.2 and the release pair 1.4 mV, 5.7 mV in quadrature, and a 40-sample sigma can read 1.18 times the true value.
      - serious
      - Every device is budgeted with its own mismatch coefficient and measured sensitivity. The target is a true sigma of 4.2 mV, and candidates are judged by a 40-sample Monte Carlo of the whole comparator.
-     - Not built. The sizing study's report in ``runs/`` (``unbuilt:study:sizing``).
+     - The sizing study's offset budget and its 40-sample Monte Carlo of every candidate (``runs/sizing.md``), and ``test_sensitivity_budget_against_a_direct_montecarlo`` in ``tests/test_sizing.py``. The offset bench itself is not built (``double_tail_comparator:spec:offset_sigma``).
    * - Finding 4
      - Extraction uses up the start point's margins. At ff and 125 C each fF on ``dip`` or ``din`` costs 4.8 fJ, so the 8 fJ energy margin lasts 1.7 fF, and 3 fF a node adds 0.5 ns at ss, -40 C and 1.08 V against a 0.46 ns margin.
      - serious
      - The sizing netlists carry junction areas from the drawn geometry and 2 fF of wiring on each critical node. The study's named levers are the second-stage crowbar current, the clock buffer and a dynamic-bias first stage.
-     - Not built. The sizing study (``unbuilt:study:sizing``), then the extracted rows (``double_tail_comparator:spec:energy``, ``double_tail_comparator:spec:decision_time``).
+     - The sizing study (``runs/sizing.md``) carries the drawn junctions and the input pair's extracted 6.35 fF on ``dip`` and ``din``. No candidate meets both rows, and the rows stay open (``double_tail_comparator:spec:energy``, ``double_tail_comparator:spec:decision_time``). The dynamic-bias first stage was not tried (``unbuilt:sizing:dynamic_bias``).
    * - Finding 5
      - Five corners, two supplies and 40 samples came to about 118 CPU minutes, which does not fit 60 minutes even on 2 cores, and to about 216 with a usable noise bench.
      - serious
@@ -68,7 +68,7 @@ The fixes built so far are the input pair's placement pattern (finding 7) and th
      - In a schematic, narrowing the tail switch from 4 um to 0.42 um raised the ss_cold decision time only from 2.17 ns to 3.28 ns, so a fast enough design meets 3 ns with the fault in place.
      - minor
      - The faulted figure is recorded at every corner. If it still meets 3 ns, the fault is listed as a miss with that figure. The design is not slowed to catch it.
-     - Not built. The sizing study's record and signoff's ``faults`` check (``unbuilt:study:sizing``, ``unbuilt:fault:tail_switch``).
+     - The faulted decision time of every candidate at every corner, on the schematic, in ``runs/sizing.md``. The fault itself needs the layout (``unbuilt:fault:tail_switch``).
    * - Finding 12
      - With one group of the pair at half width (0.75 um units), the offset at tt and 1.2 V is about 55 mV, so a bracket of plus and minus 50 mV never contains it.
      - minor
@@ -88,7 +88,7 @@ The fixes built so far are the input pair's placement pattern (finding 7) and th
      - At the start of evaluation the two latch nodes rise together from ground to their balance point before either wins. Output buffers that switch below that point put a pulse on both outputs, and the bench would time the loser's brief crossing as an early decision.
      - serious
      - In every bench a decision is the winner above VDD/2 with the loser below VDD/2 until reset, and a run in which the loser crosses VDD/2 fails. The output buffers must trip above the latch's balance point.
-     - Not built. Every bench's decision measure and the comparator's buffers (``review2:decision_both_outputs``).
+     - The ``decision`` and ``energy`` benches apply the rule, and ``test_decision_fails_on_a_wrong_or_missing_output`` in ``tests/test_benches.py`` drives them with both outputs rising. The buffers' trip point against the balance point is not yet shown (``review2:decision_both_outputs``).
    * - Case 3
      - A sample that never decides is undecided at the first step (0 mV), which the search takes as a tie at the bracket centre. Dead samples then report zero offset and pull sigma down.
      - serious

@@ -34,6 +34,8 @@ class Array:
     def __init__(self, pattern, device="nfet_01v8_lvt", w=1500, l=600, nf=2, nets=None,
                  body="vss", name="array", ratio=None, groups=None, bare=False, ports=None):
         self.spec = tech.device(device)
+        if self.spec["polarity"] != "n":
+            raise tech.TechError(f"{self.spec['name']}: the pMOS unit and its n-well are not drawn yet")
         self.pattern = parse(pattern, groups=groups, ratio=ratio)
         if nf < 1:
             raise tech.TechError(f"nf = {nf}, at least one finger is needed")

@@ -95,6 +95,12 @@ DEVICES = {
         "implant": "nsdm",
         "vt_layer": "lvtn",
     },
+    "pfet_01v8_lvt": {
+        "model": "sky130_fd_pr__pfet_01v8_lvt",
+        "polarity": "p",
+        "implant": "psdm",
+        "vt_layer": "lvtn",
+    },
 }
 
 

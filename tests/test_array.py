@@ -292,3 +292,8 @@ def test_gate_on_another_groups_drain_keeps_its_track():
     cell = Array("DABBAD/DBAABD", nets=nets).build()
     assert cell.ports == ["vss", "da", "db"]
     assert Counter(device.gate for device in cell.devices if device.group != "D") == {"da": 8}
+
+
+def test_pmos_array_is_refused_until_its_unit_is_drawn():
+    with pytest.raises(tech.TechError, match="pMOS unit"):
+        Array("DABABD/DBABAD", device="pfet_01v8_lvt")

@@ -34,6 +34,23 @@ def region_widths(nf, left_shared, right_shared):
     return widths
 
 
+def junctions(w, nf, left_shared=False, right_shared=False, mirrored=False):
+    """Drain and source areas (nm2) and perimeters (nm) of a unit as draw_unit draws it."""
+    finger = w // nf
+    widths = region_widths(nf, left_shared, right_shared)
+    area = {"drain": 0, "source": 0}
+    perimeter = {"drain": 0, "source": 0}
+    for index, width in enumerate(widths):
+        role = "source" if (index % 2 == 0) != mirrored else "drain"
+        area[role] += width * finger
+        # gate edges count, as in the models (permod = 1) and in Magic's extraction
+        shared = (index == 0 and left_shared) or (index == nf and right_shared)
+        end = index in (0, nf) and not shared
+        gate_edges = 1 if index in (0, nf) else 2
+        perimeter[role] += 2 * width + (finger if end else 0) + gate_edges * finger
+    return area, perimeter
+
+
 def draw_unit(cell, kind, w, l, nf, drain, gate, source, body, x, y, name,
               left_shared=False, right_shared=False, mirrored=False):
     """Draw a unit with its left diffusion edge at x and its diffusion bottom at y.
@@ -94,8 +111,6 @@ def draw_unit(cell, kind, w, l, nf, drain, gate, source, body, x, y, name,
     strap_y0 = mcon_rows[0] - R["m1.5"]
     strap_y1 = mcon_rows[-1] + R["ct.1"] + R["m1.5"]
     edge = x
-    area = {"drain": 0, "source": 0}
-    perimeter = {"drain": 0, "source": 0}
     for index, net in enumerate(nets):
         width = widths[index]
         if index == 0:
@@ -111,16 +126,10 @@ def draw_unit(cell, kind, w, l, nf, drain, gate, source, body, x, y, name,
             cell.add("mcon", centre - half, row, centre + half, row + R["ct.1"])
         cell.add("met1", centre - STRAP // 2, strap_y0, centre + STRAP // 2, strap_y1)
         terminals.append(Terminal(net, "sd", centre, strap_y0, strap_y1))
-        role = "source" if (index % 2 == 0) != mirrored else "drain"
-        area[role] += width * finger
-        # gate edges count, as in the models (permod = 1) and in Magic's extraction
-        shared = (index == 0 and left_shared) or (index == nf and right_shared)
-        end = index in (0, nf) and not shared
-        gate_edges = 1 if index in (0, nf) else 2
-        perimeter[role] += 2 * width + (finger if end else 0) + gate_edges * finger
         edge += width + (l if index < nf else 0)
 
     centre_x = tech.snap((gates[0] + gates[-1] + l) / 2)
+    area, perimeter = junctions(w, nf, left_shared, right_shared, mirrored)
     device = Device(name=name, kind=spec["name"], w=w, l=l, nf=nf,
                     drain=drain, gate=gate, source=source, body=body,
                     x=centre_x, y=y + finger // 2, mirrored=mirrored,

@@ -1,0 +1,211 @@
+"""The double-tail latch comparator, so far as its schematic."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass, field, fields, replace
+
+from .. import tech
+from ..cell import Cell, Device
+from ..primitives.mos import junctions
+from . import input_pair
+
+NAME = "double_tail_comparator"
+PORTS = ["clk", "inp", "inn", "outp", "outn", "vdd", "vss"]
+NMOS = "nfet_01v8_lvt"
+PMOS = "pfet_01v8_lvt"
+TOPOLOGIES = ("release", "release_late", "pmos_release", "pmos_first")
+
+
+@dataclass(frozen=True)
+class Unit:
+    w: int
+    l: int = 350
+    nf: int = 1
+
+    def __post_init__(self):
+        if self.nf < 1 or self.w % self.nf or (self.w // self.nf) % tech.GRID:
+            raise tech.TechError(f"W = {self.w} nm does not split into {self.nf} fingers on the {tech.GRID} nm grid")
+        tech.check_size(self.w // self.nf, self.l)
+
+    def text(self):
+        fingers = f" x{self.nf}" if self.nf > 1 else ""
+        return f"{self.w / 1000:g}/{self.l / 1000:g}{fingers}"
+
+
+def unit(text):
+    """Parse W/L in um with an optional finger count, as '2/0.35' or '3/0.6x2'."""
+    size, mark, fingers = text.partition("x")
+    try:
+        if mark and not fingers:
+            raise ValueError(text)
+        w, l = size.split("/")
+        return Unit(tech.um(float(w)), tech.um(float(l)), int(fingers or 1))
+    except ValueError as error:
+        if isinstance(error, tech.TechError):
+            raise
+        raise tech.TechError(f"'{text}' is not a size (give W/L in um, as 2/0.35 or 3/0.6x2)") from None
+
+
+@dataclass(frozen=True)
+class Sizes:
+    """One unit a device role; a mirrored pair takes the same unit on each side.
+
+    The defaults are the sizing study's chosen point, runs/sizing.md.
+    """
+
+    pair: Unit = field(default_factory=lambda: Unit(input_pair.UNIT_W, input_pair.UNIT_L, input_pair.FINGERS))
+    tail: Unit = field(default_factory=lambda: Unit(2000))
+    reset: Unit = field(default_factory=lambda: Unit(420, 500))
+    latch_tail: Unit = field(default_factory=lambda: Unit(2000, 350, 2))
+    trigger: Unit = field(default_factory=lambda: Unit(1000))
+    latch_p: Unit = field(default_factory=lambda: Unit(2000, 350, 2))
+    latch_n: Unit = field(default_factory=lambda: Unit(420))
+    release: Unit = field(default_factory=lambda: Unit(840))
+    clock_n: Unit = field(default_factory=lambda: Unit(420))
+    clock_p: Unit = field(default_factory=lambda: Unit(840, 500))
+    driver_n: Unit = field(default_factory=lambda: Unit(420))
+    driver_p: Unit = field(default_factory=lambda: Unit(1000))
+    sense_n: Unit = field(default_factory=lambda: Unit(420))
+    sense_p: Unit = field(default_factory=lambda: Unit(1260))
+    output_n: Unit = field(default_factory=lambda: Unit(420))
+    output_p: Unit = field(default_factory=lambda: Unit(840, 500))
+
+    def changed(self, **texts):
+        return replace(self, **{name: unit(text) if isinstance(text, str) else text for name, text in texts.items()})
+
+    def table(self):
+        return {item.name: getattr(self, item.name) for item in fields(self)}
+
+
+def device(name, kind, size, drain, gate, source):
+    body = "vss" if kind == NMOS else "vdd"
+    area, perimeter = junctions(size.w, size.nf)
+    return Device(name=name, kind=kind, w=size.w, l=size.l, nf=size.nf,
+                  drain=drain, gate=gate, source=source, body=body, x=0, y=0,
+                  ad=area["drain"], as_=area["source"], pd=perimeter["drain"], ps=perimeter["source"])
+
+
+def inverter(name, n_size, p_size, output, input_):
+    return [device(name + "N", NMOS, n_size, output, input_, "vss"),
+            device(name + "P", PMOS, p_size, output, input_, "vdd")]
+
+
+def pair_devices(size, kind):
+    """The input pair's units with the junctions that the compiler draws.
+
+    A pMOS pair takes the nMOS array's geometry, because the pMOS unit is the same
+    diffusion drawn in an n-well, with its dummies on vdd.
+    """
+    units = input_pair.array(w=size.w, l=size.l, nf=size.nf).build().devices
+    if kind == NMOS:
+        return [replace(unit, x=0, y=0) for unit in units]
+    nets = {"vss": "vdd"}
+    return [replace(unit, x=0, y=0, kind=PMOS, **{role: nets.get(getattr(unit, role), getattr(unit, role))
+                                                    for role in ("drain", "gate", "source", "body")})
+            for unit in units]
+
+
+def nmos_first_stage(sizes):
+    devices = [device("T1", NMOS, sizes.tail, "tail", "clkd", "vss")]
+    devices += pair_devices(sizes.pair, NMOS)
+    devices.append(device("RP", PMOS, sizes.reset, "dip", "clkd", "vdd"))
+    devices.append(device("RN", PMOS, sizes.reset, "din", "clkd", "vdd"))
+    return devices
+
+
+def two_inverter_outputs(sizes):
+    # the first inverter trips high, so the latch rising to its balance point never switches it
+    devices = []
+    devices += inverter("SP", sizes.sense_n, sizes.sense_p, "senp", "latp")
+    devices += inverter("SN", sizes.sense_n, sizes.sense_p, "senn", "latn")
+    devices += inverter("OP", sizes.output_n, sizes.output_p, "outp", "senp")
+    devices += inverter("ON", sizes.output_n, sizes.output_p, "outn", "senn")
+    return devices
+
+
+def release(sizes, late=False):
+    devices = inverter("CK1", sizes.clock_n, sizes.clock_p, "clkb", "clk")
+    devices += inverter("CK2", sizes.driver_n, sizes.driver_p, "clkd", "clkb")
+    devices += nmos_first_stage(sizes)
+
+    # pMOS tail on while evaluating; dip and din hold the latch low until they fall
+    if late:
+        # the tail waits two more gate delays, while dip and din start to fall, to shorten the crowbar
+        devices += inverter("CK3", sizes.clock_n, sizes.clock_p, "clkl", "clkd")
+    devices.append(device("T2", PMOS, sizes.latch_tail, "tail2", "clkl" if late else "clkb", "vdd"))
+    devices.append(device("LPP", PMOS, sizes.latch_p, "latp", "latn", "tail2"))
+    devices.append(device("LPN", PMOS, sizes.latch_p, "latn", "latp", "tail2"))
+    devices.append(device("LNP", NMOS, sizes.latch_n, "latp", "latn", "vss"))
+    devices.append(device("LNN", NMOS, sizes.latch_n, "latn", "latp", "vss"))
+    devices.append(device("QP", NMOS, sizes.release, "latp", "dip", "vss"))
+    devices.append(device("QN", NMOS, sizes.release, "latn", "din", "vss"))
+    return devices + two_inverter_outputs(sizes)
+
+
+def pmos_release(sizes):
+    devices = inverter("CK1", sizes.clock_n, sizes.clock_p, "clkb", "clk")
+    devices += inverter("CK2", sizes.driver_n, sizes.driver_p, "clkd", "clkb")
+    devices += nmos_first_stage(sizes)
+
+    # pMOS triggers on dip and din feed the latch, so the second stage draws nothing until they fall
+    for side, gate, other in (("P", "dip", "latn"), ("N", "din", "latp")):
+        node, supply = "lat" + side.lower(), "sup" + side.lower()
+        devices.append(device("I" + side, PMOS, sizes.trigger, supply, gate, "vdd"))
+        devices.append(device("LP" + side, PMOS, sizes.latch_p, node, other, supply))
+        devices.append(device("LN" + side, NMOS, sizes.latch_n, node, other, "vss"))
+        devices.append(device("Q" + side, NMOS, sizes.release, node, gate, "vss"))
+    return devices + two_inverter_outputs(sizes)
+
+
+def pmos_first(sizes):
+    # three inverters, because both the pMOS tail and the nMOS resets want the inverted clock
+    devices = inverter("CK1", sizes.clock_n, sizes.clock_p, "clka", "clk")
+    devices += inverter("CK2", sizes.clock_n, sizes.clock_p, "clkd", "clka")
+    devices += inverter("CK3", sizes.driver_n, sizes.driver_p, "clkb", "clkd")
+
+    # pMOS pair, drains reset to vss, rising while evaluating
+    devices.append(device("T1", PMOS, sizes.tail, "tail", "clkb", "vdd"))
+    devices += pair_devices(sizes.pair, PMOS)
+    devices.append(device("RP", NMOS, sizes.reset, "dip", "clkb", "vss"))
+    devices.append(device("RN", NMOS, sizes.reset, "din", "clkb", "vss"))
+
+    # din rises first for a positive input and pulls latp low, so outp, its inverse, rises
+    for side, gate, other in (("P", "din", "latn"), ("N", "dip", "latp")):
+        node, supply = "lat" + side.lower(), "sup" + side.lower()
+        devices.append(device("I" + side, NMOS, sizes.trigger, supply, gate, "vss"))
+        devices.append(device("LN" + side, NMOS, sizes.latch_n, node, other, supply))
+        devices.append(device("LP" + side, PMOS, sizes.latch_p, node, other, "vdd"))
+        devices.append(device("Q" + side, PMOS, sizes.release, node, gate, "vdd"))
+
+    # one inverter a side, tripping low so the latch falling to its balance point never switches it
+    devices += inverter("OP", sizes.output_n, sizes.output_p, "outp", "latp")
+    devices += inverter("ON", sizes.output_n, sizes.output_p, "outn", "latn")
+    return devices
+
+
+BUILDERS = {"release": release, "release_late": lambda sizes: release(sizes, late=True),
+            "pmos_release": pmos_release, "pmos_first": pmos_first}
+
+
+def schematic(sizes=None, topology="release"):
+    if topology not in BUILDERS:
+        raise ValueError(f"unknown topology '{topology}' (known: {', '.join(TOPOLOGIES)})")
+    cell = Cell(NAME, ports=list(PORTS))
+    cell.devices = BUILDERS[topology](sizes or Sizes())
+    cell.notes.append(f"topology {topology}, schematic only")
+    return cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m phetile.cells.double_tail_comparator")
+    parser.add_argument("outdir")
+    args = parser.parse_args(argv)
+    os.makedirs(args.outdir, exist_ok=True)
+    path = os.path.join(args.outdir, NAME + ".spice")
+    schematic().write_spice(path, "python3 -m phetile.cells.double_tail_comparator " + args.outdir)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,811 @@
+"""Sizing study of the double-tail comparator on its schematic."""
+
+import argparse
+import math
+import os
+import random
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from .. import tech
+from ..cells import double_tail_comparator as comparator
+from ..cells.double_tail_comparator import Sizes, Unit
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "double_tail_comparator.limits.toml"
+BENCHES = ROOT / "benches"
+RUNS = Path("build") / "sizing"
+
+# wiring added to the schematic, in fF; dip and din take the extraction of the drawn input pair
+WIRING = {"dip": 6.35, "din": 6.35, "latp": 2.0, "latn": 2.0}
+FLOOR_WIRING = {"dip": 2.0, "din": 2.0, "latp": 2.0, "latn": 2.0}
+
+BRANCHES = ("clock", "first", "second", "output")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+TAIL_FAULT = Unit(420, 350, 1)
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Candidate:
+    name: str
+    topology: str
+    sizes: Sizes
+    wiring: dict = field(default_factory=lambda: dict(WIRING))
+    about: str = ""
+
+    def with_sizes(self, name, **texts):
+        return replace(self, name=name, sizes=self.sizes.changed(**texts))
+
+
+# kit and corners
+
+def corners(path=LIMITS):
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"cannot read the corner table {path}: {error}") from None
+    found = {}
+    for entry in table.get("corner", []):
+        try:
+            found[entry["name"]] = {"process": entry["process"], "temp": float(entry["temp"]),
+                                    "res": entry.get("res", "nom"), "cap": entry.get("cap", "nom")}
+        except KeyError as error:
+            raise StudyError(f"corner in {path} lacks {error}") from None
+    if not found:
+        raise StudyError(f"no corners in {path}")
+    return found
+
+
+def models():
+    return Path(tech.pdk_root()) / "libs.tech" / "combined"
+
+
+def header(corner, vdd, seed=None):
+    """Model sections for one corner, with mismatch drawn from seed when one is given."""
+    base = models()
+    lines = [f"* sizing study at {corner['process']}, {vdd} V, {corner['temp']:g} C",
+             f".param MC_MM_SWITCH={0 if seed is None else 1}",
+             ".param MC_PR_SWITCH=0", ".param corner_factor=1", ".param process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    for name in (f"continuous/parameters_fet_{corner['process']}.spice",
+                 f"continuous/parameters_res_{corner['res']}.spice",
+                 f"continuous/parameters_cap_{corner['cap']}.spice",
+                 "continuous/models_global.spice", "continuous/models_fet.spice",
+                 f"corners/{corner['process']}.spice"):
+        path = base / name
+        if not path.is_file():
+            raise StudyError(f"kit file missing: {path}")
+        lines.append(f".include {path}")
+    lines += [f".option seed={1 if seed is None else seed}", f".temp {corner['temp']:g}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def coefficients():
+    """Threshold mismatch of each device in V um, from the kit's own model parameters."""
+    text = (models() / "continuous" / "models_global.spice").read_text()
+    found = {}
+    for kind in (comparator.NMOS, comparator.PMOS):
+        match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{kind}\s*=\s*([-+\d.eE]+)", text)
+        if not match:
+            raise StudyError(f"the kit gives no threshold mismatch for {kind}")
+        found[kind] = float(match.group(1))
+    return found
+
+
+# netlists
+
+def branch(name):
+    if name.startswith("CK"):
+        return "clock"
+    if name[0] in "ABD" or name in ("T1", "RP", "RN"):
+        return "first"
+    if name[0] in "SO":
+        return "output"
+    return "second"
+
+
+QUIET = "mult=1e12"
+
+
+def netlist(candidate, sizes=None, split=False, matched=None):
+    """The candidate's subcircuit with its wiring, and optionally split supplies.
+
+    With matched, only those groups draw mismatch. The kit divides its mismatch by sqrt(mult)
+    and uses mult nowhere else, so a huge mult silences a device.
+    """
+    cell = comparator.schematic(sizes or candidate.sizes, candidate.topology)
+    lines = []
+    for line in cell.spice("the sizing study").splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            name = words[0][1:]
+            group = group_of(name)
+            if matched is not None and group not in matched:
+                words.append(QUIET)
+            if split:
+                words[1:5] = [f"vdd_{branch(name)}" if net == "vdd" else net for net in words[1:5]]
+            line = " ".join(words)
+        if line.startswith(".ends"):
+            if split:
+                lines += [f"vsupply_{part} vdd vdd_{part} 0" for part in BRANCHES]
+            lines += [f"cwire_{net} {net} vss {value:g}f" for net, value in candidate.wiring.items()]
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# ngspice
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
+
+
+def simulate(deck, folder, needs):
+    """Run one deck in its own folder and return the figures it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise StudyError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"ngspice ran past 600 s in {folder}") from None
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    found = figures(result.stdout)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lstrip().lower().startswith(("error", "pperror", "fatal"))]
+    if errors:
+        raise StudyError(f"ngspice reported '{errors[0].strip()}' in {folder}")
+    if result.returncode != 0:
+        raise StudyError(f"ngspice exited with {result.returncode} in {folder}")
+    missing = [name for name in needs if name not in found]
+    if missing:
+        raise StudyError(f"{', '.join(missing)} not printed in {folder}")
+    return found
+
+
+def bench_body(name):
+    path = BENCHES / f"{name}.sp"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise StudyError(f"cannot read the bench {path}: {error}") from None
+    return text.split("\n", 1)[1]
+
+
+SPLIT_MEASURES = """.control
+{lines}.endc
+"""
+
+
+def decision(candidate, corner, vdd, folder, vd=1e-3, sizes=None):
+    deck = (header(corner, vdd) + netlist(candidate, sizes=sizes)
+            + bench_body("decision").replace(".param vd = 1m", f".param vd = {vd:g}"))
+    return simulate(deck, folder, ["time_ns"])["time_ns"]
+
+
+def energy(candidate, corner, folder, vdd=1.2):
+    measures = "".join(f"meas tran charge_{part} integ i(v.xdut.vsupply_{part}) from = 12n to = 22n\n"
+                       for part in BRANCHES)
+    body = bench_body("energy").replace(".end\n", SPLIT_MEASURES.format(lines=measures) + ".end\n")
+    deck = header(corner, vdd) + netlist(candidate, split=True) + body
+    found = simulate(deck, folder, ["per_comparison_fj"] + [f"charge_{part}" for part in BRANCHES])
+    parts = {part: found[f"charge_{part}"][0] * vdd * 1e15 for part in BRANCHES}
+    return found["per_comparison_fj"][0], parts
+
+
+OFFSET_SEARCH = """
+xdut clk inp inn outp outn vdd 0 double_tail_comparator
+vdd vdd 0 {{vdd}}
+vclk clk 0 pulse(0 {{vdd}} 1n 50p 50p 19.95n 40n)
+vinp inp 0 dc {{vdd / 2}}
+vinn inn 0 dc {{vdd / 2}}
+cloadp outp 0 5f
+cloadn outn 0 5f
+
+.control
+{shifts}let half = {vdd} / 2
+let low = -{bracket}
+let high = {bracket}
+let step = 0
+let ties = 0
+let wrong = 0
+while step lt {steps}
+  if step eq 0
+    let input = high
+  else
+    if step eq 1
+      let input = low
+    else
+      let input = (low + high) / 2
+    end
+  end
+  let plus = half + input / 2
+  let minus = half - input / 2
+  alter vinp dc = $&plus
+  alter vinn dc = $&minus
+  tran 20p 21n
+  meas tran p find v(outp) at = 20.9n
+  meas tran n find v(outn) at = 20.9n
+  let positive = (p gt half) and (n lt half)
+  let negative = (n gt half) and (p lt half)
+  if step eq 0
+    if positive eq 0
+      let wrong = 1
+    end
+  else
+    if step eq 1
+      if negative eq 0
+        let wrong = 1
+      end
+    else
+      if positive
+        let high = input
+      else
+        if negative
+          let low = input
+        else
+          let ties = ties + 1
+          break
+        end
+      end
+    end
+  end
+  let step = step + 1
+end
+if wrong
+  echo "offset search: a bracket end was decided wrongly or not at all"
+  quit 1
+end
+let input_mv = (low + high) / 2 * 1000
+let bracket_mv = (high - low) * 1000
+print input_mv
+print bracket_mv
+print ties
+.endc
+.end
+"""
+
+
+def threshold_shifts(candidate, shifts):
+    """Control lines that add shifts (V) to the kit's own delvto of every device of a group.
+
+    The kit draws its mismatch as a delvto term, so a shift there is what a mismatch sample moves.
+    """
+    cell = comparator.schematic(candidate.sizes, candidate.topology)
+    lines = []
+    for group, shift in shifts.items():
+        members = [device for device in cell.devices if group_of(device.name) == group]
+        if not members:
+            raise StudyError(f"no device {group} in {candidate.name}")
+        for device in members:
+            model = tech.device(device.kind)["model"]
+            parameter = f"@m.xdut.x{device.name.lower()}.m{model}[delvto]"
+            lines.append(f"let shifted = {parameter} + ({shift:g})\nalter {parameter} = $&shifted\n")
+    return "".join(lines)
+
+
+def offset(candidate, corner, vdd, folder, seed=None, shifts=None, bracket=0.2, steps=14, matched=None):
+    """Input offset in mV from a bisection, one ngspice run; seed draws the kit's mismatch."""
+    deck = (header(corner, vdd, seed) + netlist(candidate, matched=matched)
+            + OFFSET_SEARCH.format(vdd=vdd, bracket=bracket, steps=steps,
+                                   shifts=threshold_shifts(candidate, shifts or {})))
+    found = simulate(deck, folder, ["input_mv", "bracket_mv", "ties"])
+    return found["input_mv"][0], found["bracket_mv"][0], int(found["ties"][0])
+
+
+# offset budget
+
+MIRROR = {}
+for left, right in (("dip", "din"), ("inp", "inn"), ("latp", "latn"), ("outp", "outn"),
+                    ("senp", "senn"), ("supp", "supn")):
+    MIRROR[left], MIRROR[right] = right, left
+
+
+def group_of(name):
+    return name.rstrip("0123456789") if name[0] in "AB" else name
+
+
+def matched_groups(candidate):
+    """Device groups of the schematic, with each group paired to its mirror image by its nets.
+
+    A group is a pair group of the input array (A, B) or one named device; dummies are left out.
+    """
+    cell = comparator.schematic(candidate.sizes, candidate.topology)
+    groups, shapes = {}, {}
+    for device in cell.devices:
+        if device.name.startswith("D"):
+            continue
+        group = group_of(device.name)
+        entry = groups.setdefault(group, {"kind": device.kind, "area": 0.0, "units": 0})
+        entry["area"] += device.w * device.l * 1e-6
+        entry["units"] += 1
+        shapes[group] = (device.kind, device.w, device.l, device.nf, device.drain, device.gate, device.source)
+    images = {}
+    for group, shape in shapes.items():
+        mirrored = shape[:4] + tuple(MIRROR.get(net, net) for net in shape[4:])
+        matches = [other for other, candidate_shape in shapes.items() if candidate_shape == mirrored]
+        images[group] = matches[0] if matches else group
+    pairs = {}
+    for group in sorted(groups):
+        key = min(group, images[group])
+        members = pairs.setdefault(key, [])
+        if group not in members:
+            members.append(group)
+    return groups, pairs
+
+
+def sensitivity_jobs(candidate, corner, vdd, shift=0.01):
+    groups, pairs = matched_groups(candidate)
+    return [(candidate, corner, vdd, key, members[0], shift) for key, members in pairs.items()]
+
+
+def sensitivity_job(arguments):
+    candidate, corner, vdd, key, group, shift = arguments
+    folder = RUNS / candidate.name / f"sensitivity_{corner['process']}_{corner['temp']:g}_{vdd}_{key}"
+    plus, _, _ = offset(candidate, corner, vdd, folder / "plus", shifts={group: shift}, bracket=0.05, steps=16)
+    minus, _, _ = offset(candidate, corner, vdd, folder / "minus", shifts={group: -shift}, bracket=0.05, steps=16)
+    return key, group, (plus - minus) / (2 * shift * 1000)
+
+
+def budget(candidate, sensitivities):
+    """Offset sigma in mV of each group and in all, from the kit's coefficients."""
+    groups, pairs = matched_groups(candidate)
+    kit = coefficients()
+    rows = {}
+    for key, members in pairs.items():
+        entry = groups[members[0]]
+        sigma_device = kit[entry["kind"]] / math.sqrt(entry["area"]) * 1000
+        factor = math.sqrt(2) if len(members) == 2 else 1.0
+        rows[key] = {"members": members, "kind": entry["kind"], "area_um2": entry["area"],
+                     "sensitivity": sensitivities[key],
+                     "sigma_mv": abs(sensitivities[key]) * factor * sigma_device}
+    total = math.sqrt(sum(row["sigma_mv"] ** 2 for row in rows.values()))
+    return rows, total
+
+
+def parallel(function, jobs, workers=None):
+    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    with ProcessPoolExecutor(workers) as pool:
+        return list(pool.map(function, jobs))
+
+
+def offset_budget(candidate, corner, vdd, workers=None):
+    results = parallel(sensitivity_job, sensitivity_jobs(candidate, corner, vdd), workers)
+    return budget(candidate, {key: value for key, _, value in results})
+
+
+def montecarlo_job(arguments):
+    candidate, corner, vdd, seed, matched = arguments
+    part = "all" if matched is None else "_".join(sorted(matched))
+    folder = RUNS / candidate.name / f"montecarlo_{corner['process']}_{corner['temp']:g}_{vdd}_{part}" / f"seed_{seed}"
+    return offset(candidate, corner, vdd, folder, seed=seed, matched=matched)
+
+
+def montecarlo(candidate, corner, vdd, samples=40, first_seed=1, workers=None, matched=None):
+    jobs = [(candidate, corner, vdd, seed, matched) for seed in range(first_seed, first_seed + samples)]
+    results = parallel(montecarlo_job, jobs, workers)
+    values = [value for value, _, ties in results]
+    return {"mean_mv": statistics.fmean(values), "sigma_mv": statistics.stdev(values),
+            "ties": sum(ties for _, _, ties in results), "values": values}
+
+
+# judging a candidate
+
+DECISION_VDD = 1.08
+YIELD_VDD = 1.0
+
+
+def corner_job(arguments):
+    candidate, name, corner, what = arguments
+    folder = RUNS / candidate.name / f"{what}_{name}"
+    try:
+        if what == "decision":
+            return name, what, max(decision(candidate, corner, DECISION_VDD, folder))
+        if what == "yield":
+            return name, what, max(decision(candidate, corner, YIELD_VDD, folder, vd=20e-3))
+        if what == "tail_fault":
+            sizes = replace(candidate.sizes, tail=TAIL_FAULT)
+            return name, what, max(decision(candidate, corner, DECISION_VDD, folder, sizes=sizes))
+        total, parts = energy(candidate, corner, folder)
+        return name, what, (total, parts)
+    except StudyError as error:
+        return name, what, error
+
+
+def judge(candidates, kinds=("decision", "energy", "yield"), workers=None):
+    table = corners()
+    jobs = []
+    for candidate in candidates:
+        for name, corner in table.items():
+            for what in kinds:
+                if what == "yield" and corner["process"] != "ss":
+                    continue
+                jobs.append((candidate, name, corner, what))
+    results = parallel(corner_job, jobs, workers)
+    found = {}
+    for (candidate, *_), (name, what, value) in zip(jobs, results):
+        found.setdefault(candidate.name, {}).setdefault(what, {})[name] = value
+    return found
+
+
+def worst(values):
+    """The largest figure and its corner; a failed run is the worst of all."""
+    failed = [name for name, value in values.items() if isinstance(value, Exception)]
+    if failed:
+        return None, failed[0]
+    name = max(values, key=lambda key: values[key] if not isinstance(values[key], tuple) else values[key][0])
+    value = values[name]
+    return (value[0] if isinstance(value, tuple) else value), name
+
+
+# search
+
+def pair_sigma(candidate):
+    """Pelgrom sigma in mV of the input pair alone, for a first screen."""
+    groups, _ = matched_groups(candidate)
+    entry = groups["A"]
+    return math.sqrt(2) * coefficients()[entry["kind"]] / math.sqrt(entry["area"]) * 1000
+
+
+def screen_job(arguments):
+    candidate, table, decision_corners = arguments
+    folder = RUNS / "search" / candidate.name
+    try:
+        slow = max(max(decision(candidate, table[name], DECISION_VDD, folder / f"decision_{name}"))
+                   for name in decision_corners)
+        spent, parts = energy(candidate, table["ff_hot"], folder / "energy")
+    except StudyError as error:
+        return candidate, None, None, str(error)
+    return candidate, slow, spent, parts
+
+
+def screen(candidates, workers=None, decision_corners=("ss_cold",)):
+    """The slowest decision over some corners, and the energy at ff_hot, where it is highest."""
+    table = corners()
+    return parallel(screen_job, [(candidate, table, decision_corners) for candidate in candidates], workers)
+
+
+def draw(base, levers, generator, name):
+    """A candidate with every lever drawn from its list of sizes."""
+    choice = {lever: generator.choice(options) for lever, options in levers.items()}
+    return base.with_sizes(name, **choice)
+
+
+def search(base, levers, count, seed, workers=None, decision_corners=("ss_cold",)):
+    generator = random.Random(seed)
+    candidates = [draw(base, levers, generator, f"{base.name}_s{seed}_{index}") for index in range(count)]
+    return screen(candidates, workers, decision_corners)
+
+
+LEAN = dict(reset="0.42/0.5", clock_p="0.84/0.5", driver_n="0.42/0.35", driver_p="1/0.35", tail="1/0.35",
+            latch_tail="1/0.35", trigger="0.84/0.35", latch_p="0.84/0.5", latch_n="0.42/0.35", release="0.42/0.35",
+            sense_n="0.42/0.35", sense_p="0.84/0.5", output_n="0.42/0.35", output_p="0.84/0.5")
+
+LEVERS = {
+    "release_late": {
+        "pair": ["1.5/0.6x2", "2/0.6x2", "1.5/0.8x2", "2/0.8x2"],
+        "tail": ["1/0.35", "2/0.35", "4/0.35x2"],
+        "reset": ["0.42/0.35", "0.42/0.5"],
+        "latch_tail": ["0.42/0.35", "1/0.35", "2/0.35x2"],
+        "latch_p": ["0.84/0.35", "2/0.35x2", "1.5/0.5"],
+        "latch_n": ["0.42/0.35", "0.84/0.35"],
+        "release": ["0.42/0.35", "0.42/0.5"],
+        "clock_n": ["0.42/0.35", "0.42/0.5", "0.42/1"],
+        "clock_p": ["0.84/0.5", "0.84/0.35", "0.42/0.5"],
+        "driver_p": ["1/0.35", "2/0.35x2"],
+        "sense_p": ["0.84/0.5", "1.26/0.35", "0.84/0.35"],
+        "output_p": ["0.84/0.5", "0.84/0.35"],
+    },
+    "release": {
+        "pair": ["1.5/0.6x2", "2/0.6x2", "3/0.6x2", "1.5/1x2", "3/0.5x2"],
+        "tail": ["1/0.35", "2/0.35", "4/0.35x2"],
+        "reset": ["0.42/0.35", "0.42/0.5", "0.84/0.5"],
+        "latch_tail": ["0.42/0.35", "1/0.35", "2/0.35x2", "1/0.5"],
+        "latch_p": ["0.84/0.35", "0.84/0.5", "2/0.35x2", "1.5/0.5"],
+        "latch_n": ["0.42/0.35", "0.84/0.35"],
+        "release": ["0.42/0.35", "0.84/0.35", "0.42/0.5"],
+        "clock_p": ["0.84/0.5", "0.84/0.35"],
+        "driver_p": ["1/0.35", "2/0.35x2", "1/0.5"],
+        "sense_p": ["0.84/0.5", "1.26/0.35", "0.84/0.35"],
+        "output_p": ["0.84/0.5", "0.84/0.35"],
+    },
+    "pmos_release": {
+        "pair": ["1.5/0.6x2", "2/0.6x2", "3/0.6x2", "1.5/1x2", "3/0.5x2"],
+        "tail": ["1/0.35", "2/0.35", "4/0.35x2"],
+        "reset": ["0.42/0.35", "0.42/0.5", "0.84/0.5"],
+        "trigger": ["0.42/0.35", "0.84/0.35", "1.5/0.35", "0.84/0.5"],
+        "latch_p": ["0.42/0.35", "0.84/0.35", "0.84/0.5", "1.5/0.5"],
+        "latch_n": ["0.42/0.35", "0.84/0.35"],
+        "release": ["0.42/0.35", "0.42/0.5", "0.84/0.35"],
+        "clock_p": ["0.84/0.5", "0.84/0.35"],
+        "driver_p": ["1/0.35", "2/0.35x2", "1/0.5"],
+        "sense_p": ["0.84/0.5", "1.26/0.35", "0.84/0.35"],
+        "output_p": ["0.84/0.5", "0.84/0.35"],
+    },
+    "pmos_first": {
+        "pair": ["3/0.35x2", "6/0.35x4", "4/0.35x2", "6/0.5x4", "4.5/0.35x3"],
+        "tail": ["4/0.35x2", "8/0.35x4", "4/0.5x2"],
+        "reset": ["0.42/0.35", "0.84/0.35"],
+        "trigger": ["0.84/0.35", "1.5/0.35", "3/0.35x2"],
+        "latch_n": ["0.42/0.35", "0.84/0.35", "1.5/0.35"],
+        "latch_p": ["0.42/0.35", "0.42/0.5", "0.84/0.5"],
+        "release": ["0.42/0.35", "0.42/0.5"],
+        "clock_p": ["0.42/0.35", "0.84/0.35"],
+        "driver_n": ["0.42/0.35", "0.84/0.35", "1/0.35"],
+        "driver_p": ["2/0.5x2", "2/0.35x2", "1/0.35"],
+        "output_n": ["0.42/0.35", "0.84/0.35"],
+        "output_p": ["0.42/0.35", "0.84/0.35"],
+    },
+}
+
+
+def lean(topology):
+    return Candidate(f"lean_{topology}", topology, Sizes().changed(**LEAN))
+
+
+def score(slow, spent):
+    """The larger of the two screened figures over its limit; a failed run scores worst."""
+    if slow is None or spent is None:
+        return math.inf
+    return max(slow / 3.0, spent / 150.0)
+
+
+# named candidates of the report
+
+START = Candidate("start", "release", Sizes().changed(
+    tail="4/0.35x2", reset="1/0.35", latch_tail="2/0.35x2", latch_p="2/0.35x2", latch_n="1/0.35", release="1/0.35",
+    clock_n="0.42/0.35", clock_p="0.84/0.35", driver_n="1/0.35", driver_p="2/0.35x2", sense_n="0.42/0.35",
+    sense_p="1.26/0.35", output_n="0.42/0.35", output_p="0.84/0.35"),
+    about="the plan's start point, pair 6/0.6 a side")
+
+
+def _candidates():
+    release = lean("release")
+    found = [
+        START,
+        replace(release, name="lean", about="pMOS of 0.5 um where they sit off, to cut leakage at ff_hot"),
+        release.with_sizes("fast", pair="3/0.6x2", tail="2/0.35", reset="0.84/0.5", latch_tail="1/0.35",
+                           latch_p="2/0.35x2", latch_n="0.84/0.35", release="0.42/0.5", clock_p="0.84/0.35",
+                           driver_p="1/0.35", sense_p="0.84/0.5", output_p="0.84/0.5"),
+        release.with_sizes("frugal", pair="1.5/0.6x2", tail="1/0.35", reset="0.42/0.5", latch_tail="0.42/0.35",
+                           latch_p="2/0.35x2", latch_n="0.42/0.35", release="0.42/0.5", clock_p="0.84/0.5",
+                           driver_p="1/0.35", sense_p="0.84/0.5", output_p="0.84/0.5"),
+        release.with_sizes("balanced", pair="1.5/0.6x2", tail="2/0.35", reset="0.42/0.5", latch_tail="1/0.35",
+                           latch_p="2/0.35x2", latch_n="0.42/0.35", release="0.42/0.5", clock_p="0.84/0.35",
+                           driver_p="2/0.35x2", sense_p="0.84/0.35", output_p="0.84/0.5"),
+        lean("release_late").with_sizes("late_tail", pair="1.5/0.8x2", tail="2/0.35", reset="0.42/0.35",
+                                        latch_tail="2/0.35x2", latch_p="0.84/0.35", latch_n="0.42/0.35",
+                                        release="0.42/0.35", clock_n="0.42/1", clock_p="0.42/0.5", driver_p="1/0.35",
+                                        sense_p="0.84/0.5", output_p="0.84/0.5"),
+        lean("pmos_release").with_sizes("pmos_trigger", pair="2/0.6x2", tail="4/0.35x2", reset="0.42/0.5",
+                                        trigger="0.84/0.35", latch_p="0.84/0.35", latch_n="0.42/0.35",
+                                        release="0.42/0.5", clock_p="0.84/0.35", driver_p="1/0.35",
+                                        sense_p="0.84/0.35", output_p="0.84/0.5"),
+        lean("pmos_first").with_sizes("pmos_pair", pair="3/0.35x2", tail="4/0.35x2", reset="0.42/0.35",
+                                      trigger="1.5/0.35", latch_p="0.42/0.35", latch_n="0.42/0.35",
+                                      release="0.42/0.5", clock_p="0.42/0.35", driver_n="0.84/0.35",
+                                      driver_p="1/0.35", output_n="0.84/0.35", output_p="0.84/0.35"),
+    ]
+    found.append(START.with_sizes("chosen", reset="0.42/0.5", clock_p="0.84/0.5", driver_n="0.42/0.35",
+                                  driver_p="1/0.35", tail="2/0.35", output_p="0.84/0.5", latch_n="0.42/0.35",
+                                  release="0.84/0.35"))
+    balanced = next(candidate for candidate in found if candidate.name == "balanced")
+    found.append(replace(balanced, name="balanced_2ff", wiring=dict(FLOOR_WIRING),
+                         about="the balanced point with 2 fF on dip and din, as if their routing were short"))
+    return {candidate.name: candidate for candidate in found}
+
+
+CANDIDATES = _candidates()
+
+
+def named(names):
+    unknown = [name for name in names if name not in CANDIDATES]
+    if unknown:
+        raise StudyError(f"unknown candidate {', '.join(unknown)} (known: {', '.join(CANDIDATES)})")
+    return [CANDIDATES[name] for name in names]
+
+
+# report
+
+def cell(value, digits=2):
+    if value is None:
+        return "no value"
+    if isinstance(value, Exception):
+        return "fails"
+    if isinstance(value, tuple):
+        value = value[0]
+    return f"{value:.{digits}f}"
+
+
+def sizes_table(candidates):
+    names = [item for item in Sizes().table()]
+    lines = ["| device | " + " | ".join(c.name for c in candidates) + " |",
+             "|---|" + "---|" * len(candidates)]
+    for name in names:
+        values = []
+        for candidate in candidates:
+            values.append(getattr(candidate.sizes, name).text() if role_used(name, candidate.topology) else "-")
+        lines.append(f"| {name} | " + " | ".join(values) + " |")
+    lines.append("| topology | " + " | ".join(c.topology for c in candidates) + " |")
+    lines.append("| wiring on dip, din (fF) | " + " | ".join(f"{c.wiring['dip']:g}" for c in candidates) + " |")
+    return "\n".join(lines)
+
+
+ROLES = {
+    "release": {"pair", "tail", "reset", "latch_tail", "latch_p", "latch_n", "release", "clock_n", "clock_p",
+                "driver_n", "driver_p", "sense_n", "sense_p", "output_n", "output_p"},
+    "release_late": {"pair", "tail", "reset", "latch_tail", "latch_p", "latch_n", "release", "clock_n", "clock_p",
+                     "driver_n", "driver_p", "sense_n", "sense_p", "output_n", "output_p"},
+    "pmos_release": {"pair", "tail", "reset", "trigger", "latch_p", "latch_n", "release", "clock_n", "clock_p",
+                     "driver_n", "driver_p", "sense_n", "sense_p", "output_n", "output_p"},
+    "pmos_first": {"pair", "tail", "reset", "trigger", "latch_p", "latch_n", "release", "clock_n", "clock_p",
+                   "driver_n", "driver_p", "output_n", "output_p"},
+}
+
+
+def role_used(name, topology):
+    return name in ROLES[topology]
+
+
+def corner_table(found, candidates, what, title, digits=2):
+    names = list(corners())
+    present = [name for name in names if any(name in found[c.name].get(what, {}) for c in candidates)]
+    lines = [f"| {title} | " + " | ".join(present) + " |", "|---|" + "---|" * len(present)]
+    for candidate in candidates:
+        values = found[candidate.name].get(what, {})
+        lines.append(f"| {candidate.name} | " + " | ".join(cell(values.get(name), digits) for name in present) + " |")
+    return "\n".join(lines)
+
+
+def report(names, samples=40, out=None, workers=None, command=""):
+    candidates = named(names)
+    found = judge(candidates, kinds=("decision", "energy", "yield", "tail_fault"), workers=workers)
+    table = corners()
+    parts = [f"<!-- written by {command}; edit the generator, not this file -->", "",
+             "## Sizes (W/L in um, fingers after x)", "", sizes_table(candidates), "",
+             "## Decision time (ns), 1 mV, 1.08 V, slower sign", "",
+             corner_table(found, candidates, "decision", "candidate"), "",
+             "## Energy (fJ), 1 mV, 1.2 V", "", corner_table(found, candidates, "energy", "candidate", 1), "",
+             "## Decision time (ns) at 20 mV and 1.0 V, nominal devices", "",
+             corner_table(found, candidates, "yield", "candidate"), "",
+             "## Decision time (ns), 1 mV, 1.08 V, first-stage tail at 0.42/0.35", "",
+             corner_table(found, candidates, "tail_fault", "candidate"), "",
+             "## Energy at ff_hot by supply branch (fJ)", "",
+             "| candidate | " + " | ".join(BRANCHES) + " |", "|---|" + "---|" * len(BRANCHES)]
+    for candidate in candidates:
+        value = found[candidate.name]["energy"].get("ff_hot")
+        split = value[1] if isinstance(value, tuple) else {}
+        parts.append(f"| {candidate.name} | " + " | ".join(cell(split.get(b), 1) for b in BRANCHES) + " |")
+    parts += ["", "## Offset", "",
+              f"Budget from the sensitivity to the kit's own threshold term of each group, at tt and 1.2 V. "
+              f"Monte Carlo of {samples} samples, seeds 1 to {samples}, mismatch on every device.", "",
+              "| candidate | budget tt 1.2 V | MC sigma tt 1.2 V | MC mean tt 1.2 V | MC sigma tt 1.0 V | "
+              "MC sigma ss_cold 1.0 V | MC sigma ff_hot 1.0 V | undecided steps |",
+              "|---|---|---|---|---|---|---|---|"]
+    groups = []
+    for candidate in candidates:
+        rows, total = offset_budget(candidate, table["tt"], 1.2, workers)
+        runs = {key: montecarlo(candidate, table[corner], vdd, samples, workers=workers)
+                for key, (corner, vdd) in {"tt12": ("tt", 1.2), "tt10": ("tt", 1.0),
+                                           "ss10": ("ss_cold", 1.0), "ff10": ("ff_hot", 1.0)}.items()}
+        ties = sum(run["ties"] for run in runs.values())
+        parts.append(f"| {candidate.name} | {total:.2f} | {runs['tt12']['sigma_mv']:.2f} | {runs['tt12']['mean_mv']:.2f} | "
+                     f"{runs['tt10']['sigma_mv']:.2f} | {runs['ss10']['sigma_mv']:.2f} | {runs['ff10']['sigma_mv']:.2f} | {ties} |")
+        groups.append((candidate, rows))
+    for candidate, rows in groups:
+        parts += ["", f"Offset budget of {candidate.name} (mV, tt, 1.2 V):", "",
+                  "| group | device | area a side (um2) | sensitivity | sigma |", "|---|---|---|---|---|"]
+        for key, row in sorted(rows.items(), key=lambda item: -item[1]["sigma_mv"]):
+            parts.append(f"| {'/'.join(row['members'])} | {row['kind']} | {row['area_um2']:.2f} | "
+                         f"{row['sensitivity']:.3f} | {row['sigma_mv']:.2f} |")
+    text = "\n".join(parts) + "\n"
+    if out:
+        Path(out).write_text(text)
+    return text
+
+
+DEVICE_PROBE = """
+xn nd ng 0 0 sky130_fd_pr__nfet_01v8_lvt l={l} w={w} nf=1
+xp pd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l={l} w={w} nf=1
+vdd vdd 0 {vdd}
+vnd nd 0 {vdd}
+vng ng 0 {gate}
+vpd pd 0 0
+vpg pg 0 {pgate}
+.control
+op
+let n_ua_per_um = -i(vnd) / {w} * 1e6
+let p_ua_per_um = i(vpd) / {w} * 1e6
+print n_ua_per_um
+print p_ua_per_um
+.endc
+.end
+"""
+
+
+def device_job(arguments):
+    name, corner, vdd, l, w, state = arguments
+    gate, pgate = {"half": (vdd / 2, vdd / 2), "off": (0.0, vdd), "on": (vdd, 0.0)}[state]
+    folder = RUNS / "devices" / f"{name}_{vdd}_{l}_{w}_{state}"
+    deck = header(corner, vdd) + DEVICE_PROBE.format(l=l, w=w, vdd=vdd, gate=gate, pgate=pgate)
+    found = simulate(deck, folder, ["n_ua_per_um", "p_ua_per_um"])
+    return name, vdd, l, w, state, found["n_ua_per_um"][0], found["p_ua_per_um"][0]
+
+
+def devices(workers=None):
+    """Drain current a um of width, gate at VDD/2 and drain at VDD, and off current at ff_hot."""
+    table = corners()
+    jobs = [(name, table[name], 1.08, l, w, "half") for name in table for l in (0.35, 0.5, 0.6, 1.0) for w in (0.42, 1.5, 5.0)]
+    jobs += [("ff_hot", table["ff_hot"], 1.2, l, 1.0, state) for l in (0.35, 0.5, 0.7, 1.0) for state in ("off", "on")]
+    return parallel(device_job, jobs, workers)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m phetile.studies.sizing")
+    commands = parser.add_subparsers(dest="command", required=True)
+    search_command = commands.add_parser("search", help="draw candidates of one topology and screen them")
+    search_command.add_argument("topology", choices=comparator.TOPOLOGIES)
+    search_command.add_argument("--count", type=int, default=96)
+    search_command.add_argument("--seed", type=int, default=1)
+    search_command.add_argument("--corners", default="ss_cold", help="decision corners, comma separated")
+    search_command.add_argument("--pairs", help="input pair units to draw from, comma separated, in place of the defaults")
+    commands.add_parser("devices", help="current densities of the two devices at the study's biases")
+    report_command = commands.add_parser("report", help="judge the named candidates and write their tables")
+    report_command.add_argument("--candidates", default=",".join(CANDIDATES))
+    report_command.add_argument("--samples", type=int, default=40)
+    report_command.add_argument("--out")
+    report_command.add_argument("--workers", type=int)
+    args = parser.parse_args(argv)
+    command = "python3 -m phetile.studies.sizing " + " ".join(sys.argv[1:] if argv is None else argv)
+    try:
+        if args.command == "search":
+            decision_corners = tuple(args.corners.split(","))
+            unknown = set(decision_corners) - set(corners())
+            if unknown:
+                raise StudyError(f"unknown corner {', '.join(sorted(unknown))}")
+            levers = dict(LEVERS[args.topology])
+            if args.pairs:
+                levers["pair"] = args.pairs.split(",")
+            results = search(lean(args.topology), levers, args.count, args.seed, decision_corners=decision_corners)
+            print(f"# written by {command}")
+            print("| score | decision (ns) | energy ff_hot (fJ) | pair sigma (mV) | sizes |")
+            print("|---|---|---|---|---|")
+            for candidate, slow, spent, parts in sorted(results, key=lambda row: score(row[1], row[2])):
+                changed = ", ".join(f"{name} {getattr(candidate.sizes, name).text()}" for name in levers)
+                print(f"| {score(slow, spent):.3f} | {cell(slow)} | {cell(spent, 1)} | {pair_sigma(candidate):.2f} | {changed} |")
+        elif args.command == "devices":
+            print(f"# written by {command}")
+            print("| corner | VDD (V) | L (um) | W (um) | gate | nfet (uA/um) | pfet (uA/um) |")
+            print("|---|---|---|---|---|---|---|")
+            for name, vdd, l, w, state, n_density, p_density in devices():
+                gate = {"half": "VDD/2", "off": "off", "on": "VDD"}[state]
+                print(f"| {name} | {vdd} | {l} | {w} | {gate} | {n_density:.4g} | {p_density:.4g} |")
+        else:
+            print(report(args.candidates.split(","), args.samples, args.out, args.workers, command), end="")
+    except StudyError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

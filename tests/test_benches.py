@@ -1,0 +1,91 @@
+import shutil
+
+import pytest
+
+from phetile.cells import double_tail_comparator as comparator
+from phetile.studies import sizing
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed and is installed with the machine")
+
+PORTS = "clk inp inn outp outn vdd vss"
+
+
+def comparator_netlist():
+    return comparator.schematic().spice("the test").replace(
+        f".subckt double_tail_comparator {PORTS}", f".subckt real_comparator {PORTS}").replace(
+        ".ends double_tail_comparator", ".ends real_comparator")
+
+
+def wrapped(body):
+    """A stand-in comparator built around the real one, for forcing a wrong or missing decision."""
+    return comparator_netlist() + f".subckt double_tail_comparator {PORTS}\n{body}\n.ends double_tail_comparator\n"
+
+
+SWAPPED = "xreal clk inp inn outn outp vdd vss real_comparator"
+ALWAYS_OUTP = "vbias forced inp 20m\nxreal clk forced inn outp outn vdd vss real_comparator"
+ALWAYS_OUTN = "vbias forced inn 20m\nxreal clk inp forced outp outn vdd vss real_comparator"
+NEVER = "xreal vss inp inn outp outn vdd vss real_comparator"
+BOTH = "xreal clk inp inn outp spare vdd vss real_comparator\necopy outn vss outp vss 1"
+
+
+def run(bench, netlist, folder, corner="tt", vdd=1.08):
+    table = sizing.corners()
+    deck = sizing.header(table[corner], vdd) + netlist + sizing.bench_body(bench)
+    return sizing.simulate(deck, folder, [])
+
+
+def failure(bench, netlist, folder):
+    with pytest.raises(sizing.StudyError) as caught:
+        run(bench, netlist, folder)
+    return (folder / "run.log").read_text()
+
+
+def test_decision_passes_on_the_comparator(tmp_path):
+    found = run("decision", comparator.schematic().spice("the test"), tmp_path)
+    assert len(found["time_ns"]) == 2
+    assert all(0.2 < value < 5 for value in found["time_ns"])
+
+
+@pytest.mark.parametrize("body, positive, negative", [
+    (SWAPPED, "losing output", "losing output"),
+    (ALWAYS_OUTP, None, "losing output"),
+    (ALWAYS_OUTN, "losing output", None),
+    (NEVER, "no output", "no output"),
+    (BOTH, "losing output", "no output"),
+], ids=["swapped", "always_outp", "always_outn", "never", "both"])
+def test_decision_fails_on_a_wrong_or_missing_output(tmp_path, body, positive, negative):
+    log = failure("decision", wrapped(body), tmp_path)
+    for sign, expected in (("1", positive), ("-1", negative)):
+        line = [text for text in log.splitlines() if text.startswith("decision:") and text.endswith(f"sign {sign}")]
+        if expected is None:
+            assert not line
+        else:
+            assert line and expected in line[0]
+
+
+def test_energy_fails_when_the_cycle_is_not_decided(tmp_path):
+    assert "not decided" in failure("energy", wrapped(NEVER), tmp_path)
+    assert "not decided" in failure("energy", wrapped(SWAPPED), tmp_path / "swapped")
+
+
+# a capacitor charged from vdd once each period by ideal switches, with its node on outp; the
+# switches never close together, since an overlap would add a crowbar to the hand figure, and
+# ron keeps the charging time well above the bench's time step
+KNOWN_LOAD = """.model closed sw vt=0.9 vh=0.01 ron=1k roff=1e12
+.model closed_low sw vt=-0.3 vh=0.01 ron=1k roff=1e12
+.subckt double_tail_comparator clk inp inn outp outn vdd vss
+scharge vdd outp clk vss closed
+sdrain outp vss vss clk closed_low
+cknown outp vss 95f
+rlow outn vss 1k
+.ends double_tail_comparator
+"""
+
+
+def test_energy_is_c_v_squared_on_a_known_load(tmp_path):
+    vdd = 1.2
+    found = run("energy", KNOWN_LOAD, tmp_path, vdd=vdd)
+
+    # the deck's own 5 fF load sits on outp beside the 95 fF capacitor
+    hand = (95e-15 + 5e-15) * vdd ** 2 * 1e15
+    assert found["per_comparison_fj"][0] == pytest.approx(hand, rel=0.02)

@@ -1,0 +1,211 @@
+import math
+import shutil
+
+import pytest
+
+from phetile import tech
+from phetile.cells import double_tail_comparator as comparator
+from phetile.cells.double_tail_comparator import Sizes, Unit, unit
+from phetile.primitives.mos import junctions
+from phetile.studies import sizing
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is installed with the machine")
+
+
+# schematic
+
+@pytest.mark.parametrize("topology", comparator.TOPOLOGIES)
+def test_schematic_ports_and_devices(topology):
+    cell = comparator.schematic(topology=topology)
+    text = cell.spice("the test")
+    assert f".subckt double_tail_comparator {' '.join(comparator.PORTS)}" in text
+    assert " m=" not in text.lower()
+    names = [device.name for device in cell.devices]
+    assert len(names) == len(set(names))
+    for device in cell.devices:
+        assert device.body == ("vss" if device.kind == comparator.NMOS else "vdd")
+
+
+def test_junctions_come_from_the_unit_geometry():
+    cell = comparator.schematic(Sizes().changed(latch_p="2/0.35x2"))
+    latch = next(device for device in cell.devices if device.name == "LPP")
+    area, perimeter = junctions(2000, 2)
+    assert (latch.ad, latch.as_, latch.pd, latch.ps) == (area["drain"], area["source"], perimeter["drain"], perimeter["source"])
+
+    # two fingers share the drain, so it is smaller than the two sources
+    assert latch.ad < latch.as_
+
+
+def test_pmos_pair_dummies_sit_on_vdd():
+    cell = comparator.schematic(topology="pmos_first")
+    dummies = [device for device in cell.devices if device.name.startswith("D")]
+    assert dummies and all({d.drain, d.gate, d.source, d.body} == {"vdd"} for d in dummies)
+    pair = [device for device in cell.devices if device.name[0] in "AB"]
+    assert {device.kind for device in pair} == {comparator.PMOS}
+
+
+def test_unknown_topology_is_refused():
+    with pytest.raises(ValueError, match="nokit"):
+        comparator.schematic(topology="nokit")
+
+
+@pytest.mark.parametrize("text, expected", [("2/0.35", Unit(2000, 350, 1)), ("3/0.6x2", Unit(3000, 600, 2))])
+def test_unit_text(text, expected):
+    assert unit(text) == expected
+    assert unit(expected.text().replace(" ", "")) == expected
+
+
+@pytest.mark.parametrize("text", ["2", "2/0.35x", "a/b", "", "0.42/0.34", "0.41/0.35", "1/0.35x3"])
+def test_bad_unit_text_fails(text):
+    with pytest.raises(tech.TechError):
+        unit(text)
+
+
+# corner table and parsing
+
+def test_corners_come_from_the_locked_table():
+    table = sizing.corners()
+    assert set(table) == {"tt", "ss_cold", "ss_hot", "ff_hot"}
+    assert table["ss_cold"] == {"process": "ss", "temp": -40.0, "res": "high", "cap": "high"}
+
+
+def test_missing_or_garbled_corner_table_fails(tmp_path):
+    with pytest.raises(sizing.StudyError, match="cannot read"):
+        sizing.corners(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\nname = ")
+    with pytest.raises(sizing.StudyError, match="cannot read"):
+        sizing.corners(garbled)
+    empty = tmp_path / "empty.toml"
+    empty.write_text('kind = "analog"\n')
+    with pytest.raises(sizing.StudyError, match="no corners"):
+        sizing.corners(empty)
+    partial = tmp_path / "partial.toml"
+    partial.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    with pytest.raises(sizing.StudyError, match="lacks"):
+        sizing.corners(partial)
+
+
+def test_figures_reads_print_and_meas_lines():
+    text = "time_ns = 2.0507800000e+00\nt_win               =  1.407578e-08\nloser_peak = 7.9e-04 at=  1.4e-08\ntime_ns = 3\n"
+    assert sizing.figures(text) == {"time_ns": [2.05078, 3.0], "t_win": [1.407578e-08], "loser_peak": [7.9e-04]}
+    assert sizing.figures("time_ns = failed\nError: no such vector\n") == {}
+
+
+@needs_ngspice
+def test_simulate_fails_on_errors_exit_codes_and_missing_figures(tmp_path):
+    base = "* test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n{body}\n.endc\n.end\n"
+    assert sizing.simulate(base.format(body="print v(a)"), tmp_path / "good", []) == {}
+    assert sizing.simulate(base.format(body="let x = 2\nprint x"), tmp_path / "good2", ["x"]) == {"x": [2.0]}
+    with pytest.raises(sizing.StudyError, match="not printed"):
+        sizing.simulate(base.format(body="let x = 2\nprint x"), tmp_path / "missing", ["time_ns"])
+    with pytest.raises(sizing.StudyError, match="exited with 1"):
+        sizing.simulate(base.format(body="quit 1"), tmp_path / "quit", [])
+    with pytest.raises(sizing.StudyError, match="reported"):
+        sizing.simulate(base.format(body="meas op nothing find v(b)\nlet y = nothing + 1\nprint y"), tmp_path / "error", [])
+
+
+# picking the worst and scoring
+
+def test_worst_picks_the_largest_in_either_order():
+    assert sizing.worst({"tt": 2.0, "ss_cold": 3.5}) == (3.5, "ss_cold")
+    assert sizing.worst({"ss_cold": 3.5, "tt": 2.0}) == (3.5, "ss_cold")
+    assert sizing.worst({"tt": (120.0, {}), "ff_hot": (151.0, {})}) == (151.0, "ff_hot")
+    assert sizing.worst({"ff_hot": (151.0, {}), "tt": (120.0, {})}) == (151.0, "ff_hot")
+
+
+def test_a_failed_corner_is_the_worst():
+    assert sizing.worst({"tt": 2.0, "ss_cold": sizing.StudyError("no decision")}) == (None, "ss_cold")
+    assert sizing.worst({"ss_cold": sizing.StudyError("no decision"), "tt": 2.0}) == (None, "ss_cold")
+
+
+def test_score_just_past_each_limit():
+    assert sizing.score(3.0, 150.0) == 1.0
+    assert sizing.score(3.03, 150.0) > 1.0
+    assert sizing.score(3.0, 151.5) > 1.0
+    assert sizing.score(2.0, 75.0) == pytest.approx(2.0 / 3.0)
+    assert sizing.score(None, 100.0) == math.inf
+    assert sizing.score(2.0, None) == math.inf
+
+
+# offset budget
+
+@pytest.mark.parametrize("topology", comparator.TOPOLOGIES)
+def test_every_mirrored_device_has_its_image(topology):
+    groups, pairs = sizing.matched_groups(sizing.Candidate("test", topology, Sizes()))
+    assert pairs["A"] == ["A", "B"]
+    singles = {key for key, members in pairs.items() if len(members) == 1}
+    assert all(key.startswith(("CK", "T")) for key in singles)
+    assert "D" not in groups
+
+
+def test_budget_by_hand():
+    candidate = sizing.CANDIDATES["start"]
+    groups, pairs = sizing.matched_groups(candidate)
+    sensitivities = {key: 0.0 for key in pairs}
+    sensitivities["A"] = 1.0
+    sensitivities["LNN"] = -0.5
+    rows, total = sizing.budget(candidate, sensitivities)
+    kit = sizing.coefficients()
+
+    # four units of 1.5 by 0.6 um on each side, and one 1 by 0.35 um latch nMOS on each
+    pair = math.sqrt(2) * kit["nfet_01v8_lvt"] / math.sqrt(4 * 1.5 * 0.6) * 1000
+    latch = 0.5 * math.sqrt(2) * kit["nfet_01v8_lvt"] / math.sqrt(1 * 0.35) * 1000
+    assert rows["A"]["sigma_mv"] == pytest.approx(pair)
+    assert rows["LNN"]["sigma_mv"] == pytest.approx(latch)
+    assert total == pytest.approx(math.hypot(pair, latch))
+
+
+def test_kit_coefficients():
+    assert sizing.coefficients() == {"nfet_01v8_lvt": pytest.approx(5.456e-3), "pfet_01v8_lvt": pytest.approx(1.089e-2)}
+
+
+def test_missing_device_shift_fails():
+    with pytest.raises(sizing.StudyError, match="no device"):
+        sizing.threshold_shifts(sizing.Candidate("test", "release", Sizes()), {"IP": 0.01})
+
+
+@needs_ngspice
+def test_sensitivity_budget_against_a_direct_montecarlo():
+    """The pair's budgeted sigma against 40 samples in which only the pair draws mismatch."""
+    candidate = sizing.Candidate("budget_check", "release", Sizes())
+    corner = sizing.corners()["tt"]
+    _, _, sensitivity = sizing.sensitivity_job((candidate, corner, 1.2, "A", "A", 0.01))
+    rows, _ = sizing.budget(candidate, {key: (sensitivity if key == "A" else 0.0)
+                                        for key in sizing.matched_groups(candidate)[1]})
+    direct = sizing.montecarlo(candidate, corner, 1.2, samples=40, matched=["A", "B"])
+
+    # 40 samples hold sigma within about 0.8 to 1.3 of the truth, so a factor of 2 cannot pass
+    assert 0.75 < direct["sigma_mv"] / rows["A"]["sigma_mv"] < 1.33
+    assert direct["ties"] == 0
+
+
+@needs_ngspice
+def test_current_density_against_a_capacitor_discharge(tmp_path):
+    """The probe's operating-point current, against the time a known capacitor takes to fall 50 mV."""
+    corner = sizing.corners()["tt"]
+    _, _, _, _, _, density, _ = sizing.device_job(("tt", corner, 1.08, 0.6, 1.5, "half"))
+    deck = sizing.header(corner, 1.08) + """
+xn drain gate 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.6 w=1.5 nf=1
+vgate gate 0 0.54
+cload drain 0 100f
+.ic v(drain)=1.08
+.control
+tran 10p 20n
+meas tran fall when v(drain)=1.03 fall=1
+let discharge_ua = 100e-15 * 0.05 / fall * 1e6
+print discharge_ua
+.endc
+.end
+"""
+    found = sizing.simulate(deck, tmp_path, ["discharge_ua"])
+    assert found["discharge_ua"][0] == pytest.approx(density * 1.5, rel=0.05)
+
+
+@needs_ngspice
+def test_energy_branches_add_up_to_the_total(tmp_path):
+    candidate = sizing.CANDIDATES["start"]
+    total, parts = sizing.energy(candidate, sizing.corners()["tt"], tmp_path)
+    assert set(parts) == set(sizing.BRANCHES)
+    assert sum(parts.values()) == pytest.approx(total, rel=0.01)
+    assert all(value > 0 for value in parts.values())

@@ -9,6 +9,7 @@ Phetile is a Python library of SKY130 layout primitives and a small array compil
 | `make` | writes every layout, netlist and position record under `build/` from source |
 | `make check` | installs the test dependencies, runs the pytest suites, `make check-layout` and `signoff run` on each configuration in `signoff/` |
 | `make check-layout` | reads the GDS of every cell with an input pair and fails unless its groups share a centroid, as the reference manual's page on layout checks states |
+| `make sizing` | runs the comparator sizing study on its schematic and writes `runs/sizing_tables.md` (about 20 CPU minutes on 8 cores, outside CI) |
 
 Both run on a fresh machine of the project's kind, which carries the sky130A PDK under `$PDK_ROOT`, KLayout, Magic, netgen and ngspice. The Python packages `klayout` and `numpy` come from PyPI, and `pytest` for the tests.
 
@@ -33,5 +34,13 @@ The pattern lists rows top first, separated by `/`. Each capital letter is one u
 | `--bare` | off | leaves out the ring, for an array placed inside a parent cell that ties the body; such a cell fails DRC (LU.2) and LVS on its own |
 
 `make` draws each size case of `tests/cases/array_sizes.tsv` with this command, and `signoff/double_tail_comparator.toml` lists every case as a cell, so each is held to DRC and LVS.
+
+## Comparator
+
+```
+python3 -m phetile.cells.double_tail_comparator build/double_tail_comparator
+```
+
+writes the comparator's schematic netlist, which `make` builds and signoff simulates until the layout is drawn. Its sizes come from the sizing study (`python3 -m phetile.studies.sizing`), whose results are in `runs/sizing.md`.
 
 The reference manual is in `doc/`.
