@@ -36,7 +36,7 @@ Every device is one kit instance with ``nf`` fingers and no ``m=``. Its ``ad``, 
 Sizes
 -----
 
-``Sizes`` holds one unit a device role, and a mirrored pair takes the same unit on both sides. A unit is written W/L in um, with the finger count after ``x`` (``2/0.35x2``), and ``Sizes.changed`` takes that text. The defaults are the sizing study's chosen point (``runs/sizing.md``).
+``Sizes`` holds one unit a device role, and a mirrored pair takes the same unit on both sides. A unit is written W/L in um, with the finger count after ``x`` (``2/0.35x2``), and ``Sizes.changed`` takes that text. The defaults are the sizing study's chosen point, ``chosen`` in ``runs/sizing.md``, which misses the decision time at ss_cold, the energy row and the yield row on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -47,37 +47,37 @@ Sizes
      - Default (W/L um, fingers)
    * - ``pair``
      - ``A1`` to ``A4``, ``B1`` to ``B4``, dummies ``D1`` to ``D4``
-     - SIZE_pair
+     - 1.5/0.6 x2
    * - ``tail``
      - ``T1``
-     - SIZE_tail
+     - 2/0.35
    * - ``reset``
      - ``RP``, ``RN``
-     - SIZE_reset
+     - 0.42/0.5
    * - ``latch_tail``
      - ``T2``
-     - SIZE_latch_tail
+     - 2/0.35 x2
    * - ``latch_p``
      - ``LPP``, ``LPN``
-     - SIZE_latch_p
+     - 2/0.35 x2
    * - ``latch_n``
      - ``LNP``, ``LNN``
-     - SIZE_latch_n
+     - 0.42/0.35
    * - ``release``
      - ``QP``, ``QN``
-     - SIZE_release
+     - 0.84/0.35
    * - ``clock_n``, ``clock_p``
      - ``CK1N``, ``CK1P``
-     - SIZE_clock
+     - 0.42/0.35 and 0.84/0.5
    * - ``driver_n``, ``driver_p``
      - ``CK2N``, ``CK2P``
-     - SIZE_driver
+     - 0.42/0.35 and 1/0.35
    * - ``sense_n``, ``sense_p``
      - ``SPN``, ``SPP``, ``SNN``, ``SNP``
-     - SIZE_sense
+     - 0.42/0.35 and 1.26/0.35
    * - ``output_n``, ``output_p``
      - ``OPN``, ``OPP``, ``ONN``, ``ONP``
-     - SIZE_output
+     - 0.42/0.35 and 0.84/0.5
 
 Study topologies
 ----------------
@@ -96,3 +96,25 @@ Study topologies
      - No ``T2``. Each latch pMOS is fed through a pMOS trigger (``IP``, ``IN``) gated by ``dip`` or ``din``, so the second stage draws no current until they fall, and the release devices stay.
    * - ``pmos_first``
      - The complement: a pMOS pair with a pMOS tail and nMOS resets to ``vss``, so ``dip`` and ``din`` rise while evaluating. nMOS triggers gated by them pull one latch node low, pMOS release devices hold both high in reset, and one inverter a side, tripping low, drives the outputs. Three inverters make the clock phase. A positive input raises ``din`` first and pulls ``latp`` low, so ``outp`` rises.
+
+Sizing study
+------------
+
+``python3 -m phetile.studies.sizing`` judges candidates on the schematic. Each candidate is a topology, a ``Sizes`` and the wiring capacitors that the study adds to ``vss`` (6.35 fF on ``dip`` and ``din``, the extraction of the drawn input pair, and 2 fF on ``latp`` and ``latn``). The study writes its own decks from the kit's model files for each corner of the locked table, runs ngspice with one thread in a folder of its own under ``build/sizing``, and fails on any ngspice error line, a non-zero exit or a missing figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Command
+     - Result
+   * - ``search TOPOLOGY --count N --seed S [--corners LIST] [--pairs LIST]``
+     - draws N candidates from the lever lists of ``LEVERS`` with a fixed seed, and prints each with its slowest decision time over the corners (ss_cold unless given), its energy at ff_hot and the Pelgrom sigma of its pair alone, sorted by the larger of decision and energy over its limit
+   * - ``report [--candidates LIST] [--samples N] [--out FILE]``
+     - judges the named candidates of ``CANDIDATES`` at every corner (decision, energy by supply branch, 20 mV at 1.0 V, and the decision with the first-stage tail at 0.42/0.35 um), then their offset budget and a Monte Carlo of N samples at four corner and supply pairs; ``make sizing`` writes ``runs/sizing_tables.md`` with it
+   * - ``devices``
+     - drain current a um of both devices at VDD/2 on the gate at every corner, and on and off current at ff_hot
+
+Decision time and energy come from the decks in ``benches/``. The offset of one sample is found by bisection in one ngspice run, from plus and minus 200 mV in 14 evaluations of up to 20 ns, with the input sources changed by ``alter`` so the mismatch drawn at the start holds throughout. Both bracket ends must decide correctly, and a sample whose search ends undecided with a bracket wider than 1 mV is counted as unresolved and left out of the statistics.
+
+The offset budget shifts the kit's own ``delvto`` of one group by plus and minus 10 mV with ``alter`` and takes the change of offset as the group's sensitivity. Each group then adds its sensitivity times sqrt(2) times the kit's mismatch coefficient over the root of its area a side, and the groups add in quadrature. A gate source is not used, because in ``pfet_01v8_lvt`` a ``delvto`` shift moves the gate voltage at fixed current by only 0.81 of itself (0.97 in ``nfet_01v8_lvt``, at 1 uA and tt, ``test_pmos_threshold_term_is_not_a_gate_shift``). To draw mismatch on some groups only, the others get ``mult=1e12``, since the kit divides its mismatch term by the root of ``mult`` and uses ``mult`` nowhere else.

@@ -1,11 +1,7 @@
-import shutil
-
 import pytest
 
 from phetile.cells import double_tail_comparator as comparator
 from phetile.studies import sizing
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed and is installed with the machine")
 
 PORTS = "clk inp inn outp outn vdd vss"
 

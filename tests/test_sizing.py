@@ -1,5 +1,4 @@
 import math
-import shutil
 
 import pytest
 
@@ -8,8 +7,6 @@ from phetile.cells import double_tail_comparator as comparator
 from phetile.cells.double_tail_comparator import Sizes, Unit, unit
 from phetile.primitives.mos import junctions
 from phetile.studies import sizing
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is installed with the machine")
 
 
 # schematic
@@ -92,7 +89,6 @@ def test_figures_reads_print_and_meas_lines():
     assert sizing.figures("time_ns = failed\nError: no such vector\n") == {}
 
 
-@needs_ngspice
 def test_simulate_fails_on_errors_exit_codes_and_missing_figures(tmp_path):
     base = "* test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n{body}\n.endc\n.end\n"
     assert sizing.simulate(base.format(body="print v(a)"), tmp_path / "good", []) == {}
@@ -105,19 +101,7 @@ def test_simulate_fails_on_errors_exit_codes_and_missing_figures(tmp_path):
         sizing.simulate(base.format(body="meas op nothing find v(b)\nlet y = nothing + 1\nprint y"), tmp_path / "error", [])
 
 
-# picking the worst and scoring
-
-def test_worst_picks_the_largest_in_either_order():
-    assert sizing.worst({"tt": 2.0, "ss_cold": 3.5}) == (3.5, "ss_cold")
-    assert sizing.worst({"ss_cold": 3.5, "tt": 2.0}) == (3.5, "ss_cold")
-    assert sizing.worst({"tt": (120.0, {}), "ff_hot": (151.0, {})}) == (151.0, "ff_hot")
-    assert sizing.worst({"ff_hot": (151.0, {}), "tt": (120.0, {})}) == (151.0, "ff_hot")
-
-
-def test_a_failed_corner_is_the_worst():
-    assert sizing.worst({"tt": 2.0, "ss_cold": sizing.StudyError("no decision")}) == (None, "ss_cold")
-    assert sizing.worst({"ss_cold": sizing.StudyError("no decision"), "tt": 2.0}) == (None, "ss_cold")
-
+# scoring
 
 def test_score_just_past_each_limit():
     assert sizing.score(3.0, 150.0) == 1.0
@@ -165,7 +149,6 @@ def test_missing_device_shift_fails():
         sizing.threshold_shifts(sizing.Candidate("test", "release", Sizes()), {"IP": 0.01})
 
 
-@needs_ngspice
 def test_sensitivity_budget_against_a_direct_montecarlo():
     """The pair's budgeted sigma against 40 samples in which only the pair draws mismatch."""
     candidate = sizing.Candidate("budget_check", "release", Sizes())
@@ -177,10 +160,9 @@ def test_sensitivity_budget_against_a_direct_montecarlo():
 
     # 40 samples hold sigma within about 0.8 to 1.3 of the truth, so a factor of 2 cannot pass
     assert 0.75 < direct["sigma_mv"] / rows["A"]["sigma_mv"] < 1.33
-    assert direct["ties"] == 0
+    assert direct["unresolved"] == 0
 
 
-@needs_ngspice
 def test_current_density_against_a_capacitor_discharge(tmp_path):
     """The probe's operating-point current, against the time a known capacitor takes to fall 50 mV."""
     corner = sizing.corners()["tt"]
@@ -202,10 +184,93 @@ print discharge_ua
     assert found["discharge_ua"][0] == pytest.approx(density * 1.5, rel=0.05)
 
 
-@needs_ngspice
 def test_energy_branches_add_up_to_the_total(tmp_path):
     candidate = sizing.CANDIDATES["start"]
     total, parts = sizing.energy(candidate, sizing.corners()["tt"], tmp_path)
     assert set(parts) == set(sizing.BRANCHES)
     assert sum(parts.values()) == pytest.approx(total, rel=0.01)
     assert all(value > 0 for value in parts.values())
+
+
+def test_montecarlo_leaves_out_unresolved_samples(monkeypatch):
+    results = [(1.0, 0.1, 0), (3.0, 1.0, 1), (0.0, 1.01, 1), (0.0, 400.0, 1)]
+    monkeypatch.setattr(sizing, "parallel", lambda function, jobs, workers=None: results)
+    found = sizing.montecarlo(sizing.CANDIDATES["start"], {}, 1.2, samples=4)
+    assert found["values"] == [1.0, 3.0]
+    assert found["unresolved"] == 2
+    assert found["mean_mv"] == pytest.approx(2.0)
+    assert found["sigma_mv"] == pytest.approx(math.sqrt(2))
+
+
+def test_montecarlo_with_no_resolved_sample_has_no_sigma(monkeypatch):
+    monkeypatch.setattr(sizing, "parallel", lambda function, jobs, workers=None: [(0.0, 400.0, 1)] * 3)
+    found = sizing.montecarlo(sizing.CANDIDATES["start"], {}, 1.0, samples=3)
+    assert found["sigma_mv"] is None and found["unresolved"] == 3
+    assert sizing.cell(found["sigma_mv"]) == "no value"
+
+
+def test_pmos_threshold_term_is_not_a_gate_shift(tmp_path):
+    """Why the budget shifts delvto: in the kit's pMOS it moves the gate at fixed current by less than itself."""
+    deck = sizing.header(sizing.corners()["tt"], 1.2) + """
+xp gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=2
+xn drain drain 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.35 w=1 nf=1
+vdd vdd 0 1.2
+ibias gate 0 1u
+inbias vdd drain 1u
+.control
+op
+let p_before = v(gate)
+let n_before = v(drain)
+let p_shift = @m.xp.msky130_fd_pr__pfet_01v8_lvt[delvto] + 0.01
+let n_shift = @m.xn.msky130_fd_pr__nfet_01v8_lvt[delvto] + 0.01
+alter @m.xp.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&p_shift
+alter @m.xn.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&n_shift
+op
+let p_ratio = (v(gate) - op1.p_before) / 0.01
+let n_ratio = (v(drain) - op1.n_before) / 0.01
+print p_ratio
+print n_ratio
+.endc
+.end
+"""
+    found = sizing.simulate(deck, tmp_path, ["p_ratio", "n_ratio"])
+
+    # a raised delvto makes the pMOS stronger, so its gate rises towards vdd
+    assert 0.7 < found["p_ratio"][0] < 0.9
+    assert 0.95 < found["n_ratio"][0] < 1.02
+
+
+def test_netlist_carries_wiring_split_supplies_and_quiet_devices():
+    candidate = sizing.CANDIDATES["chosen"]
+    text = sizing.netlist(candidate, split=True, matched=["A", "B"])
+    assert "cwire_dip dip vss 6.35f" in text and "cwire_latn latn vss 2f" in text
+    assert all(f"vsupply_{part} vdd vdd_{part} 0" in text for part in sizing.BRANCHES)
+    devices = [line for line in text.splitlines() if line.startswith("X")]
+    assert not any(" vdd " in f" {line} " for line in devices)
+    quiet = [line.split()[0] for line in devices if line.endswith(sizing.QUIET)]
+    loud = [line.split()[0] for line in devices if not line.endswith(sizing.QUIET)]
+    assert loud and all(name[1] in "AB" for name in loud)
+    assert "XT1" in quiet and "XD1" in quiet
+
+    floor = sizing.netlist(sizing.CANDIDATES["balanced_2ff"])
+    assert "cwire_dip dip vss 2f" in floor and "vsupply" not in floor and sizing.QUIET not in floor
+
+
+def test_search_draws_every_lever_from_its_list_and_repeats_with_its_seed(monkeypatch):
+    monkeypatch.setattr(sizing, "screen", lambda candidates, workers=None, decision_corners=(): candidates)
+    levers = {"pair": ["1.5/0.6x2", "2/0.6x2"], "tail": ["1/0.35", "2/0.35", "4/0.35x2"]}
+    first = sizing.search(sizing.lean("release"), levers, 12, 3)
+    again = sizing.search(sizing.lean("release"), levers, 12, 3)
+    other = sizing.search(sizing.lean("release"), levers, 12, 4)
+    assert [c.sizes for c in first] == [c.sizes for c in again]
+    assert [c.sizes for c in first] != [c.sizes for c in other]
+    for candidate in first:
+        assert candidate.sizes.pair in {unit(text) for text in levers["pair"]}
+        assert candidate.sizes.tail in {unit(text) for text in levers["tail"]}
+        assert candidate.sizes.latch_p == sizing.lean("release").sizes.latch_p
+
+
+def test_the_cell_defaults_are_the_chosen_point():
+    chosen = sizing.CANDIDATES["chosen"]
+    assert chosen.sizes == Sizes() and chosen.topology == "release"
+    assert comparator.schematic().spice("x") == comparator.schematic(chosen.sizes, chosen.topology).spice("x")

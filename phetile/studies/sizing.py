@@ -94,7 +94,11 @@ def header(corner, vdd, seed=None):
 
 def coefficients():
     """Threshold mismatch of each device in V um, from the kit's own model parameters."""
-    text = (models() / "continuous" / "models_global.spice").read_text()
+    path = models() / "continuous" / "models_global.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise StudyError(f"cannot read the kit's mismatch parameters {path}: {error}") from None
     found = {}
     for kind in (comparator.NMOS, comparator.PMOS):
         match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{kind}\s*=\s*([-+\d.eE]+)", text)
@@ -400,12 +404,24 @@ def montecarlo_job(arguments):
     return offset(candidate, corner, vdd, folder, seed=seed, matched=matched)
 
 
+RESOLVED_MV = 1.0
+
+
 def montecarlo(candidate, corner, vdd, samples=40, first_seed=1, workers=None, matched=None):
+    """Offset statistics of a run of samples.
+
+    A sample whose search ended undecided with its bracket wider than RESOLVED_MV has no offset
+    (a comparator that never decides would read zero), so it is counted and left out.
+    """
     jobs = [(candidate, corner, vdd, seed, matched) for seed in range(first_seed, first_seed + samples)]
     results = parallel(montecarlo_job, jobs, workers)
-    values = [value for value, _, ties in results]
-    return {"mean_mv": statistics.fmean(values), "sigma_mv": statistics.stdev(values),
-            "ties": sum(ties for _, _, ties in results), "values": values}
+    values = [value for value, bracket, _ in results if bracket <= RESOLVED_MV]
+    found = {"values": values, "unresolved": samples - len(values),
+             "ties": sum(ties for _, _, ties in results), "mean_mv": None, "sigma_mv": None}
+    if len(values) >= 2:
+        found["mean_mv"] = statistics.fmean(values)
+        found["sigma_mv"] = statistics.stdev(values)
+    return found
 
 
 # judging a candidate
@@ -445,16 +461,6 @@ def judge(candidates, kinds=("decision", "energy", "yield"), workers=None):
     for (candidate, *_), (name, what, value) in zip(jobs, results):
         found.setdefault(candidate.name, {}).setdefault(what, {})[name] = value
     return found
-
-
-def worst(values):
-    """The largest figure and its corner; a failed run is the worst of all."""
-    failed = [name for name, value in values.items() if isinstance(value, Exception)]
-    if failed:
-        return None, failed[0]
-    name = max(values, key=lambda key: values[key] if not isinstance(values[key], tuple) else values[key][0])
-    value = values[name]
-    return (value[0] if isinstance(value, tuple) else value), name
 
 
 # search
@@ -604,6 +610,10 @@ def _candidates():
                                       trigger="1.5/0.35", latch_p="0.42/0.35", latch_n="0.42/0.35",
                                       release="0.42/0.5", clock_p="0.42/0.35", driver_n="0.84/0.35",
                                       driver_p="1/0.35", output_n="0.84/0.35", output_p="0.84/0.35"),
+        lean("pmos_first").with_sizes("pmos_fast", pair="4/0.35x2", tail="8/0.35x4", reset="0.42/0.35",
+                                      trigger="3/0.35x2", latch_n="0.42/0.35", latch_p="0.42/0.35",
+                                      release="0.42/0.5", clock_p="0.84/0.35", driver_n="0.84/0.35",
+                                      driver_p="2/0.35x2", output_n="0.84/0.35", output_p="0.84/0.35"),
     ]
     found.append(START.with_sizes("chosen", reset="0.42/0.5", clock_p="0.84/0.5", driver_n="0.42/0.35",
                                   driver_p="1/0.35", tail="2/0.35", output_p="0.84/0.5", latch_n="0.42/0.35",
@@ -697,19 +707,26 @@ def report(names, samples=40, out=None, workers=None, command=""):
         parts.append(f"| {candidate.name} | " + " | ".join(cell(split.get(b), 1) for b in BRANCHES) + " |")
     parts += ["", "## Offset", "",
               f"Budget from the sensitivity to the kit's own threshold term of each group, at tt and 1.2 V. "
-              f"Monte Carlo of {samples} samples, seeds 1 to {samples}, mismatch on every device.", "",
+              f"Monte Carlo of {samples} samples, seeds 1 to {samples}, mismatch on every device. A sample whose "
+              f"search ended undecided wider than {RESOLVED_MV:g} mV is unresolved and left out of mean and sigma; "
+              f"the last column counts them in the order of the Monte Carlo columns.", "",
               "| candidate | budget tt 1.2 V | MC sigma tt 1.2 V | MC mean tt 1.2 V | MC sigma tt 1.0 V | "
-              "MC sigma ss_cold 1.0 V | MC sigma ff_hot 1.0 V | undecided steps |",
+              "MC sigma ss_cold 1.0 V | MC sigma ff_hot 1.0 V | unresolved samples |",
               "|---|---|---|---|---|---|---|---|"]
     groups = []
     for candidate in candidates:
         rows, total = offset_budget(candidate, table["tt"], 1.2, workers)
-        runs = {key: montecarlo(candidate, table[corner], vdd, samples, workers=workers)
-                for key, (corner, vdd) in {"tt12": ("tt", 1.2), "tt10": ("tt", 1.0),
-                                           "ss10": ("ss_cold", 1.0), "ff10": ("ff_hot", 1.0)}.items()}
-        ties = sum(run["ties"] for run in runs.values())
-        parts.append(f"| {candidate.name} | {total:.2f} | {runs['tt12']['sigma_mv']:.2f} | {runs['tt12']['mean_mv']:.2f} | "
-                     f"{runs['tt10']['sigma_mv']:.2f} | {runs['ss10']['sigma_mv']:.2f} | {runs['ff10']['sigma_mv']:.2f} | {ties} |")
+        runs = {}
+        for key, (corner, vdd) in {"tt12": ("tt", 1.2), "tt10": ("tt", 1.0),
+                                   "ss10": ("ss_cold", 1.0), "ff10": ("ff_hot", 1.0)}.items():
+            try:
+                runs[key] = montecarlo(candidate, table[corner], vdd, samples, workers=workers)
+            except StudyError as error:
+                runs[key] = {"sigma_mv": error, "mean_mv": error, "unresolved": samples}
+        unresolved = ", ".join(f"{runs[key]['unresolved']}" for key in ("tt12", "tt10", "ss10", "ff10"))
+        parts.append(f"| {candidate.name} | {total:.2f} | {cell(runs['tt12']['sigma_mv'])} | {cell(runs['tt12']['mean_mv'])} | "
+                     f"{cell(runs['tt10']['sigma_mv'])} | {cell(runs['ss10']['sigma_mv'])} | {cell(runs['ff10']['sigma_mv'])} | "
+                     f"{unresolved} |")
         groups.append((candidate, rows))
     for candidate, rows in groups:
         parts += ["", f"Offset budget of {candidate.name} (mV, tt, 1.2 V):", "",
