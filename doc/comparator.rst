@@ -29,7 +29,7 @@ Ports
 Circuit
 -------
 
-The netlist follows the plan's topology (``release``). The clock buffer makes ``clkb`` (low while evaluating) and ``clkd`` (a copy of ``clk``). ``clkd`` drives the first-stage tail switch ``T1`` and the pMOS reset switches ``RP`` and ``RN``, which hold ``dip`` and ``din`` at VDD during reset. The input pair is the compiler's ``DABABD/DBABAD`` array with its dummies, so its junctions are those of the drawn ``input_pair`` cell. ``clkb`` turns on the second-stage pMOS tail ``T2``, which feeds the cross-coupled latch (``LPP``, ``LPN``, ``LNP``, ``LNN``) on ``latp`` and ``latn``. The release devices ``QP`` and ``QN``, gated by ``dip`` and ``din``, hold the latch nodes low until their gate falls, and the side whose drain falls first is released first. Each latch node drives two inverters in series (``SP`` then ``OP``, ``SN`` then ``ON``), and the first of them has a weak nMOS so that it trips above the latch's balance point.
+The netlist follows the topology of Phetile architecture, section "Double-tail comparator" (``release``). The clock buffer makes ``clkb`` (low while evaluating) and ``clkd`` (a copy of ``clk``). ``clkd`` drives the first-stage tail switch ``T1`` and the pMOS reset switches ``RP`` and ``RN``, which hold ``dip`` and ``din`` at VDD during reset. The input pair is the compiler's ``DABABD/DBABAD`` array with its dummies, so its junctions are those of the drawn ``input_pair`` cell. ``clkb`` turns on the second-stage pMOS tail ``T2``, which feeds the cross-coupled latch (``LPP``, ``LPN``, ``LNP``, ``LNN``) on ``latp`` and ``latn``. The release devices ``QP`` and ``QN``, gated by ``dip`` and ``din``, hold the latch nodes low until their gate falls, and the side whose drain falls first is released first. Each latch node drives two inverters in series (``SP`` then ``OP``, ``SN`` then ``ON``), and the first of them has a weak nMOS so that it trips above the latch's balance point.
 
 Every device is one kit instance with ``nf`` fingers and no ``m=``. Its ``ad``, ``as``, ``pd`` and ``ps`` come from ``phetile.primitives.mos.junctions``, the function that ``draw_unit`` uses, for an unshared unit. A pMOS device takes the same regions, because the pMOS unit is the same diffusion drawn in an n-well.
 

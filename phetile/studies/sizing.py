@@ -581,7 +581,7 @@ START = Candidate("start", "release", Sizes().changed(
     tail="4/0.35x2", reset="1/0.35", latch_tail="2/0.35x2", latch_p="2/0.35x2", latch_n="1/0.35", release="1/0.35",
     clock_n="0.42/0.35", clock_p="0.84/0.35", driver_n="1/0.35", driver_p="2/0.35x2", sense_n="0.42/0.35",
     sense_p="1.26/0.35", output_n="0.42/0.35", output_p="0.84/0.35"),
-    about="the plan's start point, pair 6/0.6 a side")
+    about="the architecture's start point, pair 6/0.6 a side")
 
 
 def _candidates():
