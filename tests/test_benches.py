@@ -22,6 +22,8 @@ ALWAYS_OUTP = "vbias forced inp 20m\nxreal clk forced inn outp outn vdd vss real
 ALWAYS_OUTN = "vbias forced inn 20m\nxreal clk inp forced outp outn vdd vss real_comparator"
 NEVER = "xreal vss inp inn outp outn vdd vss real_comparator"
 BOTH = "xreal clk inp inn outp spare vdd vss real_comparator\necopy outn vss outp vss 1"
+# the loser crosses VDD/2 but never reaches VDD, as a buffer tripping below the latch's balance point would
+PARTIAL = "xreal clk inp inn outp spare vdd vss real_comparator\nescaled outn vss outp vss 0.7"
 
 
 def run(bench, netlist, folder, corner="tt", vdd=1.08):
@@ -48,7 +50,8 @@ def test_decision_passes_on_the_comparator(tmp_path):
     (ALWAYS_OUTN, "losing output", None),
     (NEVER, "no output", "no output"),
     (BOTH, "losing output", "no output"),
-], ids=["swapped", "always_outp", "always_outn", "never", "both"])
+    (PARTIAL, "losing output", "no output"),
+], ids=["swapped", "always_outp", "always_outn", "never", "both", "partial"])
 def test_decision_fails_on_a_wrong_or_missing_output(tmp_path, body, positive, negative):
     log = failure("decision", wrapped(body), tmp_path)
     for sign, expected in (("1", positive), ("-1", negative)):
@@ -62,10 +65,11 @@ def test_decision_fails_on_a_wrong_or_missing_output(tmp_path, body, positive, n
 def test_energy_fails_when_the_cycle_is_not_decided(tmp_path):
     assert "not decided" in failure("energy", wrapped(NEVER), tmp_path)
     assert "not decided" in failure("energy", wrapped(SWAPPED), tmp_path / "swapped")
+    assert "not decided" in failure("energy", wrapped(PARTIAL), tmp_path / "partial")
 
 
-# a capacitor charged from vdd once each period by ideal switches, with its node on outp; the
-# switches never close together, since an overlap would add a crowbar to the hand figure, and
+# a capacitor charged from vdd while evaluating, with its node on outp, and one charged while in
+# reset, so a window of the wrong length misses one of them; the switches of a node never close together, since an overlap would add a crowbar to the hand figure, and
 # ron keeps the charging time well above the bench's time step
 KNOWN_LOAD = """.model closed sw vt=0.9 vh=0.01 ron=1k roff=1e12
 .model closed_low sw vt=-0.3 vh=0.01 ron=1k roff=1e12
@@ -73,6 +77,9 @@ KNOWN_LOAD = """.model closed sw vt=0.9 vh=0.01 ron=1k roff=1e12
 scharge vdd outp clk vss closed
 sdrain outp vss vss clk closed_low
 cknown outp vss 95f
+sreset vdd spare vss clk closed_low
+sempty spare vss clk vss closed
+cspare spare vss 50f
 rlow outn vss 1k
 .ends double_tail_comparator
 """
@@ -83,5 +90,5 @@ def test_energy_is_c_v_squared_on_a_known_load(tmp_path):
     found = run("energy", KNOWN_LOAD, tmp_path, vdd=vdd)
 
     # the deck's own 5 fF load sits on outp beside the 95 fF capacitor
-    hand = (95e-15 + 5e-15) * vdd ** 2 * 1e15
+    hand = (95e-15 + 5e-15 + 50e-15) * vdd ** 2 * 1e15
     assert found["per_comparison_fj"][0] == pytest.approx(hand, rel=0.02)

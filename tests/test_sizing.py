@@ -274,3 +274,28 @@ def test_the_cell_defaults_are_the_chosen_point():
     chosen = sizing.CANDIDATES["chosen"]
     assert chosen.sizes == Sizes() and chosen.topology == "release"
     assert comparator.schematic().spice("x") == comparator.schematic(chosen.sizes, chosen.topology).spice("x")
+
+
+def test_mismatch_is_drawn_only_for_a_seed():
+    corner = sizing.corners()["tt"]
+    nominal = sizing.header(corner, 1.2)
+    sample = sizing.header(corner, 1.2, seed=7)
+    assert ".param MC_MM_SWITCH=0" in nominal and ".param MC_MM_SWITCH=1" not in nominal
+    assert ".param MC_MM_SWITCH=1" in sample and ".option seed=7" in sample
+
+
+def test_the_nominal_comparator_has_no_offset(tmp_path):
+    """Mirror-symmetric devices and wiring leave no offset unless mismatch is drawn."""
+    value, bracket, _ = sizing.offset(sizing.CANDIDATES["chosen"], sizing.corners()["tt"], 1.2, tmp_path)
+    assert abs(value) < 0.2 and bracket < 0.2
+    drawn, _, _ = sizing.offset(sizing.CANDIDATES["chosen"], sizing.corners()["tt"], 1.2, tmp_path / "seed", seed=3)
+    assert abs(drawn) > 0.2
+
+
+def test_unknown_candidate_and_corner_fail_by_name(capsys):
+    with pytest.raises(sizing.StudyError, match="nokit"):
+        sizing.named(["chosen", "nokit"])
+    assert sizing.main(["report", "--candidates", "nokit"]) == 1
+    assert "unknown candidate nokit" in capsys.readouterr().err
+    assert sizing.main(["search", "release", "--count", "1", "--corners", "nokit"]) == 1
+    assert "unknown corner nokit" in capsys.readouterr().err
