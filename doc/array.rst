@@ -28,7 +28,7 @@ Primitives
      - ``primitives/wire.py``
      - straight wires, port text with a pin shape on li, met1 or met2
 
-The project's floor on device size is L = 0.35 um and W = 0.42 um a finger. A smaller size raises ``TechError`` naming the rule, and so does a device the library does not draw (the pMOS unit, n-tap and vias above met2 come with the comparator's layout).
+The project's floor on device size is L = 0.35 um and W = 0.42 um a finger. A smaller size raises ``TechError`` naming the rule, and so does a device the library does not draw. ``pfet_01v8_lvt`` is known to ``phetile.tech``, so the comparator's schematic can name it, but ``Array`` refuses it until the pMOS unit, the n-tap and vias above met2 are drawn with the comparator's layout.
 
 A MOS unit of ``nf`` fingers spans ``nf * L`` of gate plus its source and drain regions. A region between two gates is 0.28 um wide (licon.1 plus licon.11 on both sides), an end region is 0.29 um (licon.11, licon.1 and the licon.5c enclosure), and a region shared with the next unit is drawn as half of an inner one by each unit. The poly head sits 0.25 um above the diffusion, which clears licon.14 for its contact and li.3 and m1.2 against the drain contacts below.
 

@@ -27,7 +27,7 @@ The pattern lists rows top first, separated by `/`. Each capital letter is one u
 
 | option | default | meaning |
 |---|---|---|
-| `--device` | `nfet_01v8_lvt` | device of every unit |
+| `--device` | `nfet_01v8_lvt` | device of every unit; `pfet_01v8_lvt` is refused until the pMOS unit is drawn |
 | `--w` | 1.5 | unit width over all fingers, in um |
 | `--l` | 0.6 | gate length, in um (0.35 at least) |
 | `--nf` | 2 | fingers a unit |
