@@ -60,7 +60,7 @@ signoff: views
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# the comparator sizing study, outside CI (about 20 CPU minutes)
+# the comparator sizing study, outside CI (34 minutes with 6 workers when last run)
 sizing: setup
 	$(PYTHON) -m phetile.studies.sizing report --out runs/sizing_tables.md
 
