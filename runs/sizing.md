@@ -8,7 +8,7 @@ Every candidate is the netlist of `phetile.cells.double_tail_comparator.schemati
 
 Offset is judged twice. The budget takes each group's sensitivity, the input offset moved by a 10 mV shift of the kit's own threshold term (`delvto`, which is where the kit draws its mismatch), times sqrt(2) and the kit's coefficient over the root of the group's area a side (5.456 mV um for `nfet_01v8_lvt`, 10.89 mV um for `pfet_01v8_lvt`, read from the kit). The Monte Carlo draws the kit's mismatch on every device with seeds 1 to 40, and each sample's offset is found by a bisection from plus and minus 200 mV in 14 steps of one 20 ns evaluation each, in one ngspice run. A step that is undecided after 20 ns ends that sample's search. A sample whose search ended so with its bracket wider than 1 mV is unresolved, counted and left out of the mean and sigma, because a comparator that never decides would read zero. The study's search is its own and is not the offset bench that Phetile architecture, section "Benches", describes, which is not built.
 
-The full tables of every named candidate are in `runs/sizing_tables.md`, written by `make sizing` (`python3 -m phetile.studies.sizing report --workers 6 --out runs/sizing_tables.md`). The searches that found the candidates are in `runs/sizing_search_*.md`, each headed by its command, and the device figures below are in `runs/sizing_devices.md` (`python3 -m phetile.studies.sizing devices`).
+The full tables of every named candidate are in `runs/sizing_tables.md`, written by `python3 -m phetile.studies.sizing report --workers 6 --out runs/sizing_tables.md`, which `make sizing` runs with one worker a core. The searches that found the candidates are in `runs/sizing_search_*.md`, each headed by its command, and the device figures below are in `runs/sizing_devices.md` (`python3 -m phetile.studies.sizing devices`).
 
 ## Chosen point
 
