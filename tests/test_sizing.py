@@ -299,3 +299,9 @@ def test_unknown_candidate_and_corner_fail_by_name(capsys):
     assert "unknown candidate nokit" in capsys.readouterr().err
     assert sizing.main(["search", "release", "--count", "1", "--corners", "nokit"]) == 1
     assert "unknown corner nokit" in capsys.readouterr().err
+
+
+def test_roles_used_follow_the_topology():
+    assert sizing.role_used("trigger", "pmos_first") and not sizing.role_used("trigger", "release")
+    assert sizing.role_used("latch_tail", "release_late") and not sizing.role_used("latch_tail", "pmos_release")
+    assert sizing.role_used("sense_p", "release") and not sizing.role_used("sense_p", "pmos_first")

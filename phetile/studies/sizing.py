@@ -1,6 +1,7 @@
 """Sizing study of the double-tail comparator on its schematic."""
 
 import argparse
+import functools
 import math
 import os
 import random
@@ -42,7 +43,6 @@ class Candidate:
     topology: str
     sizes: Sizes
     wiring: dict = field(default_factory=lambda: dict(WIRING))
-    about: str = ""
 
     def with_sizes(self, name, **texts):
         return replace(self, name=name, sizes=self.sizes.changed(**texts))
@@ -577,18 +577,18 @@ def score(slow, spent):
 
 # named candidates of the report
 
+# the architecture's start point, pair 6/0.6 a side
 START = Candidate("start", "release", Sizes().changed(
     tail="4/0.35x2", reset="1/0.35", latch_tail="2/0.35x2", latch_p="2/0.35x2", latch_n="1/0.35", release="1/0.35",
     clock_n="0.42/0.35", clock_p="0.84/0.35", driver_n="1/0.35", driver_p="2/0.35x2", sense_n="0.42/0.35",
-    sense_p="1.26/0.35", output_n="0.42/0.35", output_p="0.84/0.35"),
-    about="the architecture's start point, pair 6/0.6 a side")
+    sense_p="1.26/0.35", output_n="0.42/0.35", output_p="0.84/0.35"))
 
 
 def _candidates():
     release = lean("release")
     found = [
         START,
-        replace(release, name="lean", about="pMOS of 0.5 um where they sit off, to cut leakage at ff_hot"),
+        replace(release, name="lean"),
         release.with_sizes("fast", pair="3/0.6x2", tail="2/0.35", reset="0.84/0.5", latch_tail="1/0.35",
                            latch_p="2/0.35x2", latch_n="0.84/0.35", release="0.42/0.5", clock_p="0.84/0.35",
                            driver_p="1/0.35", sense_p="0.84/0.5", output_p="0.84/0.5"),
@@ -619,8 +619,7 @@ def _candidates():
                                   driver_p="1/0.35", tail="2/0.35", output_p="0.84/0.5", latch_n="0.42/0.35",
                                   release="0.84/0.35"))
     balanced = next(candidate for candidate in found if candidate.name == "balanced")
-    found.append(replace(balanced, name="balanced_2ff", wiring=dict(FLOOR_WIRING),
-                         about="the balanced point with 2 fF on dip and din, as if their routing were short"))
+    found.append(replace(balanced, name="balanced_2ff", wiring=dict(FLOOR_WIRING)))
     return {candidate.name: candidate for candidate in found}
 
 
@@ -660,20 +659,12 @@ def sizes_table(candidates):
     return "\n".join(lines)
 
 
-ROLES = {
-    "release": {"pair", "tail", "reset", "latch_tail", "latch_p", "latch_n", "release", "clock_n", "clock_p",
-                "driver_n", "driver_p", "sense_n", "sense_p", "output_n", "output_p"},
-    "release_late": {"pair", "tail", "reset", "latch_tail", "latch_p", "latch_n", "release", "clock_n", "clock_p",
-                     "driver_n", "driver_p", "sense_n", "sense_p", "output_n", "output_p"},
-    "pmos_release": {"pair", "tail", "reset", "trigger", "latch_p", "latch_n", "release", "clock_n", "clock_p",
-                     "driver_n", "driver_p", "sense_n", "sense_p", "output_n", "output_p"},
-    "pmos_first": {"pair", "tail", "reset", "trigger", "latch_p", "latch_n", "release", "clock_n", "clock_p",
-                   "driver_n", "driver_p", "output_n", "output_p"},
-}
-
-
+@functools.cache
 def role_used(name, topology):
-    return name in ROLES[topology]
+    """Whether a role of Sizes sizes any device of the topology: a changed unit must change the netlist."""
+    base = comparator.schematic(Sizes(), topology).devices
+    probe = comparator.schematic(replace(Sizes(), **{name: Unit(4200, 3500)}), topology).devices
+    return base != probe
 
 
 def corner_table(found, candidates, what, title, digits=2):
