@@ -33,7 +33,7 @@ def run(bench, netlist, folder, corner="tt", vdd=1.08):
 
 
 def failure(bench, netlist, folder):
-    with pytest.raises(sizing.StudyError) as caught:
+    with pytest.raises(sizing.StudyError):
         run(bench, netlist, folder)
     return (folder / "run.log").read_text()
 
