@@ -100,7 +100,7 @@ Study topologies
 Sizing study
 ------------
 
-``python3 -m phetile.studies.sizing`` judges candidates on the schematic. Each candidate is a topology, a ``Sizes`` and the wiring capacitors that the study adds to ``vss`` (6.35 fF on ``dip`` and ``din``, the extraction of the drawn input pair, and 2 fF on ``latp`` and ``latn``). The study writes its own decks from the kit's model files for each corner of the locked table, runs ngspice with one thread in a folder of its own under ``build/sizing``, and fails on any ngspice error line, a non-zero exit or a missing figure.
+``python3 -m phetile.studies.sizing`` judges candidates on the schematic. Each candidate is a topology, a ``Sizes`` and the wiring capacitors that the study adds to ``vss`` (6.35 fF on ``dip`` and ``din``, the extraction of the drawn input pair, and 2 fF on ``latp`` and ``latn``). The study writes its own decks and runs each of them in a folder of its own under ``build/sizing``, through the ngspice layer described below.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +114,27 @@ Sizing study
      - judges the named candidates of ``CANDIDATES`` at every corner (decision, energy by supply branch, 20 mV at 1.0 V, and the decision with the first-stage tail at 0.42/0.35 um), then their offset budget and a Monte Carlo of N samples at four corner and supply pairs; ``make sizing`` writes ``runs/sizing_tables.md`` with it
    * - ``devices``
      - drain current a um of both devices at VDD/2 on the gate at every corner, and on and off current at ff_hot
+
+The studies of the comparator run ngspice through ``phetile.ngspice``. Every failure of the layer raises ``SimulationError``, which the sizing study also knows as ``StudyError``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Function
+     - Result
+   * - ``corners(path)``
+     - the corners of the locked table ``signoff/double_tail_comparator.limits.toml`` unless another is given, each with its process, temperature and resistor and capacitor corners
+   * - ``header(corner, vdd, seed=None)``
+     - the deck's title line and the kit's model sections for one corner and supply, with mismatch drawn only when a seed is given
+   * - ``coefficients()``
+     - the kit's threshold mismatch coefficient of each device, in V um
+   * - ``bench_body(name)``
+     - a deck of ``benches/`` without its title line, to follow a header and a netlist
+   * - ``simulate(deck, folder, needs)``
+     - runs the deck in batch mode with one thread in the folder, which keeps ``run.sp`` and ``run.log``, and returns every printed figure by name. The run fails on a line that starts with ``error``, ``pperror`` or ``fatal``, a non-zero exit, a figure of ``needs`` that was not printed, or a run past 600 s.
+   * - ``parallel(function, jobs, workers)``
+     - maps the function over the jobs in a pool of processes, as many as there are CPUs or jobs (whichever is fewer) unless ``workers`` is given
 
 Decision time and energy come from the decks in ``benches/``. The offset of one sample is found by bisection in one ngspice run, from plus and minus 200 mV in 14 evaluations of up to 20 ns, with the input sources changed by ``alter`` so the mismatch drawn at the start holds throughout. Both bracket ends must decide correctly, and a sample whose search ends undecided with a bracket wider than 1 mV is counted as unresolved and left out of the statistics.
 

@@ -1,7 +1,7 @@
 import pytest
 
+from phetile import ngspice
 from phetile.cells import double_tail_comparator as comparator
-from phetile.studies import sizing
 
 PORTS = "clk inp inn outp outn vdd vss"
 
@@ -27,13 +27,13 @@ PARTIAL = "xreal clk inp inn outp spare vdd vss real_comparator\nescaled outn vs
 
 
 def run(bench, netlist, folder, corner="tt", vdd=1.08):
-    table = sizing.corners()
-    deck = sizing.header(table[corner], vdd) + netlist + sizing.bench_body(bench)
-    return sizing.simulate(deck, folder, [])
+    table = ngspice.corners()
+    deck = ngspice.header(table[corner], vdd) + netlist + ngspice.bench_body(bench)
+    return ngspice.simulate(deck, folder, [])
 
 
 def failure(bench, netlist, folder):
-    with pytest.raises(sizing.StudyError):
+    with pytest.raises(ngspice.SimulationError):
         run(bench, netlist, folder)
     return (folder / "run.log").read_text()
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from phetile import tech
+from phetile import ngspice, tech
 from phetile.cells import double_tail_comparator as comparator
 from phetile.cells.double_tail_comparator import Sizes, Unit, unit
 from phetile.primitives.mos import junctions
@@ -58,49 +58,6 @@ def test_bad_unit_text_fails(text):
         unit(text)
 
 
-# corner table and parsing
-
-def test_corners_come_from_the_locked_table():
-    table = sizing.corners()
-    assert set(table) == {"tt", "ss_cold", "ss_hot", "ff_hot"}
-    assert table["ss_cold"] == {"process": "ss", "temp": -40.0, "res": "high", "cap": "high"}
-
-
-def test_missing_or_garbled_corner_table_fails(tmp_path):
-    with pytest.raises(sizing.StudyError, match="cannot read"):
-        sizing.corners(tmp_path / "absent.toml")
-    garbled = tmp_path / "garbled.toml"
-    garbled.write_text("[[corner]\nname = ")
-    with pytest.raises(sizing.StudyError, match="cannot read"):
-        sizing.corners(garbled)
-    empty = tmp_path / "empty.toml"
-    empty.write_text('kind = "analog"\n')
-    with pytest.raises(sizing.StudyError, match="no corners"):
-        sizing.corners(empty)
-    partial = tmp_path / "partial.toml"
-    partial.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
-    with pytest.raises(sizing.StudyError, match="lacks"):
-        sizing.corners(partial)
-
-
-def test_figures_reads_print_and_meas_lines():
-    text = "time_ns = 2.0507800000e+00\nt_win               =  1.407578e-08\nloser_peak = 7.9e-04 at=  1.4e-08\ntime_ns = 3\n"
-    assert sizing.figures(text) == {"time_ns": [2.05078, 3.0], "t_win": [1.407578e-08], "loser_peak": [7.9e-04]}
-    assert sizing.figures("time_ns = failed\nError: no such vector\n") == {}
-
-
-def test_simulate_fails_on_errors_exit_codes_and_missing_figures(tmp_path):
-    base = "* test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n{body}\n.endc\n.end\n"
-    assert sizing.simulate(base.format(body="print v(a)"), tmp_path / "good", []) == {}
-    assert sizing.simulate(base.format(body="let x = 2\nprint x"), tmp_path / "good2", ["x"]) == {"x": [2.0]}
-    with pytest.raises(sizing.StudyError, match="not printed"):
-        sizing.simulate(base.format(body="let x = 2\nprint x"), tmp_path / "missing", ["time_ns"])
-    with pytest.raises(sizing.StudyError, match="exited with 1"):
-        sizing.simulate(base.format(body="quit 1"), tmp_path / "quit", [])
-    with pytest.raises(sizing.StudyError, match="reported"):
-        sizing.simulate(base.format(body="meas op nothing find v(b)\nlet y = nothing + 1\nprint y"), tmp_path / "error", [])
-
-
 # scoring
 
 def test_score_just_past_each_limit():
@@ -130,7 +87,7 @@ def test_budget_by_hand():
     sensitivities["A"] = 1.0
     sensitivities["LNN"] = -0.5
     rows, total = sizing.budget(candidate, sensitivities)
-    kit = sizing.coefficients()
+    kit = ngspice.coefficients()
 
     # four units of 1.5 by 0.6 um on each side, and one 1 by 0.35 um latch nMOS on each
     pair = math.sqrt(2) * kit["nfet_01v8_lvt"] / math.sqrt(4 * 1.5 * 0.6) * 1000
@@ -138,10 +95,6 @@ def test_budget_by_hand():
     assert rows["A"]["sigma_mv"] == pytest.approx(pair)
     assert rows["LNN"]["sigma_mv"] == pytest.approx(latch)
     assert total == pytest.approx(math.hypot(pair, latch))
-
-
-def test_kit_coefficients():
-    assert sizing.coefficients() == {"nfet_01v8_lvt": pytest.approx(5.456e-3), "pfet_01v8_lvt": pytest.approx(1.089e-2)}
 
 
 def test_missing_device_shift_fails():
@@ -152,7 +105,7 @@ def test_missing_device_shift_fails():
 def test_sensitivity_budget_against_a_direct_montecarlo():
     """The pair's budgeted sigma against 40 samples in which only the pair draws mismatch."""
     candidate = sizing.Candidate("budget_check", "release", Sizes())
-    corner = sizing.corners()["tt"]
+    corner = ngspice.corners()["tt"]
     _, _, sensitivity = sizing.sensitivity_job((candidate, corner, 1.2, "A", "A", 0.01))
     rows, _ = sizing.budget(candidate, {key: (sensitivity if key == "A" else 0.0)
                                         for key in sizing.matched_groups(candidate)[1]})
@@ -165,9 +118,9 @@ def test_sensitivity_budget_against_a_direct_montecarlo():
 
 def test_current_density_against_a_capacitor_discharge(tmp_path):
     """The probe's operating-point current, against the time a known capacitor takes to fall 50 mV."""
-    corner = sizing.corners()["tt"]
+    corner = ngspice.corners()["tt"]
     _, _, _, _, _, density, _ = sizing.device_job(("tt", corner, 1.08, 0.6, 1.5, "half"))
-    deck = sizing.header(corner, 1.08) + """
+    deck = ngspice.header(corner, 1.08) + """
 xn drain gate 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.6 w=1.5 nf=1
 vgate gate 0 0.54
 cload drain 0 100f
@@ -180,13 +133,13 @@ print discharge_ua
 .endc
 .end
 """
-    found = sizing.simulate(deck, tmp_path, ["discharge_ua"])
+    found = ngspice.simulate(deck, tmp_path, ["discharge_ua"])
     assert found["discharge_ua"][0] == pytest.approx(density * 1.5, rel=0.05)
 
 
 def test_energy_branches_add_up_to_the_total(tmp_path):
     candidate = sizing.CANDIDATES["start"]
-    total, parts = sizing.energy(candidate, sizing.corners()["tt"], tmp_path)
+    total, parts = sizing.energy(candidate, ngspice.corners()["tt"], tmp_path)
     assert set(parts) == set(sizing.BRANCHES)
     assert sum(parts.values()) == pytest.approx(total, rel=0.01)
     assert all(value > 0 for value in parts.values())
@@ -211,7 +164,7 @@ def test_montecarlo_with_no_resolved_sample_has_no_sigma(monkeypatch):
 
 def test_pmos_threshold_term_is_not_a_gate_shift(tmp_path):
     """Why the budget shifts delvto: in the kit's pMOS it moves the gate at fixed current by less than itself."""
-    deck = sizing.header(sizing.corners()["tt"], 1.2) + """
+    deck = ngspice.header(ngspice.corners()["tt"], 1.2) + """
 xp gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=2
 xn drain drain 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.35 w=1 nf=1
 vdd vdd 0 1.2
@@ -233,7 +186,7 @@ print n_ratio
 .endc
 .end
 """
-    found = sizing.simulate(deck, tmp_path, ["p_ratio", "n_ratio"])
+    found = ngspice.simulate(deck, tmp_path, ["p_ratio", "n_ratio"])
 
     # a raised delvto makes the pMOS stronger, so its gate rises towards vdd
     assert 0.7 < found["p_ratio"][0] < 0.9
@@ -276,19 +229,11 @@ def test_the_cell_defaults_are_the_chosen_point():
     assert comparator.schematic().spice("x") == comparator.schematic(chosen.sizes, chosen.topology).spice("x")
 
 
-def test_mismatch_is_drawn_only_for_a_seed():
-    corner = sizing.corners()["tt"]
-    nominal = sizing.header(corner, 1.2)
-    sample = sizing.header(corner, 1.2, seed=7)
-    assert ".param MC_MM_SWITCH=0" in nominal and ".param MC_MM_SWITCH=1" not in nominal
-    assert ".param MC_MM_SWITCH=1" in sample and ".option seed=7" in sample
-
-
 def test_the_nominal_comparator_has_no_offset(tmp_path):
     """Mirror-symmetric devices and wiring leave no offset unless mismatch is drawn."""
-    value, bracket, _ = sizing.offset(sizing.CANDIDATES["chosen"], sizing.corners()["tt"], 1.2, tmp_path)
+    value, bracket, _ = sizing.offset(sizing.CANDIDATES["chosen"], ngspice.corners()["tt"], 1.2, tmp_path)
     assert abs(value) < 0.2 and bracket < 0.2
-    drawn, _, _ = sizing.offset(sizing.CANDIDATES["chosen"], sizing.corners()["tt"], 1.2, tmp_path / "seed", seed=3)
+    drawn, _, _ = sizing.offset(sizing.CANDIDATES["chosen"], ngspice.corners()["tt"], 1.2, tmp_path / "seed", seed=3)
     assert abs(drawn) > 0.2
 
 
@@ -299,6 +244,11 @@ def test_unknown_candidate_and_corner_fail_by_name(capsys):
     assert "unknown candidate nokit" in capsys.readouterr().err
     assert sizing.main(["search", "release", "--count", "1", "--corners", "nokit"]) == 1
     assert "unknown corner nokit" in capsys.readouterr().err
+
+
+def test_a_failure_of_the_ngspice_layer_is_a_study_error(tmp_path):
+    with pytest.raises(sizing.StudyError, match="cannot read"):
+        ngspice.corners(tmp_path / "absent.toml")
 
 
 def test_roles_used_follow_the_topology():

@@ -3,24 +3,17 @@
 import argparse
 import functools
 import math
-import os
 import random
-import re
 import statistics
-import subprocess
 import sys
-import tomllib
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import tech
 from ..cells import double_tail_comparator as comparator
 from ..cells.double_tail_comparator import Sizes, Unit
+from ..ngspice import SimulationError, bench_body, coefficients, corners, header, parallel, simulate
 
-ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "double_tail_comparator.limits.toml"
-BENCHES = ROOT / "benches"
 RUNS = Path("build") / "sizing"
 
 # wiring added to the schematic, in fF; dip and din take the extraction of the drawn input pair
@@ -28,13 +21,12 @@ WIRING = {"dip": 6.35, "din": 6.35, "latp": 2.0, "latn": 2.0}
 FLOOR_WIRING = {"dip": 2.0, "din": 2.0, "latp": 2.0, "latn": 2.0}
 
 BRANCHES = ("clock", "first", "second", "output")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 TAIL_FAULT = Unit(420, 350, 1)
 
 
-class StudyError(RuntimeError):
-    pass
+# an alias rather than a subclass, so that catching StudyError also catches a failed run
+StudyError = SimulationError
 
 
 @dataclass(frozen=True)
@@ -46,66 +38,6 @@ class Candidate:
 
     def with_sizes(self, name, **texts):
         return replace(self, name=name, sizes=self.sizes.changed(**texts))
-
-
-# kit and corners
-
-def corners(path=LIMITS):
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"cannot read the corner table {path}: {error}") from None
-    found = {}
-    for entry in table.get("corner", []):
-        try:
-            found[entry["name"]] = {"process": entry["process"], "temp": float(entry["temp"]),
-                                    "res": entry.get("res", "nom"), "cap": entry.get("cap", "nom")}
-        except KeyError as error:
-            raise StudyError(f"corner in {path} lacks {error}") from None
-    if not found:
-        raise StudyError(f"no corners in {path}")
-    return found
-
-
-def models():
-    return Path(tech.pdk_root()) / "libs.tech" / "combined"
-
-
-def header(corner, vdd, seed=None):
-    """Model sections for one corner, with mismatch drawn from seed when one is given."""
-    base = models()
-    lines = [f"* sizing study at {corner['process']}, {vdd} V, {corner['temp']:g} C",
-             f".param MC_MM_SWITCH={0 if seed is None else 1}",
-             ".param MC_PR_SWITCH=0", ".param corner_factor=1", ".param process_mc_factor=1",
-             ".param mismatch_factor=1"]
-    for name in (f"continuous/parameters_fet_{corner['process']}.spice",
-                 f"continuous/parameters_res_{corner['res']}.spice",
-                 f"continuous/parameters_cap_{corner['cap']}.spice",
-                 "continuous/models_global.spice", "continuous/models_fet.spice",
-                 f"corners/{corner['process']}.spice"):
-        path = base / name
-        if not path.is_file():
-            raise StudyError(f"kit file missing: {path}")
-        lines.append(f".include {path}")
-    lines += [f".option seed={1 if seed is None else seed}", f".temp {corner['temp']:g}", f".param vdd={vdd}"]
-    return "\n".join(lines) + "\n"
-
-
-def coefficients():
-    """Threshold mismatch of each device in V um, from the kit's own model parameters."""
-    path = models() / "continuous" / "models_global.spice"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise StudyError(f"cannot read the kit's mismatch parameters {path}: {error}") from None
-    found = {}
-    for kind in (comparator.NMOS, comparator.PMOS):
-        match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{kind}\s*=\s*([-+\d.eE]+)", text)
-        if not match:
-            raise StudyError(f"the kit gives no threshold mismatch for {kind}")
-        found[kind] = float(match.group(1))
-    return found
 
 
 # netlists
@@ -149,51 +81,7 @@ def netlist(candidate, sizes=None, split=False, matched=None):
     return "\n".join(lines) + "\n"
 
 
-# ngspice
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found.setdefault(match.group(1), []).append(float(match.group(2)))
-    return found
-
-
-def simulate(deck, folder, needs):
-    """Run one deck in its own folder and return the figures it printed."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    except FileNotFoundError:
-        raise StudyError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"ngspice ran past 600 s in {folder}") from None
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    found = figures(result.stdout)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lstrip().lower().startswith(("error", "pperror", "fatal"))]
-    if errors:
-        raise StudyError(f"ngspice reported '{errors[0].strip()}' in {folder}")
-    if result.returncode != 0:
-        raise StudyError(f"ngspice exited with {result.returncode} in {folder}")
-    missing = [name for name in needs if name not in found]
-    if missing:
-        raise StudyError(f"{', '.join(missing)} not printed in {folder}")
-    return found
-
-
-def bench_body(name):
-    path = BENCHES / f"{name}.sp"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise StudyError(f"cannot read the bench {path}: {error}") from None
-    return text.split("\n", 1)[1]
-
+# benches
 
 SPLIT_MEASURES = """.control
 {lines}.endc
@@ -384,12 +272,6 @@ def budget(candidate, sensitivities):
                      "sigma_mv": abs(sensitivities[key]) * factor * sigma_device}
     total = math.sqrt(sum(row["sigma_mv"] ** 2 for row in rows.values()))
     return rows, total
-
-
-def parallel(function, jobs, workers=None):
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
-    with ProcessPoolExecutor(workers) as pool:
-        return list(pool.map(function, jobs))
 
 
 def offset_budget(candidate, corner, vdd, workers=None):
