@@ -60,9 +60,12 @@ signoff: views
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# the comparator sizing study, outside CI (34 minutes with 6 workers when last run)
+# the comparator sizing study, outside CI (29 and 41 minutes for the two attempts when last run together on 8 cores)
 sizing: setup
 	$(PYTHON) -m phetile.studies.sizing report --out runs/sizing_tables.md
+	$(PYTHON) -m phetile.studies.sizing report --candidates second --out runs/sizing_second_tables.md
+	$(PYTHON) -m phetile.studies.leakage > runs/sizing_leakage.md
+	$(PYTHON) -m phetile.studies.bias > runs/sizing_bias.md
 
 clean:
 	rm -rf build

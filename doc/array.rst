@@ -109,7 +109,7 @@ The record is a CSV file with a header row and one row a unit, and nothing else,
 Input pair
 ----------
 
-``phetile.cells.input_pair`` draws ``DABABD/DBABAD`` with 1.5/0.6 um units of two fingers (6/0.6 um a side) inside a p-tap ring. The sizing study of the comparator will set the final size.
+``phetile.cells.input_pair`` draws ``DABABD/DBABAD`` with 1.5/0.6 um units of two fingers (6/0.6 um a side) inside a p-tap ring. The second sizing attempt of the comparator chose units of 4/0.35 um with two fingers (16/0.35 um a side), which the cell takes when the comparator is laid out.
 
 .. list-table::
    :header-rows: 1

@@ -29,14 +29,14 @@ Ports
 Circuit
 -------
 
-The netlist follows the topology of Phetile architecture, section "Double-tail comparator" (``release``). The clock buffer makes ``clkb`` (low while evaluating) and ``clkd`` (a copy of ``clk``). ``clkd`` drives the first-stage tail switch ``T1`` and the pMOS reset switches ``RP`` and ``RN``, which hold ``dip`` and ``din`` at VDD during reset. The input pair is the compiler's ``DABABD/DBABAD`` array with its dummies, so its junctions are those of the drawn ``input_pair`` cell. ``clkb`` turns on the second-stage pMOS tail ``T2``, which feeds the cross-coupled latch (``LPP``, ``LPN``, ``LNP``, ``LNN``) on ``latp`` and ``latn``. The release devices ``QP`` and ``QN``, gated by ``dip`` and ``din``, hold the latch nodes low until their gate falls, and the side whose drain falls first is released first. Each latch node drives two inverters in series (``SP`` then ``OP``, ``SN`` then ``ON``), and the first of them has a weak nMOS so that it trips above the latch's balance point.
+The netlist follows the topology of Phetile architecture, section "Double-tail comparator" (``release``). The clock buffer makes ``clkb`` (low while evaluating) and ``clkd`` (a copy of ``clk``). ``clkd`` drives the first-stage tail switch ``T1`` and the pMOS reset switches ``RP`` and ``RN``, which hold ``dip`` and ``din`` at VDD during reset. The input pair is the compiler's ``DABABD/DBABAD`` array with its dummies, and its junctions are those that the compiler draws for the pair's unit. The drawn ``input_pair`` cell still has the 1.5/0.6 unit of the first attempt, and it takes the chosen unit when the comparator is laid out. ``clkb`` turns on the second-stage pMOS tail ``T2``, which feeds the cross-coupled latch (``LPP``, ``LPN``, ``LNP``, ``LNN``) on ``latp`` and ``latn``. The release devices ``QP`` and ``QN``, gated by ``dip`` and ``din``, hold the latch nodes low until their gate falls, and the side whose drain falls first is released first. Each latch node drives two inverters in series (``SP`` then ``OP``, ``SN`` then ``ON``), and the first of them has a weak nMOS so that it trips above the latch's balance point.
 
 Every device is one kit instance with ``nf`` fingers and no ``m=``. Its ``ad``, ``as``, ``pd`` and ``ps`` come from ``phetile.primitives.mos.junctions``, the function that ``draw_unit`` uses, for an unshared unit. A pMOS device takes the same regions, because the pMOS unit is the same diffusion drawn in an n-well.
 
 Sizes
 -----
 
-``Sizes`` holds one unit a device role, and a mirrored pair takes the same unit on both sides. A unit is written W/L in um, with the finger count after ``x`` (``2/0.35x2``), and ``Sizes.changed`` takes that text. The defaults are the sizing study's chosen point, ``chosen`` in ``runs/sizing.md``, which misses the decision time at ss_cold, the energy row and the yield row on the schematic.
+``Sizes`` holds one unit a device role, and a mirrored pair takes the same unit on both sides. A unit is written W/L in um, with the finger count after ``x`` (``2/0.35x2``), and ``Sizes.changed`` takes that text. The defaults are the point chosen by the second sizing attempt, ``second_reset_min`` in ``runs/sizing.md``, which misses the decision time at ss_cold, the energy row and the yield row on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -47,37 +47,52 @@ Sizes
      - Default (W/L um, fingers)
    * - ``pair``
      - ``A1`` to ``A4``, ``B1`` to ``B4``, dummies ``D1`` to ``D4``
-     - 1.5/0.6 x2
+     - 4/0.35 x2
    * - ``tail``
      - ``T1``
      - 2/0.35
    * - ``reset``
      - ``RP``, ``RN``
-     - 0.42/0.5
+     - 0.42/0.35
    * - ``latch_tail``
      - ``T2``
-     - 2/0.35 x2
+     - 1.5/0.35
    * - ``latch_p``
      - ``LPP``, ``LPN``
-     - 2/0.35 x2
+     - 1.5/0.35
    * - ``latch_n``
      - ``LNP``, ``LNN``
      - 0.42/0.35
    * - ``release``
      - ``QP``, ``QN``
-     - 0.84/0.35
+     - 0.6/0.35
    * - ``clock_n``, ``clock_p``
      - ``CK1N``, ``CK1P``
      - 0.42/0.35 and 0.84/0.5
    * - ``driver_n``, ``driver_p``
      - ``CK2N``, ``CK2P``
-     - 0.42/0.35 and 1/0.35
+     - 0.42/0.35 and 1.5/0.35
    * - ``sense_n``, ``sense_p``
      - ``SPN``, ``SPP``, ``SNN``, ``SNP``
-     - 0.42/0.35 and 1.26/0.35
+     - 0.42/0.35 and 0.42/0.5
    * - ``output_n``, ``output_p``
      - ``OPN``, ``OPP``, ``ONN``, ``ONP``
      - 0.42/0.35 and 0.84/0.5
+   * - ``bias_stack``
+     - ``YR1`` to ``YR4``
+     - 0.42/8
+   * - ``bias_p``, ``bias_n``
+     - ``YP``, ``YM`` and ``YN``
+     - 0.42/2 and 0.42/1
+   * - ``bias_cap``
+     - ``YCP``, ``YCN``
+     - 2/2
+   * - ``limit_n``, ``limit_p``
+     - ``T1L``, ``T2L``
+     - 8/0.35 x4 each
+   * - ``precharge``, ``keeper``
+     - ``SPC``, ``SNC`` and ``KP``, ``KN``
+     - 0.42/0.35 and 0.42/0.5
 
 Study topologies
 ----------------
@@ -96,11 +111,19 @@ Study topologies
      - No ``T2``. Each latch pMOS is fed through a pMOS trigger (``IP``, ``IN``) gated by ``dip`` or ``din``, so the second stage draws no current until they fall, and the release devices stay.
    * - ``pmos_first``
      - The complement: a pMOS pair with a pMOS tail and nMOS resets to ``vss``, so ``dip`` and ``din`` rise while evaluating. nMOS triggers gated by them pull one latch node low, pMOS release devices hold both high in reset, and one inverter a side, tripping low, drives the outputs. Three inverters make the clock phase. A positive input raises ``din`` first and pulls ``latp`` low, so ``outp`` rises.
+   * - ``limited``
+     - A bias branch inside the block sets ``vbp`` and ``vbn``, and a limiter in series with each tail switch holds the tail current below a mirror of the branch's current. ``T1L`` (nMOS, gate ``vbn``) sits between ``T1`` and ``vss``, and ``T2L`` (pMOS, gate ``vbp``) between ``vdd`` and ``T2``.
+   * - ``limited_latch``
+     - ``limited`` without ``T1L``, so only the second-stage tail is limited.
+   * - ``keeper``
+     - The sense inverters are clocked. The pull-up of ``SP`` (``SPP`` in series with ``SPC``, gated by ``clkd``) works only in reset, and pMOS keepers ``KP`` and ``KN``, each gated by the other sense node, hold the losing sense node high while evaluating. The polarity of the outputs is unchanged.
+
+The bias branch of ``limited`` and ``limited_latch`` is a stack of ``BIAS_STACK`` (four) ``bias_stack`` units with their gates on ``vdd``, feeding the pMOS diode ``YP`` on ``vbp``. ``YM`` mirrors its current into the nMOS diode ``YN`` on ``vbn``, and the gate capacitors ``YCP`` and ``YCN`` hold both rails. Since the stack's gates sit on ``vdd``, the branch has no state without current and needs no start-up circuit. Its current at every corner and supply, its start-up from a slow ``vdd`` ramp and a hand calculation at tt are in ``runs/sizing_bias.md``.
 
 Sizing study
 ------------
 
-``python3 -m phetile.studies.sizing`` judges candidates on the schematic. Each candidate is a topology, a ``Sizes`` and the wiring capacitors that the study adds to ``vss`` (6.35 fF on ``dip`` and ``din``, the extraction of the drawn input pair, and 2 fF on ``latp`` and ``latn``). The study writes its own decks and runs each of them in a folder of its own under ``build/sizing``, through the ngspice layer described below.
+``python3 -m phetile.studies.sizing`` judges candidates on the schematic. Each candidate is a topology, a ``Sizes`` and the wiring capacitors that the study adds to ``vss`` (6.35 fF on ``dip`` and ``din``, the extraction of the drawn input pair of 1.5/0.6 units, and 2 fF on ``latp`` and ``latn``). The study writes its own decks and runs each of them in a folder of its own under ``build/sizing``, through the ngspice layer described below.
 
 .. list-table::
    :header-rows: 1
@@ -110,10 +133,25 @@ Sizing study
      - Result
    * - ``search TOPOLOGY --count N --seed S [--corners LIST] [--pairs LIST]``
      - draws N candidates from the lever lists of ``LEVERS`` with a fixed seed, and prints each with its slowest decision time over the corners (ss_cold unless given), its energy at ff_hot and the Pelgrom sigma of its pair alone, sorted by the larger of decision and energy over its limit
-   * - ``report [--candidates LIST] [--samples N] [--out FILE]``
-     - judges the named candidates of ``CANDIDATES`` at every corner (decision, energy by supply branch, 20 mV at 1.0 V, and the decision with the first-stage tail at 0.42/0.35 um), then their offset budget and a Monte Carlo of N samples at four corner and supply pairs; ``make sizing`` writes ``runs/sizing_tables.md`` with it
+   * - ``report [--candidates LIST] [--offset LIST] [--samples N] [--out FILE]``
+     - judges the named candidates of ``CANDIDATES`` at every corner (decision, energy by supply branch, 20 mV at 1.0 V, and the decision with the first-stage tail at 0.42/0.35 um), then the offset budget and a Monte Carlo of N samples at four corner and supply pairs of those given to ``--offset`` (every candidate unless given), and ranks them by their largest relative miss over the binding rows. ``--candidates`` also takes a set, ``first`` (the default) or ``second``, the candidates of each sizing attempt. ``make sizing`` writes ``runs/sizing_tables.md`` and ``runs/sizing_second_tables.md`` with it.
    * - ``devices``
      - drain current a um of both devices at VDD/2 on the gate at every corner, and on and off current at ff_hot
+
+Two more commands serve the second attempt, and ``make sizing`` writes their tables too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Command
+     - Result
+   * - ``python3 -m phetile.studies.leakage``
+     - off current a um at ff_hot and 1.2 V and on current a um at ss_cold and 1.08 V of both devices, W = 1 um, at L of 0.35 to 1 um and with one or two units in series (``runs/sizing_leakage.md``). Off current a um falls with width (a 0.5 um pMOS leaks 155 nA a um at W = 1 um and 93 at W = 2 um), so the table is read at 1 um.
+   * - ``python3 -m phetile.studies.bias``
+     - the bias branch of the default ``Sizes`` alone, at every corner and at 1.0 V and 1.2 V: its current from ``vdd``, ``vbp``, ``vbn``, and the current 1 us after a 100 ns ``vdd`` ramp, which must lie within 1 % of the operating point; then the square-law hand calculation at tt and 1.2 V (``runs/sizing_bias.md``). It exits 1 when the branch does not start.
+
+The energy bench of the study splits the supply into five branches: ``clock`` (``CK``), ``first`` (pair, dummies, ``T1``, ``T1L``, resets), ``second`` (``T2``, ``T2L``, latch, release devices), ``output`` (``S``, ``O``, ``K``) and ``bias`` (``Y``).
 
 The studies of the comparator run ngspice through ``phetile.ngspice``. Every failure of the layer raises ``SimulationError``, which the sizing study also knows as ``StudyError``.
 

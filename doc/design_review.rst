@@ -154,3 +154,53 @@ The array command was changed to draw its p-tap ring by default, to refuse array
      - minor
      - A net that the letter map drops keeps its track in base order. The case passes DRC and LVS (``runs/array_sizes.md``).
      - ``test_gate_on_another_groups_drain_keeps_its_track`` in ``tests/test_array.py``.
+
+Review of the bias branch and the clocked sense stage
+-----------------------------------------------------
+
+The second sizing attempt added three topologies to the study: ``limited`` (a bias branch inside the block and a current limiter in series with each tail switch), ``limited_latch`` (the limiter on the second-stage tail only) and ``keeper`` (clocked sense inverters with pMOS keepers). Each changes the topology of Phetile architecture, section "Double-tail comparator", so one fresh reviewer was given the requirements, the architecture and the new topologies, and worked the worst corners through them with its own decks, about 300 ngspice runs in all. It looked at start-up of the bias branch, headroom at 1.0 V, the tail fault and the offset that the branch adds. None of the three topologies was adopted, so the comparator stays in the architecture's ``release`` topology, and the findings below are recorded against the candidates that carry them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Bias 1
+     - ``T1L`` mirrors ``YN`` at a ratio of 8 to 19, not the 54 that the widths give, because the two differ in length (1 um against 0.35 um). The limit binds at ss_cold, where the first stage needs all its current. The reviewer's runs gave a decision of 4.10 ns at tt, none at ss_cold, 4.85 ns at ss_hot and 3.61 ns at ff_hot for ``limited``, against 2.25, 4.22, 2.50 and 1.78 ns for ``limited_latch`` and 2.12, 3.98, 2.34 and 1.64 ns for ``release``. The first stage discharges ``dip`` and ``din`` fully in any case, so the limit saves no charge there.
+     - serious
+     - ``limited`` is not adopted and stays in the study as a losing candidate.
+     - Decision table of ``runs/sizing_second_tables.md``, rows ``second_limited`` and ``second_limited_latch``.
+   * - Bias 2
+     - At ss_cold, 1.0 V and 20 mV, the drop across ``T1L`` cuts the first stage's current to 0.58 of the unlimited one and no decision came within 5 ns. ``limited_latch`` did not decide within 5 ns either, and ``release`` took 6.23 ns, so the yield row has to be won back in the first stage, which no limiter helps.
+     - serious
+     - Neither limited topology is adopted. The yield row stays on ``signoff/pending`` with the default's figure, and the first stage is the lever of a third attempt.
+     - Table "Decision time (ns) at 20 mV and 1.0 V" of ``runs/sizing_second_tables.md``, which now reads the decision over a 20 ns evaluation.
+   * - Bias 3
+     - The limiters were to cut the charge drawn at ff_hot, but ``limited`` and ``limited_latch`` draw more than ``release`` at every corner (reviewer's runs, fJ, ``release``, ``limited_latch``, ``limited``): 169.7, 178.8 and 229.6 at tt, 162.2, 168.3 and 199.6 at ss_cold, 178.1, 182.6 and 221.9 at ss_hot, 213.2, 221.5 and 282.4 at ff_hot. The limit of ``T2L`` lies between 61 and 98 uA at every corner, far above what the latch draws, so it cannot bind at ff_hot alone, and the branch adds 10 to 16 fJ of static energy.
+     - serious
+     - Not adopted. The limiter is a poor lever because the bias current follows the corner as the load's current does.
+     - Energy tables of ``runs/sizing_second_tables.md``, with the ``bias`` branch split out.
+   * - Bias 4
+     - With ``T1L`` in series, the first-stage tail fault (``T1`` at 0.42/0.35 um) slowed the decision by only 3.5 to 7 %, against 37 to 48 % in ``release``, so the planted tail fault would no longer be seen. ``limited_latch`` keeps it visible.
+     - serious
+     - Not adopted, so the tail fault keeps its effect on the default.
+     - Tail-fault table of ``runs/sizing_second_tables.md``.
+   * - Bias 5
+     - ``keeper`` at ss_hot and 1.0 V, with +20 mV on consecutive cycles: the reset was not complete by the next clock edge, ``senp`` floated at 0.21 to 0.37 V and ``outp`` stayed high through reset.
+     - serious
+     - ``keeper`` is not adopted. The same incomplete reset was then found in the ``release`` default with the 0.42/0.5 reset switches, at ss_hot and ss_cold at 1.0 V, where ``dip`` does not return above the release devices' threshold within the 5 ns reset. The study now measures the higher output at the end of reset after a 20 mV decision at every corner, ranks it with the rows against VDD/2, and the new default takes shorter reset switches (``runs/sizing.md``, section "Second attempt").
+     - ``test_reset_level_against_a_clocked_run`` and ``test_reset_level_fails_without_a_decision`` in ``tests/test_sizing.py``, and the reset table of ``runs/sizing_second_tables.md``.
+   * - Bias 6
+     - Under a running clock the branch settles 9 to 16 cycles later than from a slow ramp, and ``vbn`` ripples by 17 to 43 mV with the clock.
+     - minor
+     - Not adopted, so no fix. A limited topology would need the comparator held in reset until the branch has settled.
+     - None.
+   * - Bias 7
+     - Checked without a fault: the branch has no state without current and started at every corner and supply, its current agreed with the hand calculation, the offset that it adds was nil within the spread of 12 seeds, and in ``keeper`` the losing output never came near VDD/2 at 1 mV.
+     - none
+     - None needed.
+     - ``tests/test_bias.py`` and ``runs/sizing_bias.md`` for start-up and the hand calculation.

@@ -92,3 +92,13 @@ def test_energy_is_c_v_squared_on_a_known_load(tmp_path):
     # the deck's own 5 fF load sits on outp beside the 95 fF capacitor
     hand = (95e-15 + 5e-15 + 50e-15) * vdd ** 2 * 1e15
     assert found["per_comparison_fj"][0] == pytest.approx(hand, rel=0.02)
+
+
+def test_energy_reads_a_static_load_as_i_v_t(tmp_path):
+    """A resistor across the supply inside the block adds V^2/R over the 10 ns window."""
+    vdd, resistance = 1.2, 120e3
+    plain = run("energy", wrapped("xreal clk inp inn outp outn vdd vss real_comparator"), tmp_path / "plain", vdd=vdd)
+    loaded = run("energy", wrapped(f"xreal clk inp inn outp outn vdd vss real_comparator\nrstatic vdd vss {resistance:g}"),
+                 tmp_path / "loaded", vdd=vdd)
+    added = loaded["per_comparison_fj"][0] - plain["per_comparison_fj"][0]
+    assert added == pytest.approx(vdd / resistance * vdd * 10e-9 * 1e15, rel=0.02)

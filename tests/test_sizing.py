@@ -76,7 +76,7 @@ def test_every_mirrored_device_has_its_image(topology):
     groups, pairs = sizing.matched_groups(sizing.Candidate("test", topology, Sizes()))
     assert pairs["A"] == ["A", "B"]
     singles = {key for key, members in pairs.items() if len(members) == 1}
-    assert all(key.startswith(("CK", "T")) for key in singles)
+    assert all(key.startswith(("CK", "T", "Y")) for key in singles)
     assert "D" not in groups
 
 
@@ -142,7 +142,10 @@ def test_energy_branches_add_up_to_the_total(tmp_path):
     total, parts = sizing.energy(candidate, ngspice.corners()["tt"], tmp_path)
     assert set(parts) == set(sizing.BRANCHES)
     assert sum(parts.values()) == pytest.approx(total, rel=0.01)
-    assert all(value > 0 for value in parts.values())
+    assert all(parts[name] > 0 for name in ("clock", "first", "second", "output"))
+
+    # start has no bias branch, so its supply carries nothing
+    assert abs(parts["bias"]) < 0.01
 
 
 def test_montecarlo_leaves_out_unresolved_samples(monkeypatch):
@@ -224,17 +227,24 @@ def test_search_draws_every_lever_from_its_list_and_repeats_with_its_seed(monkey
 
 
 def test_the_cell_defaults_are_the_chosen_point():
-    chosen = sizing.CANDIDATES["chosen"]
-    assert chosen.sizes == Sizes() and chosen.topology == "release"
+    chosen = sizing.CANDIDATES["second_reset_min"]
+    assert chosen.sizes == Sizes() and chosen.topology == "release" and chosen.wiring == sizing.WIRING
     assert comparator.schematic().spice("x") == comparator.schematic(chosen.sizes, chosen.topology).spice("x")
 
 
 def test_the_nominal_comparator_has_no_offset(tmp_path):
     """Mirror-symmetric devices and wiring leave no offset unless mismatch is drawn."""
-    value, bracket, _ = sizing.offset(sizing.CANDIDATES["chosen"], ngspice.corners()["tt"], 1.2, tmp_path)
+    value, bracket, _ = sizing.offset(sizing.CANDIDATES["second_reset_min"], ngspice.corners()["tt"], 1.2, tmp_path)
     assert abs(value) < 0.2 and bracket < 0.2
-    drawn, _, _ = sizing.offset(sizing.CANDIDATES["chosen"], ngspice.corners()["tt"], 1.2, tmp_path / "seed", seed=3)
+    drawn, _, _ = sizing.offset(sizing.CANDIDATES["second_reset_min"], ngspice.corners()["tt"], 1.2, tmp_path / "seed", seed=3)
     assert abs(drawn) > 0.2
+
+
+def test_the_first_attempt_keeps_its_own_pair():
+    """The first attempt's candidates keep the pair they were judged with when the defaults move."""
+    assert sizing.CANDIDATES["chosen"].sizes.pair == unit("1.5/0.6x2")
+    assert sizing.CANDIDATES["chosen"].sizes.trigger == unit("1/0.35")
+    assert sizing.CANDIDATES["lean"].sizes.pair == unit("1.5/0.6x2")
 
 
 def test_unknown_candidate_and_corner_fail_by_name(capsys):
@@ -255,3 +265,132 @@ def test_roles_used_follow_the_topology():
     assert sizing.role_used("trigger", "pmos_first") and not sizing.role_used("trigger", "release")
     assert sizing.role_used("latch_tail", "release_late") and not sizing.role_used("latch_tail", "pmos_release")
     assert sizing.role_used("sense_p", "release") and not sizing.role_used("sense_p", "pmos_first")
+
+
+# ranking over the binding rows
+
+def ranked_figures(**changes):
+    figures = {"decision": {"tt": 2.0, "ss_cold": 2.5}, "energy": {"tt": (120.0, {}), "ff_hot": (140.0, {})},
+               "yield": {"ss_cold": 4.0, "ss_hot": 3.0}, "offset_sigma": [4.0, 4.5], "offset_mean": [-1.0],
+               "reset_level": {"tt": 0.001, "ss_hot": 0.02}}
+    figures.update(changes)
+    return figures
+
+
+def test_relative_misses_just_past_each_limit():
+    misses, largest = sizing.relative_misses(ranked_figures())
+    assert largest < 1.0
+    for row, figures in (("decision", {"tt": 3.03, "ss_cold": 2.0}), ("energy", {"tt": (151.5, {})}),
+                         ("yield", {"ss_cold": 5.05}), ("offset_sigma", [5.05]), ("offset_mean", [-5.05]),
+                         ("reset_level", {"ss_hot": 0.505, "tt": 0.0})):
+        misses, largest = sizing.relative_misses(ranked_figures(**{row: figures}))
+        assert misses[row] == pytest.approx(1.01) and largest == misses[row]
+    misses, largest = sizing.relative_misses(ranked_figures(decision={"tt": 3.0}))
+    assert largest == pytest.approx(1.0)
+
+
+def test_relative_misses_take_the_worst_in_either_order():
+    for order in ({"tt": 2.0, "ss_cold": 2.7}, {"ss_cold": 2.7, "tt": 2.0}):
+        assert sizing.relative_misses(ranked_figures(decision=order))[0]["decision"] == pytest.approx(0.9)
+    for values in ([4.0, 4.75], [4.75, 4.0]):
+        assert sizing.relative_misses(ranked_figures(offset_sigma=values))[0]["offset_sigma"] == pytest.approx(0.95)
+    for order in ({"tt": 0.001, "ss_hot": 1.0}, {"ss_hot": 1.0, "tt": 0.001}):
+        assert sizing.relative_misses(ranked_figures(reset_level=order))[0]["reset_level"] == pytest.approx(2.0)
+    rows = {"decision": {"tt": 2.7}, "energy": {"tt": (142.5, {})}}
+    assert sizing.relative_misses(ranked_figures(**rows))[1] == pytest.approx(0.95)
+    rows = {"decision": {"tt": 2.85}, "energy": {"tt": (135.0, {})}}
+    assert sizing.relative_misses(ranked_figures(**rows))[1] == pytest.approx(0.95)
+
+
+def test_relative_misses_fail_on_missing_or_garbled_rows():
+    failed = sizing.relative_misses(ranked_figures(decision={"tt": 2.0, "ss_cold": sizing.StudyError("no decision")}))
+    assert failed[1] == math.inf
+    assert sizing.relative_misses(ranked_figures(offset_sigma=[None, 4.0]))[1] == math.inf
+    with pytest.raises(sizing.StudyError, match="no figures"):
+        sizing.relative_misses(ranked_figures(**{"yield": {}}))
+    figures = ranked_figures()
+    del figures["energy"]
+    with pytest.raises(sizing.StudyError, match="energy"):
+        sizing.relative_misses(figures)
+    with pytest.raises(sizing.StudyError, match="not a figure"):
+        sizing.relative_misses(ranked_figures(offset_mean=["-1.0"]))
+    with pytest.raises(sizing.StudyError, match="not a figure"):
+        sizing.relative_misses(ranked_figures(offset_mean=[float("nan")]))
+
+
+def test_late_start_reproduces_the_architecture_figures(tmp_path):
+    """The starting point of the second attempt, at the 2 fF floor, within 5 % of its figures in the architecture."""
+    candidate = sizing.CANDIDATES["late_start_2ff"]
+    table = ngspice.corners()
+    assert max(sizing.decision(candidate, table["ss_cold"], 1.08, tmp_path / "decision")) == pytest.approx(3.25, rel=0.05)
+    for name, expected in (("ff_hot", 204), ("ss_cold", 136), ("tt", 148), ("ss_hot", 160)):
+        assert sizing.energy(candidate, table[name], tmp_path / name)[0] == pytest.approx(expected, rel=0.05), name
+
+
+def test_second_attempt_twins_differ_only_in_wiring():
+    for name in sizing.SECOND_ATTEMPT:
+        drawn, floor = sizing.CANDIDATES[name], sizing.CANDIDATES[name + "_2ff"]
+        assert (drawn.topology, drawn.sizes) == (floor.topology, floor.sizes)
+        assert drawn.wiring == sizing.WIRING and floor.wiring == sizing.FLOOR_WIRING
+    assert set(sizing.SETS["first"]).isdisjoint(sizing.SETS["second"])
+    assert set(sizing.SETS["first"]) | set(sizing.SETS["second"]) == set(sizing.CANDIDATES)
+
+
+@pytest.mark.parametrize("topology, names", [("limited", {"T1L", "T2L", "YP", "YM", "YN", "YR1", "YR4"}),
+                                             ("limited_latch", {"T2L", "YP"}), ("keeper", {"SPC", "SNC", "KP", "KN"})])
+def test_new_topologies_carry_their_devices_and_branches(topology, names):
+    cell = comparator.schematic(topology=topology)
+    found = {device.name for device in cell.devices}
+    assert names <= found
+    assert ("T1L" in found) == (topology == "limited")
+    assert {sizing.branch(name) for name in found if name.startswith("Y")} <= {"bias"}
+    assert sizing.branch("T1L") == "first" and sizing.branch("T2L") == "second" and sizing.branch("KP") == "output"
+    limiter = next((device for device in cell.devices if device.name == "T2L"), None)
+    if limiter:
+        assert (limiter.drain, limiter.gate, limiter.source) == ("lim2", "vbp", "vdd")
+        tail = next(device for device in cell.devices if device.name == "T2")
+        assert tail.source == "lim2"
+
+
+def test_stretched_decision_deck_and_its_failure():
+    body = ngspice.bench_body("decision")
+    long = sizing.stretched(body)
+    assert all(text in long for text in sizing.LONG_TIMING)
+    assert not any(text in long for text in sizing.DECISION_TIMING)
+    with pytest.raises(sizing.StudyError, match="no longer holds"):
+        sizing.stretched(body.replace("tran 5p 17.5n", "tran 5p 18n"))
+
+
+SAME_SIGN = """
+xdut clk inp inn outp outn vdd 0 double_tail_comparator
+vdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+vinp inp 0 dc {vdd / 2 + 10m}
+vinn inn 0 dc {vdd / 2 - 10m}
+cloadp outp 0 5f
+cloadn outn 0 5f
+.control
+tran 5p 22n
+meas tran decided find v(outp) at = 16.9n
+meas tran left find v(outp) at = 21.95n
+.endc
+.end
+"""
+
+
+def test_reset_level_against_a_clocked_run(tmp_path):
+    """The reset check's verdict at ss_hot and 1.0 V, against two 100 MHz cycles of one sign in a separate deck."""
+    corner = ngspice.corners()["ss_hot"]
+    for name, stuck in (("second_balanced", True), ("second_reset_min", False)):
+        candidate = sizing.CANDIDATES[name]
+        level = max(sizing.reset_level(candidate, corner, 1.0, tmp_path / name))
+        clocked = ngspice.simulate(ngspice.header(corner, 1.0) + sizing.netlist(candidate) + SAME_SIGN,
+                                   tmp_path / (name + "_clocked"), ["decided", "left"])
+        assert clocked["decided"][0] > 0.9
+        assert (level > 0.5) == stuck and (clocked["left"][0] > 0.5) == stuck, name
+
+
+def test_reset_level_fails_without_a_decision(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "RESET_CHECK", sizing.RESET_CHECK.replace("pulse(0 {vdd} 2n", "pulse(0 {vdd} 30n"))
+    with pytest.raises(sizing.StudyError, match="exited|reset_v"):
+        sizing.reset_level(sizing.CANDIDATES["second_reset"], ngspice.corners()["tt"], 1.0, tmp_path)

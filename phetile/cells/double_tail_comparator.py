@@ -14,7 +14,10 @@ NAME = "double_tail_comparator"
 PORTS = ["clk", "inp", "inn", "outp", "outn", "vdd", "vss"]
 NMOS = "nfet_01v8_lvt"
 PMOS = "pfet_01v8_lvt"
-TOPOLOGIES = ("release", "release_late", "pmos_release", "pmos_first")
+TOPOLOGIES = ("release", "release_late", "pmos_release", "pmos_first", "limited", "limited_latch", "keeper")
+
+# the bias branch's current-setting device is this many units in series
+BIAS_STACK = 4
 
 
 @dataclass(frozen=True)
@@ -51,25 +54,34 @@ def unit(text):
 class Sizes:
     """One unit a device role; a mirrored pair takes the same unit on each side.
 
-    The defaults are the sizing study's chosen point, runs/sizing.md.
+    The defaults are the sizing study's chosen point of its second attempt,
+    second_reset_min in runs/sizing.md.
     """
 
-    pair: Unit = field(default_factory=lambda: Unit(input_pair.UNIT_W, input_pair.UNIT_L, input_pair.FINGERS))
+    pair: Unit = field(default_factory=lambda: Unit(4000, 350, 2))
     tail: Unit = field(default_factory=lambda: Unit(2000))
-    reset: Unit = field(default_factory=lambda: Unit(420, 500))
-    latch_tail: Unit = field(default_factory=lambda: Unit(2000, 350, 2))
-    trigger: Unit = field(default_factory=lambda: Unit(1000))
-    latch_p: Unit = field(default_factory=lambda: Unit(2000, 350, 2))
+    reset: Unit = field(default_factory=lambda: Unit(420))
+    latch_tail: Unit = field(default_factory=lambda: Unit(1500))
+    trigger: Unit = field(default_factory=lambda: Unit(840))
+    latch_p: Unit = field(default_factory=lambda: Unit(1500))
     latch_n: Unit = field(default_factory=lambda: Unit(420))
-    release: Unit = field(default_factory=lambda: Unit(840))
+    release: Unit = field(default_factory=lambda: Unit(600))
     clock_n: Unit = field(default_factory=lambda: Unit(420))
     clock_p: Unit = field(default_factory=lambda: Unit(840, 500))
     driver_n: Unit = field(default_factory=lambda: Unit(420))
-    driver_p: Unit = field(default_factory=lambda: Unit(1000))
+    driver_p: Unit = field(default_factory=lambda: Unit(1500))
     sense_n: Unit = field(default_factory=lambda: Unit(420))
-    sense_p: Unit = field(default_factory=lambda: Unit(1260))
+    sense_p: Unit = field(default_factory=lambda: Unit(420, 500))
     output_n: Unit = field(default_factory=lambda: Unit(420))
     output_p: Unit = field(default_factory=lambda: Unit(840, 500))
+    bias_stack: Unit = field(default_factory=lambda: Unit(420, 8000))
+    bias_p: Unit = field(default_factory=lambda: Unit(420, 2000))
+    bias_n: Unit = field(default_factory=lambda: Unit(420, 1000))
+    bias_cap: Unit = field(default_factory=lambda: Unit(2000, 2000))
+    limit_n: Unit = field(default_factory=lambda: Unit(8000, 350, 4))
+    limit_p: Unit = field(default_factory=lambda: Unit(8000, 350, 4))
+    precharge: Unit = field(default_factory=lambda: Unit(420))
+    keeper: Unit = field(default_factory=lambda: Unit(420, 500))
 
     def changed(self, **texts):
         return replace(self, **{name: unit(text) if isinstance(text, str) else text for name, text in texts.items()})
@@ -106,8 +118,8 @@ def pair_devices(size, kind):
             for unit in units]
 
 
-def nmos_first_stage(sizes):
-    devices = [device("T1", NMOS, sizes.tail, "tail", "clkd", "vss")]
+def nmos_first_stage(sizes, tail_source="vss"):
+    devices = [device("T1", NMOS, sizes.tail, "tail", "clkd", tail_source)]
     devices += pair_devices(sizes.pair, NMOS)
     devices.append(device("RP", PMOS, sizes.reset, "dip", "clkd", "vdd"))
     devices.append(device("RN", PMOS, sizes.reset, "din", "clkd", "vdd"))
@@ -124,29 +136,86 @@ def two_inverter_outputs(sizes):
     return devices
 
 
-def release(sizes, late=False):
-    devices = inverter("CK1", sizes.clock_n, sizes.clock_p, "clkb", "clk")
-    devices += inverter("CK2", sizes.driver_n, sizes.driver_p, "clkd", "clkb")
-    devices += nmos_first_stage(sizes)
+def clock_buffer(sizes):
+    return inverter("CK1", sizes.clock_n, sizes.clock_p, "clkb", "clk") + \
+        inverter("CK2", sizes.driver_n, sizes.driver_p, "clkd", "clkb")
 
+
+def latch(sizes, gate, supply="vdd"):
     # pMOS tail on while evaluating; dip and din hold the latch low until they fall
-    if late:
-        # the tail waits two more gate delays, while dip and din start to fall, to shorten the crowbar
-        devices += inverter("CK3", sizes.clock_n, sizes.clock_p, "clkl", "clkd")
-    devices.append(device("T2", PMOS, sizes.latch_tail, "tail2", "clkl" if late else "clkb", "vdd"))
+    devices = [device("T2", PMOS, sizes.latch_tail, "tail2", gate, supply)]
     devices.append(device("LPP", PMOS, sizes.latch_p, "latp", "latn", "tail2"))
     devices.append(device("LPN", PMOS, sizes.latch_p, "latn", "latp", "tail2"))
     devices.append(device("LNP", NMOS, sizes.latch_n, "latp", "latn", "vss"))
     devices.append(device("LNN", NMOS, sizes.latch_n, "latn", "latp", "vss"))
     devices.append(device("QP", NMOS, sizes.release, "latp", "dip", "vss"))
     devices.append(device("QN", NMOS, sizes.release, "latn", "din", "vss"))
+    return devices
+
+
+def release(sizes, late=False):
+    devices = clock_buffer(sizes) + nmos_first_stage(sizes)
+    if late:
+        # the tail waits two more gate delays, while dip and din start to fall, to shorten the crowbar
+        devices += inverter("CK3", sizes.clock_n, sizes.clock_p, "clkl", "clkd")
+    devices += latch(sizes, "clkl" if late else "clkb")
     return devices + two_inverter_outputs(sizes)
 
 
+def bias_branch(sizes):
+    """vbp one pMOS diode below vdd and vbn one nMOS diode above vss, from a long nMOS stack on vdd.
+
+    The stack's gate sits on vdd, so the branch has no state without current and needs no start-up.
+    """
+    devices = []
+    node = "vbp"
+    for index in range(1, BIAS_STACK + 1):
+        below = "vss" if index == BIAS_STACK else f"vbs{index}"
+        devices.append(device(f"YR{index}", NMOS, sizes.bias_stack, node, "vdd", below))
+        node = below
+    devices.append(device("YP", PMOS, sizes.bias_p, "vbp", "vbp", "vdd"))
+    devices.append(device("YM", PMOS, sizes.bias_p, "vbn", "vbp", "vdd"))
+    devices.append(device("YN", NMOS, sizes.bias_n, "vbn", "vbn", "vss"))
+
+    # gate capacitors hold both rails against the limiters' drain swings
+    devices.append(device("YCP", PMOS, sizes.bias_cap, "vdd", "vbp", "vdd"))
+    devices.append(device("YCN", NMOS, sizes.bias_cap, "vss", "vbn", "vss"))
+    return devices
+
+
+def limited(sizes, first=True):
+    """Both tails in series with a limiter whose gate sits on a bias rail."""
+    devices = clock_buffer(sizes) + bias_branch(sizes)
+    if first:
+        devices += nmos_first_stage(sizes, tail_source="lim1")
+        devices.append(device("T1L", NMOS, sizes.limit_n, "lim1", "vbn", "vss"))
+    else:
+        devices += nmos_first_stage(sizes)
+    devices.append(device("T2L", PMOS, sizes.limit_p, "lim2", "vbp", "vdd"))
+    devices += latch(sizes, "clkb", supply="lim2")
+    return devices + two_inverter_outputs(sizes)
+
+
+def keeper_outputs(sizes):
+    # a clocked sense stage: its pull-up works only in reset, and cross-coupled keepers hold the loser high
+    devices = []
+    for side, node, sense, other in (("P", "latp", "senp", "senn"), ("N", "latn", "senn", "senp")):
+        middle = "pre" + side.lower()
+        devices.append(device("S" + side + "N", NMOS, sizes.sense_n, sense, node, "vss"))
+        devices.append(device("S" + side + "P", PMOS, sizes.sense_p, sense, node, middle))
+        devices.append(device("S" + side + "C", PMOS, sizes.precharge, middle, "clkd", "vdd"))
+        devices.append(device("K" + side, PMOS, sizes.keeper, sense, other, "vdd"))
+    devices += inverter("OP", sizes.output_n, sizes.output_p, "outp", "senp")
+    devices += inverter("ON", sizes.output_n, sizes.output_p, "outn", "senn")
+    return devices
+
+
+def keeper(sizes):
+    return clock_buffer(sizes) + nmos_first_stage(sizes) + latch(sizes, "clkb") + keeper_outputs(sizes)
+
+
 def pmos_release(sizes):
-    devices = inverter("CK1", sizes.clock_n, sizes.clock_p, "clkb", "clk")
-    devices += inverter("CK2", sizes.driver_n, sizes.driver_p, "clkd", "clkb")
-    devices += nmos_first_stage(sizes)
+    devices = clock_buffer(sizes) + nmos_first_stage(sizes)
 
     # pMOS triggers on dip and din feed the latch, so the second stage draws nothing until they fall
     for side, gate, other in (("P", "dip", "latn"), ("N", "din", "latp")):
@@ -185,7 +254,8 @@ def pmos_first(sizes):
 
 
 BUILDERS = {"release": release, "release_late": lambda sizes: release(sizes, late=True),
-            "pmos_release": pmos_release, "pmos_first": pmos_first}
+            "pmos_release": pmos_release, "pmos_first": pmos_first, "limited": limited,
+            "limited_latch": lambda sizes: limited(sizes, first=False), "keeper": keeper}
 
 
 def schematic(sizes=None, topology="release"):

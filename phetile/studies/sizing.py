@@ -20,7 +20,7 @@ RUNS = Path("build") / "sizing"
 WIRING = {"dip": 6.35, "din": 6.35, "latp": 2.0, "latn": 2.0}
 FLOOR_WIRING = {"dip": 2.0, "din": 2.0, "latp": 2.0, "latn": 2.0}
 
-BRANCHES = ("clock", "first", "second", "output")
+BRANCHES = ("clock", "first", "second", "output", "bias")
 
 TAIL_FAULT = Unit(420, 350, 1)
 
@@ -45,9 +45,11 @@ class Candidate:
 def branch(name):
     if name.startswith("CK"):
         return "clock"
-    if name[0] in "ABD" or name in ("T1", "RP", "RN"):
+    if name[0] == "Y":
+        return "bias"
+    if name[0] in "ABD" or name in ("T1", "T1L", "RP", "RN"):
         return "first"
-    if name[0] in "SO":
+    if name[0] in "SOK":
         return "output"
     return "second"
 
@@ -88,10 +90,73 @@ SPLIT_MEASURES = """.control
 """
 
 
-def decision(candidate, corner, vdd, folder, vd=1e-3, sizes=None):
-    deck = (header(corner, vdd) + netlist(candidate, sizes=sizes)
-            + bench_body("decision").replace(".param vd = 1m", f".param vd = {vd:g}"))
+# the decision deck's timing, and the same with a 20 ns evaluation, so a slow decision still has a figure
+DECISION_TIMING = ["pulse(0 {vdd} 2n 50p 50p 4.95n 10n)", "9n {vlose} 9.1n {vwin}", "9n {vwin} 9.1n {vlose}",
+                   "tran 5p 17.5n"]
+LONG_TIMING = ["pulse(0 {vdd} 2n 50p 50p 19.95n 40n)", "39n {vlose} 39.1n {vwin}", "39n {vwin} 39.1n {vlose}",
+               "tran 5p 62.5n"]
+
+
+def stretched(body):
+    for short, long in zip(DECISION_TIMING, LONG_TIMING):
+        if body.count(short) != 1:
+            raise StudyError(f"the decision deck no longer holds '{short}' once")
+        body = body.replace(short, long)
+    return body
+
+
+def decision(candidate, corner, vdd, folder, vd=1e-3, sizes=None, long=False):
+    body = bench_body("decision").replace(".param vd = 1m", f".param vd = {vd:g}")
+    deck = header(corner, vdd) + netlist(candidate, sizes=sizes) + (stretched(body) if long else body)
     return simulate(deck, folder, ["time_ns"])["time_ns"]
+
+
+# a decision of 20 mV with a long evaluation, so every candidate decides, then the 5 ns reset of the 100 MHz clock
+RESET_CHECK = """
+.param side = 1
+xdut clk inp inn outp outn vdd 0 double_tail_comparator
+vdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 2n 50p 50p 19.95n 25n)
+vinp inp 0 dc {vdd / 2 + side * 10m}
+vinn inn 0 dc {vdd / 2 - side * 10m}
+cloadp outp 0 5f
+cloadn outn 0 5f
+
+.control
+let failures = 0
+foreach sign 1 -1
+  alterparam side = $sign
+  reset
+  tran 5p 27n
+  let half = v(vdd)[0] / 2
+  if $sign gt 0
+    let winner = v(outp)
+  else
+    let winner = v(outn)
+  end
+  meas tran winner_peak max winner from = 2n to = 22n
+  if winner_peak lt half
+    echo "reset: no decision to reset from for sign $sign"
+    let failures = failures + 1
+  else
+    meas tran left_p find v(outp) at = 26.95n
+    meas tran left_n find v(outn) at = 26.95n
+    let reset_v = max(left_p, left_n)
+    print reset_v
+  end
+end
+if failures gt 0
+  quit 1
+end
+.endc
+.end
+"""
+
+
+def reset_level(candidate, corner, vdd, folder):
+    """The higher output 50 ps before the next clock edge, after a decision of either sign; low is below VDD/2."""
+    deck = header(corner, vdd) + netlist(candidate) + RESET_CHECK
+    return simulate(deck, folder, ["reset_v"])["reset_v"]
 
 
 def energy(candidate, corner, folder, vdd=1.2):
@@ -208,7 +273,7 @@ def offset(candidate, corner, vdd, folder, seed=None, shifts=None, bracket=0.2, 
 
 MIRROR = {}
 for left, right in (("dip", "din"), ("inp", "inn"), ("latp", "latn"), ("outp", "outn"),
-                    ("senp", "senn"), ("supp", "supn")):
+                    ("senp", "senn"), ("supp", "supn"), ("prep", "pren")):
     MIRROR[left], MIRROR[right] = right, left
 
 
@@ -319,7 +384,9 @@ def corner_job(arguments):
         if what == "decision":
             return name, what, max(decision(candidate, corner, DECISION_VDD, folder))
         if what == "yield":
-            return name, what, max(decision(candidate, corner, YIELD_VDD, folder, vd=20e-3))
+            return name, what, max(decision(candidate, corner, YIELD_VDD, folder, vd=20e-3, long=True))
+        if what == "reset_level":
+            return name, what, max(reset_level(candidate, corner, YIELD_VDD, folder))
         if what == "tail_fault":
             sizes = replace(candidate.sizes, tail=TAIL_FAULT)
             return name, what, max(decision(candidate, corner, DECISION_VDD, folder, sizes=sizes))
@@ -446,8 +513,12 @@ LEVERS = {
 }
 
 
+# the cell's pair and trigger before the second attempt; LEAN and START set every other role of the first attempt
+FIRST_BASE = Sizes().changed(pair="1.5/0.6x2", trigger="1/0.35")
+
+
 def lean(topology):
-    return Candidate(f"lean_{topology}", topology, Sizes().changed(**LEAN))
+    return Candidate(f"lean_{topology}", topology, FIRST_BASE.changed(**LEAN))
 
 
 def score(slow, spent):
@@ -460,7 +531,7 @@ def score(slow, spent):
 # named candidates of the report
 
 # the architecture's start point, pair 6/0.6 a side
-START = Candidate("start", "release", Sizes().changed(
+START = Candidate("start", "release", FIRST_BASE.changed(
     tail="4/0.35x2", reset="1/0.35", latch_tail="2/0.35x2", latch_p="2/0.35x2", latch_n="1/0.35", release="1/0.35",
     clock_n="0.42/0.35", clock_p="0.84/0.35", driver_n="1/0.35", driver_p="2/0.35x2", sense_n="0.42/0.35",
     sense_p="1.26/0.35", output_n="0.42/0.35", output_p="0.84/0.35"))
@@ -502,10 +573,46 @@ def _candidates():
                                   release="0.84/0.35"))
     balanced = next(candidate for candidate in found if candidate.name == "balanced")
     found.append(replace(balanced, name="balanced_2ff", wiring=dict(FLOOR_WIRING)))
+    second = _second_attempt()
+    found += second
+    found += [replace(candidate, name=candidate.name + "_2ff", wiring=dict(FLOOR_WIRING)) for candidate in second]
     return {candidate.name: candidate for candidate in found}
 
 
+def _second_attempt():
+    # the architecture's best point after the first attempt, its latch as in START
+    late = lean("release_late").with_sizes(
+        "late_start", pair="3.5/0.35x2", tail="4/0.35x2", latch_tail="2/0.35x2", latch_p="2/0.35x2", latch_n="1/0.35",
+        release="0.42/0.5", sense_p="0.84/0.5", output_p="0.84/0.5")
+    short = dict(pair="2.5/0.35x2", tail="2/0.35", latch_tail="2/0.35x2", latch_p="1.5/0.35", latch_n="0.42/0.35",
+                 release="0.42/0.35", driver_p="1.5/0.35", sense_p="0.42/0.5", output_p="0.84/0.5")
+    balanced = lean("release").with_sizes("second_balanced", **dict(short, pair="4/0.35x2", latch_tail="1.5/0.35",
+                                                                       release="0.6/0.35"))
+    return [
+        late,
+        lean("release_late").with_sizes("late_lean", **dict(short, reset="0.42/0.35", clock_p="0.84/0.35")),
+        lean("release").with_sizes("short_pair", **short),
+        balanced,
+        balanced.with_sizes("second_offset", latch_tail="2/0.35x2", latch_p="1/0.35", release="0.84/0.35"),
+        balanced.with_sizes("second_leakage", driver_p="2/0.5x2", latch_tail="2/0.5x2"),
+        replace(balanced, name="second_limited", topology="limited"),
+        replace(balanced, name="second_limited_latch", topology="limited_latch"),
+        replace(balanced, name="second_keeper", topology="keeper"),
+        # the 0.42/0.5 reset switches leave the outputs high after 5 ns of reset at ss_hot and 1.0 V
+        balanced.with_sizes("second_reset", reset="0.5/0.35"),
+        balanced.with_sizes("second_reset_min", reset="0.42/0.35"),
+        late.with_sizes("late_reset", reset="0.84/0.5"),
+    ]
+
+
+SECOND_ATTEMPT = [candidate.name for candidate in _second_attempt()]
+
+
 CANDIDATES = _candidates()
+
+# named sets of the report
+SETS = {"first": [name for name in CANDIDATES if name not in SECOND_ATTEMPT and name[:-4] not in SECOND_ATTEMPT],
+        "second": SECOND_ATTEMPT + [name + "_2ff" for name in SECOND_ATTEMPT]}
 
 
 def named(names):
@@ -516,6 +623,39 @@ def named(names):
 
 
 # report
+
+# binding rows that the schematic study judges, and their limits
+# the port table's low at the end of reset is judged with the rows, against VDD/2 at 1.0 V
+ROW_LIMITS = {"decision": 3.0, "energy": 150.0, "yield": 5.0, "offset_sigma": 5.0, "offset_mean": 5.0,
+              "reset_level": YIELD_VDD / 2}
+
+
+def figure(value):
+    if isinstance(value, tuple):
+        value = value[0]
+    if isinstance(value, Exception) or value is None:
+        return math.inf
+    if not isinstance(value, (int, float)) or math.isnan(value):
+        raise StudyError(f"'{value}' is not a figure")
+    return float(value)
+
+
+def relative_misses(figures):
+    """The worst figure of each binding row over its limit, and the largest of them.
+
+    A failed run or a figure that is missing where it was run counts as infinite; a row with no
+    runs at all is an error, so a candidate is never ranked on the rows it happened to pass.
+    """
+    misses = {}
+    for row, limit in ROW_LIMITS.items():
+        values = figures.get(row)
+        if not values:
+            raise StudyError(f"no figures for the row {row}")
+        values = list(values.values()) if isinstance(values, dict) else list(values)
+        worst = max(abs(figure(value)) for value in values)
+        misses[row] = worst / limit
+    return misses, max(misses.values())
+
 
 def cell(value, digits=2):
     if value is None:
@@ -559,9 +699,10 @@ def corner_table(found, candidates, what, title, digits=2):
     return "\n".join(lines)
 
 
-def report(names, samples=40, out=None, workers=None, command=""):
+def report(names, samples=40, out=None, workers=None, command="", offset_names=None):
     candidates = named(names)
-    found = judge(candidates, kinds=("decision", "energy", "yield", "tail_fault"), workers=workers)
+    offset_candidates = candidates if offset_names is None else named(offset_names)
+    found = judge(candidates, kinds=("decision", "energy", "yield", "tail_fault", "reset_level"), workers=workers)
     table = corners()
     parts = [f"<!-- written by {command}; edit the generator, not this file -->", "",
              "## Sizes (W/L in um, fingers after x)", "", sizes_table(candidates), "",
@@ -570,14 +711,19 @@ def report(names, samples=40, out=None, workers=None, command=""):
              "## Energy (fJ), 1 mV, 1.2 V", "", corner_table(found, candidates, "energy", "candidate", 1), "",
              "## Decision time (ns) at 20 mV and 1.0 V, nominal devices", "",
              corner_table(found, candidates, "yield", "candidate"), "",
+             "## Higher output at the end of reset (V), after a 20 mV decision, 1.0 V", "",
+             "The 5 ns reset of the 100 MHz clock follows a 20 ns evaluation. The port table has both outputs low "
+             "in reset, judged here as below VDD/2.", "",
+             corner_table(found, candidates, "reset_level", "candidate", 3), "",
              "## Decision time (ns), 1 mV, 1.08 V, first-stage tail at 0.42/0.35", "",
              corner_table(found, candidates, "tail_fault", "candidate"), "",
-             "## Energy at ff_hot by supply branch (fJ)", "",
-             "| candidate | " + " | ".join(BRANCHES) + " |", "|---|" + "---|" * len(BRANCHES)]
+             "## Energy by supply branch (fJ), 1 mV, 1.2 V", "",
+             "| candidate | corner | " + " | ".join(BRANCHES) + " |", "|---|---|" + "---|" * len(BRANCHES)]
     for candidate in candidates:
-        value = found[candidate.name]["energy"].get("ff_hot")
-        split = value[1] if isinstance(value, tuple) else {}
-        parts.append(f"| {candidate.name} | " + " | ".join(cell(split.get(b), 1) for b in BRANCHES) + " |")
+        for name in table:
+            value = found[candidate.name]["energy"].get(name)
+            split = value[1] if isinstance(value, tuple) else {}
+            parts.append(f"| {candidate.name} | {name} | " + " | ".join(cell(split.get(b), 1) for b in BRANCHES) + " |")
     parts += ["", "## Offset", "",
               f"Budget from the sensitivity to the kit's own threshold term of each group, at tt and 1.2 V. "
               f"Monte Carlo of {samples} samples, seeds 1 to {samples}, mismatch on every device. A sample whose "
@@ -587,7 +733,8 @@ def report(names, samples=40, out=None, workers=None, command=""):
               "MC sigma ss_cold 1.0 V | MC sigma ff_hot 1.0 V | unresolved samples |",
               "|---|---|---|---|---|---|---|---|"]
     groups = []
-    for candidate in candidates:
+    ranking = []
+    for candidate in offset_candidates:
         rows, total = offset_budget(candidate, table["tt"], 1.2, workers)
         runs = {}
         for key, (corner, vdd) in {"tt12": ("tt", 1.2), "tt10": ("tt", 1.0),
@@ -601,6 +748,19 @@ def report(names, samples=40, out=None, workers=None, command=""):
                      f"{cell(runs['tt10']['sigma_mv'])} | {cell(runs['ss10']['sigma_mv'])} | {cell(runs['ff10']['sigma_mv'])} | "
                      f"{unresolved} |")
         groups.append((candidate, rows))
+        judged = found[candidate.name]
+        ranking.append((candidate, *relative_misses({
+            "decision": judged["decision"], "energy": judged["energy"], "yield": judged["yield"],
+            "offset_sigma": [runs[key]["sigma_mv"] for key in runs],
+            "offset_mean": [runs["tt12"]["mean_mv"]], "reset_level": judged["reset_level"]})))
+    parts += ["", "## Largest relative miss", "",
+              "Each binding row's worst figure over its limit: decision time over 3 ns, energy over 150 fJ, the 20 mV "
+              "decision at 1.0 V over 5 ns, offset sigma over 5 mV, the magnitude of the mean at tt and 1.2 V over "
+              "5 mV, and the higher output at the end of reset over VDD/2. A run that failed counts as infinite. Noise and area are not judged on the schematic.", "",
+              "| candidate | " + " | ".join(ROW_LIMITS) + " | largest |", "|---|" + "---|" * (len(ROW_LIMITS) + 1)]
+    for candidate, misses, largest in sorted(ranking, key=lambda item: item[2]):
+        parts.append(f"| {candidate.name} | " + " | ".join(f"{misses[row]:.3f}" for row in ROW_LIMITS)
+                     + f" | {largest:.3f} |")
     for candidate, rows in groups:
         parts += ["", f"Offset budget of {candidate.name} (mV, tt, 1.2 V):", "",
                   "| group | device | area a side (um2) | sensitivity | sigma |", "|---|---|---|---|---|"]
@@ -660,7 +820,9 @@ def main(argv=None):
     search_command.add_argument("--pairs", help="input pair units to draw from, comma separated, in place of the defaults")
     commands.add_parser("devices", help="current densities of the two devices at the study's biases")
     report_command = commands.add_parser("report", help="judge the named candidates and write their tables")
-    report_command.add_argument("--candidates", default=",".join(CANDIDATES))
+    report_command.add_argument("--candidates", default="first",
+                                help="candidates, comma separated, or a set: " + ", ".join(SETS))
+    report_command.add_argument("--offset", help="candidates whose offset is judged, comma separated (default: every one)")
     report_command.add_argument("--samples", type=int, default=40)
     report_command.add_argument("--out")
     report_command.add_argument("--workers", type=int)
@@ -690,7 +852,9 @@ def main(argv=None):
                 gate = {"half": "VDD/2", "off": "off", "on": "VDD"}[state]
                 print(f"| {name} | {vdd} | {l} | {w} | {gate} | {n_density:.4g} | {p_density:.4g} |")
         else:
-            print(report(args.candidates.split(","), args.samples, args.out, args.workers, command), end="")
+            offset_names = args.offset.split(",") if args.offset else None
+            names = SETS.get(args.candidates, args.candidates.split(","))
+            print(report(names, args.samples, args.out, args.workers, command, offset_names), end="")
     except StudyError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

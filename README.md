@@ -9,7 +9,7 @@ Phetile is a Python library of SKY130 layout primitives and a small array compil
 | `make` | writes every layout, netlist and position record under `build/` from source |
 | `make check` | installs the test dependencies, runs the pytest suites, `make check-layout` and `signoff run` on each configuration in `signoff/` |
 | `make check-layout` | reads the GDS of every cell with an input pair and fails unless its groups share a centroid, as the reference manual's page on layout checks states |
-| `make sizing` | runs the comparator sizing study on its schematic and writes `runs/sizing_tables.md` (outside CI; the run that wrote the committed tables took 34 minutes with 6 worker processes) |
+| `make sizing` | runs both attempts of the comparator sizing study on its schematic and writes `runs/sizing_tables.md`, `runs/sizing_second_tables.md`, the leakage table `runs/sizing_leakage.md` and the bias branch's table `runs/sizing_bias.md` (outside CI; the committed tables took 29 and 41 minutes, run together with 3 and 5 worker processes) |
 
 Both run on a fresh machine of the project's kind, which carries the sky130A PDK under `$PDK_ROOT`, KLayout, Magic, netgen and ngspice. The Python packages `klayout` and `numpy` come from PyPI, and `pytest` for the tests.
 

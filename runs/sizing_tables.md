@@ -1,4 +1,4 @@
-<!-- written by python3 -m phetile.studies.sizing report --workers 6 --out runs/sizing_tables.md; edit the generator, not this file -->
+<!-- written by python3 -m phetile.studies.sizing report --candidates first --workers 3 --out runs/sizing_tables.md; edit the generator, not this file -->
 
 ## Sizes (W/L in um, fingers after x)
 
@@ -20,6 +20,14 @@
 | sense_p | 1.26/0.35 | 0.84/0.5 | 0.84/0.5 | 0.84/0.5 | 0.84/0.35 | 0.84/0.5 | 0.84/0.35 | - | - | 1.26/0.35 | 0.84/0.35 |
 | output_n | 0.42/0.35 | 0.42/0.35 | 0.42/0.35 | 0.42/0.35 | 0.42/0.35 | 0.42/0.35 | 0.42/0.35 | 0.84/0.35 | 0.84/0.35 | 0.42/0.35 | 0.42/0.35 |
 | output_p | 0.84/0.35 | 0.84/0.5 | 0.84/0.5 | 0.84/0.5 | 0.84/0.5 | 0.84/0.5 | 0.84/0.5 | 0.84/0.35 | 0.84/0.35 | 0.84/0.5 | 0.84/0.5 |
+| bias_stack | - | - | - | - | - | - | - | - | - | - | - |
+| bias_p | - | - | - | - | - | - | - | - | - | - | - |
+| bias_n | - | - | - | - | - | - | - | - | - | - | - |
+| bias_cap | - | - | - | - | - | - | - | - | - | - | - |
+| limit_n | - | - | - | - | - | - | - | - | - | - | - |
+| limit_p | - | - | - | - | - | - | - | - | - | - | - |
+| precharge | - | - | - | - | - | - | - | - | - | - | - |
+| keeper | - | - | - | - | - | - | - | - | - | - | - |
 | topology | release | release | release | release | release | release_late | pmos_release | pmos_first | pmos_first | release | release |
 | wiring on dip, din (fF) | 6.35 | 6.35 | 6.35 | 6.35 | 6.35 | 6.35 | 6.35 | 6.35 | 6.35 | 6.35 | 2 |
 
@@ -59,17 +67,35 @@
 
 | candidate | ss_cold | ss_hot |
 |---|---|---|
-| start | fails | 2.98 |
-| lean | fails | 3.69 |
-| fast | fails | 2.87 |
-| frugal | fails | 3.91 |
-| balanced | fails | 2.69 |
-| late_tail | fails | 3.17 |
-| pmos_trigger | fails | 3.73 |
-| pmos_pair | fails | 2.33 |
-| pmos_fast | 3.70 | 2.12 |
-| chosen | fails | 2.91 |
-| balanced_2ff | fails | 2.46 |
+| start | 13.53 | 3.04 |
+| lean | 13.48 | 3.83 |
+| fast | 6.21 | 2.99 |
+| frugal | 14.00 | 4.04 |
+| balanced | 8.95 | 2.78 |
+| late_tail | 9.52 | 3.29 |
+| pmos_trigger | fails | 3.88 |
+| pmos_pair | 5.65 | 2.35 |
+| pmos_fast | 3.74 | 2.15 |
+| chosen | 11.76 | 3.04 |
+| balanced_2ff | 7.16 | 2.55 |
+
+## Higher output at the end of reset (V), after a 20 mV decision, 1.0 V
+
+The 5 ns reset of the 100 MHz clock follows a 20 ns evaluation. The port table has both outputs low in reset, judged here as below VDD/2.
+
+| candidate | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| start | 0.000 | 0.000 | 0.000 | 0.005 |
+| lean | 0.000 | 0.000 | 0.000 | 0.001 |
+| fast | 0.000 | 0.000 | 0.000 | 0.001 |
+| frugal | 0.000 | 0.000 | 0.005 | 0.001 |
+| balanced | 0.000 | 0.000 | 0.004 | 0.001 |
+| late_tail | 0.000 | 0.000 | 0.000 | 0.001 |
+| pmos_trigger | 0.000 | fails | 0.288 | 0.001 |
+| pmos_pair | 0.000 | 0.000 | 0.000 | 0.003 |
+| pmos_fast | 0.000 | 0.000 | 0.002 | 0.003 |
+| chosen | 0.000 | 0.000 | 0.000 | 0.001 |
+| balanced_2ff | 0.000 | 0.000 | 0.000 | 0.001 |
 
 ## Decision time (ns), 1 mV, 1.08 V, first-stage tail at 0.42/0.35
 
@@ -87,21 +113,54 @@
 | chosen | 3.52 | fails | 3.95 | 2.55 |
 | balanced_2ff | 2.71 | fails | 3.16 | 2.09 |
 
-## Energy at ff_hot by supply branch (fJ)
+## Energy by supply branch (fJ), 1 mV, 1.2 V
 
-| candidate | clock | first | second | output |
-|---|---|---|---|---|
-| start | 59.9 | 67.6 | 103.7 | 38.5 |
-| lean | 27.2 | 52.3 | 57.7 | 26.1 |
-| fast | 37.5 | 85.5 | 78.1 | 25.7 |
-| frugal | 25.0 | 53.3 | 60.7 | 26.8 |
-| balanced | 41.3 | 54.6 | 66.5 | 32.6 |
-| late_tail | 41.6 | 63.1 | 51.0 | 25.4 |
-| pmos_trigger | 36.8 | 72.2 | 42.5 | 32.0 |
-| pmos_pair | 45.5 | 104.9 | 35.0 | 37.8 |
-| pmos_fast | 71.1 | 144.9 | 37.6 | 37.3 |
-| chosen | 34.7 | 56.6 | 105.5 | 31.9 |
-| balanced_2ff | 41.3 | 41.9 | 62.7 | 33.4 |
+| candidate | corner | clock | first | second | output | bias |
+|---|---|---|---|---|---|---|
+| start | tt | 41.5 | 53.9 | 96.8 | 15.8 | 0.0 |
+| start | ss_cold | 36.1 | 40.5 | 147.8 | 14.4 | 0.0 |
+| start | ss_hot | 43.7 | 58.5 | 88.3 | 17.6 | 0.0 |
+| start | ff_hot | 59.9 | 67.6 | 103.7 | 38.5 | 0.0 |
+| lean | tt | 18.9 | 45.4 | 50.7 | 16.3 | 0.0 |
+| lean | ss_cold | 16.1 | 32.0 | 61.3 | 14.7 | 0.0 |
+| lean | ss_hot | 19.9 | 49.5 | 48.8 | 18.1 | 0.0 |
+| lean | ff_hot | 27.2 | 52.3 | 57.7 | 26.1 | 0.0 |
+| fast | tt | 25.6 | 72.5 | 60.8 | 16.2 | 0.0 |
+| fast | ss_cold | 22.0 | 62.6 | 60.7 | 14.7 | 0.0 |
+| fast | ss_hot | 27.0 | 80.8 | 60.4 | 17.7 | 0.0 |
+| fast | ff_hot | 37.5 | 85.5 | 78.1 | 25.7 | 0.0 |
+| frugal | tt | 17.2 | 46.4 | 47.8 | 16.1 | 0.0 |
+| frugal | ss_cold | 14.8 | 32.0 | 53.2 | 14.7 | 0.0 |
+| frugal | ss_hot | 18.2 | 50.5 | 45.6 | 17.5 | 0.0 |
+| frugal | ff_hot | 25.0 | 53.3 | 60.7 | 26.8 | 0.0 |
+| balanced | tt | 25.7 | 47.5 | 54.1 | 16.4 | 0.0 |
+| balanced | ss_cold | 22.2 | 36.8 | 70.0 | 14.7 | 0.0 |
+| balanced | ss_hot | 27.2 | 51.6 | 50.6 | 18.6 | 0.0 |
+| balanced | ff_hot | 41.3 | 54.6 | 66.5 | 32.6 | 0.0 |
+| late_tail | tt | 32.0 | 50.2 | 42.3 | 16.2 | 0.0 |
+| late_tail | ss_cold | 28.1 | 39.4 | 61.2 | 14.8 | 0.0 |
+| late_tail | ss_hot | 33.4 | 55.1 | 37.0 | 17.9 | 0.0 |
+| late_tail | ff_hot | 41.6 | 63.1 | 51.0 | 25.4 | 0.0 |
+| pmos_trigger | tt | 26.0 | 61.7 | 22.2 | 17.1 | 0.0 |
+| pmos_trigger | ss_cold | 23.3 | 53.1 | 17.0 | 14.6 | 0.0 |
+| pmos_trigger | ss_hot | 27.1 | 67.3 | 25.3 | 19.4 | 0.0 |
+| pmos_trigger | ff_hot | 36.8 | 72.2 | 42.5 | 32.0 | 0.0 |
+| pmos_pair | tt | 30.3 | 69.4 | 21.8 | 12.6 | 0.0 |
+| pmos_pair | ss_cold | 26.0 | 51.2 | 17.7 | 9.3 | 0.0 |
+| pmos_pair | ss_hot | 32.0 | 79.3 | 24.8 | 18.2 | 0.0 |
+| pmos_pair | ff_hot | 45.5 | 104.9 | 35.0 | 37.8 | 0.0 |
+| pmos_fast | tt | 46.9 | 98.0 | 24.0 | 12.8 | 0.0 |
+| pmos_fast | ss_cold | 39.4 | 70.6 | 19.7 | 9.3 | 0.0 |
+| pmos_fast | ss_hot | 49.8 | 112.5 | 27.2 | 18.9 | 0.0 |
+| pmos_fast | ff_hot | 71.1 | 144.9 | 37.6 | 37.3 | 0.0 |
+| chosen | tt | 25.4 | 49.3 | 95.0 | 16.7 | 0.0 |
+| chosen | ss_cold | 21.8 | 37.1 | 136.2 | 15.2 | 0.0 |
+| chosen | ss_hot | 26.6 | 53.5 | 88.5 | 18.4 | 0.0 |
+| chosen | ff_hot | 34.7 | 56.6 | 105.5 | 31.9 | 0.0 |
+| balanced_2ff | tt | 25.7 | 34.9 | 47.6 | 16.6 | 0.0 |
+| balanced_2ff | ss_cold | 22.2 | 29.5 | 56.2 | 14.7 | 0.0 |
+| balanced_2ff | ss_hot | 27.2 | 39.2 | 46.6 | 19.0 | 0.0 |
+| balanced_2ff | ff_hot | 41.3 | 41.9 | 62.7 | 33.4 | 0.0 |
 
 ## Offset
 
@@ -120,6 +179,24 @@ Budget from the sensitivity to the kit's own threshold term of each group, at tt
 | pmos_fast | 5.95 | 5.33 | 0.28 | 5.43 | 5.41 | 7.48 | 0, 0, 0, 0 |
 | chosen | 5.17 | 4.37 | -0.32 | 4.56 | 4.46 | 4.74 | 0, 0, 0, 0 |
 | balanced_2ff | 10.19 | 9.20 | 0.72 | 9.29 | 9.15 | 9.16 | 0, 0, 0, 0 |
+
+## Largest relative miss
+
+Each binding row's worst figure over its limit: decision time over 3 ns, energy over 150 fJ, the 20 mV decision at 1.0 V over 5 ns, offset sigma over 5 mV, the magnitude of the mean at tt and 1.2 V over 5 mV, and the higher output at the end of reset over VDD/2. A run that failed counts as infinite. Noise and area are not judged on the schematic.
+
+| candidate | decision | energy | yield | offset_sigma | offset_mean | reset_level | largest |
+|---|---|---|---|---|---|---|---|
+| pmos_pair | 1.468 | 1.488 | 1.130 | 1.595 | 0.083 | 0.005 | 1.595 |
+| balanced_2ff | 1.517 | 1.195 | 1.431 | 1.858 | 0.145 | 0.002 | 1.858 |
+| pmos_fast | 1.050 | 1.939 | 0.747 | 1.497 | 0.056 | 0.005 | 1.939 |
+| fast | 1.430 | 1.512 | 1.243 | 2.050 | 0.234 | 0.002 | 2.050 |
+| start | inf | 1.799 | 2.706 | 0.909 | 0.083 | 0.010 | inf |
+| lean | inf | 1.089 | 2.697 | 0.976 | 0.056 | 0.002 | inf |
+| frugal | inf | 1.106 | 2.800 | 1.544 | 0.079 | 0.010 | inf |
+| balanced | inf | 1.301 | 1.789 | 2.776 | 0.226 | 0.008 | inf |
+| late_tail | inf | 1.207 | 1.904 | 1.128 | 0.181 | 0.002 | inf |
+| pmos_trigger | inf | 1.223 | inf | inf | 0.150 | inf | inf |
+| chosen | inf | 1.525 | 2.352 | 0.948 | 0.065 | 0.002 | inf |
 
 Offset budget of start (mV, tt, 1.2 V):
 
