@@ -136,7 +136,7 @@ Sizing study
    * - ``report [--candidates LIST] [--offset LIST] [--samples N] [--out FILE]``
      - judges the named candidates of ``CANDIDATES`` at every corner (decision, energy by supply branch, 20 mV at 1.0 V, and the decision with the first-stage tail at 0.42/0.35 um), then the offset budget and a Monte Carlo of N samples at four corner and supply pairs of those given to ``--offset`` (every candidate unless given), and ranks them by their largest relative miss over the binding rows. ``--candidates`` also takes a set, ``first`` (the default) or ``second``, the candidates of each sizing attempt. ``make sizing`` writes ``runs/sizing_tables.md`` and ``runs/sizing_second_tables.md`` with it.
    * - ``devices``
-     - drain current a um of both devices at VDD/2 on the gate at every corner, and on and off current at ff_hot
+     - drain current a um of both devices at VDD/2 on the gate at every corner (off current is in the leakage table below)
 
 Two more commands serve the second attempt, and ``make sizing`` writes their tables too.
 

@@ -119,7 +119,7 @@ def test_sensitivity_budget_against_a_direct_montecarlo():
 def test_current_density_against_a_capacitor_discharge(tmp_path):
     """The probe's operating-point current, against the time a known capacitor takes to fall 50 mV."""
     corner = ngspice.corners()["tt"]
-    _, _, _, _, _, density, _ = sizing.device_job(("tt", corner, 1.08, 0.6, 1.5, "half"))
+    _, _, _, _, density, _ = sizing.device_job(("tt", corner, 1.08, 0.6, 1.5))
     deck = ngspice.header(corner, 1.08) + """
 xn drain gate 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.6 w=1.5 nf=1
 vgate gate 0 0.54

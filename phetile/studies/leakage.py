@@ -35,8 +35,9 @@ def probe(kind, l, stack, state, vdd, w=1.0):
     model = tech.device(kind)["model"]
     nmos = kind.startswith("nfet")
     source, body = ("0", "0") if nmos else ("vdd", "vdd")
-    on = (state == "on") == nmos
-    gate, drain = (vdd if on else 0.0), (vdd if nmos else 0.0)
+    # an nMOS is on with its gate high, a pMOS with its gate low
+    gate_high = (state == "on") == nmos
+    gate, drain = (vdd if gate_high else 0.0), (vdd if nmos else 0.0)
     lines = []
     node = source
     for index in range(1, stack + 1):

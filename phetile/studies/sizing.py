@@ -611,8 +611,8 @@ SECOND_ATTEMPT = [candidate.name for candidate in _second_attempt()]
 CANDIDATES = _candidates()
 
 # named sets of the report
-SETS = {"first": [name for name in CANDIDATES if name not in SECOND_ATTEMPT and name[:-4] not in SECOND_ATTEMPT],
-        "second": SECOND_ATTEMPT + [name + "_2ff" for name in SECOND_ATTEMPT]}
+SETS = {"second": SECOND_ATTEMPT + [name + "_2ff" for name in SECOND_ATTEMPT]}
+SETS["first"] = [name for name in CANDIDATES if name not in SETS["second"]]
 
 
 def named(names):
@@ -756,7 +756,8 @@ def report(names, samples=40, out=None, workers=None, command="", offset_names=N
     parts += ["", "## Largest relative miss", "",
               "Each binding row's worst figure over its limit: decision time over 3 ns, energy over 150 fJ, the 20 mV "
               "decision at 1.0 V over 5 ns, offset sigma over 5 mV, the magnitude of the mean at tt and 1.2 V over "
-              "5 mV, and the higher output at the end of reset over VDD/2. A run that failed counts as infinite. Noise and area are not judged on the schematic.", "",
+              "5 mV, and the higher output at the end of reset over VDD/2. A run that failed counts as infinite. "
+              "Noise and area are not judged on the schematic.", "",
               "| candidate | " + " | ".join(ROW_LIMITS) + " | largest |", "|---|" + "---|" * (len(ROW_LIMITS) + 1)]
     for candidate, misses, largest in sorted(ranking, key=lambda item: item[2]):
         parts.append(f"| {candidate.name} | " + " | ".join(f"{misses[row]:.3f}" for row in ROW_LIMITS)
@@ -778,9 +779,9 @@ xn nd ng 0 0 sky130_fd_pr__nfet_01v8_lvt l={l} w={w} nf=1
 xp pd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l={l} w={w} nf=1
 vdd vdd 0 {vdd}
 vnd nd 0 {vdd}
-vng ng 0 {gate}
+vng ng 0 {half}
 vpd pd 0 0
-vpg pg 0 {pgate}
+vpg pg 0 {half}
 .control
 op
 let n_ua_per_um = -i(vnd) / {w} * 1e6
@@ -793,19 +794,17 @@ print p_ua_per_um
 
 
 def device_job(arguments):
-    name, corner, vdd, l, w, state = arguments
-    gate, pgate = {"half": (vdd / 2, vdd / 2), "off": (0.0, vdd), "on": (vdd, 0.0)}[state]
-    folder = RUNS / "devices" / f"{name}_{vdd}_{l}_{w}_{state}"
-    deck = header(corner, vdd) + DEVICE_PROBE.format(l=l, w=w, vdd=vdd, gate=gate, pgate=pgate)
+    name, corner, vdd, l, w = arguments
+    folder = RUNS / "devices" / f"{name}_{vdd}_{l}_{w}"
+    deck = header(corner, vdd) + DEVICE_PROBE.format(l=l, w=w, vdd=vdd, half=vdd / 2)
     found = simulate(deck, folder, ["n_ua_per_um", "p_ua_per_um"])
-    return name, vdd, l, w, state, found["n_ua_per_um"][0], found["p_ua_per_um"][0]
+    return name, vdd, l, w, found["n_ua_per_um"][0], found["p_ua_per_um"][0]
 
 
 def devices(workers=None):
-    """Drain current a um of width, gate at VDD/2 and drain at VDD, and off current at ff_hot."""
+    """Drain current a um of width, gate at VDD/2 and drain at VDD; off current is the leakage study's."""
     table = corners()
-    jobs = [(name, table[name], 1.08, l, w, "half") for name in table for l in (0.35, 0.5, 0.6, 1.0) for w in (0.42, 1.5, 5.0)]
-    jobs += [("ff_hot", table["ff_hot"], 1.2, l, 1.0, state) for l in (0.35, 0.5, 0.7, 1.0) for state in ("off", "on")]
+    jobs = [(name, table[name], 1.08, l, w) for name in table for l in (0.35, 0.5, 0.6, 1.0) for w in (0.42, 1.5, 5.0)]
     return parallel(device_job, jobs, workers)
 
 
@@ -848,9 +847,8 @@ def main(argv=None):
             print(f"# written by {command}")
             print("| corner | VDD (V) | L (um) | W (um) | gate | nfet (uA/um) | pfet (uA/um) |")
             print("|---|---|---|---|---|---|---|")
-            for name, vdd, l, w, state, n_density, p_density in devices():
-                gate = {"half": "VDD/2", "off": "off", "on": "VDD"}[state]
-                print(f"| {name} | {vdd} | {l} | {w} | {gate} | {n_density:.4g} | {p_density:.4g} |")
+            for name, vdd, l, w, n_density, p_density in devices():
+                print(f"| {name} | {vdd} | {l} | {w} | VDD/2 | {n_density:.4g} | {p_density:.4g} |")
         else:
             offset_names = args.offset.split(",") if args.offset else None
             names = SETS.get(args.candidates, args.candidates.split(","))

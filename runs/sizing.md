@@ -117,7 +117,7 @@ It is the only candidate of the first attempt that decides 20 mV within 5 ns at 
 
 The input pair sits at a gate voltage of VDD/2 with its source at ground, which at ss_cold and 1.08 V is below the threshold of `nfet_01v8_lvt`. Its drain current is 0.13 to 0.28 uA a um of width there, against 0.9 to 1.4 uA a um at tt (`runs/sizing_devices.md`). With 6.35 fF of wiring, the drain junctions and the second stage's gate on `dip`, a pair of 6 um a side takes several ns to move `dip` far enough to release the latch. A wider pair gains current in proportion but adds junction and gate charge on `dip`, and the widest pair of the searches (`fast`, 12 um a side) still took 4.29 ns. A pMOS pair (`pmos_pair`) has 0.45 to 0.66 uA a um at ss_cold for L = 0.35 um, but its coefficient is twice the nMOS one, so it needs four times the area for the same offset, and it reached 4.40 ns and 223 fJ with a budgeted offset of 6.8 mV.
 
-At ff_hot and 1.2 V the energy is set by three things. The first stage discharges `dip` and `din` fully each cycle, and at the end of that the pair is in triode, so its channel charge (which grows with the area that offset asks for) is drawn too. The second stage's pMOS tail conducts into latch nodes that the release devices hold low until `dip` and `din` fall. And the `pfet_01v8_lvt` devices leak 0.67 uA a um when off at L = 0.35 um, against 0.15 at 0.5 um and 0.05 at 0.7 um, which at 1.2 V is 8 fJ a um of width each 10 ns period. The second-stage tail is also the offset lever. Narrowing it below the latch pMOS cut the crowbar, but it raised the latch pMOS sensitivity from 0.125 to 0.58 and the budget from 4.9 mV to 12.3 mV (`start` against `balanced`).
+At ff_hot and 1.2 V the energy is set by three things. The first stage discharges `dip` and `din` fully each cycle, and at the end of that the pair is in triode, so its channel charge (which grows with the area that offset asks for) is drawn too. The second stage's pMOS tail conducts into latch nodes that the release devices hold low until `dip` and `din` fall. And the `pfet_01v8_lvt` devices leak 0.67 uA a um when off at L = 0.35 um, against 0.15 at 0.5 um and 0.05 at 0.7 um (`runs/sizing_leakage.md`), which at 1.2 V is 8 fJ a um of width each 10 ns period. The second-stage tail is also the offset lever. Narrowing it below the latch pMOS cut the crowbar, but it raised the latch pMOS sensitivity from 0.125 to 0.58 and the budget from 4.9 mV to 12.3 mV (`start` against `balanced`).
 
 ### Candidates
 
@@ -174,4 +174,4 @@ Phetile architecture, section "Sizing start point", gives 2.54 ns at ss, -40 C a
 
 The noise row, the yield bench with its 40 samples, and the offset bench are not built, so their rows were judged only through the stand-ins above. The dynamic-bias first stage was not simulated. The pMOS devices' junctions take the nMOS unit's geometry, because the pMOS unit is not drawn yet. Wiring other than on `dip`, `din`, `latp` and `latn` (the tail node and the clock nets) is left out, so every figure here is optimistic against the extracted layout.
 
-The 6.35 fF on `dip` and `din` is the extraction of the drawn 1.5/0.6 pair. The default's 4/0.35 pair is not drawn yet, and its own extracted wiring comes with the comparator's layout. The second attempt ran no search, and its candidates were set by hand from the first attempt's tables and the energy split.
+The 6.35 fF on `dip` and `din` is the extraction of the drawn 1.5/0.6 pair. The default's 4/0.35 pair is not drawn yet, and its own extracted wiring comes with the comparator's layout. The second attempt ran no search. Its candidates were chosen from the first attempt's tables and the energy split.
