@@ -7,7 +7,10 @@ PAIR_CELLS = input_pair
 
 CELL_SOURCES = $(wildcard phetile/*.py phetile/primitives/*.py phetile/cells/*.py)
 
-.PHONY: all views netlists setup check test check-layout signoff sizing clean
+# the comparator's row cells, each drawn by its own module
+ROW_CELLS = latch reset_switch clock_buffer output_buffer
+
+.PHONY: all views netlists setup check test check-layout signoff sizing trip clean
 
 all: views
 
@@ -22,10 +25,13 @@ case_arguments = $(shell awk -F'\t' -v name=$(1) '$$1 == name { \
 	if ($$6 != "-") printf " %s", $$6 }' $(SIZE_CASES))
 
 views: build/input_pair/input_pair.gds build/double_tail_comparator/double_tail_comparator.spice \
-	$(CASE_NAMES:%=build/cases/%.gds)
+	$(foreach cell,$(ROW_CELLS),build/$(cell)/$(cell).gds) $(CASE_NAMES:%=build/cases/%.gds)
 
 build/input_pair/input_pair.gds: $(CELL_SOURCES)
 	$(PYTHON) -m phetile.cells.input_pair build/input_pair
+
+$(foreach cell,$(ROW_CELLS),build/$(cell)/$(cell).gds): build/%.gds: $(CELL_SOURCES)
+	$(PYTHON) -m phetile.cells.$(notdir $*) $(patsubst %/,%,$(dir $@))
 
 # schematic only until the comparator is laid out
 build/double_tail_comparator/double_tail_comparator.spice: $(CELL_SOURCES)
@@ -38,6 +44,7 @@ build/cases/%.gds: $(CELL_SOURCES) $(SIZE_CASES)
 netlists: views
 	cp build/input_pair/input_pair.spice netlists/input_pair.spice
 	cp build/double_tail_comparator/double_tail_comparator.spice netlists/double_tail_comparator.spice
+	for cell in $(ROW_CELLS); do cp build/$$cell/$$cell.spice netlists/$$cell.spice; done
 
 setup: build/.setup
 
@@ -66,6 +73,10 @@ sizing: setup
 	$(PYTHON) -m phetile.studies.sizing report --candidates second --out runs/sizing_second_tables.md
 	$(PYTHON) -m phetile.studies.leakage > runs/sizing_leakage.md
 	$(PYTHON) -m phetile.studies.bias > runs/sizing_bias.md
+
+# trip point of the sense inverters against the latch's balance point, outside CI; fails while the rule is missed
+trip: setup
+	$(PYTHON) -m phetile.studies.trip > runs/trip_point.md
 
 clean:
 	rm -rf build

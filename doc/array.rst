@@ -14,21 +14,32 @@ Primitives
      - drawing
    * - MOS unit
      - ``primitives/mos.py``
-     - ``nfet_01v8_lvt`` fingers with source and drain alternating, a poly head joining the gates and one gate contact on it, contacts up to met1 on every source and drain
+     - ``nfet_01v8_lvt`` or ``pfet_01v8_lvt`` fingers with source and drain alternating, a poly head joining the gates and one gate contact on it, contacts up to met1 on every source and drain
+   * - device layers
+     - ``primitives/mos.py``
+     - the implant (nsdm or psdm, nsd.5a or psd.5a) and lvtn (lvtn.4b) over a group of units, and for a pMOS the n-well at the difftap.8 enclosure
    * - p-tap
      - ``primitives/tap.py``
      - tap under psdm, licon.7 enclosure all round, contacted up to met1
+   * - n-tap
+     - ``primitives/tap.py``
+     - tap under nsdm, contacted up to met1, in an n-well of its own at the difftap.10 enclosure
    * - guard ring
      - ``primitives/guard_ring.py``
      - four p-taps closing a ring around a box
+   * - n-tap ring
+     - ``primitives/guard_ring.py``
+     - four n-taps closing a ring, and one n-well over the ring and its hole
    * - contacts and vias
      - ``primitives/contact.py``
-     - centred cut arrays, single mcon, and via1 with the wide enclosure along each wire
+     - centred cut arrays, via1 with the wide enclosure along each wire, and via2 with the wide met2 enclosure (via2.5) along its track and met3 at the m3.4 enclosure
    * - wire and label
      - ``primitives/wire.py``
-     - straight wires, port text with a pin shape on li, met1 or met2
+     - straight wires, port text with a pin shape on li, met1, met2 or met3
 
-The project's floor on device size is L = 0.35 um and W = 0.42 um a finger. A smaller size raises ``TechError`` naming the rule, and so does a device the library does not draw. ``pfet_01v8_lvt`` is known to ``phetile.tech``, so the comparator's schematic can name it, but ``Array`` refuses it until the pMOS unit, the n-tap and vias above met2 are drawn with the comparator's layout.
+The project's floor on device size is L = 0.35 um and W = 0.42 um a finger, for both devices. A smaller size raises ``TechError`` naming the rule, and so does a device the library does not draw (``nokit`` in the tests).
+
+The pMOS unit is the nMOS unit's diffusion, poly and contacts. Whoever places it draws the device layers over the group, so that one n-well covers every pMOS of the group and no two wells sit closer than nwell.2a.
 
 A MOS unit of ``nf`` fingers spans ``nf * L`` of gate plus its source and drain regions. A region between two gates is 0.28 um wide (licon.1 plus licon.11 on both sides), an end region is 0.29 um (licon.11, licon.1 and the licon.5c enclosure), and a region shared with the next unit is drawn as half of an inner one by each unit. The poly head sits 0.25 um above the diffusion, which clears licon.14 for its contact and li.3 and m1.2 against the drain contacts below.
 
@@ -50,7 +61,9 @@ Array compiler
 
 Each row has its source and drain tracks in met2 below the diffusion and its gate tracks in met2 above the poly heads, 0.26 um wide on a 0.54 um pitch. Every terminal's met1 strap runs straight to its own track and drops a via there. Each track runs only from its first to its last via. A net with tracks in more than one row is joined by a vertical met1 strap at the side of the array. The pair of nets that the pattern's mirror exchanges (``dip`` and ``din``, ``inp`` and ``inn``) are strapped on opposite sides, so the two halves of a mirror-symmetric pattern carry the same wiring. Row by row the track order follows the letter map that turns the first row into that row, so each drain takes the near and the far track position equally often. A net that two groups share, such as a current mirror's gate on the other group's drain, keeps a track in every row that uses it. The body net is strapped on both outer edges, and those straps are tied to a p-tap guard ring 0.4 um outside the array. Only ``bare=True`` (``--bare``) leaves the ring out, for an array that a parent cell places and taps. A bare array fails LU.2 and has an untied body on its own, so it is never signed off as a cell.
 
-The ring is the array's only tap, so it must reach every diffusion within LU.2. Magic's rule grows 14.915 um from the ring's contacts, which sit 0.12 um (licon.7) inside its inner edge. The compiler refuses, with ``TechError``, an array with any source or drain region more than 14.5 um inside that edge. The channels are left out, as in Magic's rule. The margin comes from a probe in ``runs/array_sizes.md``, in which Magic passed diffusion 14.75 um inside the ring and flagged it at 14.85 um.
+An array of ``pfet_01v8_lvt`` units (``--device pfet_01v8_lvt``) takes ``vdd`` as its body. Its dummies sit on ``vdd``, and it is closed in an n-tap ring under one n-well that covers the ring and the units. The size cases ``array_pmos`` and ``array_pmos_min`` hold it to DRC and LVS.
+
+The ring is the array's only tap, so it must reach every diffusion within LU.2 (LU.3 for the n-tap ring of a pMOS array). Magic's rule grows 14.915 um from the ring's contacts, which sit 0.12 um (licon.7) inside its inner edge. The compiler refuses, with ``TechError``, an array with any source or drain region more than 14.5 um inside that edge. The channels are left out, as in Magic's rule. The margin comes from a probe in ``runs/array_sizes.md``, in which Magic passed diffusion 14.75 um inside the ring and flagged it at 14.85 um.
 
 Neighbouring gate contacts of one row can sit closer than npc.2 (0.27 um) where units share a diffusion and the gate is short, as with single 0.35 um fingers. The compiler then fills the gap between their NPC shapes, as the rule asks.
 
@@ -82,6 +95,21 @@ Size cases
      - three groups
    * - ``array_four_rows``
      - four rows
+   * - ``array_pmos``
+     - a pMOS array in its n-tap ring
+   * - ``array_pmos_min``
+     - the smallest legal pMOS finger with one finger
+
+Row cells
+---------
+
+``phetile.rows.RowCell`` draws the comparator's small cells, whose devices have different sizes and are wired as logic rather than as an array. It takes the schematic's ``Device`` objects, each placed as one unit at a given x (``Placement``), and builds a ``Cell`` with the same three views as the compiler. Units do not share diffusions, so each device keeps the junctions of an unshared unit, as the sizing study simulated it.
+
+The nMOS units sit in one row above a p-tap strip on ``vss``. The pMOS units sit in a second row, flipped so that their gate heads face down, below an n-tap strip on ``vdd`` and inside one n-well that reaches the strip. Four channels of met2 tracks, 0.28 um wide on a 0.5 um pitch, hold the wiring: below the nMOS row for its sources and drains, above it for its gates, below the pMOS row for its gates and above it for its sources and drains. Every terminal's met1 strap runs straight to its net's track in the next channel, so no two straps meet. A source on the row's body net runs to its strip instead. A net with tracks in more than one channel is joined by one met3 wire from its lowest to its highest track, with a via2 on each. The join is placed where it runs alongside the fewest straps of other nets, to keep its coupling small, and two joins that overlap in height keep m3.2 apart.
+
+A cell may name mirror pairs of nets, such as ``latp`` and ``latn``. ``mirror_pair`` places two equal units as mirror images about the cell's axis, the second drawn as the first flipped, so that the image is exact even where a gate contact snaps to the grid. The router gives the second net of a pair the mirror image of the first net's join, and the two nets' tracks share a line wherever they do not overlap. Where the two tracks of a pair would overlap, because the nets cross the axis as a latch's do, they take the lowest and the highest line of the channel, so they run apart. In the nMOS gate channel the first net of the pair takes the lowest line, and in the pMOS gate channel the highest, so the two gate channels meet on the same net.
+
+Each strip is the only tap of its row, so a finger must end within 14.5 um of it, the margin that the compiler keeps for LU.2 and LU.3. ``RowCell`` raises ``TechError`` for a finger beyond that reach, units closer than difftap.3, a unit or axis off the grid, a device placed twice, a port listed twice, a body other than the row's supply, a gate on a supply, a source or drain on the other row's supply, a port on no device, and a mirror pair of unequal units.
 
 Position record
 ---------------

@@ -1,7 +1,7 @@
 Double-tail comparator
 ======================
 
-The comparator is so far a schematic. ``phetile.cells.double_tail_comparator.schematic`` returns a ``Cell`` with its devices and ports but no shapes, and ``python3 -m phetile.cells.double_tail_comparator OUTDIR`` writes its netlist, which ``make`` builds as ``build/double_tail_comparator/double_tail_comparator.spice`` and commits as ``netlists/double_tail_comparator.spice``. Signoff simulates it with the ``decision`` and ``energy`` benches until the layout is drawn.
+The comparator is so far a schematic and five drawn cells. ``phetile.cells.double_tail_comparator.schematic`` returns a ``Cell`` with its devices and ports but no shapes, and ``python3 -m phetile.cells.double_tail_comparator OUTDIR`` writes its netlist, which ``make`` builds as ``build/double_tail_comparator/double_tail_comparator.spice`` and commits as ``netlists/double_tail_comparator.spice``. Signoff simulates it with the ``decision`` and ``energy`` benches until the layout is drawn.
 
 Ports
 -----
@@ -29,9 +29,43 @@ Ports
 Circuit
 -------
 
-The netlist follows the topology of Phetile architecture, section "Double-tail comparator" (``release``). The clock buffer makes ``clkb`` (low while evaluating) and ``clkd`` (a copy of ``clk``). ``clkd`` drives the first-stage tail switch ``T1`` and the pMOS reset switches ``RP`` and ``RN``, which hold ``dip`` and ``din`` at VDD during reset. The input pair is the compiler's ``DABABD/DBABAD`` array with its dummies, and its junctions are those that the compiler draws for the pair's unit. The drawn ``input_pair`` cell still has the 1.5/0.6 unit of the first attempt, and it takes the chosen unit when the comparator is laid out. ``clkb`` turns on the second-stage pMOS tail ``T2``, which feeds the cross-coupled latch (``LPP``, ``LPN``, ``LNP``, ``LNN``) on ``latp`` and ``latn``. The release devices ``QP`` and ``QN``, gated by ``dip`` and ``din``, hold the latch nodes low until their gate falls, and the side whose drain falls first is released first. Each latch node drives two inverters in series (``SP`` then ``OP``, ``SN`` then ``ON``), and the first of them has a weak nMOS so that it trips above the latch's balance point.
+The netlist follows the topology of Phetile architecture, section "Double-tail comparator" (``release``). The clock buffer makes ``clkb`` (low while evaluating) and ``clkd`` (a copy of ``clk``). ``clkd`` drives the first-stage tail switch ``T1`` and the pMOS reset switches ``RP`` and ``RN``, which hold ``dip`` and ``din`` at VDD during reset. The input pair is the compiler's ``DABABD/DBABAD`` array with its dummies, and its junctions are those that the compiler draws for the pair's unit. The drawn ``input_pair`` cell still has the 1.5/0.6 unit of the first attempt, and it takes the chosen unit when the comparator is laid out. ``clkb`` turns on the second-stage pMOS tail ``T2``, which feeds the cross-coupled latch (``LPP``, ``LPN``, ``LNP``, ``LNN``) on ``latp`` and ``latn``. The release devices ``QP`` and ``QN``, gated by ``dip`` and ``din``, hold the latch nodes low until their gate falls, and the side whose drain falls first is released first. Each latch node drives two inverters in series (``SP`` then ``OP``, ``SN`` then ``ON``).
 
 Every device is one kit instance with ``nf`` fingers and no ``m=``. Its ``ad``, ``as``, ``pd`` and ``ps`` come from ``phetile.primitives.mos.junctions``, the function that ``draw_unit`` uses, for an unshared unit. A pMOS device takes the same regions, because the pMOS unit is the same diffusion drawn in an n-well.
+
+Cells
+-----
+
+The comparator is drawn from the ``input_pair`` array and four row cells (``phetile.rows``, described with the compiler). Each row cell is a module under ``phetile/cells/`` with a ``build(sizes)`` function and the command ``python3 -m phetile.cells.NAME OUTDIR``. ``make`` draws each under ``build/NAME``, ``make netlists`` copies its netlist to ``netlists/``, and ``signoff/double_tail_comparator.toml`` lists each with its layout, schematic and ports, so that every run holds it to DRC, LVS and extraction. A cell carries the schematic's devices by name, with the same sizes, junctions and terminals and one instance a unit, and ``tests/test_rows.py`` holds this. The first-stage tail ``T1`` is drawn with the comparator's layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 26 28
+
+   * - Cell
+     - Devices
+     - Ports
+     - Symmetry
+   * - ``latch``
+     - ``T2``, ``LPP``, ``LPN``, ``LNP``, ``LNN``, ``QP``, ``QN``
+     - ``clkb dip din latp latn vdd vss``
+     - mirror images about the axis through ``T2``
+   * - ``reset_switch``
+     - ``RP``, ``RN``
+     - ``clkd dip din vdd``
+     - mirror images in every layer
+   * - ``clock_buffer``
+     - ``CK1N``, ``CK1P``, ``CK2N``, ``CK2P``
+     - ``clk clkb clkd vdd vss``
+     - none
+   * - ``output_buffer``
+     - ``SPN``, ``SPP``, ``OPN``, ``OPP`` and ``SNN``, ``SNP``, ``ONN``, ``ONP``
+     - ``latp latn outp outn vdd vss``
+     - mirror images in every layer
+
+In the latch each device of the ``latp`` half has its mirror image on the ``latn`` half, with mirrored nets, and the met3 joins of ``latp`` and ``latn`` are mirror images. Two things cannot be mirrored. ``T2`` is one finger on the axis, so its source (``vdd``) lies left of the axis and its drain (``tail2``) right of it. ``latp`` and ``latn`` cross the axis in both gate channels, so there they run on different lines of the channel, of equal length. The area and extracted wiring of each cell are in ``runs/row_cells.md``.
+
+The rule of *Cases from a second review of the plan*, case 2, asks the output buffers to trip above the latch's balance point. The default sense inverter (0.42/0.35 nMOS, 0.42/0.5 pMOS) misses it by 71 to 111 mV at every corner, with the balance point taken as the latch's operating point with the tail on, the release devices off and the two nodes tied. The losing latch node turns back before it reaches the balance point, so for 1 mV of either sign the losing output stays below VDD/2 at every corner, 11 mV at most (ff_hot, 1.2 V). There the losing latch node passes the trip point by 13 mV. A plain inverter clears the balance point at ss_cold and 1.0 V only with about three times the gate area on each latch node, and then by 1 to 4 mV. ``make trip`` writes these figures to ``runs/trip_point.md`` with ``python3 -m phetile.studies.trip``, and the miss stays pending for the third sizing attempt.
 
 Sizes
 -----

@@ -88,7 +88,7 @@ The fixes built so far are the input pair's placement pattern (finding 7), the p
      - At the start of evaluation the two latch nodes rise together from ground to their balance point before either wins. Output buffers that switch below that point put a pulse on both outputs, and the bench would time the loser's brief crossing as an early decision.
      - serious
      - In every bench a decision is the winner above VDD/2 with the loser below VDD/2 until reset, and a run in which the loser crosses VDD/2 fails. The output buffers must trip above the latch's balance point.
-     - The ``decision`` and ``energy`` benches apply the rule, and ``test_decision_fails_on_a_wrong_or_missing_output`` in ``tests/test_benches.py`` drives them with both outputs rising. The buffers' trip point against the balance point is not yet shown (``review2:decision_both_outputs``).
+     - The ``decision`` and ``energy`` benches apply the rule, and ``test_decision_fails_on_a_wrong_or_missing_output`` in ``tests/test_benches.py`` drives them with both outputs rising. ``python3 -m phetile.studies.trip`` (``make trip``, ``runs/trip_point.md``, ``tests/test_trip.py``) runs the comparator at 1 mV of either sign at every corner: the losing output stays below VDD/2, but the sense inverter trips 71 to 111 mV below the balance point, so the rule is missed and stays pending (``review2:decision_both_outputs``).
    * - Case 3
      - A sample that never decides is undecided at the first step (0 mV), which the search takes as a tie at the bracket centre. Dead samples then report zero offset and pull sigma down.
      - serious

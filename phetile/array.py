@@ -7,8 +7,8 @@ from . import tech
 from .cell import Cell
 from .pattern import DUMMY, PatternError, letter_map, parse
 from .primitives.contact import via1
-from .primitives.guard_ring import guard_ring
-from .primitives.mos import ENDCAP, GATE_HEAD, GATE_HEAD_GAP, STRAP, draw_unit, region_widths
+from .primitives.guard_ring import guard_ring, ntap_ring
+from .primitives.mos import ENDCAP, GATE_HEAD, GATE_HEAD_GAP, STRAP, device_layers, draw_unit, region_widths
 from .primitives.wire import port_label
 
 R = tech.RULES
@@ -32,10 +32,8 @@ def default_nets(letter):
 
 class Array:
     def __init__(self, pattern, device="nfet_01v8_lvt", w=1500, l=600, nf=2, nets=None,
-                 body="vss", name="array", ratio=None, groups=None, bare=False, ports=None):
+                 body=None, name="array", ratio=None, groups=None, bare=False, ports=None):
         self.spec = tech.device(device)
-        if self.spec["polarity"] != "n":
-            raise tech.TechError(f"{self.spec['name']}: the pMOS unit and its n-well are not drawn yet")
         self.pattern = parse(pattern, groups=groups, ratio=ratio)
         if nf < 1:
             raise tech.TechError(f"nf = {nf}, at least one finger is needed")
@@ -44,11 +42,12 @@ class Array:
         if w % nf or (w // nf) % tech.GRID:
             raise tech.TechError(f"W = {w} nm does not split into {nf} fingers on the {tech.GRID} nm grid")
         tech.check_size(w // nf, l)
-        self.body = body
+        self.pmos = self.spec["polarity"] == "p"
+        self.body = body or ("vdd" if self.pmos else "vss")
         self.name = name
         self.nets = {letter: dict(default_nets(letter), **(nets or {}).get(letter, {}))
                      for letter in self.pattern.groups}
-        self.nets[DUMMY] = {"drain": body, "gate": body, "source": body}
+        self.nets[DUMMY] = {"drain": self.body, "gate": self.body, "source": self.body}
         self.mirror = self.pattern.mirror_map()
         self.bare = bare
         self.port_order = ports
@@ -308,15 +307,9 @@ class Array:
         for net, (metal, lx, ly) in self.labelled.items():
             port_label(cell, metal, net, lx, ly)
 
-        # implant and threshold layers over every unit
-        x0 = min(d[0] for d in diffusion)
-        y0 = min(d[1] for d in diffusion)
-        x1 = max(d[2] for d in diffusion)
-        y1 = max(d[3] for d in diffusion)
-        grow = R["nsd.5a"]
-        cell.add(self.spec["implant"], x0 - grow, y0 - grow, x1 + grow, y1 + grow)
-        grow = R["lvtn.4b"]
-        cell.add(self.spec["vt_layer"], x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+        # implant, threshold layer and n-well over every unit
+        device_layers(cell, self.device, min(d[0] for d in diffusion), min(d[1] for d in diffusion),
+                      max(d[2] for d in diffusion), max(d[3] for d in diffusion))
 
         nets = {net for net, _ in tracks}
         self.ports = [self.body] + sorted(nets - {self.body})
@@ -328,17 +321,21 @@ class Array:
         cell.notes.append(f"pattern {pattern.text}")
         cell.notes.append(self.centroid_note(cell))
         if self.bare:
-            cell.notes.append(f"bare array without taps: the parent cell must tie {self.body} within LU.2 of every unit")
+            rule = "LU.3" if self.pmos else "LU.2"
+            cell.notes.append(f"bare array without taps: the parent cell must tie {self.body} within {rule} of every unit")
         else:
             self.add_ring(cell, diffusion)
         return cell
 
     def add_ring(self, cell, diffusion):
-        """Close the array in a p-tap ring and tie the outer body straps to it."""
+        """Close the array in a tap ring of the body's kind and tie the outer body straps to it.
+
+        An nMOS array takes a p-tap ring on the substrate, a pMOS array an n-tap ring in its n-well.
+        """
         x0, y0, x1, y1 = cell.bbox()
         hole = (x0 - RING_CLEARANCE, y0 - RING_CLEARANCE, x1 + RING_CLEARANCE, y1 + RING_CLEARANCE)
-        check_latchup(diffusion, hole)
-        outer = guard_ring(cell, *hole)
+        check_latchup(diffusion, hole, "n-tap" if self.pmos else "p-tap")
+        outer = (ntap_ring if self.pmos else guard_ring)(cell, *hole)
         for strap in self.body_straps:
             middle = tech.snap((strap.y0 + strap.y1) / 2)
             if strap.x1 < (x0 + x1) // 2:
@@ -367,12 +364,13 @@ def gap_bridges(boxes, space):
             if 0 < right.x0 - left.x1 < space]
 
 
-def check_latchup(diffusion, hole):
+def check_latchup(diffusion, hole, kind="p-tap"):
+    rule = "LU.3" if kind == "n-tap" else "LU.2"
     farthest = max(ring_distance(box, hole) for box in diffusion)
     if farthest > LATCHUP_REACH:
         raise tech.TechError(
-            f"source or drain diffusion lies {farthest / 1000:.3f} um inside the p-tap ring, over the "
-            f"{LATCHUP_REACH / 1000:.1f} um that keeps LU.2; draw fewer or smaller units")
+            f"source or drain diffusion lies {farthest / 1000:.3f} um inside the {kind} ring, over the "
+            f"{LATCHUP_REACH / 1000:.1f} um that keeps {rule}; draw fewer or smaller units")
 
 
 def ring_distance(box, hole):
@@ -402,8 +400,8 @@ def main(argv=None):
     parser.add_argument("--l", default="0.6", help="gate length, um")
     parser.add_argument("--nf", type=int, default=2)
     parser.add_argument("--bare", action="store_true",
-                        help="leave out the p-tap ring, for an array placed inside a parent cell that ties the body; "
-                             "a bare array fails DRC (LU.2) and LVS on its own")
+                        help="leave out the tap ring, for an array placed inside a parent cell that ties the body; "
+                             "a bare array fails DRC (LU.2 or LU.3) and LVS on its own")
     # a malformed pattern may start with a dash, so it is taken from what argparse leaves over
     args, extra = parser.parse_known_args(argv)
     unknown = [word for word in extra if word.startswith("--")]

@@ -29,6 +29,11 @@ class Box:
     def moved(self, dx, dy):
         return replace(self, x0=self.x0 + dx, y0=self.y0 + dy, x1=self.x1 + dx, y1=self.y1 + dy)
 
+    def flipped(self, flip_x, flip_y):
+        x0, x1 = (-self.x1, -self.x0) if flip_x else (self.x0, self.x1)
+        y0, y1 = (-self.y1, -self.y0) if flip_y else (self.y0, self.y1)
+        return replace(self, x0=x0, y0=y0, x1=x1, y1=y1)
+
 
 @dataclass(frozen=True)
 class Label:
@@ -39,6 +44,9 @@ class Label:
 
     def moved(self, dx, dy):
         return replace(self, x=self.x + dx, y=self.y + dy)
+
+    def flipped(self, flip_x, flip_y):
+        return replace(self, x=-self.x if flip_x else self.x, y=-self.y if flip_y else self.y)
 
 
 @dataclass(frozen=True)
@@ -66,6 +74,11 @@ class Device:
     def moved(self, dx, dy):
         return replace(self, x=self.x + dx, y=self.y + dy)
 
+    def flipped(self, flip_x, flip_y):
+        # a mirror about x reverses the drawn order of source and drain
+        return replace(self, x=-self.x if flip_x else self.x, y=-self.y if flip_y else self.y,
+                       mirrored=self.mirrored != flip_x)
+
 
 RECORD_COLUMNS = ["device", "group", "row", "column", "x_um", "y_um", "w_um", "l_um", "nf", "mirrored"]
 
@@ -87,11 +100,13 @@ class Cell:
     def label(self, layer, text, x, y):
         self.labels.append(Label(layer, text, x, y))
 
-    def place(self, other, dx=0, dy=0):
-        """Copy another cell's shapes and devices into this one, flat."""
-        self.boxes.extend(box.moved(dx, dy) for box in other.boxes)
-        self.labels.extend(label.moved(dx, dy) for label in other.labels)
-        self.devices.extend(device.moved(dx, dy) for device in other.devices)
+    def place(self, other, dx=0, dy=0, flip_x=False, flip_y=False):
+        """Copy another cell's shapes and devices into this one, flat.
+
+        A flip mirrors about the other cell's own axis (x = 0 or y = 0) before the move.
+        """
+        for items, own in ((other.boxes, self.boxes), (other.labels, self.labels), (other.devices, self.devices)):
+            own.extend(item.flipped(flip_x, flip_y).moved(dx, dy) for item in items)
 
     def bbox(self, layers=None):
         boxes = [b for b in self.boxes if layers is None or b.layer in layers]

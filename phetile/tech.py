@@ -32,6 +32,10 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
     "boundary": (235, 4),
 }
 
@@ -39,6 +43,12 @@ RULES = {
     "difftap.1": 150,
     "difftap.2": 420,
     "difftap.3": 270,
+    "difftap.8": 180,
+    "difftap.9": 340,
+    "difftap.10": 180,
+    "difftap.11": 130,
+    "nwell.1": 840,
+    "nwell.2a": 1270,
     "poly.1a": 150,
     "poly.2": 210,
     "poly.4": 75,
@@ -82,6 +92,14 @@ RULES = {
     "m2.4": 55,
     "m2.5": 85,
     "m2.6": 67600,
+    "via2.1a": 200,
+    "via2.2": 200,
+    "via2.4": 40,
+    "via2.5": 85,
+    "m3.1": 300,
+    "m3.2": 300,
+    "m3.4": 65,
+    "m3.6": 240000,
 }
 
 # the project's own floor on device sizes, above the kit's minimum

@@ -8,6 +8,8 @@ import pytest
 
 from phetile import tech
 from phetile.array import Array
+from phetile.cell import Cell
+from phetile.primitives.mos import draw_unit
 from phetile.cells import input_pair
 
 STEP = 0.005
@@ -207,24 +209,37 @@ def test_unknown_device_through_the_cli(cli, tmp_path, device):
 
 # size limits
 
-def test_length_at_the_floor_passes():
-    Array("DABBAD/DBAABD", l=350).build()
+DEVICES = ["nfet_01v8_lvt", "pfet_01v8_lvt"]
 
 
-def test_length_below_the_floor_names_l():
+@pytest.mark.parametrize("device", DEVICES)
+def test_length_at_the_floor_passes(device):
+    Array("DABBAD/DBAABD", device=device, l=350).build()
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_length_below_the_floor_names_l(device):
     with pytest.raises(tech.TechError, match=r"\bL\b"):
-        Array("DABBAD/DBAABD", l=345)
+        Array("DABBAD/DBAABD", device=device, l=345)
 
 
+@pytest.mark.parametrize("device", DEVICES)
 @pytest.mark.parametrize("w, nf", [(420, 1), (840, 2)])
-def test_finger_width_at_the_floor_passes(w, nf):
-    Array("DABBAD/DBAABD", w=w, nf=nf).build()
+def test_finger_width_at_the_floor_passes(device, w, nf):
+    Array("DABBAD/DBAABD", device=device, w=w, nf=nf).build()
 
 
+@pytest.mark.parametrize("device", DEVICES)
 @pytest.mark.parametrize("w, nf", [(415, 1), (830, 2)])
-def test_finger_width_below_the_floor_names_difftap_2(w, nf):
+def test_finger_width_below_the_floor_names_difftap_2(device, w, nf):
     with pytest.raises(tech.TechError, match=r"difftap\.2"):
-        Array("DABBAD/DBAABD", w=w, nf=nf)
+        Array("DABBAD/DBAABD", device=device, w=w, nf=nf)
+
+
+@pytest.mark.parametrize("w, l, rule", [(415, 350, r"difftap\.2"), (420, 345, r"\bL\b")])
+def test_pmos_unit_below_the_floor_names_the_rule(w, l, rule):
+    with pytest.raises(tech.TechError, match=rule):
+        draw_unit(Cell("unit"), "pfet_01v8_lvt", w, l, 1, "d", "g", "s", "vdd", 0, 0, "P1")
 
 
 def test_zero_fingers_is_a_tech_error():
@@ -294,6 +309,37 @@ def test_gate_on_another_groups_drain_keeps_its_track():
     assert Counter(device.gate for device in cell.devices if device.group != "D") == {"da": 8}
 
 
-def test_pmos_array_is_refused_until_its_unit_is_drawn():
-    with pytest.raises(tech.TechError, match="pMOS unit"):
-        Array("DABABD/DBABAD", device="pfet_01v8_lvt")
+def test_pmos_array_sits_in_an_n_tap_ring_on_vdd():
+    array = Array("DABABD/DBABAD", device="pfet_01v8_lvt")
+    cell = array.build()
+    assert cell.ports[0] == "vdd"
+    assert {device.body for device in cell.devices} == {"vdd"}
+    dummies = [device for device in cell.devices if device.group == "D"]
+    assert dummies and all({d.drain, d.gate, d.source} == {"vdd"} for d in dummies)
+    layers = {box.layer for box in cell.boxes}
+    assert {"nwell", "nsdm", "psdm", "tap"} <= layers
+
+    # the ring's taps are n-taps, the units' implant is psdm, and the well holds both
+    taps = [box for box in cell.boxes if box.layer == "tap"]
+    well = kdb.Region([kdb.Box(b.x0, b.y0, b.x1, b.y1) for b in cell.boxes if b.layer == "nwell"]).merged()
+    nsdm = kdb.Region([kdb.Box(b.x0, b.y0, b.x1, b.y1) for b in cell.boxes if b.layer == "nsdm"]).merged()
+    for box in taps + [b for b in cell.boxes if b.layer == "diff"]:
+        shape = kdb.Region(kdb.Box(box.x0, box.y0, box.x1, box.y1))
+        assert (shape.sized(tech.RULES["difftap.8"]) - well).is_empty(), box
+    for box in taps:
+        assert (kdb.Region(kdb.Box(box.x0, box.y0, box.x1, box.y1)) - nsdm).is_empty(), box
+
+
+def test_nmos_array_keeps_its_p_tap_ring_and_no_well():
+    cell = Array("DABABD/DBABAD").build()
+    assert cell.ports[0] == "vss"
+    assert not [box for box in cell.boxes if box.layer == "nwell"]
+
+
+def test_pmos_array_through_the_cli(cli, tmp_path):
+    result = cli("DABBAD/DBAABD", "--device", "pfet_01v8_lvt", "--out", str(tmp_path), "--name", "parray")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "parray.spice").read_text()
+    assert ".subckt parray vdd da db ga gb s" in text
+    assert "sky130_fd_pr__pfet_01v8_lvt" in text and "nfet" not in text
+    assert " m=" not in text

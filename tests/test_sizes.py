@@ -181,6 +181,14 @@ def test_large_array_is_refused_naming_lu_2(cli, tmp_path):
     assert not out.exists() or not any(out.iterdir())
 
 
+def test_large_pmos_array_is_refused_naming_lu_3(cli, tmp_path):
+    out = tmp_path / "out"
+    result = cli(*LARGE, "--w", "28", "--device", "pfet_01v8_lvt", "--out", str(out))
+    assert result.returncode == 2
+    assert "LU.3" in result.stderr and "n-tap" in result.stderr
+    assert not out.exists() or not any(out.iterdir())
+
+
 def test_large_array_inside_the_reach_is_drawn(cli, tmp_path):
     # 27.2 um units: 14.35 um
     result = cli(*LARGE, "--w", "27.2", "--out", str(tmp_path))
@@ -205,7 +213,7 @@ def test_bare_option_says_what_it_leaves_out(cli):
     result = cli("--help")
     text = " ".join(result.stdout.split())
     assert "--bare" in text
-    assert "fails DRC (LU.2) and LVS on its own" in text
+    assert "fails DRC (LU.2 or LU.3) and LVS on its own" in text
 
 
 def test_removed_ring_option_is_named(cli, tmp_path):
@@ -219,7 +227,7 @@ def test_removed_ring_option_is_named(cli, tmp_path):
 @pytest.mark.parametrize("nf, l", [(1, 350), (3, 600), (2, 9000)])
 def test_reach_is_measured_on_the_drawn_sources_and_drains(monkeypatch, tmp_path, nf, l):
     measured = []
-    monkeypatch.setattr("phetile.array.check_latchup", lambda diffusion, hole: measured.extend(diffusion))
+    monkeypatch.setattr("phetile.array.check_latchup", lambda diffusion, hole, kind: measured.extend(diffusion))
     cell = Array("DABBAD/DBAABD", w=840 * nf, l=l, nf=nf).build()
     base = cell.write_views(str(tmp_path), "pytest")
     regions = layer_region(base + ".gds", "diff") - layer_region(base + ".gds", "poly")

@@ -91,7 +91,7 @@ class Sizes:
 
 
 def device(name, kind, size, drain, gate, source):
-    body = "vss" if kind == NMOS else "vdd"
+    body = "vss" if tech.device(kind)["polarity"] == "n" else "vdd"
     area, perimeter = junctions(size.w, size.nf)
     return Device(name=name, kind=kind, w=size.w, l=size.l, nf=size.nf,
                   drain=drain, gate=gate, source=source, body=body, x=0, y=0,
@@ -127,7 +127,7 @@ def nmos_first_stage(sizes, tail_source="vss"):
 
 
 def two_inverter_outputs(sizes):
-    # the first inverter trips high, so the latch rising to its balance point never switches it
+    # the sense inverter trips below the latch's balance point (runs/trip_point.md)
     devices = []
     devices += inverter("SP", sizes.sense_n, sizes.sense_p, "senp", "latp")
     devices += inverter("SN", sizes.sense_n, sizes.sense_p, "senn", "latn")

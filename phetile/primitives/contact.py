@@ -1,4 +1,4 @@
-"""Contact cuts, and via stacks from li up to met2."""
+"""Contact cuts, and via stacks from li up to met3."""
 
 from .. import tech
 
@@ -8,6 +8,7 @@ CUTS = {
     "licon": (R["licon.1"], R["licon.2"]),
     "mcon": (R["ct.1"], R["ct.2"]),
     "via": (R["via.1a"], R["via.2"]),
+    "via2": (R["via2.1a"], R["via2.2"]),
 }
 
 
@@ -47,3 +48,16 @@ def via1(cell, cx, cy, vertical_met1=True):
     else:
         cell.add("met1", cx - half - end, cy - half - side, cx + half + end, cy + half + side)
         cell.add("met2", cx - half - side, cy - half - end, cx + half + side, cy + half + end)
+
+
+def via2(cell, cx, cy, horizontal_met2=True):
+    """met2 to met3 at one point, with met2's wide enclosure along its wire and met3 square."""
+    half = R["via2.1a"] // 2
+    side, end = R["via2.4"], R["via2.5"]
+    cell.add("via2", cx - half, cy - half, cx + half, cy + half)
+    if horizontal_met2:
+        cell.add("met2", cx - half - end, cy - half - side, cx + half + end, cy + half + side)
+    else:
+        cell.add("met2", cx - half - side, cy - half - end, cx + half + side, cy + half + end)
+    grow = R["m3.4"]
+    cell.add("met3", cx - half - grow, cy - half - grow, cx + half + grow, cy + half + grow)

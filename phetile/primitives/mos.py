@@ -1,4 +1,4 @@
-"""One MOS unit: fingers side by side, source and drain alternating."""
+"""One MOS unit: fingers side by side, source and drain alternating, and the layers over a group of units."""
 
 from dataclasses import dataclass
 
@@ -65,8 +65,6 @@ def draw_unit(cell, kind, w, l, nf, drain, gate, source, body, x, y, name,
         raise tech.TechError(f"{name}: W = {w} nm does not split into {nf} fingers on the {tech.GRID} nm grid")
     finger = w // nf
     tech.check_size(finger, l)
-    if spec["polarity"] != "n":
-        raise tech.TechError(f"{name}: only nMOS units are drawn so far")
 
     widths = region_widths(nf, left_shared, right_shared)
     total = sum(widths) + nf * l
@@ -136,3 +134,15 @@ def draw_unit(cell, kind, w, l, nf, drain, gate, source, body, x, y, name,
                     ad=area["drain"], as_=area["source"],
                     pd=perimeter["drain"], ps=perimeter["source"])
     return device, terminals, total
+
+
+def device_layers(cell, kind, x0, y0, x1, y1):
+    """Implant and threshold layers over the diffusions in the box, and for a pMOS the n-well."""
+    spec = tech.device(kind)
+    grow = R["psd.5a"] if spec["implant"] == "psdm" else R["nsd.5a"]
+    cell.add(spec["implant"], x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+    grow = R["lvtn.4b"]
+    cell.add(spec["vt_layer"], x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+    if spec["polarity"] == "p":
+        grow = R["difftap.8"]
+        cell.add("nwell", x0 - grow, y0 - grow, x1 + grow, y1 + grow)

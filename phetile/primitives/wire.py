@@ -17,7 +17,7 @@ def wire(cell, layer, x0, y0, x1, y1, width):
 
 def port_label(cell, metal, net, x, y):
     """Label a net on metal, as text and as a small pin shape."""
-    if metal not in ("li", "met1", "met2"):
+    if metal not in ("li", "met1", "met2", "met3"):
         raise ValueError(f"no label layer for {metal}")
     half = 50
     cell.label(f"{metal}_label", net, x, y)
