@@ -20,3 +20,5 @@ At commit 791f6d7, which adds the compiler's eight size cases to sign-off and th
 At commit 236d7d6, which adds the comparator's schematic, the decision and energy benches and the sizing study's tests, `bash .ci/run` in a fresh clone with an empty HOME took 125.9 s of wall time and 327.5 s of CPU (user + sys), timed as one with `time`, with 226 pytest tests taking 81.3 s. The pytest suite now runs ngspice, and its largest test is a 40-sample Monte Carlo of the pair's offset, spread over the machine's cores. The comparator sign-off reported 4 s for `spec`, which runs the two benches on the schematic at the four corners. The other steps were not timed alone on that run.
 
 At commit eef0b0e, which adds the second sizing attempt with its reset check and the bias and leakage studies, `bash .ci/run` in a fresh clone beside a copy of the shared folder, with an empty HOME, took 90.4 s of wall time and 201.2 s of CPU (user + sys), timed as one with `time`, with 261 pytest tests taking 65.7 s. The comparator sign-off reported 3 s for `spec` and 5 s for `faults`. The other steps were not timed alone on that run.
+
+At commit 638f4b9, which adds the pMOS unit, the two pMOS size cases, the four row cells and the trip point study, `bash .ci/run` in a fresh clone beside a copy of the shared folder, with an empty HOME, took 102.9 s of wall time and 209.8 s of CPU (user + sys), timed as one with `/usr/bin/time`, with 322 pytest tests taking 74.0 s. The comparator sign-off reported 6 s for DRC, 2 s each for LVS and extraction over fifteen cells, 2 s for `spec` and 7 s for `faults`. The other steps were not timed alone on that run.
