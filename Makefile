@@ -10,7 +10,7 @@ CELL_SOURCES = $(wildcard phetile/*.py phetile/primitives/*.py phetile/cells/*.p
 # the comparator's row cells, each drawn by its own module
 ROW_CELLS = latch reset_switch clock_buffer output_buffer
 
-.PHONY: all views netlists setup check test check-layout signoff sizing trip clean
+.PHONY: all views netlists setup check test check-layout signoff sizing montecarlo trip clean
 
 all: views
 
@@ -73,6 +73,17 @@ sizing: setup
 	$(PYTHON) -m phetile.studies.sizing report --candidates second --out runs/sizing_second_tables.md
 	$(PYTHON) -m phetile.studies.leakage > runs/sizing_leakage.md
 	$(PYTHON) -m phetile.studies.bias > runs/sizing_bias.md
+
+# the 500-sample Monte Carlo on fixed seeds, outside CI (about 1.5 CPU hours); start it in the background.
+# signoff sim exits 1 whenever a row misses, so the report is written anyway and the target fails after it
+montecarlo: setup views
+	@status=0; \
+	$(SIGNOFF) sim signoff/double_tail_comparator.toml offset --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.0,1.2 \
+		--samples 500 --out build/montecarlo/offset || status=1; \
+	$(SIGNOFF) sim signoff/double_tail_comparator.toml yield --corner ss_cold,ss_hot --at vdd=1.0 \
+		--samples 500 --out build/montecarlo/yield || status=1; \
+	$(PYTHON) -m phetile.montecarlo build/montecarlo > runs/montecarlo.md || status=1; \
+	exit $$status
 
 # trip point of the sense inverters against the latch's balance point, outside CI; fails while the rule is missed
 trip: setup

@@ -1,7 +1,7 @@
 Comparator testbenches
 ======================
 
-The double-tail comparator is measured by four ngspice decks and one bench command in ``benches/``. Signoff runs each of them on the extracted netlist at the corners, supplies and mismatch samples that the specification names, and holds the printed figures to the specification's limits. The ``decision`` and ``energy`` decks are built. Until the comparator is laid out, signoff runs them on its schematic (``build/double_tail_comparator/double_tail_comparator.spice``) at every corner of the locked table. The ``offset``, ``yield`` and ``noise`` benches are not built, and their rows stay on the pending list.
+The double-tail comparator is measured by four ngspice decks and one bench command in ``benches/``. Signoff runs each of them on the extracted netlist at the corners, supplies and mismatch samples that the specification names, and holds the printed figures to the specification's limits. The ``decision``, ``energy``, ``offset`` and ``yield`` decks are built. Until the comparator is laid out, signoff runs them on its schematic (``build/double_tail_comparator/double_tail_comparator.spice``), the first two at every corner of the locked table and the other two at the corners, supplies and 40 fixed-seed mismatch samples that their rows name. The ``noise`` bench is not built, and its row stays on the pending list.
 
 Stimulus
 --------
@@ -60,22 +60,33 @@ Benches
    * - ``yield``
      - deck
      - ``resolved``
-     - 1 when +20 mV and -20 mV are each decided correctly within 5 ns of the rising clock edge, otherwise 0.
+     - 1 when +20 mV and -20 mV are each decided correctly within 5 ns of the rising clock edge, otherwise 0. Each sign is one transient with the decision deck's timing, so the judged evaluation follows a decision of the other sign. The winner must be above VDD/2 5 ns after ``clk`` crosses VDD/2, and the loser below VDD/2 from that edge to reset. A wrong, late or missing decision is echoed and counts 0, and it never voids the run.
    * - ``noise``
      - command
      - ``input_mv``
      - An input-referred figure from transient noise (see below).
 
-Both built decks are tested with stand-in comparators wrapped around the real schematic (``tests/test_benches.py``). Swapped outputs, outputs pinned to one side, a clock held low and a copy of ``outp`` on ``outn`` each fail the decision deck for the sign they break, and the energy deck fails on an undecided cycle. A capacitor of 95 fF, charged from ``vdd`` once a period by ideal switches and loaded by the deck's own 5 fF, gives C V^2 = 144 fJ at 1.2 V, and the energy deck reads it within 2 %.
+Every built deck is tested with stand-in comparators wrapped around the real schematic, or with ideal clocked comparators, in ``tests/test_benches.py``. Swapped outputs, outputs pinned to one side, a clock held low and a copy of ``outp`` on ``outn`` each fail the decision deck for the sign they break, and the energy deck fails on an undecided cycle. A capacitor of 95 fF, charged from ``vdd`` once a period by ideal switches and loaded by the deck's own 5 fF, gives C V^2 = 144 fJ at 1.2 V, and the energy deck reads it within 2 %.
 
 Offset search
 -------------
 
-The offset bench bisects a bracket on the differential input that starts at plus and minus 200 mV, wide enough to hold the half-width fault (about 55 mV). Both ends are evaluated first, and each must be decided correctly (``outp`` at the positive end, ``outn`` at the negative end). Each further step evaluates the centre of the bracket and moves the end that gave the same decision to it. The input is stepped with ``alterparam``, with a ``reset`` before each step, so the whole search is one ngspice run. A step is one reset and one evaluation in which ``clk`` stays high for up to 20 ns, ended at the decision where ngspice allows. The search must cost at most 10 s of CPU a sample on the extracted netlist. The bench prints the centre of the final bracket as ``input_mv`` and its width as ``bracket_mv``.
+The offset bench bisects a bracket on the differential input that starts at plus and minus 200 mV, wide enough to hold the half-width fault. Both ends are evaluated first, and each must be decided correctly (``outp`` at the positive end, ``outn`` at the negative end). Each further step evaluates the centre of the bracket and moves the end that gave the same decision to it. The input is stepped with ``alterparam``, with a ``reset`` before each step, so the whole search is one ngspice run of 14 steps, and the final bracket is 0.098 mV wide. A step is one reset and one evaluation in which ``clk`` stays high for up to 20 ns. Two ``stop when`` breakpoints end the transient once either output passes 0.9 VDD, so a decided step costs only its decision. The bench prints the centre of the final bracket as ``input_mv``, its width as ``bracket_mv`` and ``ties`` (1 where a tie ended the search).
 
-A run is one mismatch sample, and the search is only valid if that mismatch holds for every step. The sign-off command states that a run keeps its mismatch across ``alterparam`` and ``reset``, but a search that drew new mismatch at each step would read a sigma well below the true one. The bench therefore prints the threshold voltage of one input device at the first step (``vth_first_mv``) and at the last (``vth_last_mv``), and the sample fails if the two differ. Note that signoff renumbers the devices of an extracted netlist, so the device must be found by its name in the netlist that the bench is handed.
+A step is judged on each output's peak and final value. One output above VDD/2 at the end, with the other below VDD/2 throughout, is a decision. Both outputs past VDD/2, or a winner that falls back below it, fails the sample, as in every bench. The search must cost at most 10 s of CPU a sample on the extracted netlist. On the schematic it took 1.1 s a sample at tt and 1.2 V, 1.6 s at ss_cold and 1.0 V and 1.0 s at ff_hot and 1.0 V, and the yield bench took 1.4 s a sample. These are the user and system time of ``signoff sim`` for 40 samples on two cores, divided by 40 (``runs/ci_budget.md``).
 
-A step that is still undecided at the end of its evaluation is a tie. A tie ends the search, with the bracket centre as the offset, only when both ends have given correct, opposite decisions and the bracket is narrower than 0.5 mV. The decision measure of that step is listed in the bench's ``may_fail``. Any other tie, or an end that is undecided or decided wrongly, fails the sample and with it the row. A comparator that never decides is therefore never reported as zero offset.
+A run is one mismatch sample, and the search is only valid if that mismatch holds for every step. The sign-off command states that a run keeps its mismatch across ``alterparam`` and ``reset``, but a search that drew new mismatch at each step would read a sigma well below the true one. The bench therefore prints the threshold shift that the kit's mismatch draws for the input device ``XA1`` (its ``delvto``, which also carries the corner's shift) at the first step (``vth_first_mv``) and at the last (``vth_last_mv``), and the sample fails if the two differ. The device is read as ``xdut.xa1`` of the schematic. Signoff renumbers the devices of an extracted netlist, so the bench must find the device by its name once it runs on the layout.
+
+A step that is still undecided at the end of its evaluation is a tie. A tie ends the search, with the bracket centre as the offset, only when both ends have given correct, opposite decisions and the bracket is narrower than 0.5 mV. Any other tie, or an end that is undecided or decided wrongly, fails the sample and with it the row. A comparator that never decides is therefore never reported as zero offset. The bench reads every step with ``vecmax`` and the last point of each output rather than with ``meas``, so no measure can fail on a tie, and the bench lists nothing in ``may_fail``.
+
+Because the sense inverters trip below the latch's balance point (``runs/trip_point.md``), a step within about a millivolt of the trip point can leave the latch near its balance long enough for both sense inverters to switch, and both outputs rise. The bench fails such a sample, as the decision rule asks. In the sign-off run of the schematic this happened to 12 of 40 samples at ff_hot and 1.0 V and to 1 of 40 at tt and 1.2 V, so signoff gives the offset rows no figure (``signoff/pending``). In the 500-sample run it happened to 168 and 292 samples at ff_hot and 1.0 V and 1.2 V, 9 and 35 at ss_hot, and 5 at tt and 1.2 V (``runs/montecarlo.md``).
+
+Monte Carlo
+-----------
+
+Sign-off holds the offset and yield rows to 40 fixed-seed samples on every run. ``make montecarlo`` runs 500 samples outside CI with ``signoff sim``: the offset bench at all four corners at 1.0 V and 1.2 V, and the yield bench at ss_cold and ss_hot at 1.0 V, into ``build/montecarlo``. It takes about 1.5 CPU hours and is started in the background. Sample n of a run has the ngspice seed n, so samples 1 to 40 are those of sign-off.
+
+``python3 -m phetile.montecarlo build/montecarlo`` then writes ``runs/montecarlo.md`` and a histogram of each offset run under ``runs/montecarlo/``. It reads each sample's figure from its ngspice log and its seed from its deck, and gives for each corner and supply the mean, the sigma with its 95 % confidence interval from the chi-square distribution, and the yield with its two-sided 95 % Clopper-Pearson interval and one-sided lower bound, each with the command and the seed range that made it. A sample whose run failed is listed apart and fails its row, as in sign-off, and the statistics are given over the samples that decided. Where signoff's ``spec/values.csv`` holds a figure for the same samples, the report compares it with its own and exits with status 1 if they differ by more than one part in a million. It also exits with status 1 on any log, deck or folder that it cannot read.
 
 Noise
 -----

@@ -53,7 +53,7 @@ The fixes built so far are the input pair's placement pattern (finding 7), the p
      - At ss_cold and 1.0 V a 1 mV input takes 4.78 ns to decide. The search's late steps, down to 24 uV, stay undecided in a 5 ns evaluation and void the run or bias the result.
      - serious
      - The offset bench evaluates each step for up to 20 ns. An undecided step is a tie that ends the search, with the bracket printed and the step's measure listed in ``may_fail``. Case 3 narrows when a tie is accepted.
-     - Not built. The offset bench's test with a sample forced near its trip point (``double_tail_comparator:spec:offset_sigma``).
+     - ``benches/offset.sp`` evaluates each step for up to 20 ns. ``test_tie_under_half_a_millivolt_ends_the_search`` and ``test_tie_over_half_a_millivolt_fails_the_sample`` in ``tests/test_benches.py`` force an ideal comparator to tie near its trip point.
    * - Finding 9
      - Side-by-side groups share their y centroid, so a y gradient has no reference offset to compare against. With the gradient on every device, the mirrored latch and release pairs keep about 18 % of the side-by-side offset under an x gradient, against a 2 % bar.
      - serious
@@ -72,8 +72,8 @@ The fixes built so far are the input pair's placement pattern (finding 7), the p
    * - Finding 12
      - With one group of the pair at half width (0.75 um units), the offset at tt and 1.2 V is about 55 mV, so a bracket of plus and minus 50 mV never contains it.
      - minor
-     - The offset search's bracket starts at plus and minus 200 mV. This is written into the offset bench's description, and the bench is not built.
-     - Not built. Signoff's ``faults`` check on ``offset_mean`` (``unbuilt:fault:half_width``, ``double_tail_comparator:spec:offset_mean``).
+     - The offset search's bracket starts at plus and minus 200 mV.
+     - The ``half_width`` fault (``tests/faults/half_width.patch``) puts the four A units of the 4/0.35 um pair at half width, which moved the offset of sample 1 at tt and 1.2 V from 1.2 mV to 14.8 mV on the schematic, in the run of ``test_half_width_fault_moves_the_offset_past_the_limit``. Signoff's ``faults`` check cannot judge it yet, because ``offset_mean`` fails without the fault (``double_tail_comparator:faults:half_width``).
    * - Finding 13
      - With 50 ps clock edges, a trnoise time step of 2 ps makes ngspice stop with "Timestep too small".
      - minor
@@ -83,7 +83,7 @@ The fixes built so far are the input pair's placement pattern (finding 7), the p
      - If ``reset`` re-evaluates the random parameters of the ``_mm`` sections, each step of the offset search sees new mismatch, and a true sigma of 6 mV reads about 4 mV.
      - serious, if it occurs
      - The sign-off command's documentation states that a run is one sample and keeps its mismatch across ``alterparam`` and ``reset``, so the search is kept. The offset bench prints the threshold of one input device at the first and last step and fails the sample if the two differ.
-     - Not built (``review2:offset_mismatch_held``).
+     - ``benches/offset.sp`` prints the ``delvto`` of ``XA1`` at its first and last step and fails the sample if they differ. ``test_offset_holds_the_mismatch_draw_across_reset`` runs it on a seeded sample.
    * - Case 2
      - At the start of evaluation the two latch nodes rise together from ground to their balance point before either wins. Output buffers that switch below that point put a pulse on both outputs, and the bench would time the loser's brief crossing as an early decision.
      - serious
@@ -93,7 +93,7 @@ The fixes built so far are the input pair's placement pattern (finding 7), the p
      - A sample that never decides is undecided at the first step (0 mV), which the search takes as a tie at the bracket centre. Dead samples then report zero offset and pull sigma down.
      - serious
      - A tie is accepted only after correct, opposite decisions at both bracket ends and once the bracket is narrower than 0.5 mV. Otherwise the sample fails, and the row with it.
-     - Not built (``review2:offset_dead_sample``).
+     - ``benches/offset.sp`` applies the rule. ``tests/test_benches.py`` fails a comparator that never decides, one with swapped outputs and one with both outputs rising, and holds the 0.5 mV bracket from both sides.
    * - Case 4
      - Sized at clock high, the reset switches are off and their gate sources are refused by the 10 mV rule, so the noise bench as planned cannot run. Their real noise is the kT/C left on ``dip`` and ``din`` when reset ends, about 0.86 mV rms differential for 15 fF at 125 C, or about 0.2 mV at the input for a first-stage gain of 4.
      - serious

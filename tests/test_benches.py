@@ -1,7 +1,13 @@
+import shutil
+import subprocess
+import sys
+
 import pytest
 
 from phetile import ngspice
 from phetile.cells import double_tail_comparator as comparator
+
+from conftest import ROOT
 
 PORTS = "clk inp inn outp outn vdd vss"
 
@@ -102,3 +108,134 @@ def test_energy_reads_a_static_load_as_i_v_t(tmp_path):
                  tmp_path / "loaded", vdd=vdd)
     added = loaded["per_comparison_fj"][0] - plain["per_comparison_fj"][0]
     assert added == pytest.approx(vdd / resistance * vdd * 10e-9 * 1e15, rel=0.02)
+
+
+# offset search
+
+# the offset deck reads the threshold of xa1, so every stand-in carries one
+PROBE = "xa1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1"
+
+
+def probed(netlist):
+    return netlist.replace(".ends double_tail_comparator", PROBE + "\n.ends double_tail_comparator")
+
+
+def offset(netlist, folder, corner="tt", vdd=1.2, seed=None):
+    table = ngspice.corners()
+    deck = ngspice.header(table[corner], vdd, seed) + netlist + ngspice.bench_body("offset")
+    return ngspice.simulate(deck, folder, ["input_mv", "bracket_mv", "ties", "vth_first_mv", "vth_last_mv"])
+
+
+def test_offset_holds_the_mismatch_draw_across_reset(tmp_path):
+    found = offset(comparator.schematic().spice("the test"), tmp_path, seed=3)
+    assert found["vth_first_mv"] == found["vth_last_mv"]
+    assert found["vth_first_mv"][0] != 0
+    assert found["ties"] == [0] and found["bracket_mv"][0] < 0.1
+
+
+@pytest.mark.parametrize("node, shift", [("inp", 20), ("inn", -20)])
+def test_offset_reads_a_known_shift_with_its_sign(tmp_path, node, shift):
+    # 20 mV added to one input inside the block must be cancelled by the opposite input at the bench;
+    # both runs carry 0.37 mV more, so that no step of the nominal devices lands exactly on the balance
+    def shifted(millivolts, where):
+        ports = {"inp": "inp", "inn": "inn", where: "forced"}
+        return probed(wrapped(f"vshift forced {where} {millivolts}m\n"
+                              f"xreal clk {ports['inp']} {ports['inn']} outp outn vdd vss real_comparator"))
+    found = offset(shifted(20.37 if node == "inp" else 20 - 0.37, node), tmp_path)
+    plain = offset(shifted(0.37 if node == "inp" else -0.37, node), tmp_path / "plain")
+    assert found["input_mv"][0] - plain["input_mv"][0] == pytest.approx(-shift, abs=0.2)
+
+
+def test_nominal_comparator_at_its_balance_fails_the_sample(tmp_path):
+    # with no mismatch the 0 V step is the latch's balance point, and both outputs rise
+    # because the sense inverters trip below it
+    with pytest.raises(ngspice.SimulationError):
+        offset(comparator.schematic().spice("the test"), tmp_path)
+    assert "both outputs crossed VDD/2 at step 2" in (tmp_path / "run.log").read_text()
+
+
+# a clocked ideal comparator that stays undecided for inputs between low and high (mV)
+def dead_zone(low, high):
+    return f""".subckt double_tail_comparator clk inp inn outp outn vdd vss
+bplus outp vss v = v(clk) * ((v(inp) - v(inn)) > {high}m ? 1 : 0)
+bminus outn vss v = v(clk) * ((v(inp) - v(inn)) < {low}m ? 1 : 0)
+.ends double_tail_comparator
+"""
+
+
+def test_tie_under_half_a_millivolt_ends_the_search(tmp_path):
+    # the search reaches 0.195 mV with a bracket of 0.39 mV
+    found = offset(probed(dead_zone(0.15, 0.25)), tmp_path)
+    assert found["ties"] == [1]
+    assert found["bracket_mv"][0] == pytest.approx(0.390625)
+    assert found["input_mv"][0] == pytest.approx(0.1953125)
+
+
+def test_tie_over_half_a_millivolt_fails_the_sample(tmp_path):
+    # the search reaches 0.39 mV with a bracket of 0.78 mV
+    with pytest.raises(ngspice.SimulationError):
+        offset(probed(dead_zone(0.3, 0.5)), tmp_path)
+    assert "undecided at step" in (tmp_path / "run.log").read_text()
+
+
+@pytest.mark.parametrize("body, says", [
+    (NEVER, "+200 mV was not decided"),
+    (SWAPPED, "+200 mV was not decided"),
+    (BOTH, "both outputs crossed"),
+], ids=["never", "swapped", "both"])
+def test_offset_fails_a_broken_comparator(tmp_path, body, says):
+    with pytest.raises(ngspice.SimulationError):
+        offset(probed(wrapped(body)), tmp_path)
+    assert says in (tmp_path / "run.log").read_text()
+
+
+# yield
+
+def resolved(netlist, folder, corner="tt", vdd=1.2):
+    return run("yield", netlist, folder, corner, vdd)["resolved"]
+
+
+# an ideal comparator whose winner rises through an RC of tau from the clock edge
+def slow(tau_ns):
+    return f""".subckt double_tail_comparator clk inp inn outp outn vdd vss
+bplus drivep vss v = v(clk) * ((v(inp) - v(inn)) > 0 ? 1 : 0)
+bminus driven vss v = v(clk) * ((v(inp) - v(inn)) < 0 ? 1 : 0)
+rplus drivep outp 1k
+rminus driven outn 1k
+cplus outp vss {tau_ns}p
+cminus outn vss {tau_ns}p
+.ends double_tail_comparator
+"""
+
+
+def test_yield_resolves_the_comparator(tmp_path):
+    assert resolved(comparator.schematic().spice("the test"), tmp_path) == [1]
+
+
+@pytest.mark.parametrize("tau_ns, expected", [(7.0, 1), (7.4, 0)])
+def test_yield_holds_the_5_ns_window(tmp_path, tau_ns, expected):
+    # the deck's own 5 fF adds 0.005 ns; the winner crosses VDD/2 at tau ln 2, 4.86 ns or 5.13 ns
+    assert resolved(slow(tau_ns - 0.005), tmp_path) == [expected]
+
+
+@pytest.mark.parametrize("body", [SWAPPED, NEVER, BOTH, PARTIAL], ids=["swapped", "never", "both", "partial"])
+def test_wrong_output_counts_zero_without_voiding_the_run(tmp_path, body):
+    assert resolved(wrapped(body), tmp_path) == [0]
+
+
+# the planted half-width fault, applied to a copy as signoff applies it
+
+def test_half_width_fault_moves_the_offset_past_the_limit(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "phetile", copy / "phetile", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "half_width.patch")], cwd=copy,
+                           capture_output=True, text=True, timeout=60)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    build = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, '.'); "
+                            "from phetile.cells import double_tail_comparator as c; "
+                            "print(c.schematic().spice('the fault'), end='')"],
+                           cwd=copy, capture_output=True, text=True, timeout=60)
+    assert build.returncode == 0, build.stderr
+    faulted = offset(build.stdout, tmp_path / "faulted", seed=1)["input_mv"][0]
+    clean = offset(comparator.schematic().spice("the test"), tmp_path / "clean", seed=1)["input_mv"][0]
+    assert abs(clean) < 5 < faulted - clean
