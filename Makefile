@@ -10,7 +10,7 @@ CELL_SOURCES = $(wildcard phetile/*.py phetile/primitives/*.py phetile/cells/*.p
 # the comparator's row cells, each drawn by its own module
 ROW_CELLS = latch reset_switch clock_buffer output_buffer
 
-.PHONY: all views netlists setup check test check-layout signoff sizing montecarlo trip clean
+.PHONY: all views netlists setup check test check-layout signoff sizing montecarlo layout-report trip clean
 
 all: views
 
@@ -24,7 +24,7 @@ case_arguments = $(shell awk -F'\t' -v name=$(1) '$$1 == name { \
 	if ($$5 != "-") printf " --l %s", $$5; \
 	if ($$6 != "-") printf " %s", $$6 }' $(SIZE_CASES))
 
-views: build/input_pair/input_pair.gds build/double_tail_comparator/double_tail_comparator.spice \
+views: build/input_pair/input_pair.gds build/double_tail_comparator/double_tail_comparator.gds \
 	$(foreach cell,$(ROW_CELLS),build/$(cell)/$(cell).gds) $(CASE_NAMES:%=build/cases/%.gds)
 
 build/input_pair/input_pair.gds: $(CELL_SOURCES)
@@ -33,8 +33,7 @@ build/input_pair/input_pair.gds: $(CELL_SOURCES)
 $(foreach cell,$(ROW_CELLS),build/$(cell)/$(cell).gds): build/%.gds: $(CELL_SOURCES)
 	$(PYTHON) -m phetile.cells.$(notdir $*) $(patsubst %/,%,$(dir $@))
 
-# schematic only until the comparator is laid out
-build/double_tail_comparator/double_tail_comparator.spice: $(CELL_SOURCES)
+build/double_tail_comparator/double_tail_comparator.gds: $(CELL_SOURCES)
 	$(PYTHON) -m phetile.cells.double_tail_comparator build/double_tail_comparator
 
 # drawn from the command line as a user would
@@ -84,6 +83,12 @@ montecarlo: setup views
 		--samples 500 --out build/montecarlo/yield || status=1; \
 	$(PYTHON) -m phetile.montecarlo build/montecarlo > runs/montecarlo.md || status=1; \
 	exit $$status
+
+# the comparator's rows on its schematic beside those of the last make signoff, with a picture of the layout
+layout-report: setup views
+	$(SIGNOFF) sim signoff/double_tail_comparator.toml decision energy offset yield --schematic \
+		--out build/schematic_sim || true
+	$(PYTHON) -m phetile.studies.comparator_layout > runs/comparator_layout.md
 
 # trip point of the sense inverters against the latch's balance point, outside CI; fails while the rule is missed
 trip: setup

@@ -32,9 +32,6 @@ let n_peak = 0
 let p_up = 0
 let n_up = 0
 let decision = 0
-let vth_mv = 0
-let vth_first_mv = 0
-let vth_last_mv = 0
 while step lt 14
   if step eq 0
     let input = high
@@ -60,11 +57,11 @@ while step lt 14
   let n_peak = vecmax(v(outn))
   let p_up = p_peak ge half
   let n_up = n_peak ge half
-  let vth_mv = @m.xdut.xa1.msky130_fd_pr__nfet_01v8_lvt[delvto] * 1000
+  * benches/offset_mismatch.py compares the threshold shifts of the first and the last step
   if step eq 0
-    let vth_first_mv = vth_mv
+    echo "mismatch: delvto at the first step"
+    show m : delvto
   end
-  let vth_last_mv = vth_mv
 
   * 1 outp, -1 outn, 0 undecided; a loser that crossed VDD/2 or a winner that fell back fails the sample
   let decision = 0
@@ -126,17 +123,13 @@ while step lt 14
   let step = step + 1
 end
 
-if vth_first_mv ne vth_last_mv
-  echo "offset: the threshold of xa1 changed between steps, so the mismatch draw was not held"
-  let failed = 1
-end
+echo "mismatch: delvto at the last step"
+show m : delvto
 let input_mv = (low + high) / 2 * 1000
 let bracket_mv = (high - low) * 1000
 print input_mv
 print bracket_mv
 print ties
-print vth_first_mv
-print vth_last_mv
 if failed
   quit 1
 end

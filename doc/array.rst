@@ -59,7 +59,9 @@ Array compiler
 
 ``phetile.array.Array`` places one unit a letter on a common column grid, so a column sits at the same x in every row. Neighbours share a diffusion where the touching terminals carry the same net in every row, otherwise a 0.34 um gap separates the islands. Units with an odd finger count are mirrored where that lets them share. Where the pattern is mirror-symmetric, the flips of each row are chosen symmetric whenever that shares as many boundaries, because an uneven choice moves the column pitch on one side and with it the centroid of every group. Dummies have gate, source and drain on the body net, so LVS drops them as shorted devices.
 
-Each row has its source and drain tracks in met2 below the diffusion and its gate tracks in met2 above the poly heads, 0.26 um wide on a 0.54 um pitch. Every terminal's met1 strap runs straight to its own track and drops a via there. Each track runs only from its first to its last via. A net with tracks in more than one row is joined by a vertical met1 strap at the side of the array. The pair of nets that the pattern's mirror exchanges (``dip`` and ``din``, ``inp`` and ``inn``) are strapped on opposite sides, so the two halves of a mirror-symmetric pattern carry the same wiring. Row by row the track order follows the letter map that turns the first row into that row, so each drain takes the near and the far track position equally often. A net that two groups share, such as a current mirror's gate on the other group's drain, keeps a track in every row that uses it. The body net is strapped on both outer edges, and those straps are tied to a p-tap guard ring 0.4 um outside the array. Only ``bare=True`` (``--bare``) leaves the ring out, for an array that a parent cell places and taps. A bare array fails LU.2 and has an untied body on its own, so it is never signed off as a cell.
+Each row has its source and drain tracks in met2 below the diffusion and its gate tracks in met2 above the poly heads, 0.26 um wide on a 0.54 um pitch. Every terminal's met1 strap runs straight to its own track and drops a via there. Each track runs only from its first to its last via. A net with tracks in more than one row is joined by a vertical met1 strap at the side of the array. The pair of nets that the pattern's mirror exchanges (``dip`` and ``din``, ``inp`` and ``inn``) are strapped on opposite sides, so the two halves of a mirror-symmetric pattern carry the same wiring. Row by row the track order follows the letter map that turns the first row into that row, so each drain takes the near and the far track position equally often. A net that two groups share, such as a current mirror's gate on the other group's drain, keeps a track in every row that uses it. ``Array.build`` works in three steps that share a ``Tiling``: ``columns`` fixes the flips, the shared boundaries and the places of units and straps, ``tile`` draws each row with its terminals strapped to their tracks, and ``strap`` draws the side straps and the tracks. ``finish`` then labels, lays the implants, sets the ports and closes the ring. A parent cell reads the tracks and body straps of the built array from ``Array.tiling`` and ``Array.body_straps``, as the comparator does to drop its drain wiring onto the pair. ``drain_spacing`` (0 unless given) keeps every track and side strap of a group's drain that much further from its neighbours. The input pair takes 0.5 um (``DRAIN_SPACING``), which ``runs/input_pair.md`` weighs against its area.
+
+The body net is strapped on both outer edges, and those straps are tied to a p-tap guard ring 0.4 um outside the array. Only ``bare=True`` (``--bare``) leaves the ring out, for an array that a parent cell places and taps. A bare array fails LU.2 and has an untied body on its own, so it is never signed off as a cell.
 
 An array of ``pfet_01v8_lvt`` units (``--device pfet_01v8_lvt``) takes ``vdd`` as its body. Its dummies sit on ``vdd``, and it is closed in an n-tap ring under one n-well that covers the ring and the units. The size cases ``array_pmos`` and ``array_pmos_min`` hold it to DRC and LVS.
 
@@ -137,7 +139,7 @@ The record is a CSV file with a header row and one row a unit, and nothing else,
 Input pair
 ----------
 
-``phetile.cells.input_pair`` draws ``DABABD/DBABAD`` with 1.5/0.6 um units of two fingers (6/0.6 um a side) inside a p-tap ring. The second sizing attempt of the comparator chose units of 4/0.35 um with two fingers (16/0.35 um a side), which the cell takes when the comparator is laid out.
+``phetile.cells.input_pair`` draws ``DABABD/DBABAD`` with 4/0.35 um units of two fingers (16/0.35 um a side), the unit that the second sizing attempt chose, inside a p-tap ring and with 0.5 um of extra spacing around its drains. The comparator places the same array bare inside its own ring.
 
 .. list-table::
    :header-rows: 1

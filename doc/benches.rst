@@ -1,7 +1,7 @@
 Comparator testbenches
 ======================
 
-The double-tail comparator is measured by four ngspice decks and one bench command in ``benches/``. Signoff runs each of them on the extracted netlist at the corners, supplies and mismatch samples that the specification names, and holds the printed figures to the specification's limits. The ``decision``, ``energy``, ``offset`` and ``yield`` decks are built. Until the comparator is laid out, signoff runs them on its schematic (``build/double_tail_comparator/double_tail_comparator.spice``), the first two at every corner of the locked table and the other two at the corners, supplies and 40 fixed-seed mismatch samples that their rows name. The ``noise`` bench is not built, and its row stays on the pending list.
+The double-tail comparator is measured by four ngspice decks and one bench command in ``benches/``. Signoff runs each of them on the extracted netlist at the corners, supplies and mismatch samples that the specification names, and holds the printed figures to the specification's limits. The ``decision``, ``energy``, ``offset`` and ``yield`` decks are built. Signoff runs them on the comparator's extracted netlist, the first two at every corner of the locked table and the other two at the corners, supplies and 40 fixed-seed mismatch samples that their rows name. ``signoff sim ... --schematic`` runs them on the schematic (``build/double_tail_comparator/double_tail_comparator.spice``). The ``noise`` bench is not built, and its row stays on the pending list.
 
 Stimulus
 --------
@@ -75,7 +75,7 @@ The offset bench bisects a bracket on the differential input that starts at plus
 
 A step is judged on each output's peak and final value. One output above VDD/2 at the end, with the other below VDD/2 throughout, is a decision. Both outputs past VDD/2, or a winner that falls back below it, fails the sample, as in every bench. The search must cost at most 10 s of CPU a sample on the extracted netlist. On the schematic it took 1.1 s a sample at tt and 1.2 V, 1.6 s at ss_cold and 1.0 V and 1.0 s at ff_hot and 1.0 V, and the yield bench took 1.4 s a sample. These are the user and system time of ``signoff sim`` for 40 samples on two cores, divided by 40 (``runs/ci_budget.md``).
 
-A run is one mismatch sample, and the search is only valid if that mismatch holds for every step. The sign-off command states that a run keeps its mismatch across ``alterparam`` and ``reset``, but a search that drew new mismatch at each step would read a sigma well below the true one. The bench therefore prints the threshold shift that the kit's mismatch draws for the input device ``XA1`` (its ``delvto``, which also carries the corner's shift) at the first step (``vth_first_mv``) and at the last (``vth_last_mv``), and the sample fails if the two differ. The device is read as ``xdut.xa1`` of the schematic. Signoff renumbers the devices of an extracted netlist, so the bench must find the device by its name once it runs on the layout.
+A run is one mismatch sample, and the search is only valid if that mismatch holds for every step. The sign-off command states that a run keeps its mismatch across ``alterparam`` and ``reset``, but a search that drew new mismatch at each step would read a sigma well below the true one. The deck therefore prints ngspice's ``show m : delvto`` table, the threshold shift that the kit draws for every MOS device (with the corner's own shift), at the first and at the last step. Signoff runs ``benches/offset_mismatch.py`` after each search (the bench's ``post``). It reads both tables from the log, fails the sample if any device's shift differs, and prints ``vth_first_mv`` and ``vth_last_mv`` of the first nMOS whose gate is on ``inp`` in the netlist that the run was handed. The device is found by its gate rather than by its name, because signoff renumbers the devices of an extracted netlist.
 
 A step that is still undecided at the end of its evaluation is a tie. A tie ends the search, with the bracket centre as the offset, only when both ends have given correct, opposite decisions and the bracket is narrower than 0.5 mV. Any other tie, or an end that is undecided or decided wrongly, fails the sample and with it the row. A comparator that never decides is therefore never reported as zero offset. The bench reads every step with ``vecmax`` and the last point of each output rather than with ``meas``, so no measure can fail on a tie, and the bench lists nothing in ``may_fail``.
 

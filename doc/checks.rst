@@ -38,4 +38,4 @@ Planted faults
 
 ``tests/faults/centroid_first_row.patch`` is a deliberate test bug in the array compiler. The tiler draws every row with the letters of the first row, so the input pair's ``DABABD/DBABAD`` is drawn as ``DABABD/DABABD``. The netlist follows the drawing, so LVS passes, and the A centroid lies one column pitch from the B centroid (1.76 um, printed by ``make check-layout`` on a copy of commit e4f7f44 with the patch applied). The ``centroid_pattern`` fault of ``signoff/double_tail_comparator.toml`` applies it to a copy of the project, runs ``make check-layout`` there and expects it to fail with ``centroids differ``. A mirrored row would be no use as a fault here, because both rows of ``DABBAD/DBAABD`` read the same backwards and the drawn layout would not change.
 
-``tests/faults/half_width.patch`` is a deliberate test bug in the comparator's schematic. It draws the four A units of the input pair (gate ``inp``) at half width, with their junction areas halved, which gives the pair a systematic offset. The ``half_width`` fault applies it to a copy, rebuilds the views with ``make views`` and expects signoff's ``offset_mean`` row to fail. ``test_half_width_fault_moves_the_offset_past_the_limit`` applies the same patch and moves the offset of sample 1 at tt and 1.2 V by more than the 5 mV limit. Signoff cannot judge the fault yet, because ``offset_mean`` fails without it while samples of the clean design fail the offset search (``double_tail_comparator:faults:half_width`` in ``signoff/pending``). The patch changes the schematic only, since the comparator is not laid out, and it moves to the layout's description when the comparator is drawn.
+``tests/faults/half_width.patch`` is a deliberate test bug in the array compiler. It draws the four A units of the input pair (gate ``inp``) at half width, so the comparator drawn around the pair carries a systematic offset, and its netlist follows the drawing. The ``half_width`` fault applies it to a copy, rebuilds the views with ``make views`` and expects signoff's ``offset_mean`` row to fail. In the sign-off run that adds the comparator's layout, the row read 31.1 mV over 40 samples at tt and 1.2 V under the fault, against 0.62 mV without it. ``test_half_width_fault_moves_the_offset_past_the_limit`` applies the same patch and moves the offset of sample 1 by more than the 5 mV limit on the schematic.

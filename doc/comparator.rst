@@ -1,7 +1,7 @@
 Double-tail comparator
 ======================
 
-The comparator is so far a schematic and five drawn cells. ``phetile.cells.double_tail_comparator.schematic`` returns a ``Cell`` with its devices and ports but no shapes, and ``python3 -m phetile.cells.double_tail_comparator OUTDIR`` writes its netlist, which ``make`` builds as ``build/double_tail_comparator/double_tail_comparator.spice`` and commits as ``netlists/double_tail_comparator.spice``. Signoff simulates it with the ``decision`` and ``energy`` benches until the layout is drawn.
+``phetile.cells.double_tail_comparator.layout`` draws the whole comparator, and ``python3 -m phetile.cells.double_tail_comparator OUTDIR`` writes its GDS, netlist and position record, which ``make`` builds under ``build/double_tail_comparator`` and ``make netlists`` commits as ``netlists/double_tail_comparator.spice``. The netlist is the one that the sizing study simulates, device for device (``tests/test_comparator_layout.py``). Signoff holds the layout to DRC, LVS and extraction and runs every bench on the extracted netlist.
 
 Ports
 -----
@@ -29,7 +29,7 @@ Ports
 Circuit
 -------
 
-The netlist follows the topology of Phetile architecture, section "Double-tail comparator" (``release``). The clock buffer makes ``clkb`` (low while evaluating) and ``clkd`` (a copy of ``clk``). ``clkd`` drives the first-stage tail switch ``T1`` and the pMOS reset switches ``RP`` and ``RN``, which hold ``dip`` and ``din`` at VDD during reset. The input pair is the compiler's ``DABABD/DBABAD`` array with its dummies, and its junctions are those that the compiler draws for the pair's unit. The drawn ``input_pair`` cell still has the 1.5/0.6 unit of the first attempt, and it takes the chosen unit when the comparator is laid out. ``clkb`` turns on the second-stage pMOS tail ``T2``, which feeds the cross-coupled latch (``LPP``, ``LPN``, ``LNP``, ``LNN``) on ``latp`` and ``latn``. The release devices ``QP`` and ``QN``, gated by ``dip`` and ``din``, hold the latch nodes low until their gate falls, and the side whose drain falls first is released first. Each latch node drives two inverters in series (``SP`` then ``OP``, ``SN`` then ``ON``).
+The netlist follows the topology of Phetile architecture, section "Double-tail comparator" (``release``). The clock buffer makes ``clkb`` (low while evaluating) and ``clkd`` (a copy of ``clk``). ``clkd`` drives the first-stage tail switch ``T1`` and the pMOS reset switches ``RP`` and ``RN``, which hold ``dip`` and ``din`` at VDD during reset. The input pair is the compiler's ``DABABD/DBABAD`` array with its dummies, and its junctions are those that the compiler draws for the pair's unit. ``clkb`` turns on the second-stage pMOS tail ``T2``, which feeds the cross-coupled latch (``LPP``, ``LPN``, ``LNP``, ``LNN``) on ``latp`` and ``latn``. The release devices ``QP`` and ``QN``, gated by ``dip`` and ``din``, hold the latch nodes low until their gate falls, and the side whose drain falls first is released first. Each latch node drives two inverters in series (``SP`` then ``OP``, ``SN`` then ``ON``).
 
 Every device is one kit instance with ``nf`` fingers and no ``m=``. Its ``ad``, ``as``, ``pd`` and ``ps`` come from ``phetile.primitives.mos.junctions``, the function that ``draw_unit`` uses, for an unshared unit. A pMOS device takes the same regions, because the pMOS unit is the same diffusion drawn in an n-well.
 
@@ -65,12 +65,34 @@ The comparator is drawn from the ``input_pair`` array and four row cells (``phet
 
 In the latch each device of the ``latp`` half has its mirror image on the ``latn`` half, with mirrored nets, and the met3 joins of ``latp`` and ``latn`` are mirror images. Two things cannot be mirrored. ``T2`` is one finger on the axis, so its source (``vdd``) lies left of the axis and its drain (``tail2``) right of it. ``latp`` and ``latn`` cross the axis in both gate channels, so there they run on different lines of the channel, of equal length. The area and extracted wiring of each cell are in ``runs/row_cells.md``.
 
-The rule of *Cases from a second review of the plan*, case 2, asks the output buffers to trip above the latch's balance point. The default sense inverter (0.42/0.35 nMOS, 0.42/0.5 pMOS) misses it by 71 to 111 mV at every corner, with the balance point taken as the latch's operating point with the tail on, the release devices off and the two nodes tied. The losing latch node turns back before it reaches the balance point, so for 1 mV of either sign the losing output stays below VDD/2 at every corner, 11 mV at most (ff_hot, 1.2 V). There the losing latch node passes the trip point by 13 mV. A plain inverter clears the balance point at ss_cold and 1.0 V only with about three times the gate area on each latch node, and then by 1 to 4 mV. ``make trip`` writes these figures to ``runs/trip_point.md`` with ``python3 -m phetile.studies.trip``, and the miss stays pending for the third sizing attempt.
+The rule of *Cases from a second review of the plan*, case 2, asks the output buffers to trip above the latch's balance point. The default sense inverter (0.42/0.35 nMOS, 0.42/0.5 pMOS) misses it by 71 to 111 mV at every corner, with the balance point taken as the latch's operating point with the tail on, the release devices off and the two nodes tied. The losing latch node turns back before it reaches the balance point, so for 1 mV of either sign the losing output of the schematic stays below VDD/2 at every corner, 10.3 mV at most (ff_hot, 1.2 V). There the losing latch node passes the trip point by 10 mV. Near the trip point, where the latch stays balanced for longer, both outputs can rise, and the offset search fails such samples (``runs/montecarlo.md``, ``runs/comparator_layout.md``). A plain inverter clears the balance point at ss_cold and 1.0 V only with about three times the gate area on each latch node, and then by 1 to 4 mV. ``make trip`` writes these figures to ``runs/trip_point.md`` with ``python3 -m phetile.studies.trip``, and the miss stays pending for the third sizing attempt.
+
+Layout
+------
+
+The block is three row cells and the input pair in one p-tap guard ring on ``vss``, all mirror-symmetric about one vertical axis except the clock buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part, top to bottom
+     - Contents
+   * - clock buffer
+     - ``CK1N``, ``CK1P`` left of the axis and ``CK2N``, ``CK2P`` right of it, flipped so that its n-tap strip lies on the core's and the two share their n-well
+   * - core
+     - ``T1`` and ``T2`` on the axis, and the mirror pairs ``LNP``/``LNN``, ``QP``/``QN``, ``SPN``/``SNN``, ``OPN``/``ONN`` (nMOS row) and ``LPP``/``LPN``, ``RP``/``RN``, ``SPP``/``SNP``, ``OPP``/``ONP`` (pMOS row)
+   * - input pair
+     - the compiler's ``DABABD/DBABAD`` of 4/0.35 um units with two fingers, drawn bare, its axis on the core's
+
+``clkb`` and ``clkd`` leave the clock buffer downward and enter the core through its top edge, ``clkb`` on one met3 join and ``clkd`` on two joins that are mirror images of each other, so the clocks reach ``T2``, ``T1``, ``RP`` and ``RN`` without running along one latch node only. ``dip``, ``din`` and ``tail`` leave the core through its bottom edge and drop in met3 onto the pair's tracks nearest the core. The two drains drop to the same depth, the lower of their two tracks, so their met3 is of equal length. The guard ring is tied in met1 to the pair's outer body straps and to both p-tap strips, whose ends are filled with tap up to the ring so that their implants merge with it. Every port is labelled on metal in the top cell: ``clk`` on the clock buffer's track, ``outp``, ``outn`` and ``vdd`` in the core, ``inp`` and ``inn`` on the pair's straps and ``vss`` on the ring.
+
+``layout`` refuses, with ``TechError``, a tail that cannot be centred on the grid, a drain exit that lies over no track of the pair, and a pair diffusion more than 14.5 um inside the ring. The core's and clock buffer's own strips tie their devices within that reach, and signoff's DRC holds LU.2 and LU.3 on the whole block. The area, a picture and every row on the schematic and on the extracted netlist are in ``runs/comparator_layout.md``, written by ``make layout-report`` with ``python3 -m phetile.studies.comparator_layout`` after ``make signoff``.
 
 Sizes
 -----
 
-``Sizes`` holds one unit a device role, and a mirrored pair takes the same unit on both sides. A unit is written W/L in um, with the finger count after ``x`` (``2/0.35x2``), and ``Sizes.changed`` takes that text. The defaults are the point chosen by the second sizing attempt, ``second_reset_min`` in ``runs/sizing.md``, which misses the decision time at ss_cold, the energy row and the yield row on the schematic.
+``Sizes`` holds one unit a device role, and a mirrored pair takes the same unit on both sides. A unit is written W/L in um, with the finger count after ``x`` (``2/0.35x2``), and ``Sizes.changed`` takes that text. The defaults are the point that the layout draws, ``drawn`` in the sizing study: the second attempt's choice ``second_reset_min`` (``runs/sizing.md``) with the reset switches and ``CK2N``, the device that pulls ``clkd`` low at the start of reset, widened from 0.42 to 0.84 um. On the extracted netlist the narrower devices left the last decision's output high after the 5 ns reset at ss_hot, so the next decision failed at 1.08 V and every yield sample failed at 1.0 V (``runs/comparator_layout.md``).
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +109,7 @@ Sizes
      - 2/0.35
    * - ``reset``
      - ``RP``, ``RN``
-     - 0.42/0.35
+     - 0.84/0.35
    * - ``latch_tail``
      - ``T2``
      - 1.5/0.35
@@ -105,7 +127,7 @@ Sizes
      - 0.42/0.35 and 0.84/0.5
    * - ``driver_n``, ``driver_p``
      - ``CK2N``, ``CK2P``
-     - 0.42/0.35 and 1.5/0.35
+     - 0.84/0.35 and 1.5/0.35
    * - ``sense_n``, ``sense_p``
      - ``SPN``, ``SPP``, ``SNN``, ``SNP``
      - 0.42/0.35 and 0.42/0.5
@@ -157,7 +179,7 @@ The bias branch of ``limited`` and ``limited_latch`` is a stack of ``BIAS_STACK`
 Sizing study
 ------------
 
-``python3 -m phetile.studies.sizing`` judges candidates on the schematic. Each candidate is a topology, a ``Sizes`` and the wiring capacitors that the study adds to ``vss`` (6.35 fF on ``dip`` and ``din``, the extraction of the drawn input pair of 1.5/0.6 units, and 2 fF on ``latp`` and ``latn``). The study writes its own decks and runs each of them in a folder of its own under ``build/sizing``, through the ngspice layer described below.
+``python3 -m phetile.studies.sizing`` judges candidates on the schematic. Each candidate is a topology, a ``Sizes`` and the wiring capacitors that the study adds to ``vss`` (6.35 fF on ``dip`` and ``din``, the extraction of the first attempt's input pair of 1.5/0.6 units, and 2 fF on ``latp`` and ``latn``; the drawn comparator carries more, ``runs/comparator_layout.md``). The study writes its own decks and runs each of them in a folder of its own under ``build/sizing``, through the ngspice layer described below.
 
 .. list-table::
    :header-rows: 1

@@ -73,7 +73,7 @@ The fixes built so far are the input pair's placement pattern (finding 7), the p
      - With one group of the pair at half width (0.75 um units), the offset at tt and 1.2 V is about 55 mV, so a bracket of plus and minus 50 mV never contains it.
      - minor
      - The offset search's bracket starts at plus and minus 200 mV.
-     - The ``half_width`` fault (``tests/faults/half_width.patch``) puts the four A units of the 4/0.35 um pair at half width, which moved the offset of sample 1 at tt and 1.2 V from 1.2 mV to 14.8 mV on the schematic, in the run of ``test_half_width_fault_moves_the_offset_past_the_limit``. Signoff's ``faults`` check cannot judge it yet, because ``offset_mean`` fails without the fault (``double_tail_comparator:faults:half_width``).
+     - The ``half_width`` fault (``tests/faults/half_width.patch``) draws the four A units of the 4/0.35 um pair at half width. Signoff's ``faults`` check catches it on the extracted comparator: ``offset_mean`` read 31.1 mV at tt and 1.2 V under the fault. ``test_half_width_fault_moves_the_offset_past_the_limit`` applies it on the schematic.
    * - Finding 13
      - With 50 ps clock edges, a trnoise time step of 2 ps makes ngspice stop with "Timestep too small".
      - minor
@@ -118,12 +118,12 @@ The array command was changed to draw its p-tap ring by default, to refuse array
      - A p-tap reaches about 14.8 um in Magic's LU.2 rule. Six bare input pairs placed in one ring of 36.4 by 36.6 um (1331 um2, inside the 1500 um2 area row) gave 4 LU.2 markers, so a square comparator in one outer ring fails.
      - serious
      - The comparator's layout must keep every source and drain within 14.5 um of a p-tap, through the input pair's own ring, the block's aspect or tap rows inside the outer ring. The guard-ring check is to require that reach as well as the closed outer ring. Signoff's DRC holds LU.2 on the comparator cell in any case.
-     - Not built (``review3:comparator_latchup``).
+     - The comparator draws the pair bare inside its one ring, with tap strips in its row cells, and ``layout`` refuses a pair diffusion more than 14.5 um inside the ring. Signoff's DRC passes LU.2 and LU.3 on the block (``runs/comparator_layout.md``).
    * - Ring 2
      - ``phetile.cells.input_pair`` gives no way to draw the pair bare, so the comparator would nest the pair's ring in its own. The pair's ring costs 55 um2 (238 against 183 um2), 3.7 % of the area row.
      - minor
      - Whether the pair keeps its ring is decided with the comparator's layout, together with Ring 1, and its area is counted there.
-     - Not built (``review3:comparator_latchup``).
+     - The pair is drawn bare in the comparator, so its ring's 55 um2 is not spent there. The block measures 706 um2 (``runs/comparator_layout.md``).
    * - Ring 3
      - The reach was measured from whole units, channels included, so ``ABA/BAB`` with 9 um gates (nf 1, W 28) was refused at 17.64 um although it passes Magic's LU.2.
      - minor

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from dataclasses import dataclass, field
 
 from . import tech
 from .cell import Cell
@@ -15,6 +16,8 @@ R = tech.RULES
 
 TRACK = 260
 TRACK_PITCH = 540
+# a comparator's drains keep this much more from their neighbouring tracks and straps, because coupling loads them
+DRAIN_SPACING = 500
 ISLAND_GAP = 340
 STRAP_TO_UNITS = 400
 VIA_REACH = R["via.1a"] // 2 + R["via.5a"]
@@ -25,6 +28,23 @@ RING_CLEARANCE = 400
 LATCHUP_REACH = 14500
 
 
+@dataclass
+class Tiling:
+    """What the steps of Array.build share: unit places, strap places, tracks and source and drain regions."""
+
+    mirrored: list
+    unit_x: list
+    strap_left: list
+    strap_right: list
+    x_strap_left: list
+    x_strap_right: list
+    tracks: dict = field(default_factory=dict)
+    diffusion: list = field(default_factory=list)
+
+    def straps(self):
+        return list(zip(self.strap_left, self.x_strap_left)) + list(zip(self.strap_right, self.x_strap_right))
+
+
 def default_nets(letter):
     low = letter.lower()
     return {"drain": f"d{low}", "gate": f"g{low}", "source": "s"}
@@ -32,7 +52,7 @@ def default_nets(letter):
 
 class Array:
     def __init__(self, pattern, device="nfet_01v8_lvt", w=1500, l=600, nf=2, nets=None,
-                 body=None, name="array", ratio=None, groups=None, bare=False, ports=None):
+                 body=None, name="array", ratio=None, groups=None, bare=False, ports=None, drain_spacing=0):
         self.spec = tech.device(device)
         self.pattern = parse(pattern, groups=groups, ratio=ratio)
         if nf < 1:
@@ -51,6 +71,9 @@ class Array:
         self.mirror = self.pattern.mirror_map()
         self.bare = bare
         self.port_order = ports
+        if drain_spacing < 0 or drain_spacing % tech.GRID:
+            raise tech.TechError(f"drain spacing of {drain_spacing} nm is not a length on the {tech.GRID} nm grid")
+        self.drain_spacing = drain_spacing
 
     # net orders
 
@@ -129,6 +152,16 @@ class Array:
             left = self.rename(left, self.mirror) if self.mirror else []
         return left + [self.body]
 
+    def pitches(self, order):
+        """Offsets of tracks or straps in this order from the first, a pitch apart and drain_spacing more beside a drain."""
+        drains = {self.nets[letter]["drain"] for letter in self.pattern.groups} - {self.body}
+        offsets, offset = [], 0
+        for index, net in enumerate(order):
+            if index:
+                offset += TRACK_PITCH + (self.drain_spacing if {net, order[index - 1]} & drains else 0)
+            offsets.append(offset)
+        return offsets
+
     # unit terminals
 
     def terminal_nets(self, letter, mirrored):
@@ -174,12 +207,18 @@ class Array:
         return flips
 
     def build(self):
-        pattern = self.pattern
-        rows = pattern.rows
-        columns = len(rows[0])
-        finger = self.w // self.nf
         cell = Cell(self.name)
+        tiling = self.columns()
+        self.tile(cell, tiling)
+        self.strap(cell, tiling)
+        self.finish(cell, tiling)
+        self.tiling = tiling
+        return cell
 
+    def columns(self):
+        """Flips, shared boundaries, strap places and unit places, all fixed before any row is drawn."""
+        rows = self.pattern.rows
+        columns = len(rows[0])
         mirrored = [self.best_flips(row) for row in rows]
 
         # a column boundary is shared only where it is shared in every row
@@ -192,7 +231,8 @@ class Array:
 
         strap_left = self.strap_order("left")
         strap_right = self.strap_order("right")
-        x_strap_left = [TRACK // 2 + (len(strap_left) - 1 - index) * TRACK_PITCH for index in range(len(strap_left))]
+        steps = self.pitches(list(reversed(strap_left)))
+        x_strap_left = list(reversed([TRACK // 2 + step for step in steps]))
         x = x_strap_left[0] + STRAP // 2 + STRAP_TO_UNITS
         unit_x = []
         for column in range(columns):
@@ -202,13 +242,13 @@ class Array:
             x += sum(region_widths(self.nf, left, right)) + self.nf * self.l
             if column < columns - 1 and not shared[column]:
                 x += ISLAND_GAP
-        units_right = x
-        x_strap_right = [units_right + STRAP_TO_UNITS + STRAP // 2 + index * TRACK_PITCH
-                         for index in range(len(strap_right))]
+        x_strap_right = [x + STRAP_TO_UNITS + STRAP // 2 + step for step in self.pitches(strap_right)]
+        return Tiling(mirrored, unit_x, strap_left, strap_right, x_strap_left, x_strap_right)
 
-        # rows, bottom row first
-        tracks = {}
-        diffusion = []
+    def tile(self, cell, tiling):
+        """Rows of units, bottom row first, each terminal strapped to its row's track."""
+        rows = self.pattern.rows
+        finger = self.w // self.nf
         cursor = 0
         row_devices = {}
         for r in reversed(range(len(rows))):
@@ -218,10 +258,9 @@ class Array:
             sd_order = self.row_order(self.base_sd_order(), mapping, present)
             gate_order = self.row_order(self.base_gate_order(), mapping, gates)
 
-            sd_y = {}
-            for net in reversed(sd_order):
-                sd_y[net] = cursor + TRACK // 2
-                cursor += TRACK_PITCH
+            bottom_up = list(reversed(sd_order))
+            sd_y = {net: cursor + TRACK // 2 + step for net, step in zip(bottom_up, self.pitches(bottom_up))}
+            cursor = sd_y[bottom_up[-1]] - TRACK // 2 + TRACK_PITCH
             y_diff = cursor - TRACK_PITCH + TRACK + 300 + ENDCAP
             head_top = y_diff + finger + GATE_HEAD_GAP + GATE_HEAD
             gate_y = {}
@@ -231,16 +270,16 @@ class Array:
 
             gate_npc = []
             for column, letter in enumerate(row):
-                x0, left, right = unit_x[column]
+                x0, left, right = tiling.unit_x[column]
                 nets = self.nets[letter]
                 device, terminals, width = draw_unit(
                     cell, self.device, self.w, self.l, self.nf, nets["drain"], nets["gate"], nets["source"],
                     self.body, x0, y_diff, letter, left_shared=left, right_shared=right,
-                    mirrored=mirrored[r][column])
+                    mirrored=tiling.mirrored[r][column])
                 # source and drain regions, as LU.2 leaves the channel out
                 edge = x0
                 for region in region_widths(self.nf, left, right):
-                    diffusion.append((edge, y_diff, edge + region, y_diff + finger))
+                    tiling.diffusion.append((edge, y_diff, edge + region, y_diff + finger))
                     edge += region + self.l
                 row_devices[(r, column)] = (device, letter)
                 gate_npc += [terminal.npc for terminal in terminals if terminal.kind == "gate"]
@@ -252,7 +291,7 @@ class Array:
                         ty = sd_y[terminal.net]
                         cell.add("met1", terminal.x - STRAP // 2, ty - VIA_REACH, terminal.x + STRAP // 2, terminal.y1)
                     via1(cell, terminal.x, ty)
-                    tracks.setdefault((terminal.net, ty), set()).add(terminal.x)
+                    tiling.tracks.setdefault((terminal.net, ty), set()).add(terminal.x)
 
             # npc of neighbouring gate contacts closer than npc.2 is merged
             for bridge in gap_bridges(gate_npc, R["npc.2"]):
@@ -261,43 +300,50 @@ class Array:
         # renumber devices in reading order, top row first
         count = {}
         for r in range(len(rows)):
-            for column in range(columns):
+            for column in range(len(rows[0])):
                 device, letter = row_devices[(r, column)]
                 count[letter] = count.get(letter, 0) + 1
                 name = f"{letter}{count[letter]}"
                 cell.devices.append(device.__class__(**{**device.__dict__, "name": name, "group": letter,
                                                         "row": r, "column": column}))
 
-        # straps join the rows at the sides; each track runs from its first to its last via
-        # a strap spans its mirror image's rows too, so both halves carry equal metal
+    def strap(self, cell, tiling):
+        """Side straps that join the rows, and each track from its first to its last via.
+
+        A strap spans its mirror image's rows too, so both halves carry equal metal.
+        """
+        tracks = tiling.tracks
         self.body_straps = []
         span = {}
         for net, ty in tracks:
             low, high = span.get(net, (ty, ty))
             span[net] = (min(low, ty), max(high, ty))
-        image = dict(zip(strap_left, strap_right)) if self.mirror else {}
+        image = dict(zip(tiling.strap_left, tiling.strap_right)) if self.mirror else {}
         image.update({value: key for key, value in image.items()})
-        for order, xs in ((strap_left, x_strap_left), (strap_right, x_strap_right)):
-            for net, sx in zip(order, xs):
-                ys = sorted(ty for track_net, ty in tracks if track_net == net)
-                if not ys:
-                    continue
-                low, high = span[net]
-                partner = image.get(net)
-                if partner in span:
-                    low, high = min(low, span[partner][0]), max(high, span[partner][1])
-                strap = cell.add("met1", sx - STRAP // 2, low - VIA_REACH, sx + STRAP // 2, high + VIA_REACH)
-                if net == self.body:
-                    self.body_straps.append(strap)
-                for ty in ys:
-                    via1(cell, sx, ty)
-                    tracks[(net, ty)].add(sx)
+        for net, sx in tiling.straps():
+            ys = sorted(ty for track_net, ty in tracks if track_net == net)
+            if not ys:
+                continue
+            low, high = span[net]
+            partner = image.get(net)
+            if partner in span:
+                low, high = min(low, span[partner][0]), max(high, span[partner][1])
+            strap = cell.add("met1", sx - STRAP // 2, low - VIA_REACH, sx + STRAP // 2, high + VIA_REACH)
+            if net == self.body:
+                self.body_straps.append(strap)
+            for ty in ys:
+                via1(cell, sx, ty)
+                tracks[(net, ty)].add(sx)
         for (net, ty), xs in tracks.items():
             cell.add("met2", min(xs) - VIA_REACH, ty - TRACK // 2, max(xs) + VIA_REACH, ty + TRACK // 2)
 
+    def finish(self, cell, tiling):
+        """Port labels, implants, ports, header notes and the ring."""
+        tracks = tiling.tracks
+
         # one port label a net, on a strap or else on its track
         self.labelled = {}
-        for net, sx in list(zip(strap_left, x_strap_left)) + list(zip(strap_right, x_strap_right)):
+        for net, sx in tiling.straps():
             ys = sorted(ty for track_net, ty in tracks if track_net == net)
             if ys and net not in self.labelled:
                 self.labelled[net] = ("met1", sx, tech.snap((ys[0] + ys[-1]) / 2))
@@ -308,6 +354,7 @@ class Array:
             port_label(cell, metal, net, lx, ly)
 
         # implant, threshold layer and n-well over every unit
+        diffusion = tiling.diffusion
         device_layers(cell, self.device, min(d[0] for d in diffusion), min(d[1] for d in diffusion),
                       max(d[2] for d in diffusion), max(d[3] for d in diffusion))
 
@@ -318,14 +365,13 @@ class Array:
                 raise ValueError(f"ports {self.port_order} are not the array's nets {self.ports}")
             self.ports = list(self.port_order)
         cell.ports = self.ports
-        cell.notes.append(f"pattern {pattern.text}")
+        cell.notes.append(f"pattern {self.pattern.text}")
         cell.notes.append(self.centroid_note(cell))
         if self.bare:
             rule = "LU.3" if self.pmos else "LU.2"
             cell.notes.append(f"bare array without taps: the parent cell must tie {self.body} within {rule} of every unit")
         else:
             self.add_ring(cell, diffusion)
-        return cell
 
     def add_ring(self, cell, diffusion):
         """Close the array in a tap ring of the body's kind and tie the outer body straps to it.

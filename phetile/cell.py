@@ -108,6 +108,14 @@ class Cell:
         for items, own in ((other.boxes, self.boxes), (other.labels, self.labels), (other.devices, self.devices)):
             own.extend(item.flipped(flip_x, flip_y).moved(dx, dy) for item in items)
 
+    def keep_labels(self, names):
+        """Drop the port labels and pin shapes of every net not named, for a cell placed inside another."""
+        dropped = [label for label in self.labels if label.text not in names]
+        centres = {(label.x, label.y) for label in dropped}
+        self.labels = [label for label in self.labels if label.text in names]
+        self.boxes = [box for box in self.boxes if not (box.layer.endswith("_pin")
+                      and ((box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2) in centres)]
+
     def bbox(self, layers=None):
         boxes = [b for b in self.boxes if layers is None or b.layer in layers]
         if not boxes:

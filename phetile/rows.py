@@ -35,6 +35,7 @@ FRINGE = 150                                   # a join this far from another ne
 
 CHANNELS = ("n_sd", "n_gate", "p_gate", "p_sd")
 RAILS = {"n": "vss", "p": "vdd"}
+EXIT = -1
 
 # Magic's LU.2 and LU.3 grow 14.915 um from the tap contacts, licon.7 inside the strip
 LATCHUP_REACH = 14500
@@ -86,8 +87,12 @@ class Terminal:
 
 
 class RowCell:
-    def __init__(self, name, ports, placements, pairs=(), axis=0):
+    def __init__(self, name, ports, placements, pairs=(), axis=0, exits=(), top_exits=(), exit_at=None, twins=()):
         self.name = name
+        self.exits = list(exits)
+        self.top_exits = list(top_exits)
+        self.exit_at = {net: tuple(xs) for net, xs in (exit_at or {}).items()}
+        self.twins = set(twins)
         self.ports = list(ports)
         self.placements = list(placements)
         self.pairs = [tuple(pair) for pair in pairs]
@@ -154,29 +159,45 @@ class RowCell:
     # routing
 
     def choose_joins(self, vias, straps):
-        """One met3 x a net with tracks in more than one channel; mirror images get mirrored x.
+        """The met3 joins of each net with tracks in more than one channel, as a tuple of x.
 
-        A join is kept off the straps of other nets that lie along it, to keep their coupling small.
+        Mirror images get mirrored x. A twin, a net that is its own mirror image, takes two joins
+        that are mirror images of each other. A join is kept off the straps of other nets that lie
+        along it, to keep their coupling small.
         """
         spans = {}
         for (channel, net) in vias:
             index = CHANNELS.index(channel)
             low, high = spans.get(net, (index, index))
             spans[net] = (min(low, index), max(high, index))
+
+        # a net that leaves through the bottom or top edge joins a channel below or above the cell
+        for net in self.exits + self.top_exits:
+            if net not in spans:
+                raise tech.TechError(f"{self.name}: exit {net} is on no track")
+            low, high = spans[net]
+            spans[net] = (EXIT, high) if net in self.exits else (low, len(CHANNELS))
         joined = sorted(net for net, (low, high) in spans.items() if high > low)
         every_x = sorted({x for xs in vias.values() for x in xs})
         joins = {}
-        for net in joined:
+        for net in sorted(joined, key=lambda name: (name not in self.exit_at, name)):
             if net in joins:
                 continue
             partner = self.image.get(net)
-            for x in self.join_candidates(net, vias, every_x, spans[net], straps):
-                choice = {net: x}
-                if partner in joined:
-                    choice[partner] = 2 * self.axis - x
-                    if partner != net and abs(choice[partner] - x) < JOIN_PITCH:
+            if net in self.exit_at:
+                options = [self.exit_at[net]]
+            elif net in self.twins:
+                options = [(x, 2 * self.axis - x) for x in self.join_candidates(net, vias, every_x, spans[net], straps)
+                           if 2 * (self.axis - x) >= JOIN_PITCH]
+            else:
+                options = [(x,) for x in self.join_candidates(net, vias, every_x, spans[net], straps)]
+            for xs in options:
+                choice = {net: xs}
+                if partner in joined and partner not in self.exit_at:
+                    choice[partner] = tuple(2 * self.axis - x for x in xs)
+                    if partner != net and abs(choice[partner][0] - xs[0]) < JOIN_PITCH:
                         continue
-                if all(self.join_fits(other, ox, spans, joins) for other, ox in choice.items()):
+                if all(self.join_fits(other, oxs, spans, joins) for other, oxs in choice.items()):
                     joins.update(choice)
                     break
             else:
@@ -191,22 +212,25 @@ class RowCell:
         alongside = [x for other, channel, x in straps
                      if other != net and span[0] <= CHANNELS.index(channel) <= span[1]]
 
-        def cost(x):
-            overlap = sum(max(0, reach - abs(x - other)) for other in alongside)
-            return (overlap, abs(x - centre), x)
-        return sorted(own, key=cost) + sorted(spare, key=cost)
+        def overlap(x):
+            return sum(max(0, reach - abs(x - other)) for other in alongside)
+
+        # the net's own vias by least overlap, then any place by distance, since a far join lengthens the tracks
+        return (sorted(own, key=lambda x: (overlap(x), abs(x - centre), x))
+                + sorted(spare, key=lambda x: (abs(x - centre), overlap(x), x)))
 
     @staticmethod
-    def join_fits(net, x, spans, joins):
+    def join_fits(net, xs, spans, joins):
         """A join keeps m3.2 from every join that shares or neighbours one of its channels.
 
         The lines of neighbouring channels can sit one pitch apart, closer than two join ends and m3.2.
         """
         low, high = spans[net]
-        for other, ox in joins.items():
+        for other, oxs in joins.items():
             other_low, other_high = spans[other]
-            if other_low <= high + 1 and low <= other_high + 1 and abs(ox - x) < JOIN_PITCH:
-                return False
+            if other_low <= high + 1 and low <= other_high + 1:
+                if any(abs(ox - x) < JOIN_PITCH for ox in oxs for x in xs):
+                    return False
         return True
 
     def assign_lines(self, intervals, reverse=False):
@@ -275,7 +299,7 @@ class RowCell:
         joins, spans = self.choose_joins(vias, straps)
         intervals = {channel: {} for channel in CHANNELS}
         for (channel, net), xs in vias.items():
-            xs = xs + ([joins[net]] if net in joins else [])
+            xs = xs + list(joins.get(net, ()))
             intervals[channel][net] = (min(xs) - PAD, max(xs) + PAD)
         lines = {channel: self.assign_lines(intervals[channel], reverse=channel.startswith("p"))
                  for channel in CHANNELS}
@@ -331,7 +355,7 @@ class RowCell:
         # extent of the strips
         xs = [b[0] for boxes in diffusion.values() for b in boxes] + [b[2] for boxes in diffusion.values() for b in boxes]
         xs += [edge for channel in intervals.values() for span in channel.values() for edge in span]
-        xs += [x + sign * JOIN // 2 for x in joins.values() for sign in (-1, 1)]
+        xs += [x + sign * JOIN // 2 for each in joins.values() for x in each for sign in (-1, 1)]
         x0, x1 = tech.snap(min(xs) - MARGIN), tech.snap(max(xs) + MARGIN)
         if rows["n"]:
             ptap(cell, x0, 0, x1, STRIP)
@@ -341,6 +365,9 @@ class RowCell:
             well_bottom = p_top - finger["p"] - R["difftap.8"]
             cell.add("nwell", x0 - R["difftap.10"], well_bottom, x1 + R["difftap.10"], strip_bottom)
             rail_y["vdd"] = strip_bottom + STRIP // 2
+        top = strip_bottom + STRIP if rows["p"] else None
+        if self.top_exits and top is None:
+            raise tech.TechError(f"{self.name}: a top exit needs the pMOS row and its strip")
 
         # straps from every terminal to its track or rail
         for placement, terminal, channel, x in terminals:
@@ -362,11 +389,16 @@ class RowCell:
             for net, (start, stop) in intervals[channel].items():
                 y = track_y[(channel, lines[channel][0][net])]
                 cell.add("met2", start, y - TRACK // 2, stop, y + TRACK // 2)
-        for net, x in joins.items():
+        for net, each in joins.items():
             ys = [track_y[(channel, lines[channel][0][net])] for channel in CHANNELS if net in intervals[channel]]
-            for y in ys:
-                via2(cell, x, y)
-            cell.add("met3", x - JOIN // 2, min(ys) - JOIN // 2, x + JOIN // 2, max(ys) + JOIN // 2)
+            for x in each:
+                for y in ys:
+                    via2(cell, x, y)
+                low = 0 if net in self.exits else min(ys) - JOIN // 2
+                high = top if net in self.top_exits else max(ys) + JOIN // 2
+                cell.add("met3", x - JOIN // 2, low, x + JOIN // 2, high)
+        self.exit_x = {net: joins[net] for net in self.exits + self.top_exits}
+        self.top = top
 
         # one label a port
         for net in self.ports:

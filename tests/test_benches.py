@@ -1,3 +1,5 @@
+import importlib.util
+import os
 import shutil
 import subprocess
 import sys
@@ -123,14 +125,90 @@ def probed(netlist):
 def offset(netlist, folder, corner="tt", vdd=1.2, seed=None):
     table = ngspice.corners()
     deck = ngspice.header(table[corner], vdd, seed) + netlist + ngspice.bench_body("offset")
-    return ngspice.simulate(deck, folder, ["input_mv", "bracket_mv", "ties", "vth_first_mv", "vth_last_mv"])
+    return ngspice.simulate(deck, folder, ["input_mv", "bracket_mv", "ties"])
 
 
-def test_offset_holds_the_mismatch_draw_across_reset(tmp_path):
-    found = offset(comparator.schematic().spice("the test"), tmp_path, seed=3)
-    assert found["vth_first_mv"] == found["vth_last_mv"]
-    assert found["vth_first_mv"][0] != 0
+# the mismatch check that signoff runs after each offset search
+
+def mismatch(folder):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "offset_mismatch.py")], capture_output=True,
+                          text=True, timeout=60, env={**os.environ, "SIGNOFF_DIR": str(folder)})
+
+
+@pytest.fixture(scope="module")
+def seeded_search(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("seeded")
+    netlist = comparator.schematic().spice("the test")
+    found = offset(netlist, folder, seed=3)
+    (folder / "cells.spice").write_text(netlist)
+    return folder, found
+
+
+def copy_run(source, folder, log=None, netlist=None):
+    folder.mkdir()
+    (folder / "run.log").write_text(log if log is not None else (source / "run.log").read_text())
+    (folder / "cells.spice").write_text(netlist if netlist is not None else (source / "cells.spice").read_text())
+    return folder
+
+
+def test_offset_holds_the_mismatch_draw_across_reset(seeded_search):
+    folder, found = seeded_search
     assert found["ties"] == [0] and found["bracket_mv"][0] < 0.1
+    result = mismatch(folder)
+    assert result.returncode == 0, result.stderr
+    figures = ngspice.figures(result.stdout)
+    assert figures["vth_first_mv"] == figures["vth_last_mv"] and figures["vth_first_mv"][0] != 0
+
+
+def last_table_changed(log):
+    head, tail = log.split("mismatch: delvto at the last step")
+    line = next(line for line in tail.splitlines() if line.split()[:1] == ["delvto"])
+    words = line.split()
+    changed = line.replace(words[1], f"{float(words[1]) + 1e-6:.6g}", 1)
+    return head + "mismatch: delvto at the last step" + tail.replace(line, changed, 1)
+
+
+def test_a_changed_draw_fails_the_sample(seeded_search, tmp_path):
+    source, _ = seeded_search
+    folder = copy_run(source, tmp_path / "run", log=last_table_changed((source / "run.log").read_text()))
+    result = mismatch(folder)
+    assert result.returncode == 1 and "changed between steps" in result.stderr
+
+
+def first_row(log, change):
+    """The log with the first delvto row of its first table changed."""
+    line = next(line for line in log.splitlines() if line.split()[:1] == ["delvto"])
+    return log.replace(line, change(line), 1)
+
+
+@pytest.mark.parametrize("damage, says", [
+    (lambda log: log.replace("mismatch: delvto at the first step", ""), "no table"),
+    (lambda log: first_row(log, lambda line: line + " 0.001"), "values follows"),
+    (lambda log: first_row(log, lambda line: line.replace(line.split()[1], "nokit", 1)), "reads"),
+], ids=["no_table", "long_row", "garbled"])
+def test_a_missing_or_garbled_table_fails(seeded_search, tmp_path, damage, says):
+    source, _ = seeded_search
+    folder = copy_run(source, tmp_path / "run", log=damage((source / "run.log").read_text()))
+    result = mismatch(folder)
+    assert result.returncode == 1 and says in result.stderr
+
+
+def test_a_netlist_without_an_input_device_fails(seeded_search, tmp_path):
+    source, _ = seeded_search
+    netlist = (source / "cells.spice").read_text().replace(" inp ", " inq ")
+    result = mismatch(copy_run(source, tmp_path / "run", netlist=netlist))
+    assert result.returncode == 1 and "gate on inp" in result.stderr
+
+
+def test_the_input_device_is_found_inside_the_comparator_only():
+    spec = importlib.util.spec_from_file_location("offset_mismatch", ROOT / "benches" / "offset_mismatch.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    netlist = (".subckt other a inp b vss\nX9 a inp b vss sky130_fd_pr__nfet_01v8_lvt\n.ends other\n"
+               ".subckt double_tail_comparator clk inp inn outp outn vdd vss\n"
+               "X3 dip inp tail vdd sky130_fd_pr__pfet_01v8_lvt\nX7 dip inp tail vss sky130_fd_pr__nfet_01v8_lvt\n"
+               ".ends double_tail_comparator\n")
+    assert module.input_device(netlist) == "xdut.x7"
 
 
 @pytest.mark.parametrize("node, shift", [("inp", 20), ("inn", -20)])

@@ -59,8 +59,9 @@ def test_dummy_island():
     # two end regions of 0.29 um with an outer edge and one gate edge each
     cell = input_pair.build()
     unit = instance(cell, "D1")
-    assert unit.pd == 2 * 280 + 2 * 750
-    assert unit.ps == 2 * (2 * 290 + 750 + 750)
+    # the pair's unit has two fingers of 2 um
+    assert unit.pd == 2 * 280 + 2 * 2000
+    assert unit.ps == 2 * (2 * 290 + 2000 + 2000)
 
 
 def test_single_flipped_finger():
@@ -77,7 +78,7 @@ def test_single_flipped_finger():
 
 def test_netlist_writes_the_perimeters_in_um():
     line = next(line for line in input_pair.build().spice("pytest").splitlines() if line.startswith("XD1 "))
-    assert "pd=2.06 ps=4.16" in line
+    assert "pd=4.56 ps=9.16" in line
 
 
 # against signoff's extraction

@@ -181,7 +181,8 @@ def test_joins_of_a_pair_closer_than_a_pitch_are_not_taken():
     cell = RowCell("close", [], [], pairs=[("p", "q")])
     vias = {("n_sd", "p"): [-100], ("p_sd", "p"): [-100], ("n_sd", "q"): [100], ("p_sd", "q"): [100]}
     joins, _ = cell.choose_joins(vias, [])
-    assert joins["p"] == -joins["q"] and joins["q"] - joins["p"] >= JOIN + tech.RULES["m3.2"]
+    (p,), (q,) = joins["p"], joins["q"]
+    assert p == -q and q - p >= JOIN + tech.RULES["m3.2"]
 
 
 def test_joins_of_neighbouring_channels_keep_apart():

@@ -227,7 +227,7 @@ def test_search_draws_every_lever_from_its_list_and_repeats_with_its_seed(monkey
 
 
 def test_the_cell_defaults_are_the_chosen_point():
-    chosen = sizing.CANDIDATES["second_reset_min"]
+    chosen = sizing.CANDIDATES["drawn"]
     assert chosen.sizes == Sizes() and chosen.topology == "release" and chosen.wiring == sizing.WIRING
     assert comparator.schematic().spice("x") == comparator.schematic(chosen.sizes, chosen.topology).spice("x")
 
@@ -332,8 +332,8 @@ def test_second_attempt_twins_differ_only_in_wiring():
         drawn, floor = sizing.CANDIDATES[name], sizing.CANDIDATES[name + "_2ff"]
         assert (drawn.topology, drawn.sizes) == (floor.topology, floor.sizes)
         assert drawn.wiring == sizing.WIRING and floor.wiring == sizing.FLOOR_WIRING
-    assert set(sizing.SETS["first"]).isdisjoint(sizing.SETS["second"])
-    assert set(sizing.SETS["first"]) | set(sizing.SETS["second"]) == set(sizing.CANDIDATES)
+    sets = [set(sizing.SETS[name]) for name in ("first", "second", "layout")]
+    assert sum(len(each) for each in sets) == len(set.union(*sets)) == len(sizing.CANDIDATES)
 
 
 @pytest.mark.parametrize("topology, names", [("limited", {"T1L", "T2L", "YP", "YM", "YN", "YR1", "YR4"}),

@@ -1,4 +1,4 @@
-"""The double-tail latch comparator, so far as its schematic."""
+"""The double-tail latch comparator: its schematic, the study's variants and its layout."""
 
 import argparse
 import os
@@ -6,9 +6,16 @@ import sys
 from dataclasses import dataclass, field, fields, replace
 
 from .. import tech
+from ..array import RING_CLEARANCE, VIA_REACH, check_latchup
 from ..cell import Cell, Device
+from ..primitives.contact import via2
+from ..primitives.guard_ring import guard_ring
 from ..primitives.mos import junctions
+from ..primitives.wire import port_label
+from ..rows import JOIN, PAD, STRIP, Placement, RowCell, mirror_pair, unit_width
 from . import input_pair
+
+R_PSD = tech.RULES["psd.5a"]
 
 NAME = "double_tail_comparator"
 PORTS = ["clk", "inp", "inn", "outp", "outn", "vdd", "vss"]
@@ -54,13 +61,14 @@ def unit(text):
 class Sizes:
     """One unit a device role; a mirrored pair takes the same unit on each side.
 
-    The defaults are the sizing study's chosen point of its second attempt,
-    second_reset_min in runs/sizing.md.
+    The defaults are the point that the layout draws (drawn in the sizing study): the second
+    attempt's choice, second_reset_min in runs/sizing.md, with reset switches and the clkd
+    pull-down (driver_n) of 0.84/0.35.
     """
 
     pair: Unit = field(default_factory=lambda: Unit(4000, 350, 2))
     tail: Unit = field(default_factory=lambda: Unit(2000))
-    reset: Unit = field(default_factory=lambda: Unit(420))
+    reset: Unit = field(default_factory=lambda: Unit(840))
     latch_tail: Unit = field(default_factory=lambda: Unit(1500))
     trigger: Unit = field(default_factory=lambda: Unit(840))
     latch_p: Unit = field(default_factory=lambda: Unit(1500))
@@ -68,7 +76,7 @@ class Sizes:
     release: Unit = field(default_factory=lambda: Unit(600))
     clock_n: Unit = field(default_factory=lambda: Unit(420))
     clock_p: Unit = field(default_factory=lambda: Unit(840, 500))
-    driver_n: Unit = field(default_factory=lambda: Unit(420))
+    driver_n: Unit = field(default_factory=lambda: Unit(840))
     driver_p: Unit = field(default_factory=lambda: Unit(1500))
     sense_n: Unit = field(default_factory=lambda: Unit(420))
     sense_p: Unit = field(default_factory=lambda: Unit(420, 500))
@@ -267,13 +275,151 @@ def schematic(sizes=None, topology="release"):
     return cell
 
 
+# layout
+
+GAP = 340
+PAIR_GAP = 1000
+PAIRS = [("dip", "din"), ("latp", "latn"), ("senp", "senn"), ("outp", "outn")]
+EXITS = ["dip", "din", "tail"]
+
+# each side of the core from the axis outward, nMOS row then pMOS row: (left device, right device, drain outward)
+CORE_SIDES = (
+    [("LNP", "LNN", True), ("QP", "QN", False), ("SPN", "SNN", False), ("OPN", "ONN", False)],
+    [("LPP", "LPN", True), ("RP", "RN", True), ("SPP", "SNP", False), ("OPP", "ONP", False)],
+)
+CLOCKS = ["clkb", "clkd"]
+
+
+def core_placements(sizes):
+    """Every device but the input pair and the clock buffer, mirror pairs about the axis, the two tails on it."""
+    devices = {device.name: device for device in release(sizes)}
+    found = []
+    for tail, sides in (("T1", CORE_SIDES[0]), ("T2", CORE_SIDES[1])):
+        width = unit_width(devices[tail])
+        if width % (2 * tech.GRID):
+            raise tech.TechError(f"{tail} is {width} nm wide, so it cannot be centred on the axis on the grid")
+        found.append(Placement(devices[tail], -width // 2))
+        x = -width // 2
+        for left, right, outward in sides:
+            x -= GAP + unit_width(devices[left])
+            found += mirror_pair(devices[left], devices[right], x, mirrored=outward)
+    return found
+
+
+def clock_placements(sizes):
+    """The clock buffer's first inverter left of the axis and its second right of it."""
+    devices = {device.name: device for device in clock_buffer(sizes)}
+    found = []
+    for left, right in (("CK1N", "CK2N"), ("CK1P", "CK2P")):
+        found.append(Placement(devices[left], -GAP // 2 - unit_width(devices[left])))
+        found.append(Placement(devices[right], GAP // 2))
+    return found
+
+
+def tie_strip(cell, strip, hole, top=False):
+    """Fill a p-tap strip's ends with tap up to the ring, so the implants merge, and tie it in met1.
+
+    The top strip lies closer to the ring than psdm.1 allows, so it is filled up to the ring too.
+    """
+    x0, y0, x1, y1 = strip
+    if top:
+        y1 = hole[3]
+    for start, stop in ((hole[0], x0), (x1, hole[2])):
+        cell.add("tap", start, y0, stop, y1)
+        cell.add("psdm", start, y0 - R_PSD, stop, y1 + R_PSD)
+    if top:
+        cell.add("tap", x0, strip[3], x1, y1)
+        cell.add("psdm", x0, strip[3], x1, y1 + R_PSD)
+    cell.add("met1", hole[0], y0, hole[2], y1)
+
+
+def layout(sizes=None):
+    """The whole comparator in one p-tap guard ring.
+
+    The core row cell sits above the bare input pair, and the clock buffer's row cell sits
+    flipped on top of the core, so that the two share their n-tap strip and n-well and the
+    clocks enter the core on its axis rather than along the latch.
+    """
+    sizes = sizes or Sizes()
+    core_cell = RowCell(NAME + "_core", ["outp", "outn", "vdd", "vss"], core_placements(sizes),
+                        pairs=PAIRS, exits=EXITS, top_exits=CLOCKS, twins=["clkd"])
+    core = core_cell.build()
+    clock_cell = RowCell(NAME + "_clock", ["clk"], clock_placements(sizes), top_exits=CLOCKS,
+                         exit_at={net: core_cell.exit_x[net] for net in CLOCKS})
+    clock = clock_cell.build()
+    pair_array = input_pair.array(w=sizes.pair.w, l=sizes.pair.l, nf=sizes.pair.nf, bare=True)
+    pair = pair_array.build()
+    pair.keep_labels(["inp", "inn"])
+
+    # the pair's mirror axis on the core's, its top a gap below the core's p-tap strip
+    tiling = pair_array.tiling
+    left = tiling.unit_x[0][0]
+    right = max(box[2] for box in tiling.diffusion)
+    if (left + right) % (2 * tech.GRID):
+        raise tech.TechError("the input pair's axis is off the grid")
+    dx = -(left + right) // 2
+    dy = -R_PSD - PAIR_GAP - pair.bbox()[3]
+    clock_dy = core_cell.top + clock_cell.top
+
+    cell = Cell(NAME, ports=list(PORTS))
+    cell.place(core)
+    cell.place(clock, 0, clock_dy, flip_y=True)
+    cell.place(pair, dx, dy)
+
+    # each exit drops from the core to the pair's track of its net nearest the core; both drains
+    # reach down as far as the lower of their two tracks, so their met3 is of equal length
+    landing = {}
+    for net in EXITS:
+        (x,) = core_cell.exit_x[net]
+        covering = [ty for (track_net, ty), xs in tiling.tracks.items()
+                    if track_net == net and min(xs) - VIA_REACH + dx <= x - PAD and x + PAD <= max(xs) + VIA_REACH + dx]
+        if not covering:
+            raise tech.TechError(f"the core's exit of {net} at x = {x} nm lies over no track of the input pair")
+        landing[net] = max(covering) + dy
+    bottom = dict(landing)
+    for a, b in PAIRS:
+        if a in landing and b in landing:
+            bottom[a] = bottom[b] = min(landing[a], landing[b])
+    for net in EXITS:
+        (x,) = core_cell.exit_x[net]
+        via2(cell, x, landing[net])
+        cell.add("met3", x - JOIN // 2, bottom[net] - JOIN // 2, x + JOIN // 2, 0)
+
+    # one p-tap ring round all three, tied to the pair's body straps and both p-tap strips
+    x0, y0, x1, y1 = cell.bbox()
+    hole = (x0 - RING_CLEARANCE, y0 - RING_CLEARANCE, x1 + RING_CLEARANCE, y1 + RING_CLEARANCE)
+    check_latchup([(b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy) for b in tiling.diffusion], hole)
+    outer = guard_ring(cell, *hole)
+    for strap in pair_array.body_straps:
+        middle = tech.snap((strap.y0 + strap.y1) / 2) + dy
+        if strap.x1 + dx < 0:
+            cell.add("met1", hole[0], middle - 200, strap.x1 + dx, middle + 200)
+        else:
+            cell.add("met1", strap.x0 + dx, middle - 200, hole[2], middle + 200)
+    strip = next((box.x0, box.y0, box.x1, box.y1) for box in core.boxes if box.layer == "tap" and box.y0 == 0)
+    tie_strip(cell, strip, hole)
+    strip = next((box.x0, clock_dy - box.y1, box.x1, clock_dy - box.y0) for box in clock.boxes
+                 if box.layer == "tap" and box.y0 == 0)
+    tie_strip(cell, strip, hole, top=True)
+    port_label(cell, "met1", "vss", tech.snap((outer[0] + hole[0]) / 2), tech.snap((hole[1] + hole[3]) / 2))
+
+    cell.notes.append("topology release, drawn: the clock buffer above the core above the input pair, in one p-tap ring")
+    cell.notes.append(f"pattern {pair_array.pattern.text}")
+    return cell
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m phetile.cells.double_tail_comparator")
     parser.add_argument("outdir")
     args = parser.parse_args(argv)
     os.makedirs(args.outdir, exist_ok=True)
-    path = os.path.join(args.outdir, NAME + ".spice")
-    schematic().write_spice(path, "python3 -m phetile.cells.double_tail_comparator " + args.outdir)
+    command = "python3 -m phetile.cells.double_tail_comparator " + args.outdir
+    try:
+        cell = layout()
+    except tech.TechError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    cell.write_views(args.outdir, command)
     return 0
 
 

@@ -2,7 +2,7 @@
 
 import sys
 
-from ..array import Array
+from ..array import DRAIN_SPACING, Array
 
 NAME = "input_pair"
 PATTERN = "DABABD/DBABAD"
@@ -12,13 +12,14 @@ NETS = {
     "A": {"drain": "dip", "gate": "inp", "source": "tail"},
     "B": {"drain": "din", "gate": "inn", "source": "tail"},
 }
-UNIT_W = 1500
-UNIT_L = 600
+UNIT_W = 4000
+UNIT_L = 350
 FINGERS = 2
 
 
-def array(pattern=PATTERN, w=UNIT_W, l=UNIT_L, nf=FINGERS):
-    return Array(pattern, w=w, l=l, nf=nf, nets=NETS, body=BODY, name=NAME, ports=PORTS)
+def array(pattern=PATTERN, w=UNIT_W, l=UNIT_L, nf=FINGERS, bare=False):
+    return Array(pattern, w=w, l=l, nf=nf, nets=NETS, body=BODY, name=NAME, ports=PORTS, drain_spacing=DRAIN_SPACING,
+                 bare=bare)
 
 
 def build(**sizes):

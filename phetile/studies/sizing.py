@@ -610,9 +610,15 @@ SECOND_ATTEMPT = [candidate.name for candidate in _second_attempt()]
 
 CANDIDATES = _candidates()
 
+# the point that the layout draws: the second attempt's choice with wider reset switches and a wider
+# clkd pull-down, because on the extracted netlist the last decision's output was still high after
+# the 5 ns reset at ss_hot (runs/comparator_layout.md)
+DRAWN = CANDIDATES["second_reset_min"].with_sizes("drawn", reset="0.84/0.35", driver_n="0.84/0.35")
+CANDIDATES[DRAWN.name] = DRAWN
+
 # named sets of the report
-SETS = {"second": SECOND_ATTEMPT + [name + "_2ff" for name in SECOND_ATTEMPT]}
-SETS["first"] = [name for name in CANDIDATES if name not in SETS["second"]]
+SETS = {"second": SECOND_ATTEMPT + [name + "_2ff" for name in SECOND_ATTEMPT], "layout": [DRAWN.name]}
+SETS["first"] = [name for name in CANDIDATES if name not in SETS["second"] + SETS["layout"]]
 
 
 def named(names):

@@ -1,0 +1,200 @@
+"""The comparator's rows on its schematic and on its extracted netlist, side by side, with a picture of the layout."""
+
+import argparse
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .. import montecarlo, ngspice
+from . import sizing, wiring
+
+RUN = re.compile(r"(?P<corner>[A-Za-z0-9_]+?)_vdd_(?P<vdd>\d+(?:\.\d+)?)(?:_sample_(?P<sample>\d+))?")
+FIGURES = {"decision": "time_ns", "energy": "per_comparison_fj", "offset": "input_mv", "yield": "resolved"}
+UNITS = {"decision": "ns", "energy": "fJ", "offset": "mV", "yield": ""}
+SIGNOFF = Path("build") / "signoff" / "double_tail_comparator"
+SCHEMATIC = Path("build") / "schematic_sim"
+PICTURE = Path("runs") / "comparator_layout.png"
+LONG_CORNER = "ss_cold"
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def read_run(folder, bench):
+    """Corner, supply, sample and the figures of one run, or the reason it failed."""
+    match = RUN.fullmatch(folder.name)
+    if not match:
+        raise ReportError(f"{folder}: not a run folder named CORNER_vdd_VDD[_sample_N]")
+    try:
+        text = (folder / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise ReportError(f"cannot read {folder / 'run.log'}: {error.strerror or error}") from None
+    try:
+        failure = montecarlo.failure_of(text, bench, folder / "run.log")
+    except montecarlo.ReadError as error:
+        raise ReportError(str(error)) from None
+    values = ngspice.figures(text).get(FIGURES[bench], [])
+    if failure is None and not values:
+        raise ReportError(f"{folder / 'run.log'} holds no line '{FIGURES[bench]} = number'")
+    return match["corner"], match["vdd"], match["sample"], (None if failure else values), failure
+
+
+def read_bench(folder, bench):
+    """Runs of one bench grouped by corner and supply: {(corner, vdd): [(sample, values, failure)]}."""
+    runs = Path(folder) / "spec" / bench
+    if not runs.is_dir():
+        raise ReportError(f"{runs} is missing")
+    groups = {}
+    for run in sorted(runs.iterdir()):
+        corner, vdd, sample, values, failure = read_run(run, bench)
+        groups.setdefault((corner, vdd), []).append((sample, values, failure))
+    if not groups:
+        raise ReportError(f"{runs} holds no runs")
+    return groups
+
+
+def describe(bench, runs):
+    """One table cell for a group of runs."""
+    good = [values for _, values, failure in runs if failure is None]
+    failed = [failure for _, _, failure in runs if failure is not None]
+    unit = UNITS[bench]
+    if bench in ("decision", "energy"):
+        if failed:
+            return f"no value: {failed[0]}"
+        return ", ".join(f"{value:.2f}" for value in good[0]) + f" {unit}"
+    values = [values[0] for values in good]
+    parts = []
+    if bench == "offset" and len(values) > 1:
+        parts.append(f"sigma {montecarlo.sigma(values):.2f} {unit}, mean {montecarlo.mean(values):.2f} {unit} "
+                     f"over {len(values)}")
+    if bench == "yield" and values:
+        parts.append(f"{sum(values):.0f} of {len(values)} resolved ({montecarlo.mean(values):.3f})")
+    if failed:
+        parts.append(f"{len(failed)} of {len(runs)} failed ({failed[0]})")
+    return ", ".join(parts) or "no value"
+
+
+def long_decision(netlist, folder, corner=LONG_CORNER):
+    """Decision times at 1.08 V with the sizing study's 20 ns evaluation, on one netlist."""
+    body = sizing.stretched(ngspice.bench_body("decision"))
+    deck = ngspice.header(ngspice.corners()[corner], sizing.DECISION_VDD) + netlist + body
+    return ngspice.simulate(deck, folder, ["time_ns"])["time_ns"]
+
+
+def extracted_netlist(folder):
+    path = Path(folder) / "netlists" / "double_tail_comparator.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror or error}") from None
+    lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
+    return "\n".join(lines) + "\n"
+
+
+def area(folder):
+    path = Path(folder) / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        return report["figures"]["double_tail_comparator.area_um2"]
+    except (OSError, ValueError, KeyError) as error:
+        raise ReportError(f"{path} gives no area of double_tail_comparator ({error})") from None
+
+
+def picture(gds, path):
+    """The layout as drawn, every drawn layer in its own colour, from KLayout."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.max_hier()
+    colours = {(64, 20): 0x88ff88, (65, 20): 0x00aa00, (65, 44): 0x008888, (66, 20): 0xff0000,
+               (67, 20): 0x8888ff, (68, 20): 0x0000ff, (69, 20): 0xff00ff, (70, 20): 0x00ffff}
+    layer = view.begin_layers()
+    while not layer.at_end():
+        properties = layer.current()
+        key = (properties.source_layer, properties.source_datatype)
+        properties.visible = key in colours or key in ((68, 5), (69, 5), (70, 5))
+        if key in colours:
+            properties.fill_color = properties.frame_color = colours[key]
+            properties.dither_pattern = 2 if key == (64, 20) else 5
+        view.set_layer_properties(layer, properties)
+        layer.next()
+    view.zoom_fit()
+    view.save_image(str(path), 800, 1000)
+
+
+WIRED = ["dip", "din", "latp", "latn", "senp", "senn", "outp", "outn", "tail", "tail2", "clkb", "clkd"]
+
+
+def revision():
+    """The checkout's commit, and whether the tree differs from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                timeout=30, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, timeout=30, check=True).stdout.strip()
+    except (OSError, subprocess.SubprocessError):
+        return "a tree outside git"
+    return f"commit {commit}" + (" with uncommitted changes" if changed else "")
+
+
+def report(signoff, schematic, long_times, area_um2, picture_path, command, wiring_table="", tree="this tree"):
+    lines = [f"<!-- written by {command}; edit the generator, not this file -->", "",
+             "# Double-tail comparator, laid out", "",
+             f"![layout of double_tail_comparator]({picture_path.name})", "",
+             f"The comparator is drawn at the sizing study's point `{sizing.DRAWN.name}`, the second attempt's "
+             f"`second_reset_min` with reset switches and the `clkd` pull-down of 0.84/0.35 um. The runs below were "
+             f"made at {tree}.", "",
+             f"The block's bounding box, guard ring included, is {area_um2:.1f} um2 (signoff's "
+             f"`double_tail_comparator.area_um2`). The extracted column is the last `signoff run "
+             f"signoff/double_tail_comparator.toml` (`{SIGNOFF}`), the schematic column `signoff sim "
+             f"signoff/double_tail_comparator.toml decision energy offset yield --schematic --out {SCHEMATIC}`. "
+             f"Both run the same benches at the same corners and seeds, and a failed run is given with the "
+             f"first reason its log states.", ""]
+    for bench in ("decision", "energy", "offset", "yield"):
+        own, theirs = schematic.get(bench, {}), signoff.get(bench, {})
+        keys = sorted(set(own) | set(theirs), key=lambda key: (float(key[1]), key[0]))
+        lines += [f"## {bench}", "", "| corner | VDD (V) | schematic | extracted |", "|---|---|---|---|"]
+        for key in keys:
+            cells = [describe(bench, group[key]) if key in group else "not run" for group in (own, theirs)]
+            lines.append(f"| {key[0]} | {key[1]} | {cells[0]} | {cells[1]} |")
+        lines.append("")
+    lines += [f"With the sizing study's 20 ns evaluation (`sizing.stretched`), the extracted netlist decides 1 mV "
+              f"at {LONG_CORNER} and {sizing.DECISION_VDD} V in "
+              + " and ".join(f"{value:.2f}" for value in long_times) + " ns (+1 mV and -1 mV).", ""]
+    if wiring_table:
+        lines += ["## Wiring", "", "The coupling capacitors of the extracted netlist that the sign-off run simulated, "
+                  "summed by net with `phetile.studies.wiring`. The sizing study added 6.35 fF to `dip` and `din` "
+                  "and 2 fF to `latp` and `latn`.", "", wiring_table.rstrip("\n")]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m phetile.studies.comparator_layout")
+    parser.add_argument("--signoff", default=str(SIGNOFF))
+    parser.add_argument("--schematic", default=str(SCHEMATIC))
+    parser.add_argument("--gds", default="build/double_tail_comparator/double_tail_comparator.gds")
+    parser.add_argument("--picture", default=str(PICTURE))
+    args = parser.parse_args(argv)
+    command = "python3 -m phetile.studies.comparator_layout " + " ".join(sys.argv[1:] if argv is None else argv)
+    try:
+        benches = ("decision", "energy", "offset", "yield")
+        signoff = {bench: read_bench(args.signoff, bench) for bench in benches}
+        schematic = {bench: read_bench(args.schematic, bench) for bench in benches}
+        long_times = long_decision(extracted_netlist(args.signoff), Path("build") / "comparator_layout" / "long")
+        area_um2 = area(args.signoff)
+        wired = wiring.table(Path(args.signoff) / "netlists" / "double_tail_comparator.spice", WIRED)
+        picture(args.gds, Path(args.picture))
+    except (ReportError, ngspice.SimulationError, wiring.WiringError) as error:
+        print(f"comparator_layout: {error}", file=sys.stderr)
+        return 1
+    print(report(signoff, schematic, long_times, area_um2, Path(args.picture), command.strip(), wired, revision()),
+          end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,46 +8,46 @@ The comparator has the cell's default sizes (topology `release`) with the sizing
 
 | corner | sign | evaluation (ns) | trip point (V) | balance point (V) | losing latch node peak (V) | losing output peak (V) | VDD/2 (V) | decision time (ns) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | +1 mV | 5.0 | 0.593 | 0.679 | 0.512 | 0.0006 | 0.600 | 1.60 | trip below balance |
-| tt | -1 mV | 5.0 | 0.593 | 0.679 | 0.512 | 0.0006 | 0.600 | 1.60 | trip below balance |
-| ss_cold | +1 mV | 5.0 | 0.568 | 0.643 | 0.213 | 0.0003 | 0.600 | 2.14 | trip below balance |
-| ss_cold | -1 mV | 5.0 | 0.568 | 0.643 | 0.213 | 0.0003 | 0.600 | 2.14 | trip below balance |
-| ss_hot | +1 mV | 5.0 | 0.592 | 0.703 | 0.574 | 0.0012 | 0.600 | 1.98 | trip below balance |
-| ss_hot | -1 mV | 5.0 | 0.592 | 0.703 | 0.574 | 0.0012 | 0.600 | 1.98 | trip below balance |
-| ff_hot | +1 mV | 5.0 | 0.604 | 0.705 | 0.617 | 0.0110 | 0.600 | 1.35 | trip below balance |
-| ff_hot | -1 mV | 5.0 | 0.604 | 0.705 | 0.617 | 0.0110 | 0.600 | 1.35 | trip below balance |
+| tt | +1 mV | 5.0 | 0.593 | 0.679 | 0.506 | 0.0006 | 0.600 | 1.67 | trip below balance |
+| tt | -1 mV | 5.0 | 0.593 | 0.679 | 0.506 | 0.0006 | 0.600 | 1.67 | trip below balance |
+| ss_cold | +1 mV | 5.0 | 0.568 | 0.643 | 0.207 | 0.0003 | 0.600 | 2.24 | trip below balance |
+| ss_cold | -1 mV | 5.0 | 0.568 | 0.643 | 0.207 | 0.0003 | 0.600 | 2.24 | trip below balance |
+| ss_hot | +1 mV | 5.0 | 0.592 | 0.703 | 0.569 | 0.0011 | 0.600 | 2.09 | trip below balance |
+| ss_hot | -1 mV | 5.0 | 0.592 | 0.703 | 0.569 | 0.0011 | 0.600 | 2.09 | trip below balance |
+| ff_hot | +1 mV | 5.0 | 0.604 | 0.705 | 0.614 | 0.0103 | 0.600 | 1.42 | trip below balance |
+| ff_hot | -1 mV | 5.0 | 0.604 | 0.705 | 0.614 | 0.0103 | 0.600 | 1.42 | trip below balance |
 
 ## 1.08 V
 
 | corner | sign | evaluation (ns) | trip point (V) | balance point (V) | losing latch node peak (V) | losing output peak (V) | VDD/2 (V) | decision time (ns) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | +1 mV | 5.0 | 0.554 | 0.632 | 0.371 | 0.0004 | 0.540 | 2.17 | trip below balance |
-| tt | -1 mV | 5.0 | 0.554 | 0.632 | 0.371 | 0.0004 | 0.540 | 2.17 | trip below balance |
-| ss_cold | +1 mV | 5.0 | 0.519 | 0.592 | 0.111 | 0.0002 | 0.540 | 4.14 | trip below balance |
-| ss_cold | -1 mV | 5.0 | 0.519 | 0.592 | 0.111 | 0.0002 | 0.540 | 4.14 | trip below balance |
-| ss_hot | +1 mV | 5.0 | 0.551 | 0.652 | 0.497 | 0.0007 | 0.540 | 2.51 | trip below balance |
-| ss_hot | -1 mV | 5.0 | 0.551 | 0.652 | 0.497 | 0.0007 | 0.540 | 2.51 | trip below balance |
-| ff_hot | +1 mV | 5.0 | 0.568 | 0.658 | 0.564 | 0.0064 | 0.540 | 1.65 | trip below balance |
-| ff_hot | -1 mV | 5.0 | 0.568 | 0.658 | 0.564 | 0.0064 | 0.540 | 1.65 | trip below balance |
+| tt | +1 mV | 5.0 | 0.554 | 0.632 | 0.361 | 0.0004 | 0.540 | 2.27 | trip below balance |
+| tt | -1 mV | 5.0 | 0.554 | 0.632 | 0.361 | 0.0004 | 0.540 | 2.27 | trip below balance |
+| ss_cold | +1 mV | 5.0 | 0.519 | 0.592 | 0.109 | 0.0002 | 0.540 | 4.35 | trip below balance |
+| ss_cold | -1 mV | 5.0 | 0.519 | 0.592 | 0.109 | 0.0002 | 0.540 | 4.35 | trip below balance |
+| ss_hot | +1 mV | 5.0 | 0.551 | 0.652 | 0.486 | 0.0007 | 0.540 | 2.64 | trip below balance |
+| ss_hot | -1 mV | 5.0 | 0.551 | 0.652 | 0.486 | 0.0007 | 0.540 | 2.64 | trip below balance |
+| ff_hot | +1 mV | 5.0 | 0.568 | 0.658 | 0.561 | 0.0060 | 0.540 | 1.74 | trip below balance |
+| ff_hot | -1 mV | 5.0 | 0.568 | 0.658 | 0.561 | 0.0060 | 0.540 | 1.74 | trip below balance |
 
 ## 1.0 V
 
 | corner | sign | evaluation (ns) | trip point (V) | balance point (V) | losing latch node peak (V) | losing output peak (V) | VDD/2 (V) | decision time (ns) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | +1 mV | 5.0 | 0.526 | 0.600 | 0.241 | 0.0003 | 0.500 | 2.83 | trip below balance |
-| tt | -1 mV | 5.0 | 0.526 | 0.600 | 0.241 | 0.0003 | 0.500 | 2.83 | trip below balance |
-| ss_cold | +1 mV | 5.0 | 0.486 | 0.557 | 0.078 | 0.0002 | 0.500 | none | trip below balance, undecided |
-| ss_cold | +1 mV | 20.0 | 0.486 | 0.557 | 0.083 | 0.0002 | 0.500 | 8.41 | trip below balance |
-| ss_cold | -1 mV | 5.0 | 0.486 | 0.557 | 0.078 | 0.0002 | 0.500 | none | trip below balance, undecided |
-| ss_cold | -1 mV | 20.0 | 0.486 | 0.557 | 0.083 | 0.0002 | 0.500 | 8.41 | trip below balance |
-| ss_hot | +1 mV | 5.0 | 0.523 | 0.618 | 0.445 | 0.0032 | 0.500 | 3.05 | trip below balance |
-| ss_hot | -1 mV | 5.0 | 0.523 | 0.618 | 0.445 | 0.0032 | 0.500 | 3.05 | trip below balance |
-| ff_hot | +1 mV | 5.0 | 0.543 | 0.627 | 0.526 | 0.0045 | 0.500 | 1.94 | trip below balance |
-| ff_hot | -1 mV | 5.0 | 0.543 | 0.627 | 0.526 | 0.0045 | 0.500 | 1.94 | trip below balance |
+| tt | +1 mV | 5.0 | 0.526 | 0.600 | 0.232 | 0.0003 | 0.500 | 2.98 | trip below balance |
+| tt | -1 mV | 5.0 | 0.526 | 0.600 | 0.232 | 0.0003 | 0.500 | 2.98 | trip below balance |
+| ss_cold | +1 mV | 5.0 | 0.486 | 0.557 | 0.073 | 0.0002 | 0.500 | none | trip below balance, undecided |
+| ss_cold | +1 mV | 20.0 | 0.486 | 0.557 | 0.083 | 0.0002 | 0.500 | 8.80 | trip below balance |
+| ss_cold | -1 mV | 5.0 | 0.486 | 0.557 | 0.073 | 0.0002 | 0.500 | none | trip below balance, undecided |
+| ss_cold | -1 mV | 20.0 | 0.486 | 0.557 | 0.083 | 0.0002 | 0.500 | 8.80 | trip below balance |
+| ss_hot | +1 mV | 5.0 | 0.523 | 0.618 | 0.414 | 0.0005 | 0.500 | 3.18 | trip below balance |
+| ss_hot | -1 mV | 5.0 | 0.523 | 0.618 | 0.414 | 0.0005 | 0.500 | 3.18 | trip below balance |
+| ff_hot | +1 mV | 5.0 | 0.543 | 0.627 | 0.522 | 0.0043 | 0.500 | 2.04 | trip below balance |
+| ff_hot | -1 mV | 5.0 | 0.543 | 0.627 | 0.522 | 0.0043 | 0.500 | 2.04 | trip below balance |
 
 ## Result
 
-The sense inverter trips below the latch's balance point in every case, by 71 to 111 mV. The buffers therefore do not meet the rule of Design review, case 2, which asks for a trip point above the balance point. The losing output stays below VDD/2 in every run, and its highest peak is 11.0 mV (ff_hot, 1.2 V, +1 mV). The losing latch node turns back below the balance point in every run. Its peak rises 13 mV past the trip point at ff_hot, 1.2 V, +1 mV, so the losing sense inverter switches partly. At ss_cold and 1.0 V the 5 ns evaluation ends undecided for +1 mV and -1 mV, and the 20 ns evaluation gives decision times of 8.41 ns and 8.41 ns.
+The sense inverter trips below the latch's balance point in every case, by 71 to 111 mV. The buffers therefore do not meet the rule of Design review, case 2, which asks for a trip point above the balance point. The losing output stays below VDD/2 in every run, and its highest peak is 10.3 mV (ff_hot, 1.2 V, +1 mV). The losing latch node turns back below the balance point in every run. Its peak rises 10 mV past the trip point at ff_hot, 1.2 V, +1 mV, so the losing sense inverter switches partly. At ss_cold and 1.0 V the 5 ns evaluation ends undecided for +1 mV and -1 mV, and the 20 ns evaluation gives decision times of 8.80 ns and 8.80 ns.
 
 ## Other sense inverters
 
