@@ -134,8 +134,10 @@ def revision():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                                 timeout=30, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                                 text=True, timeout=30, check=True).stdout.strip()
+        # the report and its picture are being written, so they are left out
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                  ":!runs/comparator_layout.md", ":!runs/comparator_layout.png"],
+                                 capture_output=True, text=True, timeout=30, check=True).stdout.strip()
     except (OSError, subprocess.SubprocessError):
         return "a tree outside git"
     return f"commit {commit}" + (" with uncommitted changes" if changed else "")
