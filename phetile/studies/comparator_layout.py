@@ -148,8 +148,8 @@ def report(signoff, schematic, long_times, area_um2, picture_path, command, wiri
              "# Double-tail comparator, laid out", "",
              f"![layout of double_tail_comparator]({picture_path.name})", "",
              f"The comparator is drawn at the sizing study's point `{sizing.DRAWN.name}`, the second attempt's "
-             f"`second_reset_min` with reset switches and the `clkd` pull-down of 0.84/0.35 um. The runs below were "
-             f"made at {tree}.", "",
+             f"`second_reset_min` with reset switches and the `clkd` pull-down of 0.84/0.35 um. This report was "
+             f"written at {tree}, from the runs that the commands below left in `build/`.", "",
              f"The block's bounding box, guard ring included, is {area_um2:.1f} um2 (signoff's "
              f"`double_tail_comparator.area_um2`). The extracted column is the last `signoff run "
              f"signoff/double_tail_comparator.toml` (`{SIGNOFF}`), the schematic column `signoff sim "
