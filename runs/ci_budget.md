@@ -26,3 +26,5 @@ At commit 638f4b9, which adds the pMOS unit, the two pMOS size cases, the four r
 The offset and yield benches were timed alone on the schematic with `/usr/bin/time signoff sim signoff/double_tail_comparator.toml BENCH --corner C --at vdd=V --samples 40 -j 2`, at the tree that adds them. The user and system time over 40 samples, divided by 40, was 1.09 s a sample for the offset search at tt and 1.2 V, 1.58 s at ss_cold and 1.0 V and 1.03 s at ff_hot and 1.0 V (where 12 samples end early at a failed step), and 1.36 s a sample for the yield bench at ss_cold and ss_hot and 1.0 V. The bench's limit of 10 s a sample applies to the extracted netlist, which is not drawn yet.
 
 At commit 2a24a0b, which adds the offset and yield benches to sign-off with 40 samples each and the half-width fault, `bash .ci/run` in a fresh clone beside a copy of the shared folder, with an empty HOME, took 184.0 s of wall time and 627.4 s of CPU (user + sys), timed as one with `/usr/bin/time`, with 362 pytest tests taking 101.6 s. The comparator sign-off reported 48 s for `spec`, which now runs 200 offset searches and 80 yield runs, and 17 s for `faults`. The other steps were not timed alone on that run.
+
+At commit 9c5cb48, which lays the comparator out and runs every bench on its extracted netlist, `bash .ci/run` in a fresh clone beside a copy of the shared folder, with an empty HOME, took 231.4 s of wall time and 872.0 s of CPU (user + sys), timed as one with `/usr/bin/time`, with 387 pytest tests taking 108.2 s. The comparator sign-off reported 73 s for `spec` and 29 s for `faults`, where the half-width fault now runs its 40 offset samples on the extracted netlist. The other steps were not timed alone on that run.
