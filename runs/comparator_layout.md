@@ -4,7 +4,7 @@
 
 ![layout of double_tail_comparator](comparator_layout.png)
 
-The comparator is drawn at the sizing study's point `drawn`, the second attempt's `second_reset_min` with reset switches and the `clkd` pull-down of 0.84/0.35 um. This report was written at commit c384583 with uncommitted changes, from the runs that the commands below left in `build/`.
+The comparator is drawn at the sizing study's point `drawn`, the second attempt's `second_reset_min` with reset switches and the `clkd` pull-down of 0.84/0.35 um. This report was written at commit b859522, from the runs that the commands below left in `build/`.
 
 The block's bounding box, guard ring included, is 706.3 um2 (signoff's `double_tail_comparator.area_um2`). The extracted column is the last `signoff run signoff/double_tail_comparator.toml` (`build/signoff/double_tail_comparator`), the schematic column `signoff sim signoff/double_tail_comparator.toml decision energy offset yield --schematic --out build/schematic_sim`. Both run the same benches at the same corners and seeds, and a failed run is given with the first reason its log states.
 
