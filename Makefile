@@ -2,15 +2,16 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = signoff/double_tail_comparator.toml signoff/offset_preamp.toml
 
-# cells that hold an input pair, held to its common centroid
+# cells that hold an input pair, held to its common centroid, and those held to one guard ring
 PAIR_CELLS = input_pair
+RING_CELLS = input_pair double_tail_comparator
 
 CELL_SOURCES = $(wildcard phetile/*.py phetile/primitives/*.py phetile/cells/*.py)
 
 # the comparator's row cells, each drawn by its own module
 ROW_CELLS = latch reset_switch clock_buffer output_buffer
 
-.PHONY: all views netlists setup check test check-layout signoff sizing montecarlo layout-report trip clean
+.PHONY: all views netlists setup check test check-layout check-symmetry signoff sizing montecarlo layout-report trip clean
 
 all: views
 
@@ -51,11 +52,17 @@ build/.setup: pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
 	mkdir -p build && touch $@
 
-check: test check-layout signoff
+check: test check-layout signoff check-symmetry
+
+# reads the extracted netlist that signoff wrote, so it runs after make signoff
+check-symmetry:
+	$(PYTHON) -m phetile.checks.symmetry
 
 check-layout: views
 	@status=0; for cell in $(PAIR_CELLS); do \
 		$(PYTHON) -m phetile.checks.centroid $$cell build/$$cell || status=1; \
+	done; for cell in $(RING_CELLS); do \
+		$(PYTHON) -m phetile.checks.guard_ring $$cell build/$$cell || status=1; \
 	done; exit $$status
 
 test: setup

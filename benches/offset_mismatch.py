@@ -67,10 +67,30 @@ def input_device(netlist):
     raise MismatchError(f"no nMOS with its gate on inp in subcircuit {DUT}")
 
 
+def device_count(netlist):
+    """Instances in the comparator's subcircuit, each one MOS device of the kit."""
+    inside, count = False, 0
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == DUT
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0] in "xX":
+            count += 1
+    return count
+
+
 def compare(text, netlist):
     first, last = shifts(text, FIRST), shifts(text, LAST)
     if first.keys() != last.keys():
         raise MismatchError("the first and last tables list different devices")
+    expected = sum(1 for name in first if name.startswith("xdut."))
+    if expected != device_count(netlist):
+        raise MismatchError(f"the tables list {expected} devices of the comparator, its netlist "
+                            f"{device_count(netlist)}")
     changed = sorted(name for name in first if first[name] != last[name])
     if changed:
         raise MismatchError(f"the mismatch draw changed between steps, at {', '.join(changed[:3])}")

@@ -1,7 +1,7 @@
 Layout checks
 =============
 
-Parasitic extraction cannot see where a device is placed, so a broken common centroid passes DRC, LVS and every extracted bench. The project therefore reads the drawn GDS of each cell that holds an input pair and holds it to the pair's pattern. ``make check-layout`` runs the check on every cell in ``PAIR_CELLS`` of the Makefile, after building them, and ``make check`` runs ``make check-layout``.
+Parasitic extraction cannot see where a device is placed or whether a guard ring is closed, so a broken common centroid or a missing ring passes DRC, LVS and every extracted bench. The project therefore reads the drawn GDS. ``make check-layout`` builds the cells, runs the centroid check on every cell in ``PAIR_CELLS`` and the guard-ring check on every cell in ``RING_CELLS`` of the Makefile (``input_pair`` and ``double_tail_comparator``), and ``make check`` runs ``make check-layout``. ``make check`` then runs the sign-off and, last, the symmetry check on the netlist that the sign-off extracted.
 
 Common centroid
 ---------------
@@ -33,9 +33,23 @@ The check fails, printing a line that starts with ``FAIL``, when:
 
 It prints the pattern it read and each group's centroid, and ends with ``centroid check passed`` or ``centroid check failed``. Its exit status is 1 when the check fails.
 
+Guard ring
+----------
+
+``phetile.checks.guard_ring CELL FOLDER`` reads ``FOLDER/CELL.gds`` and merges tap under psdm. It fails, with a line that starts ``FAIL guard ring``, unless that p-tap is one piece with at least one hole, every diffusion and n-well of the cell lies inside its holes, each of its four outer sides carries a contact within one ring width of the edge, and a ``vss`` label lies on metal over it. The comparator's p-tap strips are tied into its ring, so its p-tap is one piece with two holes. The check prints the ring's size, the hole count and the contacts on each side, and ends with ``ring check passed`` or ``guard ring check failed``. Only a failing run prints the words ``guard ring``, which the planted fault looks for. A missing or unreadable GDS fails.
+
+Symmetry
+--------
+
+``phetile.checks.symmetry [NETLIST]`` sums the coupling capacitors of an extracted netlist by net (by default the comparator's, as the last ``signoff run`` wrote it) and fails unless each mirrored pair (``dip`` and ``din``, ``latp`` and ``latn``, ``outp`` and ``outn``, ``inp`` and ``inn``) differs by 0.1 fF or less. It prints each pair. A missing netlist, a missing net or a line it cannot read fails.
+
 Planted faults
 --------------
 
 ``tests/faults/centroid_first_row.patch`` is a deliberate test bug in the array compiler. The tiler draws every row with the letters of the first row, so the input pair's ``DABABD/DBABAD`` is drawn as ``DABABD/DABABD``. The netlist follows the drawing, so LVS passes, and the A centroid lies one column pitch from the B centroid (1.76 um, printed by ``make check-layout`` on a copy of commit e4f7f44 with the patch applied). The ``centroid_pattern`` fault of ``signoff/double_tail_comparator.toml`` applies it to a copy of the project, runs ``make check-layout`` there and expects it to fail with ``centroids differ``. A mirrored row would be no use as a fault here, because both rows of ``DABBAD/DBAABD`` read the same backwards and the drawn layout would not change.
 
 ``tests/faults/half_width.patch`` is a deliberate test bug in the array compiler. It draws the four A units of the input pair (gate ``inp``) at half width, so the comparator drawn around the pair carries a systematic offset, and its netlist follows the drawing. The ``half_width`` fault applies it to a copy, rebuilds the views with ``make views`` and expects signoff's ``offset_mean`` row to fail. In the sign-off run that adds the comparator's layout, the row read 31.1 mV over 40 samples at tt and 1.2 V under the fault, against 0.62 mV without it. ``test_half_width_fault_moves_the_offset_past_the_limit`` applies the same patch and moves the offset of sample 1 by more than the 5 mV limit on the schematic.
+
+``tests/faults/guard_ring_removed.patch`` draws the comparator without its guard ring, leaving its row cells' strips and their ties. The ``guard_ring`` fault runs ``make check-layout`` on the patched copy and expects it to fail, saying ``guard ring``, since the p-tap falls into two pieces.
+
+``tests/faults/tail_switch_short.patch`` narrows the first-stage tail switch ``T1`` to 0.42 um, and the ``tail_switch`` fault expects ``decision_time`` to fail. The clean layout misses that row already, so signoff cannot judge the fault, and it stays pending with its faulted figures. ``tests/test_layout_checks.py`` applies both patches to copies and holds that each changes what is drawn.

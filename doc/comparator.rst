@@ -36,7 +36,7 @@ Every device is one kit instance with ``nf`` fingers and no ``m=``. Its ``ad``, 
 Cells
 -----
 
-The comparator is drawn from the ``input_pair`` array and four row cells (``phetile.rows``, described with the compiler). Each row cell is a module under ``phetile/cells/`` with a ``build(sizes)`` function and the command ``python3 -m phetile.cells.NAME OUTDIR``. ``make`` draws each under ``build/NAME``, ``make netlists`` copies its netlist to ``netlists/``, and ``signoff/double_tail_comparator.toml`` lists each with its layout, schematic and ports, so that every run holds it to DRC, LVS and extraction. A cell carries the schematic's devices by name, with the same sizes, junctions and terminals and one instance a unit, and ``tests/test_rows.py`` holds this. The first-stage tail ``T1`` is drawn with the comparator's layout.
+The comparator's layout draws the ``input_pair`` array bare and places every other device in row cells of its own (section Layout). Four further row cells (``phetile.rows``, described with the compiler) hold the same devices by function and are drawn and signed off as stand-alone cells, which the block does not instance. Each row cell is a module under ``phetile/cells/`` with a ``build(sizes)`` function and the command ``python3 -m phetile.cells.NAME OUTDIR``. ``make`` draws each under ``build/NAME``, ``make netlists`` copies its netlist to ``netlists/``, and ``signoff/double_tail_comparator.toml`` lists each with its layout, schematic and ports, so that every run holds it to DRC, LVS and extraction. A cell carries the schematic's devices by name, with the same sizes, junctions and terminals and one instance a unit, and ``tests/test_rows.py`` holds this. The first-stage tail ``T1`` is drawn with the comparator's layout.
 
 .. list-table::
    :header-rows: 1

@@ -48,7 +48,7 @@ The fixes built so far are the input pair's placement pattern (finding 7), the p
      - The vertical mirror of ``DABBAD/DBAABD`` maps A onto A, so ``dip`` and ``din`` cannot be drawn as mirror images. In a schematic at ss, -40 C and 1.08 V, 0.2 fF more on one drain cost 0.17 ns, and 0.5 fF flipped a +1 mV decision.
      - serious
      - The input pair is drawn as ``DABABD/DBABAD``, whose mirror swaps A and B. This is built in the ``input_pair`` cell. ``make check-symmetry`` will fail unless mirrored nets carry the same extracted capacitance within 0.1 fF.
-     - The symmetry check is not built (``unbuilt:check:symmetry``).
+     - ``make check-symmetry`` (``phetile.checks.symmetry``) runs in ``make check`` after sign-off on the comparator's extracted netlist, with its tests in ``tests/test_layout_checks.py``. The comparator passes it (``runs/comparator_layout.md``).
    * - Finding 8
      - At ss_cold and 1.0 V a 1 mV input takes 4.78 ns to decide. The search's late steps, down to 24 uV, stay undecided in a 5 ns evaluation and void the run or bias the result.
      - serious
@@ -68,7 +68,7 @@ The fixes built so far are the input pair's placement pattern (finding 7), the p
      - In a schematic, narrowing the tail switch from 4 um to 0.42 um raised the ss_cold decision time only from 2.17 ns to 3.28 ns, so a fast enough design meets 3 ns with the fault in place.
      - minor
      - The faulted figure is recorded at every corner. If it still meets 3 ns, the fault is listed as a miss with that figure. The design is not slowed to catch it.
-     - The faulted decision time of every candidate at every corner, on the schematic, in ``runs/sizing.md``. The fault itself needs the layout (``unbuilt:fault:tail_switch``).
+     - The faulted decision time of every candidate at every corner, on the schematic, in ``runs/sizing.md``. The ``tail_switch`` fault (``tests/faults/tail_switch_short.patch``) narrows the drawn tail, and ``test_the_tail_fault_narrows_the_drawn_tail`` holds that it changes the drawing. Signoff cannot judge it while the clean layout misses the row, so it stays pending with the faulted figures (``double_tail_comparator:faults:tail_switch``).
    * - Finding 12
      - With one group of the pair at half width (0.75 um units), the offset at tt and 1.2 V is about 55 mV, so a bracket of plus and minus 50 mV never contains it.
      - minor
@@ -204,3 +204,61 @@ The second sizing attempt added three topologies to the study: ``limited`` (a bi
      - none
      - None needed.
      - ``tests/test_bias.py`` and ``runs/sizing_bias.md`` for start-up and the hand calculation.
+
+Review of the comparator's layout
+---------------------------------
+
+Laying the comparator out changed the plan in five places:
+
+* one core row cell holds every device but the input pair and the clock buffer, whose own row cell sits flipped on top of the core, rather than the block placing the separately signed-off cells
+* the drawn point widens the reset switches and ``CK2N``
+* the offset bench's mismatch check moved into a ``post`` script
+* the compiler gained ``drain_spacing``
+* the half-width fault moved into the compiler
+
+One fresh reviewer read commits 9c5cb48 to f4adb55 against the architecture, the requirements and the plan's review. It ran DRC, LVS and extraction of the committed block, drew 12 other sizes of it through scratch configurations (every one clean in DRC, LU.2 and LU.3 included, and in LVS), applied the half-width patch to a copy, simulated the nominal offset on the extraction, and probed the post script with a configuration whose post exits 1. It did not run the 40-sample rows, the faults, the yield bench or pytest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Layout 1
+     - The extracted figures of ``runs/comparator_layout.md`` and of ``signoff/pending`` came from a layout older than the tree: a fresh extraction gave ``latp`` 6.898 and ``latn`` 6.862 fF against the report's 6.767 and 6.225.
+     - serious
+     - The report and the pending rows were written again from a sign-off run of the committed layout, and the report's generator refuses a sign-off run older than the GDS.
+     - ``test_a_report_older_than_the_layout_is_refused`` in ``tests/test_comparator_layout.py``.
+   * - Layout 2
+     - The centroid check runs on ``input_pair`` alone, so the pair that the comparator draws (bare, moved, its labels dropped) is never held to its common centroid, and the comparator's position record is never compared with its GDS.
+     - serious
+     - Not fixed yet. The check reads every MOS of the block and needs the pair's devices told apart from the core's (``unbuilt:check:centroid_comparator``).
+     - None.
+   * - Layout 3
+     - ``runs/sizing.md`` did not record the drawn point or the reset failure that led to it.
+     - minor
+     - ``runs/sizing.md`` now has a section "Drawn point" that names the change and its reason, and says that the figures behind it came from scratch runs.
+     - None beyond the section.
+   * - Layout 4
+     - The half-width patch draws illegal geometry: the narrow units' contacts overlap their full-width neighbours' in shared columns, so 8 rule groups fail DRC, while LVS and extraction pass.
+     - minor
+     - The patch's header now says that its layout is not clean in DRC and that the fault is judged on the simulated row alone.
+     - None.
+   * - Layout 5
+     - ``dip`` and ``din`` differ by 0.096 fF, 4 aF inside the symmetry rule, while single couplings differ by more (to ``tail`` 3.552 against 3.662 fF), and the ``tail`` exit sits at x = +315 nm, off the axis.
+     - minor
+     - Two mirrored ``tail`` joins were tried and made ``inp`` and ``inn`` differ by 0.113 fF, so the single join stays. ``make check-symmetry`` now holds all four pairs on every run.
+     - ``make check-symmetry`` in ``make check``.
+   * - Layout 6
+     - The post script stops at the first line it does not know, so a table cut by a stray line would lose devices in both steps without an error.
+     - minor
+     - The script now fails unless each table lists as many of the comparator's devices as its netlist holds. The yield bench has no such check, because a changed draw there cannot shrink a figure the way it shrinks a sigma.
+     - ``test_a_table_short_of_a_device_fails`` in ``tests/test_benches.py``.
+   * - Layout 7
+     - The row cells ``latch``, ``reset_switch``, ``clock_buffer`` and ``output_buffer`` are signed off but not instanced in the block.
+     - minor
+     - They stay as stand-alone cases of the router, which ``doc/comparator.rst`` now says. Their sign-off costs a few seconds.
+     - None.

@@ -87,12 +87,14 @@ class Terminal:
 
 
 class RowCell:
-    def __init__(self, name, ports, placements, pairs=(), axis=0, exits=(), top_exits=(), exit_at=None, twins=()):
+    def __init__(self, name, ports, placements, pairs=(), axis=0, exits=(), top_exits=(), exit_at=None, twins=(),
+                 reverse_crossings=True):
         self.name = name
         self.exits = list(exits)
         self.top_exits = list(top_exits)
         self.exit_at = {net: tuple(xs) for net, xs in (exit_at or {}).items()}
         self.twins = set(twins)
+        self.reversed = {"p_gate", "p_sd"} if reverse_crossings else set()
         self.ports = list(ports)
         self.placements = list(placements)
         self.pairs = [tuple(pair) for pair in pairs]
@@ -301,7 +303,7 @@ class RowCell:
         for (channel, net), xs in vias.items():
             xs = xs + list(joins.get(net, ()))
             intervals[channel][net] = (min(xs) - PAD, max(xs) + PAD)
-        lines = {channel: self.assign_lines(intervals[channel], reverse=channel.startswith("p"))
+        lines = {channel: self.assign_lines(intervals[channel], reverse=channel in self.reversed)
                  for channel in CHANNELS}
 
         # heights, bottom up

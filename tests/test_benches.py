@@ -193,6 +193,15 @@ def test_a_missing_or_garbled_table_fails(seeded_search, tmp_path, damage, says)
     assert result.returncode == 1 and says in result.stderr
 
 
+def test_a_table_short_of_a_device_fails(seeded_search, tmp_path):
+    source, _ = seeded_search
+    netlist = (source / "cells.spice").read_text().replace(".ends double_tail_comparator",
+                                                            "XEXTRA vss vss vss vss sky130_fd_pr__nfet_01v8_lvt "
+                                                            "L=0.35 W=1\n.ends double_tail_comparator")
+    result = mismatch(copy_run(source, tmp_path / "run", netlist=netlist))
+    assert result.returncode == 1 and "devices of the comparator" in result.stderr
+
+
 def test_a_netlist_without_an_input_device_fails(seeded_search, tmp_path):
     source, _ = seeded_search
     netlist = (source / "cells.spice").read_text().replace(" inp ", " inq ")

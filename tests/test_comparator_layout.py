@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from phetile import ngspice, tech
@@ -98,3 +100,17 @@ def test_the_long_evaluation_agrees_with_the_decision_bench(tmp_path):
     deck = ngspice.header(ngspice.corners()["tt"], sizing.DECISION_VDD) + netlist + ngspice.bench_body("decision")
     short_times = ngspice.simulate(deck, tmp_path / "short", ["time_ns"])["time_ns"]
     assert long_times == pytest.approx(short_times, rel=0.05)
+
+
+def test_a_report_older_than_the_layout_is_refused(tmp_path):
+    signoff, gds = tmp_path / "signoff", tmp_path / "block.gds"
+    signoff.mkdir()
+    (signoff / "report.json").write_text("{}")
+    gds.write_text("x")
+    os.utime(signoff / "report.json", (1000, 1000))
+    with pytest.raises(report.ReportError, match="newer"):
+        report.fresh(signoff, gds)
+    os.utime(gds, (900, 900))
+    report.fresh(signoff, gds)
+    with pytest.raises(report.ReportError, match="missing"):
+        report.fresh(tmp_path / "nokit", gds)

@@ -342,7 +342,7 @@ def layout(sizes=None):
     """
     sizes = sizes or Sizes()
     core_cell = RowCell(NAME + "_core", ["outp", "outn", "vdd", "vss"], core_placements(sizes),
-                        pairs=PAIRS, exits=EXITS, top_exits=CLOCKS, twins=["clkd"])
+                        pairs=PAIRS, exits=EXITS, top_exits=CLOCKS, twins=["clkd"], reverse_crossings=False)
     core = core_cell.build()
     clock_cell = RowCell(NAME + "_clock", ["clk"], clock_placements(sizes), top_exits=CLOCKS,
                          exit_at={net: core_cell.exit_x[net] for net in CLOCKS})

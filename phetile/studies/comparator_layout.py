@@ -94,6 +94,16 @@ def extracted_netlist(folder):
     return "\n".join(lines) + "\n"
 
 
+def fresh(signoff, gds):
+    """The sign-off run must be younger than the layout it reports on."""
+    report_path, layout = Path(signoff) / "report.json", Path(gds)
+    for path in (report_path, layout):
+        if not path.is_file():
+            raise ReportError(f"{path} is missing")
+    if layout.stat().st_mtime > report_path.stat().st_mtime:
+        raise ReportError(f"{layout} is newer than {report_path}: run make signoff again")
+
+
 def area(folder):
     path = Path(folder) / "report.json"
     try:
@@ -183,6 +193,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     command = "python3 -m phetile.studies.comparator_layout " + " ".join(sys.argv[1:] if argv is None else argv)
     try:
+        fresh(args.signoff, args.gds)
         benches = ("decision", "energy", "offset", "yield")
         signoff = {bench: read_bench(args.signoff, bench) for bench in benches}
         schematic = {bench: read_bench(args.schematic, bench) for bench in benches}

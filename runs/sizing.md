@@ -1,6 +1,6 @@
 # Comparator sizing study
 
-No candidate of either sizing attempt holds every row of the specification on the schematic. The cell's default is now `second_reset_min`, the point of the second attempt whose largest relative miss over the binding rows is the smallest (1.45, the energy at ff_hot). It keeps the architecture's `release` topology with a pair of four 4/0.35 um units of two fingers a side. With the drawn pair's 6.35 fF on `dip` and `din` it decides 1 mV in 1.65 to 2.51 ns at tt, ss_hot and ff_hot but takes 4.14 ns at ss_cold, draws 163 to 217 fJ, and decides 20 mV at ss_cold and 1.0 V in 6.56 ns. Its offset sigma over 40 samples is 4.55 mV at tt and 1.2 V and 4.86 to 5.04 mV at 1.0 V. This is the second of three attempts, and the pending rows give these figures. The first attempt's points, `chosen` and `pmos_fast`, are kept below with their tables.
+No candidate of either sizing attempt holds every row of the specification on the schematic. The second attempt chose `second_reset_min`, its point whose largest relative miss over the binding rows is the smallest (1.45, the energy at ff_hot). The cell's default is now `drawn`, that point with wider reset switches and `CK2N` (section "Drawn point"). It keeps the architecture's `release` topology with a pair of four 4/0.35 um units of two fingers a side. With the drawn pair's 6.35 fF on `dip` and `din` it decides 1 mV in 1.65 to 2.51 ns at tt, ss_hot and ff_hot but takes 4.14 ns at ss_cold, draws 163 to 217 fJ, and decides 20 mV at ss_cold and 1.0 V in 6.56 ns. Its offset sigma over 40 samples is 4.55 mV at tt and 1.2 V and 4.86 to 5.04 mV at 1.0 V. This is the second of three attempts, and the pending rows give these figures. The first attempt's points, `chosen` and `pmos_fast`, are kept below with their tables.
 
 ## Method
 
@@ -51,7 +51,7 @@ The reset switches of the first attempt (0.42/0.5 um) leave `dip` and `din` shor
 | `offset_sigma`, worst of 4 runs | 5 mV | 3.74 mV | `second_offset` | 3.71 mV | `second_offset_2ff` |
 | `offset_mean`, tt, 1.2 V | 5 mV | 0.00 mV | `second_limited` | 0.01 mV | `second_limited_2ff` |
 
-No candidate holds every row at the drawn wiring or at 2 fF. Ranked by the largest relative miss over the rows (table "Largest relative miss" of `runs/sizing_second_tables.md`), `second_reset_min` comes first at the drawn wiring with 1.449 (energy), ahead of `second_reset` with 1.462. Every other candidate misses by more than 2, most of them on the reset figure. `second_reset_min` is therefore the default of `Sizes` and of `netlists/double_tail_comparator.spice`. With the first-stage tail at 0.42/0.35 um it decides in 3.12 ns at tt, 3.72 ns at ss_hot and 2.46 ns at ff_hot and not at all at ss_cold, so the planted tail fault stays visible.
+No candidate holds every row at the drawn wiring or at 2 fF. Ranked by the largest relative miss over the rows (table "Largest relative miss" of `runs/sizing_second_tables.md`), `second_reset_min` comes first at the drawn wiring with 1.449 (energy), ahead of `second_reset` with 1.462. Every other candidate misses by more than 2, most of them on the reset figure. `second_reset_min` was therefore the attempt's choice, and the drawn point builds on it. With the first-stage tail at 0.42/0.35 um it decides in 3.12 ns at tt, 3.72 ns at ss_hot and 2.46 ns at ff_hot and not at all at ss_cold, so the planted tail fault stays visible.
 
 ### What stops each missed row
 
@@ -73,6 +73,10 @@ Offset. `second_reset_min` reads 5.04 mV at ff_hot and 1.0 V over 40 samples, 0.
 ### Review
 
 The three new topologies were read by one fresh reviewer (doc/design_review.rst, section "Review of the bias branch and the clocked sense stage"). None was adopted.
+
+## Drawn point
+
+The layout draws the point `drawn` of `phetile/studies/sizing.py`: `second_reset_min` with the reset switches (`RP`, `RN`) and the device that pulls `clkd` low (`CK2N`) widened from 0.42/0.35 to 0.84/0.35 um. It was not judged by this study's report. On the extracted netlist of the first whole layout, the narrower devices left the last decision's output high after the 5 ns reset at ss_hot, so the decision at 1.08 V failed with the losing output above VDD/2 and every yield sample at 1.0 V failed. The wider reset switches alone fixed the decision at 1.08 V, and the wider `CK2N` then fixed the yield at ss_hot. Those figures came from `signoff sim` runs on scratch copies of the layout, which were not committed. The drawn point's own figures, on its schematic and on its extraction, are in `runs/comparator_layout.md`.
 
 ## First attempt
 
