@@ -28,3 +28,5 @@ The offset and yield benches were timed alone on the schematic with `/usr/bin/ti
 At commit 2a24a0b, which adds the offset and yield benches to sign-off with 40 samples each and the half-width fault, `bash .ci/run` in a fresh clone beside a copy of the shared folder, with an empty HOME, took 184.0 s of wall time and 627.4 s of CPU (user + sys), timed as one with `/usr/bin/time`, with 362 pytest tests taking 101.6 s. The comparator sign-off reported 48 s for `spec`, which now runs 200 offset searches and 80 yield runs, and 17 s for `faults`. The other steps were not timed alone on that run.
 
 At commit 9c5cb48, which lays the comparator out and runs every bench on its extracted netlist, `bash .ci/run` in a fresh clone beside a copy of the shared folder, with an empty HOME, took 231.4 s of wall time and 872.0 s of CPU (user + sys), timed as one with `/usr/bin/time`, with 387 pytest tests taking 108.2 s. The comparator sign-off reported 73 s for `spec` and 29 s for `faults`, where the half-width fault now runs its 40 offset samples on the extracted netlist. The other steps were not timed alone on that run.
+
+At commit a50465d, which adds the guard-ring and symmetry checks and the guard-ring and tail-switch faults, `bash .ci/run` in a fresh clone beside a copy of the shared folder, with an empty HOME, took 230.3 s of wall time and 844.9 s of CPU (user + sys), timed as one with `/usr/bin/time`, with 406 pytest tests taking 101.2 s. The comparator sign-off reported 70 s for `spec` and 43 s for `faults`, which now plants four faults. The other steps were not timed alone on that run.
