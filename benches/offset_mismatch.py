@@ -51,8 +51,8 @@ def shifts(text, mark):
     return found
 
 
-def input_device(netlist):
-    """The instance of the first nMOS on inp in the comparator's subcircuit, as ngspice names it."""
+def instances(netlist):
+    """The words of every instance line inside the comparator's subcircuit."""
     inside = False
     for line in netlist.splitlines():
         words = line.split()
@@ -62,25 +62,21 @@ def input_device(netlist):
             inside = len(words) > 1 and words[1] == DUT
         elif words[0].lower().startswith(".ends"):
             inside = False
-        elif inside and words[0][0] in "xX" and len(words) > 5 and words[2] == "inp" and "nfet" in words[5]:
+        elif inside and words[0][0] in "xX":
+            yield words
+
+
+def input_device(netlist):
+    """The instance of the first nMOS on inp in the comparator's subcircuit, as ngspice names it."""
+    for words in instances(netlist):
+        if len(words) > 5 and words[2] == "inp" and "nfet" in words[5]:
             return f"xdut.{words[0].lower()}"
     raise MismatchError(f"no nMOS with its gate on inp in subcircuit {DUT}")
 
 
 def device_count(netlist):
     """Instances in the comparator's subcircuit, each one MOS device of the kit."""
-    inside, count = False, 0
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == DUT
-        elif words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and words[0][0] in "xX":
-            count += 1
-    return count
+    return sum(1 for _ in instances(netlist))
 
 
 def compare(text, netlist):

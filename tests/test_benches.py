@@ -1,6 +1,5 @@
 import importlib.util
 import os
-import shutil
 import subprocess
 import sys
 
@@ -9,7 +8,7 @@ import pytest
 from phetile import ngspice
 from phetile.cells import double_tail_comparator as comparator
 
-from conftest import ROOT
+from conftest import ROOT, patched_copy, run_in
 
 PORTS = "clk inp inn outp outn vdd vss"
 
@@ -313,16 +312,9 @@ def test_wrong_output_counts_zero_without_voiding_the_run(tmp_path, body):
 # the planted half-width fault, applied to a copy as signoff applies it
 
 def test_half_width_fault_moves_the_offset_past_the_limit(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "phetile", copy / "phetile", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "half_width.patch")], cwd=copy,
-                           capture_output=True, text=True, timeout=60)
-    assert patch.returncode == 0, patch.stdout + patch.stderr
-    build = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, '.'); "
-                            "from phetile.cells import double_tail_comparator as c; "
-                            "print(c.schematic().spice('the fault'), end='')"],
-                           cwd=copy, capture_output=True, text=True, timeout=60)
-    assert build.returncode == 0, build.stderr
-    faulted = offset(build.stdout, tmp_path / "faulted", seed=1)["input_mv"][0]
+    copy = patched_copy(tmp_path, "half_width.patch")
+    netlist = run_in(copy, "from phetile.cells import double_tail_comparator as c; "
+                           "print(c.schematic().spice('the fault'), end='')")
+    faulted = offset(netlist, tmp_path / "faulted", seed=1)["input_mv"][0]
     clean = offset(comparator.schematic().spice("the test"), tmp_path / "clean", seed=1)["input_mv"][0]
     assert abs(clean) < 5 < faulted - clean

@@ -1,7 +1,3 @@
-import shutil
-import subprocess
-import sys
-
 import pytest
 
 from phetile.cell import Cell
@@ -10,7 +6,7 @@ from phetile.primitives.guard_ring import guard_ring as draw_ring
 from phetile.primitives.tap import ptap
 from phetile.primitives.wire import port_label
 
-from conftest import ROOT
+from conftest import patched_copy, run_in
 
 # symmetry
 
@@ -131,17 +127,8 @@ def test_a_missing_or_unreadable_gds_fails(tmp_path):
 # the planted faults change what is drawn
 
 def drawn_in_copy(tmp_path, patch):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "phetile", copy / "phetile", ignore=shutil.ignore_patterns("__pycache__"))
-    if patch:
-        result = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy,
-                                capture_output=True, text=True, timeout=60)
-        assert result.returncode == 0, result.stdout + result.stderr
-    result = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, '.'); "
-                             "from phetile.cells import double_tail_comparator as c; "
-                             "cell = c.layout(); cell.write_views('out', 'the test')"],
-                            cwd=copy, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stderr
+    copy = patched_copy(tmp_path, patch)
+    run_in(copy, "from phetile.cells import double_tail_comparator as c; c.layout().write_views('out', 'the test')")
     return copy / "out"
 
 

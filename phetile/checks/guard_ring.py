@@ -7,6 +7,8 @@ import sys
 import klayout.db as kdb
 
 from .. import tech
+from .centroid import LayoutError as CentroidLayoutError
+from .centroid import read_layout
 
 BODY = "vss"
 
@@ -17,17 +19,10 @@ class LayoutError(Exception):
 
 def read_layers(path):
     """Merged regions of the layers the check reads, and the texts on metal."""
-    if not os.path.isfile(path):
-        raise LayoutError(f"guard ring: {path} is missing")
-    layout = kdb.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise LayoutError(f"guard ring: cannot read {path}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LayoutError(f"guard ring: {path} has {len(tops)} top cells, not one")
-    top = tops[0]
+        layout, top = read_layout(path)
+    except CentroidLayoutError as error:
+        raise LayoutError(f"guard ring: {error}") from None
     regions = {}
     for name in ("tap", "psdm", "licon", "diff", "nwell", "met1"):
         regions[name] = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
