@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS = signoff/double_tail_comparator.toml signoff/offset_preamp.toml
 
 # cells that hold an input pair, held to its common centroid, and those held to one guard ring
-PAIR_CELLS = input_pair
+PAIR_CELLS = input_pair double_tail_comparator
 RING_CELLS = input_pair double_tail_comparator
 
 CELL_SOURCES = $(wildcard phetile/*.py phetile/primitives/*.py phetile/cells/*.py)

@@ -1,7 +1,7 @@
 Layout checks
 =============
 
-Parasitic extraction cannot see where a device is placed or whether a guard ring is closed, so a broken common centroid or a missing ring passes DRC, LVS and every extracted bench. The project therefore reads the drawn GDS. ``make check-layout`` builds the cells, runs the centroid check on every cell in ``PAIR_CELLS`` and the guard-ring check on every cell in ``RING_CELLS`` of the Makefile (``input_pair`` and ``double_tail_comparator``), and ``make check`` runs ``make check-layout``. ``make check`` then runs the sign-off and, last, the symmetry check on the netlist that the sign-off extracted.
+Parasitic extraction cannot see where a device is placed or whether a guard ring is closed, so a broken common centroid or a missing ring passes DRC, LVS and every extracted bench. The project therefore reads the drawn GDS. ``make check-layout`` builds the cells, runs the centroid check on every cell in ``PAIR_CELLS`` and the guard-ring check on every cell in ``RING_CELLS`` of the Makefile (``input_pair`` and ``double_tail_comparator`` in both), and ``make check`` runs ``make check-layout``. ``make check`` then runs the sign-off and, last, the symmetry check on the netlist that the sign-off extracted.
 
 Common centroid
 ---------------
@@ -31,7 +31,7 @@ The check fails, printing a line that starts with ``FAIL``, when:
    * - a drawn unit is not in the record, a record device is not drawn, or a record device's group or position (more than 5 nm off in x or y) disagrees with the drawn unit at its row and column
      - ``... not in the record``, ``... is not drawn``, ``record device ...``
 
-It prints the pattern it read and each group's centroid, and ends with ``centroid check passed`` or ``centroid check failed``. Its exit status is 1 when the check fails.
+A block that draws the pair among other devices, as the comparator does, sets ``PAIR_ONLY`` in its module beside ``PATTERN``, ``NETS`` and ``BODY``. The check then leaves out every unit whose gate is on no group of the pair and not on the body, and every record entry without a group, and says how many units it left out. It prints the pattern it read and each group's centroid, and ends with ``centroid check passed`` or ``centroid check failed``. Its exit status is 1 when the check fails.
 
 Guard ring
 ----------

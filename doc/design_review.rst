@@ -235,8 +235,8 @@ One fresh reviewer read commits 9c5cb48 to f4adb55 against the architecture, the
    * - Layout 2
      - The centroid check runs on ``input_pair`` alone, so the pair that the comparator draws (bare, moved, its labels dropped) is never held to its common centroid, and the comparator's position record is never compared with its GDS.
      - serious
-     - Not fixed yet. The check reads every MOS of the block and needs the pair's devices told apart from the core's (``unbuilt:check:centroid_comparator``).
-     - None.
+     - The comparator is now in ``PAIR_CELLS``. Its module names the pair's pattern, nets and body, and asks the check to leave out the units whose gate is on no group of the pair and not on the body, and the record entries without a group.
+     - ``test_the_comparators_pair_passes_among_its_other_devices`` and ``test_the_comparator_fails_a_strict_check`` in ``tests/test_centroid.py``, and ``test_the_centroid_fault_breaks_the_comparators_pair`` in ``tests/test_layout_checks.py``.
    * - Layout 3
      - ``runs/sizing.md`` did not record the drawn point or the reset failure that led to it.
      - minor

@@ -10,6 +10,7 @@ import pytest
 
 from phetile.array import Array
 from phetile.cell import Cell
+from phetile.cells import double_tail_comparator as comparator
 from phetile.cells import input_pair
 from phetile.checks import centroid
 from phetile.pattern import DUMMY
@@ -174,6 +175,22 @@ def test_input_pair_passes(tmp_path):
     for letter in "AB":
         assert result.centroids[letter][0] == pytest.approx((x[0] + x[5]) / 2, abs=0.5)
         assert result.centroids[letter][1] == pytest.approx((y[0] + y[1]) / 2, abs=0.5)
+
+
+def test_the_comparators_pair_passes_among_its_other_devices(tmp_path):
+    comparator.layout().write_views(str(tmp_path), "pytest")
+    result = centroid.check_cell("double_tail_comparator", str(tmp_path))
+    assert result.failures == [], result.failures
+    assert result.pattern == input_pair.PATTERN
+    assert any("units of other devices left out" in line for line in result.lines)
+
+
+def test_the_comparator_fails_a_strict_check(tmp_path):
+    # without pair_only every other device is a unit on no group of the pattern
+    comparator.layout().write_views(str(tmp_path), "pytest")
+    base = str(tmp_path / "double_tail_comparator")
+    result = centroid.check(base + ".gds", base + ".csv", input_pair.PATTERN, GATES)
+    assert any("which is no group of the pattern" in failure for failure in result.failures)
 
 
 def test_unknown_cell_fails():

@@ -1,7 +1,7 @@
 import pytest
 
 from phetile.cell import Cell
-from phetile.checks import guard_ring, symmetry
+from phetile.checks import centroid, guard_ring, symmetry
 from phetile.primitives.guard_ring import guard_ring as draw_ring
 from phetile.primitives.tap import ptap
 from phetile.primitives.wire import port_label
@@ -150,3 +150,10 @@ def test_the_tail_fault_narrows_the_drawn_tail(clean, tmp_path):
                         if line.startswith("XT1 ")) for path in (clean, faulted)}
     assert " W=2 " in lines[clean] and " W=0.42 " in lines[faulted]
     assert (clean / "double_tail_comparator.gds").read_bytes() != (faulted / "double_tail_comparator.gds").read_bytes()
+
+
+def test_the_centroid_fault_breaks_the_comparators_pair(clean, tmp_path):
+    faulted = drawn_in_copy(tmp_path, "centroid_first_row.patch")
+    assert centroid.check_cell("double_tail_comparator", str(clean)).failures == []
+    failures = centroid.check_cell("double_tail_comparator", str(faulted)).failures
+    assert any(failure.startswith("centroids differ") for failure in failures)

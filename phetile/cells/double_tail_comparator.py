@@ -17,6 +17,12 @@ from . import input_pair
 
 R_PSD = tech.RULES["psd.5a"]
 
+# the input pair inside the block, for the centroid check, which leaves the other devices out
+PATTERN = input_pair.PATTERN
+NETS = input_pair.NETS
+BODY = input_pair.BODY
+PAIR_ONLY = True
+
 NAME = "double_tail_comparator"
 PORTS = ["clk", "inp", "inn", "outp", "outn", "vdd", "vss"]
 NMOS = "nfet_01v8_lvt"

@@ -153,8 +153,12 @@ def read_record(path):
     return entries
 
 
-def check(gds, record, pattern, gates, body="vss"):
-    """Hold a drawn pair to its pattern; gates maps each group letter to its gate net."""
+def check(gds, record, pattern, gates, body="vss", pair_only=False):
+    """Hold a drawn pair to its pattern; gates maps each group letter to its gate net.
+
+    pair_only is for a block that draws the pair among other devices: units whose gate is on
+    no group and not on the body, and record entries without a group, are left out.
+    """
     result = Result()
     try:
         layout, top = read_layout(gds)
@@ -170,6 +174,14 @@ def check(gds, record, pattern, gates, body="vss"):
     # pattern read back
     letters = {net: letter for letter, net in gates.items()}
     letters[body] = DUMMY
+    if pair_only:
+        others = [unit for unit in units if unit.gate not in letters]
+        units = [unit for unit in units if unit.gate in letters]
+        entries = [entry for entry in entries if entry["group"]]
+        result.lines.append(f"{len(others)} units of other devices left out")
+        if not units:
+            result.fail(f"{gds} holds no unit of the pair")
+            return result
     rows = arrange(units)
     drawn = []
     for row in rows:
@@ -242,7 +254,7 @@ def check_cell(name, folder):
         return result
     gates = {letter: roles["gate"] for letter, roles in nets.items()}
     base = os.path.join(folder, name)
-    return check(base + ".gds", base + ".csv", pattern, gates, body)
+    return check(base + ".gds", base + ".csv", pattern, gates, body, getattr(module, "PAIR_ONLY", False))
 
 
 def main(argv=None):
