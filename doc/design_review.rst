@@ -208,7 +208,7 @@ The second sizing attempt added three topologies to the study: ``limited`` (a bi
 Review of the comparator's layout
 ---------------------------------
 
-Laying the comparator out changed the plan in five places:
+Laying the comparator out departed from Phetile architecture, section "Double-tail comparator", and added to it, in five places:
 
 * one core row cell holds every device but the input pair and the clock buffer, whose own row cell sits flipped on top of the core, rather than the block placing the separately signed-off cells
 * the drawn point widens the reset switches and ``CK2N``
@@ -216,7 +216,7 @@ Laying the comparator out changed the plan in five places:
 * the compiler gained ``drain_spacing``
 * the half-width fault moved into the compiler
 
-One fresh reviewer read commits 9c5cb48 to f4adb55 against the architecture, the requirements and the plan's review. It ran DRC, LVS and extraction of the committed block, drew 12 other sizes of it through scratch configurations (every one clean in DRC, LU.2 and LU.3 included, and in LVS), applied the half-width patch to a copy, simulated the nominal offset on the extraction, and probed the post script with a configuration whose post exits 1. It did not run the 40-sample rows, the faults, the yield bench or pytest.
+One fresh reviewer read commits 9c5cb48 to f4adb55 against the architecture, the requirements and *Design review of the plan*. It ran DRC, LVS and extraction of the committed block, drew 12 other sizes of it through scratch configurations (every one clean in DRC, LU.2 and LU.3 included, and in LVS), applied the half-width patch to a copy, simulated the nominal offset on the extraction, and probed the post script with a configuration whose post exits 1. It did not run the 40-sample rows, the faults, the yield bench or pytest.
 
 .. list-table::
    :header-rows: 1
