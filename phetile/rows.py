@@ -77,15 +77,6 @@ def mirror_pair(left, right, x, mirrored=False, axis=0):
     return [Placement(left, x, mirrored), Placement(right, 2 * axis - x - width, mirrored, flip=True)]
 
 
-@dataclass
-class Terminal:
-    net: str
-    channel: str
-    x: int
-    y0: int
-    y1: int
-
-
 class RowCell:
     def __init__(self, name, ports, placements, pairs=(), axis=0, exits=(), top_exits=(), exit_at=None, twins=(),
                  reverse_crossings=True):
