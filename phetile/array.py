@@ -382,13 +382,20 @@ class Array:
         hole = (x0 - RING_CLEARANCE, y0 - RING_CLEARANCE, x1 + RING_CLEARANCE, y1 + RING_CLEARANCE)
         check_latchup(diffusion, hole, "n-tap" if self.pmos else "p-tap")
         outer = (ntap_ring if self.pmos else guard_ring)(cell, *hole)
-        for strap in self.body_straps:
-            middle = tech.snap((strap.y0 + strap.y1) / 2)
-            if strap.x1 < (x0 + x1) // 2:
-                cell.add("met1", hole[0], middle - 200, strap.x1, middle + 200)
-            else:
-                cell.add("met1", strap.x0, middle - 200, hole[2], middle + 200)
+        self.tie_body_straps(cell, hole, (x0 + x1) // 2)
         port_label(cell, "met1", self.body, tech.snap((outer[0] + hole[0]) / 2), tech.snap((hole[1] + hole[3]) / 2))
+
+    def tie_body_straps(self, cell, hole, middle_x, dx=0, dy=0):
+        """Tie each outer body strap in met1 to the near side of a ring whose hole is given.
+
+        dx and dy are where a parent cell placed the array, and middle_x is in the parent's frame.
+        """
+        for strap in self.body_straps:
+            middle = tech.snap((strap.y0 + strap.y1) / 2) + dy
+            if strap.x1 + dx < middle_x:
+                cell.add("met1", hole[0], middle - 200, strap.x1 + dx, middle + 200)
+            else:
+                cell.add("met1", strap.x0 + dx, middle - 200, hole[2], middle + 200)
 
     def centroid_note(self, cell):
         """Say whether the drawn groups share a centroid, within one grid step."""

@@ -343,3 +343,16 @@ def test_pmos_array_through_the_cli(cli, tmp_path):
     assert ".subckt parray vdd da db ga gb s" in text
     assert "sky130_fd_pr__pfet_01v8_lvt" in text and "nfet" not in text
     assert " m=" not in text
+
+
+@pytest.mark.parametrize("spacing", [-5, 3])
+def test_drain_spacing_off_the_grid_or_negative_fails(spacing):
+    with pytest.raises(tech.TechError, match="drain spacing"):
+        Array("DABABD/DBABAD", drain_spacing=spacing)
+
+
+def test_drain_spacing_moves_only_the_drains_neighbours():
+    plain = Array("DABABD/DBABAD").build()
+    spaced = Array("DABABD/DBABAD", drain_spacing=500).build()
+    assert spaced.bbox()[2] - plain.bbox()[2] > 0 and spaced.bbox()[3] - plain.bbox()[3] > 0
+    assert [d.w for d in plain.devices] == [d.w for d in spaced.devices]

@@ -396,12 +396,7 @@ def layout(sizes=None):
     hole = (x0 - RING_CLEARANCE, y0 - RING_CLEARANCE, x1 + RING_CLEARANCE, y1 + RING_CLEARANCE)
     check_latchup([(b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy) for b in tiling.diffusion], hole)
     outer = guard_ring(cell, *hole)
-    for strap in pair_array.body_straps:
-        middle = tech.snap((strap.y0 + strap.y1) / 2) + dy
-        if strap.x1 + dx < 0:
-            cell.add("met1", hole[0], middle - 200, strap.x1 + dx, middle + 200)
-        else:
-            cell.add("met1", strap.x0 + dx, middle - 200, hole[2], middle + 200)
+    pair_array.tie_body_straps(cell, hole, 0, dx, dy)
     strip = next((box.x0, box.y0, box.x1, box.y1) for box in core.boxes if box.layer == "tap" and box.y0 == 0)
     tie_strip(cell, strip, hole)
     strip = next((box.x0, clock_dy - box.y1, box.x1, clock_dy - box.y0) for box in clock.boxes

@@ -2,6 +2,7 @@
 
 import sys
 
+from .. import rows
 from ..array import DRAIN_SPACING, Array
 
 NAME = "input_pair"
@@ -26,14 +27,5 @@ def build(**sizes):
     return array(**sizes).build()
 
 
-def main(argv=None):
-    args = sys.argv[1:] if argv is None else argv
-    if len(args) != 1:
-        print("usage: python3 -m phetile.cells.input_pair OUTDIR", file=sys.stderr)
-        return 2
-    build().write_views(args[0], "python3 -m phetile.cells.input_pair " + args[0])
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(rows.main(NAME, build))
