@@ -25,7 +25,10 @@ if (winner_peak lt half) or (loser_peak ge half)
 end
 * the second full clock period, from the rising edge at 12 ns
 meas tran charge integ i(vdd) from = 12n to = 22n
-let per_comparison_fj = -charge * v(vdd)[0] * 1e15
+* an ideal clock source takes its gate charge back on the falling edge, so the charge it gives from
+* the start of the rising edge to the start of the falling edge is counted, as a driver's pull-up would draw it from vdd
+meas tran clock_charge integ i(vclk) from = 12n to = 17n
+let per_comparison_fj = -(charge + clock_charge) * v(vdd)[0] * 1e15
 print per_comparison_fj
 .endc
 .end

@@ -1,7 +1,7 @@
 Comparator testbenches
 ======================
 
-The double-tail comparator is measured by four ngspice decks and one bench command in ``benches/``. Signoff runs each of them on the extracted netlist at the corners, supplies and mismatch samples that the specification names, and holds the printed figures to the specification's limits. The ``decision``, ``energy``, ``offset`` and ``yield`` decks are built. Signoff runs them on the comparator's extracted netlist, the first two at every corner of the locked table and the other two at the corners, supplies and 40 fixed-seed mismatch samples that their rows name. ``signoff sim ... --schematic`` runs them on the schematic (``build/double_tail_comparator/double_tail_comparator.spice``). The ``noise`` bench is not built, and its row stays on the pending list.
+The double-tail comparator is measured by four ngspice decks and one bench command in ``benches/``. Signoff runs each of them on the extracted netlist at the corners, supplies and mismatch samples that the specification names, and holds the printed figures to the specification's limits. The ``decision``, ``energy``, ``offset`` and ``yield`` decks are built. Signoff runs them on the comparator's extracted netlist, the first two at every corner of the locked table and the other two at the corners, supplies and 40 fixed-seed mismatch samples that their rows name. Signoff runs a row with samples at tt alone unless the row names its corners, and the locked offset rows name none, so ``signoff/double_tail_comparator.toml`` adds ``offset_sigma_every_corner`` and ``offset_sigma_nominal_every_corner``, which hold the same limits at all four corners at 1.0 V and 1.2 V. The gate thus runs 320 offset searches. ``signoff sim ... --schematic`` runs them on the schematic (``build/double_tail_comparator/double_tail_comparator.spice``). The ``noise`` bench is not built, and its row stays on the pending list.
 
 Stimulus
 --------
@@ -52,7 +52,7 @@ Benches
    * - ``energy``
      - deck
      - ``per_comparison_fj``
-     - At +1 mV, the integral of the ``vdd`` supply current over the second full clock period (12 ns to 22 ns), times VDD. The measured cycle must be decided for ``outp`` as in the decision rule, otherwise the deck exits with status 1.
+     - At +1 mV, the charge drawn from the ``vdd`` supply over the second full clock period (12 ns to 22 ns), plus the charge that ``clk`` gives from the start of its rising edge to the start of its falling edge (12 ns to 17 ns), times VDD. The ideal clock source takes a gate's charge back on the falling edge, so its own v i integral over a period reads near zero, while a real clock driver draws that charge from its supply once a period. The measured cycle must be decided for ``outp`` as in the decision rule, otherwise the deck exits with status 1.
    * - ``offset``
      - deck
      - ``input_mv``, ``bracket_mv``, ``vth_first_mv``, ``vth_last_mv``
@@ -66,7 +66,7 @@ Benches
      - ``input_mv``
      - An input-referred figure from transient noise (see below).
 
-Every built deck is tested with stand-in comparators wrapped around the real schematic, or with ideal clocked comparators, in ``tests/test_benches.py``. Swapped outputs, outputs pinned to one side, a clock held low and a copy of ``outp`` on ``outn`` each fail the decision deck for the sign they break, and the energy deck fails on an undecided cycle. A capacitor of 95 fF, charged from ``vdd`` once a period by ideal switches and loaded by the deck's own 5 fF, gives C V^2 = 144 fJ at 1.2 V, and the energy deck reads it within 2 %.
+Every built deck is tested with stand-in comparators wrapped around the real schematic, or with ideal clocked comparators, in ``tests/test_benches.py``. Swapped outputs, outputs pinned to one side, a clock held low and a copy of ``outp`` on ``outn`` each fail the decision deck for the sign they break, and the energy deck fails on an undecided cycle. A capacitor of 95 fF, charged from ``vdd`` once a period by ideal switches and loaded by the deck's own 5 fF, gives C V^2 = 144 fJ at 1.2 V, and the energy deck reads it within 2 %. A capacitor of 10 fF from ``clk`` to ``vss`` inside the block adds C V^2 = 14.4 fJ at 1.2 V, within 2 %.
 
 Offset search
 -------------
@@ -84,7 +84,7 @@ Because the sense inverters trip below the latch's balance point (``runs/trip_po
 Monte Carlo
 -----------
 
-Sign-off holds the offset and yield rows to 40 fixed-seed samples on every run. ``make montecarlo`` runs 500 samples outside CI with ``signoff sim``: the offset bench at all four corners at 1.0 V and 1.2 V, and the yield bench at ss_cold and ss_hot at 1.0 V, into ``build/montecarlo``. It takes about 1.5 CPU hours and is started in the background. Sample n of a run has the ngspice seed n, so samples 1 to 40 are those of sign-off.
+Sign-off holds the offset and yield rows to 40 fixed-seed samples on every run, the offset at every corner and both supplies. ``make montecarlo`` runs 500 samples outside CI with ``signoff sim``: the offset bench at all four corners at 1.0 V and 1.2 V, and the yield bench at ss_cold and ss_hot at 1.0 V, into ``build/montecarlo``. It takes about 1.5 CPU hours and is started in the background. Sample n of a run has the ngspice seed n, so samples 1 to 40 are those of sign-off.
 
 ``python3 -m phetile.montecarlo build/montecarlo`` then writes ``runs/montecarlo.md`` and a histogram of each offset run under ``runs/montecarlo/``. It reads each sample's figure from its ngspice log and its seed from its deck, and gives for each corner and supply the mean, the sigma with its 95 % confidence interval from the chi-square distribution, and the yield with its two-sided 95 % Clopper-Pearson interval and one-sided lower bound, each with the command and the seed range that made it. A sample whose run failed is listed apart and fails its row, as in sign-off, and the statistics are given over the samples that decided. Where signoff's ``spec/values.csv`` holds a figure for the same samples, the report compares it with its own and exits with status 1 if they differ by more than one part in a million. It also exits with status 1 on any log, deck or folder that it cannot read.
 

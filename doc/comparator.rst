@@ -153,7 +153,7 @@ Sizes
 Study topologies
 ----------------
 
-``schematic(sizes, topology)`` also draws three variants that the sizing study judged. None of them is the comparator's design, and each is described here so that the study's tables can be read.
+``phetile.studies.topologies.schematic(sizes, topology)`` draws the variants that the sizing study judged, beside ``release``, which it takes from the cell module's own ``schematic(sizes)``. None of the variants is the comparator's design, and each is described here so that the study's tables can be read.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +207,7 @@ Two more commands serve the second attempt, and ``make sizing`` writes their tab
    * - ``python3 -m phetile.studies.bias``
      - the bias branch of the default ``Sizes`` alone, at every corner and at 1.0 V and 1.2 V: its current from ``vdd``, ``vbp``, ``vbn``, and the current 1 us after a 100 ns ``vdd`` ramp, which must lie within 1 % of the operating point; then the square-law hand calculation at tt and 1.2 V (``runs/sizing_bias.md``). It exits 1 when the branch does not start.
 
-The energy bench of the study splits the supply into five branches: ``clock`` (``CK``), ``first`` (pair, dummies, ``T1``, ``T1L``, resets), ``second`` (``T2``, ``T2L``, latch, release devices), ``output`` (``S``, ``O``, ``K``) and ``bias`` (``Y``).
+The energy bench of the study splits the supply into five branches: ``clock`` (``CK``), ``first`` (pair, dummies, ``T1``, ``T1L``, resets), ``second`` (``T2``, ``T2L``, latch, release devices), ``output`` (``S``, ``O``, ``K``) and ``bias`` (``Y``), and adds ``pin``, the charge that ``clk`` draws on its rising edge times VDD, as the energy deck counts it.
 
 The studies of the comparator run ngspice through ``phetile.ngspice``. Every failure of the layer raises ``SimulationError``, which the sizing study also knows as ``StudyError``.
 

@@ -1,6 +1,7 @@
 """The array compiler: one pattern, one object, three views."""
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass, field
 
@@ -54,9 +55,10 @@ class Array:
     def __init__(self, pattern, device="nfet_01v8_lvt", w=1500, l=600, nf=2, nets=None,
                  body=None, name="array", ratio=None, groups=None, bare=False, ports=None, drain_spacing=0):
         self.spec = tech.device(device)
+        # sizes and the pattern's extent are bounded before the pattern is read or anything drawn
+        tech.check_array_size(w, l, nf)
+        check_pattern_size(pattern)
         self.pattern = parse(pattern, groups=groups, ratio=ratio)
-        if nf < 1:
-            raise tech.TechError(f"nf = {nf}, at least one finger is needed")
         self.device = self.spec["name"]
         self.w, self.l, self.nf = w, l, nf
         if w % nf or (w // nf) % tech.GRID:
@@ -433,6 +435,23 @@ def ring_distance(box, hole):
     return min(x - hole[0], hole[2] - x, y - hole[1], hole[3] - y)
 
 
+def check_pattern_size(text):
+    """Refuse a pattern of more rows or a row of more units than tech bounds, without reading it whole."""
+    if not isinstance(text, str):
+        return
+    rows = text.count("/") + 1
+    if rows > tech.MAX_ROWS:
+        raise PatternError(f"the pattern has {rows} rows, over the bound of {tech.MAX_ROWS} rows (a practical size)")
+    start = 0
+    for row in range(rows):
+        end = text.find("/", start)
+        end = len(text) if end < 0 else end
+        if end - start > tech.MAX_COLUMNS:
+            raise PatternError(f"{end - start} units, over the bound of {tech.MAX_COLUMNS} units a row "
+                               "(a practical size)", row)
+        start = end + 1
+
+
 def grid_size(text, what):
     """A size in um that must lie on the drawing grid."""
     value = float(text)
@@ -442,6 +461,40 @@ def grid_size(text, what):
     return tech.snap(nm)
 
 
+def given_sizes(args):
+    """The sizes as typed, in nm and as a whole number of fingers where they are numbers at all.
+
+    A width or length that is no number comes back as NaN and a finger count as the text typed,
+    so that tech.check_array_size names it with its bounds.
+    """
+    sizes = {}
+    for key in ("w", "l"):
+        try:
+            nm = float(getattr(args, key)) * 1000
+        except ValueError:
+            nm = math.nan
+        # on the grid where it is a finite number, so that a bound typed in um is met exactly
+        sizes[key] = tech.snap(nm) if math.isfinite(nm) else nm
+    try:
+        sizes["nf"] = int(args.nf)
+    except ValueError:
+        sizes["nf"] = args.nf
+    return sizes
+
+
+def joined_sizes(argv):
+    """Join each size option to its value, which may start with a dash (-1, -inf) that argparse takes for an option."""
+    words, index = [], 0
+    while index < len(argv):
+        if argv[index] in ("--w", "--l", "--nf") and index + 1 < len(argv):
+            words.append(f"{argv[index]}={argv[index + 1]}")
+            index += 2
+        else:
+            words.append(argv[index])
+            index += 1
+    return words
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python3 -m phetile.array", description="Compile a placement pattern.")
@@ -449,14 +502,15 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--name", default="array")
     parser.add_argument("--device", default="nfet_01v8_lvt")
-    parser.add_argument("--w", default="1.5", help="unit width over all fingers, um")
-    parser.add_argument("--l", default="0.6", help="gate length, um")
-    parser.add_argument("--nf", type=int, default=2)
+    parser.add_argument("--w", default="1.5", help=f"unit width over all fingers, um: "
+                        f"{tech.MIN_W / 1000:g} to {tech.MAX_W / 1000:g} um a finger")
+    parser.add_argument("--l", default="0.6", help=f"gate length, um: {tech.MIN_L / 1000:g} to {tech.MAX_L / 1000:g}")
+    parser.add_argument("--nf", default="2", help=f"fingers a unit: 1 to {tech.MAX_NF}")
     parser.add_argument("--bare", action="store_true",
                         help="leave out the tap ring, for an array placed inside a parent cell that ties the body; "
                              "a bare array fails DRC (LU.2 or LU.3) and LVS on its own")
     # a malformed pattern may start with a dash, so it is taken from what argparse leaves over
-    args, extra = parser.parse_known_args(argv)
+    args, extra = parser.parse_known_args(joined_sizes(argv))
     unknown = [word for word in extra if word.startswith("--")]
     if unknown:
         parser.error(f"unrecognized option {unknown[0]}")
@@ -465,8 +519,11 @@ def main(argv=None):
     elif extra or args.pattern is None:
         parser.error("give one pattern")
     try:
+        # every size is held to its bounds before anything is drawn
+        sizes = given_sizes(args)
+        tech.check_array_size(sizes["w"], sizes["l"], sizes["nf"], given={"w": args.w, "l": args.l, "nf": args.nf})
         array = Array(args.pattern, device=args.device, w=grid_size(args.w, "W"), l=grid_size(args.l, "L"),
-                      nf=args.nf, name=args.name, bare=args.bare)
+                      nf=sizes["nf"], name=args.name, bare=args.bare)
         cell = array.build()
     except (PatternError, tech.TechError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

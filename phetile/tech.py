@@ -5,6 +5,8 @@ and Magic technology file (sky130A.tech) under $PDK_ROOT/sky130A/libs.tech.
 Each rule keeps the name that the kit's rule manual gives it.
 """
 
+import math
+import numbers
 import os
 
 KIT = "sky130A"
@@ -106,6 +108,14 @@ RULES = {
 MIN_L = 350
 MIN_W = 420
 
+# the bounds of an array's sizes (phetile.array), held before anything is drawn
+MAX_L = 20000        # the kit's continuous models of both devices end at L = 20.2 um
+MAX_W = 29000        # a finger: twice the 14.5 um LU.2 reach of the tap ring (array.LATCHUP_REACH)
+MAX_NF = 16          # fingers a unit, a practical size
+MAX_GATE_SPAN = 20000  # nf times L: sixteen fingers of 20 um drew a row 10 mm long that Magic's DRC did not finish in 8 minutes
+MAX_ROWS = 8         # rows of a pattern, a practical size
+MAX_COLUMNS = 32     # units a row, a practical size
+
 DEVICES = {
     "nfet_01v8_lvt": {
         "model": "sky130_fd_pr__nfet_01v8_lvt",
@@ -140,6 +150,44 @@ def check_size(w_nm, l_nm):
         raise TechError(f"L = {l_nm / 1000:.3f} um is below the project's minimum of {MIN_L / 1000:.2f} um (poly.1a sets 0.15 um; the comparator's rule is 0.35 um)")
     if w_nm < MIN_W:
         raise TechError(f"W = {w_nm / 1000:.3f} um is below {MIN_W / 1000:.2f} um (difftap.2)")
+
+
+def check_array_size(w_nm, l_nm, nf, given=None):
+    """Hold an array's unit to the bounds above, before anything is drawn.
+
+    w_nm is the unit's width over all its fingers. given, from the command, maps "w", "l" and "nf"
+    to the text typed, so that an error names the option and the value as the user gave them.
+    """
+    def named(key, value):
+        if given is not None:
+            return f"--{key} {given[key]}"
+        return f"{ {'w': 'W', 'l': 'L', 'nf': 'nf'}[key]} = {value}"
+
+    if isinstance(nf, bool) or not isinstance(nf, numbers.Integral):
+        raise TechError(f"{named('nf', nf)} is not a whole number of fingers; nf runs from 1 to {MAX_NF}")
+    if nf < 1:
+        raise TechError(f"{named('nf', nf)} is under the floor of 1 finger")
+    if nf > MAX_NF:
+        raise TechError(f"{named('nf', nf)} is over the bound of {MAX_NF} fingers a unit (a practical size)")
+    hold_size(named("l", f"{l_nm / 1000:g} um"), "L", l_nm, MIN_L, MAX_L,
+              "poly.1a sets 0.15 um; the comparator's rule is 0.35 um", "the kit's models end at L = 20.2 um")
+    if nf * l_nm > MAX_GATE_SPAN:
+        raise TechError(f"{named('nf', nf)} with {named('l', f'{l_nm / 1000:g} um')} spans {nf * l_nm / 1000:g} um of gate, "
+                        f"over the bound of {MAX_GATE_SPAN / 1000:g} um a unit (nf times L)")
+    fingers = "1 finger" if nf == 1 else f"{nf} fingers"
+    hold_size(named("w", f"{w_nm / 1000:g} um"), f"W for {fingers}", w_nm, nf * MIN_W, nf * MAX_W,
+              f"{MIN_W / 1000:g} um a finger, difftap.2",
+              f"{MAX_W / 1000:g} um a finger, twice the tap ring's {MAX_W / 2000:g} um LU.2 reach", f" for {fingers}")
+
+
+def hold_size(name, what, value, low, high, why_low, why_high, where=""):
+    """Refuse a size outside [low, high] in nm, or one that is no number."""
+    if value > high:
+        raise TechError(f"{name} is over the bound of {high / 1000:g} um{where} ({why_high})")
+    if value < low:
+        raise TechError(f"{name} is under the floor of {low / 1000:g} um{where} ({why_low})")
+    if math.isnan(value):
+        raise TechError(f"{name} is not a number; {what} runs from {low / 1000:g} to {high / 1000:g} um")
 
 
 def snap(value_nm):

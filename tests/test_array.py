@@ -7,8 +7,9 @@ import klayout.db as kdb
 import pytest
 
 from phetile import tech
-from phetile.array import Array
+from phetile.array import LATCHUP_REACH, Array
 from phetile.cell import Cell
+from phetile.pattern import PatternError
 from phetile.primitives.mos import draw_unit
 from phetile.cells import input_pair
 
@@ -245,6 +246,63 @@ def test_pmos_unit_below_the_floor_names_the_rule(w, l, rule):
 def test_zero_fingers_is_a_tech_error():
     with pytest.raises(tech.TechError, match="nf"):
         Array("DABBAD/DBAABD", nf=0)
+
+
+# upper bounds, held by the class wherever it is used, before anything is drawn
+
+def test_finger_bound_is_twice_the_ring_reach():
+    assert tech.MAX_W == 2 * LATCHUP_REACH
+
+
+@pytest.mark.parametrize("sizes", [
+    {"w": 2 * tech.MAX_W, "nf": 2},
+    {"w": tech.MAX_W, "nf": 1},
+    {"l": tech.MAX_L, "w": 420, "nf": 1},
+    {"w": tech.MAX_NF * 420, "nf": tech.MAX_NF},
+    {"w": tech.MAX_NF * 420, "nf": tech.MAX_NF, "l": tech.MAX_GATE_SPAN // tech.MAX_NF},
+], ids=["W", "single finger W", "L", "nf", "gate span"])
+def test_sizes_at_their_bounds_are_drawn(sizes):
+    cell = Array("DABBAD/DBAABD", **sizes).build()
+    assert len(cell.devices) == 12
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ({"w": 2 * tech.MAX_W + 10, "nf": 2}, "W = 58.01 um is over the bound of 58 um for 2 fingers"),
+    ({"w": tech.MAX_W + 5, "nf": 1}, "W = 29.005 um is over the bound of 29 um for 1 finger"),
+    ({"w": 1e12}, "W = 1e+09 um is over the bound of 58 um"),
+    ({"w": math.inf}, "W = inf um is over the bound of 58 um"),
+    ({"w": -math.inf}, "W = -inf um is under the floor of 0.84 um"),
+    ({"w": -1000}, "W = -1 um is under the floor of 0.84 um"),
+    ({"w": math.nan}, "W = nan um is not a number; W for 2 fingers runs from 0.84 to 58 um"),
+    ({"l": tech.MAX_L + 5}, "L = 20.005 um is over the bound of 20 um"),
+    ({"l": math.inf}, "L = inf um is over the bound of 20 um"),
+    ({"l": -math.inf}, "L = -inf um is under the floor of 0.35 um"),
+    ({"l": -1000}, "L = -1 um is under the floor of 0.35 um"),
+    ({"l": math.nan}, "L = nan um is not a number; L runs from 0.35 to 20 um"),
+    ({"nf": tech.MAX_NF + 1, "w": 420 * (tech.MAX_NF + 1)}, "nf = 17 is over the bound of 16 fingers"),
+    ({"nf": -1}, "nf = -1 is under the floor of 1 finger"),
+    ({"nf": 2.5}, "nf = 2.5 is not a whole number of fingers; nf runs from 1 to 16"),
+    ({"nf": 16, "w": 16 * 420, "l": 1255}, "nf = 16 with L = 1.255 um spans 20.08 um of gate, over the bound of 20 um a unit"),
+    ({"nf": 2, "l": 10005}, "nf = 2 with L = 10.005 um spans 20.01 um of gate, over the bound of 20 um a unit"),
+], ids=lambda value: "" if isinstance(value, str) else "-".join(f"{k}={v}" for k, v in value.items()))
+def test_sizes_past_their_bounds_are_refused_before_drawing(monkeypatch, sizes, message):
+    monkeypatch.setattr("phetile.array.draw_unit", lambda *args, **kwargs: pytest.fail("drawn"))
+    with pytest.raises(tech.TechError) as error:
+        Array("DABBAD/DBAABD", **sizes)
+    assert str(error.value).startswith(message), error.value
+
+
+def test_cells_hold_the_bounds():
+    with pytest.raises(tech.TechError, match="over the bound of 20 um"):
+        input_pair.array(l=tech.MAX_L + 5)
+
+
+def test_huge_pattern_is_refused_unread():
+    # twenty million units, refused by their count without parsing them
+    with pytest.raises(PatternError, match="bound of 32 units a row"):
+        Array("DAB" * 10 ** 7)
+    with pytest.raises(PatternError, match="bound of 8 rows"):
+        Array("/".join(["DAB"] * 10 ** 6))
 
 
 # input pair

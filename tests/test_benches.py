@@ -111,6 +111,16 @@ def test_energy_reads_a_static_load_as_i_v_t(tmp_path):
     assert added == pytest.approx(vdd / resistance * vdd * 10e-9 * 1e15, rel=0.02)
 
 
+def test_energy_counts_the_charge_of_the_clock_pin(tmp_path):
+    """10 fF on clk inside the block costs C VDD^2 from a real clock driver, though the ideal source takes it back."""
+    vdd = 1.2
+    plain = run("energy", wrapped("xreal clk inp inn outp outn vdd vss real_comparator"), tmp_path / "plain", vdd=vdd)
+    loaded = run("energy", wrapped("xreal clk inp inn outp outn vdd vss real_comparator\ncclock clk vss 10f"),
+                 tmp_path / "loaded", vdd=vdd)
+    added = loaded["per_comparison_fj"][0] - plain["per_comparison_fj"][0]
+    assert added == pytest.approx(10e-15 * vdd ** 2 * 1e15, rel=0.02)
+
+
 # offset search
 
 # the offset deck reads the threshold of xa1, so every stand-in carries one

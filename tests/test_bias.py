@@ -1,9 +1,8 @@
 import pytest
 
 from phetile import ngspice
-from phetile.cells import double_tail_comparator as comparator
 from phetile.cells.double_tail_comparator import Sizes
-from phetile.studies import bias
+from phetile.studies import bias, topologies
 
 
 def test_branch_current_against_a_hand_calculation(tmp_path):
@@ -37,9 +36,9 @@ def test_started_just_past_its_limit():
 def test_hand_current_takes_the_smaller_of_drain_and_overdrive():
     beta, threshold, vdd = 10.0, 0.4, 1.2
     triode = bias.hand_current(beta, threshold, vdd, 0.3)
-    assert triode == pytest.approx(2 * beta / comparator.BIAS_STACK * (0.8 * 0.3 - 0.045))
+    assert triode == pytest.approx(2 * beta / topologies.BIAS_STACK * (0.8 * 0.3 - 0.045))
     saturated = bias.hand_current(beta, threshold, vdd, 1.0)
-    assert saturated == pytest.approx(2 * beta / comparator.BIAS_STACK * 0.32)
+    assert saturated == pytest.approx(2 * beta / topologies.BIAS_STACK * 0.32)
     assert bias.hand_current(beta, threshold, vdd, 0.9) == saturated
     with pytest.raises(ValueError, match="off"):
         bias.hand_current(beta, 1.3, vdd, 0.3)
@@ -54,4 +53,4 @@ def test_the_branch_subcircuit_holds_only_the_bias_devices():
     text = bias.branch_subcircuit(Sizes())
     names = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
     assert names and all(name.startswith("XY") for name in names)
-    assert sum(name.startswith("XYR") for name in names) == comparator.BIAS_STACK
+    assert sum(name.startswith("XYR") for name in names) == topologies.BIAS_STACK

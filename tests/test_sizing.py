@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -6,14 +7,14 @@ from phetile import ngspice, tech
 from phetile.cells import double_tail_comparator as comparator
 from phetile.cells.double_tail_comparator import Sizes, Unit, unit
 from phetile.primitives.mos import junctions
-from phetile.studies import sizing
+from phetile.studies import bias, sizing, topologies
 
 
 # schematic
 
-@pytest.mark.parametrize("topology", comparator.TOPOLOGIES)
+@pytest.mark.parametrize("topology", topologies.TOPOLOGIES)
 def test_schematic_ports_and_devices(topology):
-    cell = comparator.schematic(topology=topology)
+    cell = topologies.schematic(topology=topology)
     text = cell.spice("the test")
     assert f".subckt double_tail_comparator {' '.join(comparator.PORTS)}" in text
     assert " m=" not in text.lower()
@@ -34,16 +35,66 @@ def test_junctions_come_from_the_unit_geometry():
 
 
 def test_pmos_pair_dummies_sit_on_vdd():
-    cell = comparator.schematic(topology="pmos_first")
+    cell = topologies.schematic(topology="pmos_first")
     dummies = [device for device in cell.devices if device.name.startswith("D")]
     assert dummies and all({d.drain, d.gate, d.source, d.body} == {"vdd"} for d in dummies)
     pair = [device for device in cell.devices if device.name[0] in "AB"]
     assert {device.kind for device in pair} == {comparator.PMOS}
 
 
+# every topology's netlist as it was written while the study's variants were in the cell module;
+# tests/cases/topologies/generate.py wrote the files, and writes them again unchanged
+
+TOPOLOGY_CASES = Path(__file__).parent / "cases" / "topologies"
+
+# the sets that make sizing reports (first and second) and the drawn point
+CASE_SETS = ("first", "second", "layout")
+
+
+def topology_cases():
+    """(file name, sizes, topology): every topology at Sizes(), and every candidate at its own."""
+    found = [(f"topology_{topology}.spice", Sizes(), topology) for topology in topologies.TOPOLOGIES]
+    for name in [name for key in CASE_SETS for name in sizing.SETS[key]]:
+        candidate = sizing.CANDIDATES[name]
+        found.append((f"candidate_{name}.spice", candidate.sizes, candidate.topology))
+    return found
+
+
+def written_by(text):
+    first = text.splitlines()[0]
+    assert first.startswith("* written by python3 tests/cases/topologies/generate.py"), first
+    return first.removeprefix("* written by ")
+
+
+@pytest.mark.parametrize("name, sizes, topology", topology_cases(), ids=[case[0] for case in topology_cases()])
+def test_every_topology_writes_the_netlist_it_wrote_before(name, sizes, topology):
+    text = (TOPOLOGY_CASES / name).read_text()
+    assert topologies.schematic(sizes, topology).spice(written_by(text)) == text
+
+
+def test_the_bias_branch_writes_the_subcircuit_it_wrote_before():
+    text = (TOPOLOGY_CASES / "bias_branch.spice").read_text()
+    written_by(text)
+    assert bias.branch_subcircuit(Sizes()) == text.split("\n", 1)[1]
+
+
+def test_the_netlist_cases_are_every_topology_and_every_candidate():
+    """A candidate added, renamed or dropped, or a topology, leaves the files and the study apart."""
+    names = {name for name, _, _ in topology_cases()} | {"bias_branch.spice"}
+    assert {path.name for path in TOPOLOGY_CASES.glob("*.spice")} == names
+    assert set(topologies.TOPOLOGIES) == {"release", "release_late", "pmos_release", "pmos_first", "limited",
+                                          "limited_latch", "keeper"}
+
+
+def test_release_is_the_cell_own_schematic():
+    sizes = sizing.CANDIDATES["second_balanced"].sizes
+    assert topologies.schematic(sizes, "release").spice("x") == comparator.schematic(sizes).spice("x")
+    assert not hasattr(comparator, "TOPOLOGIES") and not hasattr(comparator, "bias_branch")
+
+
 def test_unknown_topology_is_refused():
     with pytest.raises(ValueError, match="nokit"):
-        comparator.schematic(topology="nokit")
+        topologies.schematic(topology="nokit")
 
 
 @pytest.mark.parametrize("text, expected", [("2/0.35", Unit(2000, 350, 1)), ("3/0.6x2", Unit(3000, 600, 2))])
@@ -71,7 +122,7 @@ def test_score_just_past_each_limit():
 
 # offset budget
 
-@pytest.mark.parametrize("topology", comparator.TOPOLOGIES)
+@pytest.mark.parametrize("topology", topologies.TOPOLOGIES)
 def test_every_mirrored_device_has_its_image(topology):
     groups, pairs = sizing.matched_groups(sizing.Candidate("test", topology, Sizes()))
     assert pairs["A"] == ["A", "B"]
@@ -140,9 +191,9 @@ print discharge_ua
 def test_energy_branches_add_up_to_the_total(tmp_path):
     candidate = sizing.CANDIDATES["start"]
     total, parts = sizing.energy(candidate, ngspice.corners()["tt"], tmp_path)
-    assert set(parts) == set(sizing.BRANCHES)
+    assert set(parts) == set(sizing.ENERGY_PARTS)
     assert sum(parts.values()) == pytest.approx(total, rel=0.01)
-    assert all(parts[name] > 0 for name in ("clock", "first", "second", "output"))
+    assert all(parts[name] > 0 for name in ("clock", "first", "second", "output", "pin"))
 
     # start has no bias branch, so its supply carries nothing
     assert abs(parts["bias"]) < 0.01
@@ -229,7 +280,7 @@ def test_search_draws_every_lever_from_its_list_and_repeats_with_its_seed(monkey
 def test_the_cell_defaults_are_the_chosen_point():
     chosen = sizing.CANDIDATES["drawn"]
     assert chosen.sizes == Sizes() and chosen.topology == "release" and chosen.wiring == sizing.WIRING
-    assert comparator.schematic().spice("x") == comparator.schematic(chosen.sizes, chosen.topology).spice("x")
+    assert comparator.schematic().spice("x") == topologies.schematic(chosen.sizes, chosen.topology).spice("x")
 
 
 def test_the_nominal_comparator_has_no_offset(tmp_path):
@@ -319,12 +370,16 @@ def test_relative_misses_fail_on_missing_or_garbled_rows():
 
 
 def test_late_start_reproduces_the_architecture_figures(tmp_path):
-    """The starting point of the second attempt, at the 2 fF floor, within 5 % of its figures in the architecture."""
+    """The starting point of the second attempt, at the 2 fF floor, within 5 % of its figures in the architecture.
+
+    Those figures count the vdd source alone, so the clock pin's part is taken off.
+    """
     candidate = sizing.CANDIDATES["late_start_2ff"]
     table = ngspice.corners()
     assert max(sizing.decision(candidate, table["ss_cold"], 1.08, tmp_path / "decision")) == pytest.approx(3.25, rel=0.05)
     for name, expected in (("ff_hot", 204), ("ss_cold", 136), ("tt", 148), ("ss_hot", 160)):
-        assert sizing.energy(candidate, table[name], tmp_path / name)[0] == pytest.approx(expected, rel=0.05), name
+        total, parts = sizing.energy(candidate, table[name], tmp_path / name)
+        assert total - parts["pin"] == pytest.approx(expected, rel=0.05), name
 
 
 def test_second_attempt_twins_differ_only_in_wiring():
@@ -339,7 +394,7 @@ def test_second_attempt_twins_differ_only_in_wiring():
 @pytest.mark.parametrize("topology, names", [("limited", {"T1L", "T2L", "YP", "YM", "YN", "YR1", "YR4"}),
                                              ("limited_latch", {"T2L", "YP"}), ("keeper", {"SPC", "SNC", "KP", "KN"})])
 def test_new_topologies_carry_their_devices_and_branches(topology, names):
-    cell = comparator.schematic(topology=topology)
+    cell = topologies.schematic(topology=topology)
     found = {device.name for device in cell.devices}
     assert names <= found
     assert ("T1L" in found) == (topology == "limited")

@@ -1,9 +1,10 @@
+import ast
 import re
 import subprocess
 
 import pytest
 
-from phetile.studies import wiring
+from phetile import wiring
 
 from conftest import ROOT
 
@@ -40,6 +41,32 @@ def test_a_missing_or_empty_netlist_fails(tmp_path):
 def test_a_net_without_capacitance_fails(tmp_path):
     with pytest.raises(wiring.WiringError, match="nokit"):
         wiring.table(netlist(tmp_path, ["Cw0 a b 1e-15"]), ["a", "nokit"])
+
+
+def studies_imported(path):
+    """The imports of a module of phetile that name phetile.studies or one of its modules."""
+    found = []
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            found += [item.name for item in node.names if item.name.split(".")[:2] == ["phetile", "studies"]]
+        elif isinstance(node, ast.ImportFrom):
+            parent = path.parent.relative_to(ROOT).parts
+            base = list(parent[:len(parent) - node.level + 1]) if node.level else []
+            module = base + (node.module.split(".") if node.module else [])
+            if module[:2] == ["phetile", "studies"]:
+                found.append(".".join(module))
+            elif module == ["phetile"]:
+                found += [f"phetile.{item.name}" for item in node.names if item.name == "studies"]
+    return found
+
+
+def test_no_check_imports_a_study():
+    """The symmetry check sums its wiring with phetile.wiring, below the checks and the studies."""
+    checks = sorted((ROOT / "phetile" / "checks").glob("*.py"))
+    assert ROOT / "phetile" / "checks" / "symmetry.py" in checks
+    assert {path.name: studies_imported(path) for path in checks} == {path.name: [] for path in checks}
+    # a relative import of a study is seen: the layout report imports the sizing study
+    assert studies_imported(ROOT / "phetile" / "studies" / "comparator_layout.py") == ["phetile.studies"]
 
 
 def reported():

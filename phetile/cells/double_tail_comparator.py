@@ -1,4 +1,4 @@
-"""The double-tail latch comparator: its schematic, the study's variants and its layout."""
+"""The double-tail latch comparator as drawn: its schematic and its layout."""
 
 import argparse
 import os
@@ -27,10 +27,6 @@ NAME = "double_tail_comparator"
 PORTS = ["clk", "inp", "inn", "outp", "outn", "vdd", "vss"]
 NMOS = "nfet_01v8_lvt"
 PMOS = "pfet_01v8_lvt"
-TOPOLOGIES = ("release", "release_late", "pmos_release", "pmos_first", "limited", "limited_latch", "keeper")
-
-# the bias branch's current-setting device is this many units in series
-BIAS_STACK = 4
 
 
 @dataclass(frozen=True)
@@ -167,117 +163,16 @@ def latch(sizes, gate, supply="vdd"):
     return devices
 
 
-def release(sizes, late=False):
-    devices = clock_buffer(sizes) + nmos_first_stage(sizes)
-    if late:
-        # the tail waits two more gate delays, while dip and din start to fall, to shorten the crowbar
-        devices += inverter("CK3", sizes.clock_n, sizes.clock_p, "clkl", "clkd")
-    devices += latch(sizes, "clkl" if late else "clkb")
-    return devices + two_inverter_outputs(sizes)
+def release(sizes):
+    """The drawn design: the nMOS first stage, whose falling dip and din release the latch."""
+    return clock_buffer(sizes) + nmos_first_stage(sizes) + latch(sizes, "clkb") + two_inverter_outputs(sizes)
 
 
-def bias_branch(sizes):
-    """vbp one pMOS diode below vdd and vbn one nMOS diode above vss, from a long nMOS stack on vdd.
-
-    The stack's gate sits on vdd, so the branch has no state without current and needs no start-up.
-    """
-    devices = []
-    node = "vbp"
-    for index in range(1, BIAS_STACK + 1):
-        below = "vss" if index == BIAS_STACK else f"vbs{index}"
-        devices.append(device(f"YR{index}", NMOS, sizes.bias_stack, node, "vdd", below))
-        node = below
-    devices.append(device("YP", PMOS, sizes.bias_p, "vbp", "vbp", "vdd"))
-    devices.append(device("YM", PMOS, sizes.bias_p, "vbn", "vbp", "vdd"))
-    devices.append(device("YN", NMOS, sizes.bias_n, "vbn", "vbn", "vss"))
-
-    # gate capacitors hold both rails against the limiters' drain swings
-    devices.append(device("YCP", PMOS, sizes.bias_cap, "vdd", "vbp", "vdd"))
-    devices.append(device("YCN", NMOS, sizes.bias_cap, "vss", "vbn", "vss"))
-    return devices
-
-
-def limited(sizes, first=True):
-    """Both tails in series with a limiter whose gate sits on a bias rail."""
-    devices = clock_buffer(sizes) + bias_branch(sizes)
-    if first:
-        devices += nmos_first_stage(sizes, tail_source="lim1")
-        devices.append(device("T1L", NMOS, sizes.limit_n, "lim1", "vbn", "vss"))
-    else:
-        devices += nmos_first_stage(sizes)
-    devices.append(device("T2L", PMOS, sizes.limit_p, "lim2", "vbp", "vdd"))
-    devices += latch(sizes, "clkb", supply="lim2")
-    return devices + two_inverter_outputs(sizes)
-
-
-def keeper_outputs(sizes):
-    # a clocked sense stage: its pull-up works only in reset, and cross-coupled keepers hold the loser high
-    devices = []
-    for side, node, sense, other in (("P", "latp", "senp", "senn"), ("N", "latn", "senn", "senp")):
-        middle = "pre" + side.lower()
-        devices.append(device("S" + side + "N", NMOS, sizes.sense_n, sense, node, "vss"))
-        devices.append(device("S" + side + "P", PMOS, sizes.sense_p, sense, node, middle))
-        devices.append(device("S" + side + "C", PMOS, sizes.precharge, middle, "clkd", "vdd"))
-        devices.append(device("K" + side, PMOS, sizes.keeper, sense, other, "vdd"))
-    devices += inverter("OP", sizes.output_n, sizes.output_p, "outp", "senp")
-    devices += inverter("ON", sizes.output_n, sizes.output_p, "outn", "senn")
-    return devices
-
-
-def keeper(sizes):
-    return clock_buffer(sizes) + nmos_first_stage(sizes) + latch(sizes, "clkb") + keeper_outputs(sizes)
-
-
-def pmos_release(sizes):
-    devices = clock_buffer(sizes) + nmos_first_stage(sizes)
-
-    # pMOS triggers on dip and din feed the latch, so the second stage draws nothing until they fall
-    for side, gate, other in (("P", "dip", "latn"), ("N", "din", "latp")):
-        node, supply = "lat" + side.lower(), "sup" + side.lower()
-        devices.append(device("I" + side, PMOS, sizes.trigger, supply, gate, "vdd"))
-        devices.append(device("LP" + side, PMOS, sizes.latch_p, node, other, supply))
-        devices.append(device("LN" + side, NMOS, sizes.latch_n, node, other, "vss"))
-        devices.append(device("Q" + side, NMOS, sizes.release, node, gate, "vss"))
-    return devices + two_inverter_outputs(sizes)
-
-
-def pmos_first(sizes):
-    # three inverters, because both the pMOS tail and the nMOS resets want the inverted clock
-    devices = inverter("CK1", sizes.clock_n, sizes.clock_p, "clka", "clk")
-    devices += inverter("CK2", sizes.clock_n, sizes.clock_p, "clkd", "clka")
-    devices += inverter("CK3", sizes.driver_n, sizes.driver_p, "clkb", "clkd")
-
-    # pMOS pair, drains reset to vss, rising while evaluating
-    devices.append(device("T1", PMOS, sizes.tail, "tail", "clkb", "vdd"))
-    devices += pair_devices(sizes.pair, PMOS)
-    devices.append(device("RP", NMOS, sizes.reset, "dip", "clkb", "vss"))
-    devices.append(device("RN", NMOS, sizes.reset, "din", "clkb", "vss"))
-
-    # din rises first for a positive input and pulls latp low, so outp, its inverse, rises
-    for side, gate, other in (("P", "din", "latn"), ("N", "dip", "latp")):
-        node, supply = "lat" + side.lower(), "sup" + side.lower()
-        devices.append(device("I" + side, NMOS, sizes.trigger, supply, gate, "vss"))
-        devices.append(device("LN" + side, NMOS, sizes.latch_n, node, other, supply))
-        devices.append(device("LP" + side, PMOS, sizes.latch_p, node, other, "vdd"))
-        devices.append(device("Q" + side, PMOS, sizes.release, node, gate, "vdd"))
-
-    # one inverter a side, tripping low so the latch falling to its balance point never switches it
-    devices += inverter("OP", sizes.output_n, sizes.output_p, "outp", "latp")
-    devices += inverter("ON", sizes.output_n, sizes.output_p, "outn", "latn")
-    return devices
-
-
-BUILDERS = {"release": release, "release_late": lambda sizes: release(sizes, late=True),
-            "pmos_release": pmos_release, "pmos_first": pmos_first, "limited": limited,
-            "limited_latch": lambda sizes: limited(sizes, first=False), "keeper": keeper}
-
-
-def schematic(sizes=None, topology="release"):
-    if topology not in BUILDERS:
-        raise ValueError(f"unknown topology '{topology}' (known: {', '.join(TOPOLOGIES)})")
+def schematic(sizes=None):
+    """The drawn design's schematic; phetile.studies.topologies builds the study's variants."""
     cell = Cell(NAME, ports=list(PORTS))
-    cell.devices = BUILDERS[topology](sizes or Sizes())
-    cell.notes.append(f"topology {topology}, schematic only")
+    cell.devices = release(sizes or Sizes())
+    cell.notes.append("topology release, schematic only")
     return cell
 
 

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from ..studies.wiring import WiringError, couplings, totals
+from ..wiring import WiringError, couplings, totals
 
 PAIRS = [("dip", "din"), ("latp", "latn"), ("outp", "outn"), ("inp", "inn")]
 TOLERANCE_FF = 0.1

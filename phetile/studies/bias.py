@@ -5,9 +5,9 @@ import sys
 from pathlib import Path
 
 from ..cell import Cell
-from ..cells import double_tail_comparator as comparator
 from ..cells.double_tail_comparator import Sizes
 from ..ngspice import SimulationError, corners, header, parallel, simulate
+from . import topologies
 
 RUNS = Path("build") / "bias"
 SUPPLIES = (1.0, 1.2)
@@ -21,7 +21,7 @@ SETTLED = 0.01
 
 def branch_subcircuit(sizes):
     cell = Cell("bias_branch", ports=["vdd", "vss", "vbp", "vbn"])
-    cell.devices = comparator.bias_branch(sizes)
+    cell.devices = topologies.bias_branch(sizes)
     return cell.spice("the bias study")
 
 
@@ -77,7 +77,7 @@ print unit_vth
 def operating_point(corner, vdd, folder, sizes=None):
     sizes = sizes or Sizes()
     deck = (header(corner, vdd) + branch_subcircuit(sizes)
-            + OPERATING_POINT.format(vdd=vdd, stack=comparator.BIAS_STACK, model=STACK_MODEL))
+            + OPERATING_POINT.format(vdd=vdd, stack=topologies.BIAS_STACK, model=STACK_MODEL))
     found = simulate(deck, folder, ["total_ua", "vbp", "vbn", "stack_vth"])
     return {name: found[name][0] for name in ("total_ua", "vbp", "vbn", "stack_vth")}
 
@@ -105,7 +105,7 @@ def characterise(corner, vdd, folder, sizes=None, vds=0.05):
     return beta, threshold
 
 
-def hand_current(beta, threshold, vdd, vbp, stack=comparator.BIAS_STACK):
+def hand_current(beta, threshold, vdd, vbp, stack=topologies.BIAS_STACK):
     """Branch current in uA from the square law.
 
     The stack is one device of stack times the unit's length, with the unit's beta and threshold,

@@ -7,8 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .. import montecarlo, ngspice
-from . import sizing, wiring
+from .. import montecarlo, ngspice, wiring
+from . import sizing
 
 RUN = re.compile(r"(?P<corner>[A-Za-z0-9_]+?)_vdd_(?P<vdd>\d+(?:\.\d+)?)(?:_sample_(?P<sample>\d+))?")
 FIGURES = {"decision": "time_ns", "energy": "per_comparison_fj", "offset": "input_mv", "yield": "resolved"}
@@ -179,7 +179,7 @@ def report(signoff, schematic, long_times, area_um2, picture_path, command, wiri
               + " and ".join(f"{value:.2f}" for value in long_times) + " ns (+1 mV and -1 mV).", ""]
     if wiring_table:
         lines += ["## Wiring", "", "The coupling capacitors of the extracted netlist that the sign-off run simulated, "
-                  "summed by net with `phetile.studies.wiring`. The sizing study added 6.35 fF to `dip` and `din` "
+                  "summed by net with `phetile.wiring`. The sizing study added 6.35 fF to `dip` and `din` "
                   "and 2 fF to `latp` and `latn`.", "", wiring_table.rstrip("\n")]
     return "\n".join(lines) + "\n"
 

@@ -10,9 +10,9 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import tech
-from ..cells import double_tail_comparator as comparator
 from ..cells.double_tail_comparator import Sizes, Unit
 from ..ngspice import SimulationError, bench_body, coefficients, corners, header, parallel, simulate
+from . import topologies
 
 RUNS = Path("build") / "sizing"
 
@@ -21,6 +21,8 @@ WIRING = {"dip": 6.35, "din": 6.35, "latp": 2.0, "latn": 2.0}
 FLOOR_WIRING = {"dip": 2.0, "din": 2.0, "latp": 2.0, "latn": 2.0}
 
 BRANCHES = ("clock", "first", "second", "output", "bias")
+# the supply branches and the charge that the clk pin draws on its rising edge
+ENERGY_PARTS = BRANCHES + ("pin",)
 
 TAIL_FAULT = Unit(420, 350, 1)
 
@@ -63,7 +65,7 @@ def netlist(candidate, sizes=None, split=False, matched=None):
     With matched, only those groups draw mismatch. The kit divides its mismatch by sqrt(mult)
     and uses mult nowhere else, so a huge mult silences a device.
     """
-    cell = comparator.schematic(sizes or candidate.sizes, candidate.topology)
+    cell = topologies.schematic(sizes or candidate.sizes, candidate.topology)
     lines = []
     for line in cell.spice("the sizing study").splitlines():
         if line.startswith("X"):
@@ -164,8 +166,9 @@ def energy(candidate, corner, folder, vdd=1.2):
                        for part in BRANCHES)
     body = bench_body("energy").replace(".end\n", SPLIT_MEASURES.format(lines=measures) + ".end\n")
     deck = header(corner, vdd) + netlist(candidate, split=True) + body
-    found = simulate(deck, folder, ["per_comparison_fj"] + [f"charge_{part}" for part in BRANCHES])
+    found = simulate(deck, folder, ["per_comparison_fj", "clock_charge"] + [f"charge_{part}" for part in BRANCHES])
     parts = {part: found[f"charge_{part}"][0] * vdd * 1e15 for part in BRANCHES}
+    parts["pin"] = -found["clock_charge"][0] * vdd * 1e15
     return found["per_comparison_fj"][0], parts
 
 
@@ -247,7 +250,7 @@ def threshold_shifts(candidate, shifts):
 
     The kit draws its mismatch as a delvto term, so a shift there is what a mismatch sample moves.
     """
-    cell = comparator.schematic(candidate.sizes, candidate.topology)
+    cell = topologies.schematic(candidate.sizes, candidate.topology)
     lines = []
     for group, shift in shifts.items():
         members = [device for device in cell.devices if group_of(device.name) == group]
@@ -286,7 +289,7 @@ def matched_groups(candidate):
 
     A group is a pair group of the input array (A, B) or one named device; dummies are left out.
     """
-    cell = comparator.schematic(candidate.sizes, candidate.topology)
+    cell = topologies.schematic(candidate.sizes, candidate.topology)
     groups, shapes = {}, {}
     for device in cell.devices:
         if device.name.startswith("D"):
@@ -690,8 +693,8 @@ def sizes_table(candidates):
 @functools.cache
 def role_used(name, topology):
     """Whether a role of Sizes sizes any device of the topology: a changed unit must change the netlist."""
-    base = comparator.schematic(Sizes(), topology).devices
-    probe = comparator.schematic(replace(Sizes(), **{name: Unit(4200, 3500)}), topology).devices
+    base = topologies.schematic(Sizes(), topology).devices
+    probe = topologies.schematic(replace(Sizes(), **{name: Unit(4200, 3500)}), topology).devices
     return base != probe
 
 
@@ -724,12 +727,12 @@ def report(names, samples=40, out=None, workers=None, command="", offset_names=N
              "## Decision time (ns), 1 mV, 1.08 V, first-stage tail at 0.42/0.35", "",
              corner_table(found, candidates, "tail_fault", "candidate"), "",
              "## Energy by supply branch (fJ), 1 mV, 1.2 V", "",
-             "| candidate | corner | " + " | ".join(BRANCHES) + " |", "|---|---|" + "---|" * len(BRANCHES)]
+             "| candidate | corner | " + " | ".join(ENERGY_PARTS) + " |", "|---|---|" + "---|" * len(ENERGY_PARTS)]
     for candidate in candidates:
         for name in table:
             value = found[candidate.name]["energy"].get(name)
             split = value[1] if isinstance(value, tuple) else {}
-            parts.append(f"| {candidate.name} | {name} | " + " | ".join(cell(split.get(b), 1) for b in BRANCHES) + " |")
+            parts.append(f"| {candidate.name} | {name} | " + " | ".join(cell(split.get(b), 1) for b in ENERGY_PARTS) + " |")
     parts += ["", "## Offset", "",
               f"Budget from the sensitivity to the kit's own threshold term of each group, at tt and 1.2 V. "
               f"Monte Carlo of {samples} samples, seeds 1 to {samples}, mismatch on every device. A sample whose "
@@ -818,7 +821,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m phetile.studies.sizing")
     commands = parser.add_subparsers(dest="command", required=True)
     search_command = commands.add_parser("search", help="draw candidates of one topology and screen them")
-    search_command.add_argument("topology", choices=comparator.TOPOLOGIES)
+    search_command.add_argument("topology", choices=topologies.TOPOLOGIES)
     search_command.add_argument("--count", type=int, default=96)
     search_command.add_argument("--seed", type=int, default=1)
     search_command.add_argument("--corners", default="ss_cold", help="decision corners, comma separated")

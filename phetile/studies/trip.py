@@ -7,10 +7,9 @@ import sys
 from pathlib import Path
 
 from ..cell import Cell
-from ..cells import double_tail_comparator as comparator
-from ..cells.double_tail_comparator import Sizes
+from ..cells.double_tail_comparator import Sizes, unit
 from ..ngspice import SimulationError, bench_body, corners, header, parallel, simulate
-from . import sizing
+from . import sizing, topologies
 
 RUNS = Path("build") / "trip"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -79,7 +78,8 @@ PEAKS = ["latp_peak", "latn_peak", "outp_peak", "outn_peak"]
 
 def part(name, devices, ports, sizes=None):
     """Named devices of the comparator's schematic, as written there, in a subcircuit of their own."""
-    chosen = [device for device in comparator.schematic(sizes or Sizes()).devices if device.name in devices]
+    whole = topologies.schematic(sizes or Sizes(), DEFAULT.topology)
+    chosen = [device for device in whole.devices if device.name in devices]
     if len(chosen) != len(devices):
         raise SimulationError(f"the schematic lacks one of {', '.join(devices)}")
     cell = Cell(name, ports=list(ports))
@@ -214,7 +214,7 @@ def options(names=CORNERS, supplies=(1.2, sizing.YIELD_VDD), workers=WORKERS):
 
 
 def gate_area(text):
-    size = comparator.unit(text)
+    size = unit(text)
     return size.w * size.l / 1e6
 
 

@@ -62,7 +62,7 @@ def table(path, nets=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m phetile.studies.wiring")
+    parser = argparse.ArgumentParser(prog="python3 -m phetile.wiring")
     parser.add_argument("netlist")
     parser.add_argument("nets", nargs="*")
     args = parser.parse_args(argv)

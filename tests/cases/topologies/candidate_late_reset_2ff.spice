@@ -1,0 +1,40 @@
+* written by python3 tests/cases/topologies/generate.py
+* topology release_late, schematic only
+.subckt double_tail_comparator clk inp inn outp outn vdd vss
+XCK1N clkb clk vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCK1P clkb clk vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCK2N clkd clkb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCK2P clkd clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1 tail clkd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.56 as=1.16 pd=4.56 ps=9.16
+XD1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3.5 nf=2 ad=0.49 as=1.015 pd=4.06 ps=8.16
+XA1 dip inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3.5 nf=2 ad=0.49 as=0.7525 pd=4.06 ps=6.11
+XB1 din inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3.5 nf=2 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XA2 dip inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3.5 nf=2 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XB2 din inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3.5 nf=2 ad=0.49 as=0.7525 pd=4.06 ps=6.11
+XD2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3.5 nf=2 ad=0.49 as=1.015 pd=4.06 ps=8.16
+XD3 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3.5 nf=2 ad=0.49 as=1.015 pd=4.06 ps=8.16
+XB3 din inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3.5 nf=2 ad=0.49 as=0.7525 pd=4.06 ps=6.11
+XA3 dip inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3.5 nf=2 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XB4 din inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3.5 nf=2 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XA4 dip inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3.5 nf=2 ad=0.49 as=0.7525 pd=4.06 ps=6.11
+XD4 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3.5 nf=2 ad=0.49 as=1.015 pd=4.06 ps=8.16
+XRP dip clkd vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRN din clkd vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCK3N clkl clkd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCK3P clkl clkd vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT2 tail2 clkl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=2 ad=0.28 as=0.58 pd=2.56 ps=5.16
+XLPP latp latn tail2 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=2 ad=0.28 as=0.58 pd=2.56 ps=5.16
+XLPN latn latp tail2 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=2 ad=0.28 as=0.58 pd=2.56 ps=5.16
+XLNP latp latn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLNN latn latp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQP latp dip vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQN latn din vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSPN senp latp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSPP senp latp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSNN senn latn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSNP senn latn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XOPN outp senp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOPP outp senp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XONN outn senn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XONP outn senn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends double_tail_comparator

@@ -2,16 +2,38 @@
 
 Phetile is a Python library of SKY130 layout primitives and a small array compiler for comparators at reduced supply. Every cell is described once, as a Python object, and that object writes its GDS (drawn with klayout.db), the SPICE netlist that LVS holds the layout to, and a record of each device's position. The first block is a double-tail latch comparator for a 1.2 V supply that must still work at 1.0 V.
 
-## Commands
+## Setting up
+
+A fresh machine of the project's kind carries the sky130A PDK under `$PDK_ROOT`, KLayout, Magic, netgen, ngspice and the `signoff` command. Two commands then do everything:
 
 | command | what it does |
 |---|---|
 | `make` | writes every layout, netlist and position record under `build/` from source |
-| `make check` | installs the test dependencies, runs the pytest suites, `make check-layout` and `signoff run` on each configuration in `signoff/` |
-| `make check-layout` | reads the GDS of every cell with an input pair and fails unless its groups share a centroid, as the reference manual's page on layout checks states |
-| `make sizing` | runs both attempts of the comparator sizing study on its schematic and writes `runs/sizing_tables.md`, `runs/sizing_second_tables.md`, the leakage table `runs/sizing_leakage.md` and the bias branch's table `runs/sizing_bias.md` (outside CI; the committed tables took 29 and 41 minutes, run together with 3 and 5 worker processes) |
+| `make check` | installs the Python packages (`klayout`, `numpy` and `pytest` from PyPI), runs the tests, the layout checks and the sign-off |
 
-Both run on a fresh machine of the project's kind, which carries the sky130A PDK under `$PDK_ROOT`, KLayout, Magic, netgen and ngspice. The Python packages `klayout` and `numpy` come from PyPI, and `pytest` for the tests.
+`.ci/run` runs the two in that order on a clean clone and prints `signoff/pending` at the end.
+
+## Make targets
+
+The times are wall times on a machine of 8 cores, each target run alone in a built checkout at the tree that adds this table, except `make test`, which ran beside other work. Those of `make montecarlo` and `make sizing` are from their last runs, in `runs/montecarlo.md` and `runs/sizing.md`.
+
+| target | what it writes or runs | time |
+|---|---|---|
+| `make` (`make views`) | the GDS, netlist and position record of every cell and compiler size case under `build/` | 6 s |
+| `make setup` | `pip install -e ".[test]"`, once | 5 s |
+| `make test` | the pytest suites under `tests/` | 2 min |
+| `make check-layout` | the centroid check on every cell that holds an input pair and the guard-ring check on every ringed cell, read from their GDS | 1.4 s |
+| `make signoff` | `signoff run` on every configuration in `signoff/`, into `build/signoff/` | 2.4 min (14 CPU min) |
+| `make check-symmetry` | holds mirrored nets of the comparator's extracted netlist to equal wiring within 0.1 fF, so it runs after `make signoff` | 0.2 s |
+| `make check` | `make test`, `make check-layout`, `make signoff` and `make check-symmetry` in that order | about 5 min |
+| `make netlists` | copies the built netlist of every signed-off cell to `netlists/`, where `[[rebuilt]]` compares it with the build | under 1 s |
+| `make layout-report` | `runs/comparator_layout.md`: every row on the schematic beside the last `make signoff`, the wiring per net and a picture | 1.5 min (11 CPU min) |
+| `make trip` | `runs/trip_point.md`: the sense inverter's trip point against the latch's balance point at every corner; it fails while the rule is missed | 20 s |
+| `make montecarlo` | 500 offset samples at every corner and both supplies and 500 yield samples at ss_cold and ss_hot into `build/montecarlo`, then `runs/montecarlo.md` and its histograms | about 1.5 CPU hours |
+| `make sizing` | both attempts of the sizing study on the schematic: `runs/sizing_tables.md`, `runs/sizing_second_tables.md`, `runs/sizing_leakage.md` and `runs/sizing_bias.md` | 29 and 41 min for the two attempts, run together |
+| `make clean` | removes `build/` | |
+
+`make montecarlo` and `make sizing` run outside CI and are best started in the background.
 
 ## Sign-off
 
@@ -23,15 +45,18 @@ Sign-off is the `signoff` command installed on the machine, which the project ne
 python3 -m phetile.array DABBAD/DBAABD --out build/cases --name array_dabbad
 ```
 
-The pattern lists rows top first, separated by `/`. Each capital letter is one unit device of its group, and `D` is a dummy with every terminal on the body net. The command writes `NAME.gds`, `NAME.spice` and `NAME.csv`, and the cell it writes is closed in a p-tap ring on the body net, so it passes DRC and LVS on its own. A malformed pattern, a size under the floor and an array too large for its ring to keep LU.2 exit with status 2 and one line saying why, and write no file.
+The pattern lists rows top first, separated by `/`. Each capital letter is one unit device of its group, and `D` is a dummy with every terminal on the body net. The command writes `NAME.gds`, `NAME.spice` and `NAME.csv`, and the cell it writes is closed in a tap ring on the body net (a p-tap ring for nMOS, an n-tap ring for pMOS), so it passes DRC and LVS on its own. A malformed pattern, a size outside its bounds, NaN, infinity, a non-number and an array too large for its ring to keep LU.2 each exit with status 2 and one line that names the option, the value given and the bound, and write no file. Sizes are checked before anything is drawn.
 
-| option | default | meaning |
-|---|---|---|
-| `--device` | `nfet_01v8_lvt` | device of every unit; `pfet_01v8_lvt` is refused until the pMOS unit is drawn |
-| `--w` | 1.5 | unit width over all fingers, in um |
-| `--l` | 0.6 | gate length, in um (0.35 at least) |
-| `--nf` | 2 | fingers a unit |
-| `--bare` | off | leaves out the ring, for an array placed inside a parent cell that ties the body; such a cell fails DRC (LU.2) and LVS on its own |
+| option | default | bounds | meaning |
+|---|---|---|---|
+| `--device` | `nfet_01v8_lvt` | `nfet_01v8_lvt` or `pfet_01v8_lvt` | device of every unit |
+| `--w` | 1.5 | 0.42 to 29 um a finger | unit width over all fingers, in um |
+| `--l` | 0.6 | 0.35 to 20 um | gate length, in um |
+| `--nf` | 2 | 1 to 16, and nf times L at most 20 um | fingers a unit |
+| pattern | | 8 rows of 32 units | placement |
+| `--bare` | off | | leaves out the ring, for an array placed inside a parent cell that ties the body; such a cell fails DRC (LU.2) and LVS on its own |
+
+The floor of 0.42 um a finger is difftap.2 and 0.35 um is the project's floor on L. A finger wider than 29 um, twice the ring's 14.5 um LU.2 reach, has its middle out of reach of the ring above and below. The kit's models of both devices end at L = 20.2 um. The finger count, the gate span of a unit and the pattern's extent are practical bounds. Sixteen fingers of 20 um drew a row 10 mm long whose DRC had not finished after 8 minutes, while the largest rows that keep their ring within the bounds, 32 units of 16 fingers of 23 um at L = 0.35 um (327 um by 30 um) and of 16 fingers at L = 1.25 um (788 um by 30 um), passed `signoff run --only drc` in 23 s and 19 s.
 
 `make` draws each size case of `tests/cases/array_sizes.tsv` with this command, and `signoff/double_tail_comparator.toml` lists every case as a cell, so each is held to DRC and LVS.
 
@@ -41,6 +66,6 @@ The pattern lists rows top first, separated by `/`. Each capital letter is one u
 python3 -m phetile.cells.double_tail_comparator build/double_tail_comparator
 ```
 
-writes the comparator's schematic netlist, which `make` builds and signoff simulates until the layout is drawn. Its sizes come from the sizing study (`python3 -m phetile.studies.sizing`), whose results are in `runs/sizing.md`.
+writes the comparator's layout, its netlist and its position record. Signoff holds the layout to DRC, LVS and extraction and runs every bench on the extracted netlist. The sizes come from the sizing study (`python3 -m phetile.studies.sizing`, `runs/sizing.md`), and the rows on the schematic and on the extraction are in `runs/comparator_layout.md`.
 
 The reference manual is in `doc/`.

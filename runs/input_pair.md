@@ -1,6 +1,6 @@
 # Input pair, extracted wiring
 
-The figures are the coupling capacitors of Magic's extracted netlist (`parasitics = "c"`), summed by net with `python3 -m phetile.studies.wiring NETLIST dip din inp inn tail vss`. Device junctions are carried by the devices' `ad`, `as`, `pd` and `ps` and are not in these sums. `tests/test_wiring.py` extracts the current cell again with `signoff extract` and holds the last column to it within 1 %.
+The figures are the coupling capacitors of Magic's extracted netlist (`parasitics = "c"`), summed by net with `python3 -m phetile.studies.wiring NETLIST dip din inp inn tail vss` (the module is now `phetile.wiring`). Device junctions are carried by the devices' `ad`, `as`, `pd` and `ps` and are not in these sums. `tests/test_wiring.py` extracts the current cell again with `signoff extract` and holds the last column to it within 1 %.
 
 | net | 1.5/0.6 x2 units, at 98e016d (fF) | 4/0.35 x2 units, drain spacing 0 (fF) | 4/0.35 x2 units, drain spacing 0.5 um (fF) |
 |---|---|---|---|

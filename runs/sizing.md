@@ -8,7 +8,7 @@ Every candidate is the netlist of `phetile.cells.double_tail_comparator.schemati
 
 Offset is judged twice. The budget takes each group's sensitivity, the input offset moved by a 10 mV shift of the kit's own threshold term (`delvto`, which is where the kit draws its mismatch), times sqrt(2) and the kit's coefficient over the root of the group's area a side (5.456 mV um for `nfet_01v8_lvt`, 10.89 mV um for `pfet_01v8_lvt`, read from the kit). The Monte Carlo draws the kit's mismatch on every device with seeds 1 to 40, and each sample's offset is found by a bisection from plus and minus 200 mV in 14 steps of one 20 ns evaluation each, in one ngspice run. A step that is undecided after 20 ns ends that sample's search. A sample whose search ended so with its bracket wider than 1 mV is unresolved, counted and left out of the mean and sigma, because a comparator that never decides would read zero. The study's search is its own and is not the offset bench that Phetile architecture, section "Benches", describes, which is not built.
 
-The tables of the first attempt are in `runs/sizing_tables.md`, written by `python3 -m phetile.studies.sizing report --candidates first --workers 3 --out runs/sizing_tables.md`, and those of the second in `runs/sizing_second_tables.md`, written by `python3 -m phetile.studies.sizing report --candidates second --workers 5 --out runs/sizing_second_tables.md`. The two ran together on the 8 cores and took 29 and 41 minutes. `make sizing` runs both with one worker a core. The searches that found the first attempt's candidates are in `runs/sizing_search_*.md`, each headed by its command, the device figures below are in `runs/sizing_devices.md` (`python3 -m phetile.studies.sizing devices`), the leakage table in `runs/sizing_leakage.md` (`python3 -m phetile.studies.leakage`) and the bias branch's table in `runs/sizing_bias.md` (`python3 -m phetile.studies.bias`).
+The tables of the first attempt are in `runs/sizing_tables.md`, written by `python3 -m phetile.studies.sizing report --candidates first --workers 3 --out runs/sizing_tables.md`, and those of the second in `runs/sizing_second_tables.md`, written by `python3 -m phetile.studies.sizing report --candidates second --workers 5 --out runs/sizing_second_tables.md`. The two ran together on the 8 cores and took 29 and 41 minutes. `make sizing` runs both with one worker a core. Both sets of tables were written before the energy deck counted the charge of the `clk` pin, so their energy figures are those of the `vdd` source alone; the deck now adds the pin (5.7 to 7.4 fJ on the extracted layout) and `make sizing` adds a `pin` column. The searches that found the first attempt's candidates are in `runs/sizing_search_*.md`, each headed by its command, the device figures below are in `runs/sizing_devices.md` (`python3 -m phetile.studies.sizing devices`), the leakage table in `runs/sizing_leakage.md` (`python3 -m phetile.studies.leakage`) and the bias branch's table in `runs/sizing_bias.md` (`python3 -m phetile.studies.bias`).
 
 ## Second attempt
 
