@@ -11,7 +11,7 @@ CELL_SOURCES = $(wildcard phetile/*.py phetile/primitives/*.py phetile/cells/*.p
 # the comparator's row cells, each drawn by its own module
 ROW_CELLS = latch reset_switch clock_buffer output_buffer
 
-.PHONY: all views netlists setup check test check-layout check-symmetry signoff sizing montecarlo layout-report trip clean
+.PHONY: all views netlists setup check test check-layout check-symmetry signoff sizing montecarlo layout-report trip noise noise-probit clean
 
 all: views
 
@@ -100,6 +100,15 @@ layout-report: setup views
 # trip point of the sense inverters against the latch's balance point, outside CI; fails while the rule is missed
 trip: setup
 	$(PYTHON) -m phetile.studies.trip > runs/trip_point.md
+
+# the noise bench on the schematic and the last sign-off's extraction, outside CI (about 31 CPU minutes);
+# the report is written anyway and the target fails after it while a run fails or the row is missed
+noise: setup views
+	$(PYTHON) -m phetile.studies.noise --out runs/noise.md
+
+# decision counts against the noise figure at tt and 1.2 V (about 7 CPU minutes), added to the report of make noise
+noise-probit: setup views
+	$(PYTHON) -m phetile.studies.noise probit --out runs/noise.md
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Comparator testbenches
 ======================
 
-The double-tail comparator is measured by four ngspice decks and one bench command in ``benches/``. Signoff runs each of them on the extracted netlist at the corners, supplies and mismatch samples that the specification names, and holds the printed figures to the specification's limits. The ``decision``, ``energy``, ``offset`` and ``yield`` decks are built. Signoff runs them on the comparator's extracted netlist, the first two at every corner of the locked table and the other two at the corners, supplies and 40 fixed-seed mismatch samples that their rows name. Signoff runs a row with samples at tt alone unless the row names its corners, and the locked offset rows name none, so ``signoff/double_tail_comparator.toml`` adds ``offset_sigma_every_corner`` and ``offset_sigma_nominal_every_corner``, which hold the same limits at all four corners at 1.0 V and 1.2 V. The gate thus runs 320 offset searches. ``signoff sim ... --schematic`` runs them on the schematic (``build/double_tail_comparator/double_tail_comparator.spice``). The ``noise`` bench is not built, and its row stays on the pending list.
+The double-tail comparator is measured by four ngspice decks in ``benches/`` and one bench command, ``python3 -m phetile.noise``. Signoff runs each of them on the extracted netlist at the corners, supplies and mismatch samples that the specification names, and holds the printed figures to the specification's limits. The ``decision``, ``energy``, ``offset`` and ``yield`` decks are built. Signoff runs them on the comparator's extracted netlist, the first two at every corner of the locked table and the other two at the corners, supplies and 40 fixed-seed mismatch samples that their rows name. Signoff runs a row with samples at tt alone unless the row names its corners, and the locked offset rows name none, so ``signoff/double_tail_comparator.toml`` adds ``offset_sigma_every_corner`` and ``offset_sigma_nominal_every_corner``, which hold the same limits at all four corners at 1.0 V and 1.2 V. The gate thus runs 320 offset searches. ``signoff sim ... --schematic`` runs them on the schematic (``build/double_tail_comparator/double_tail_comparator.spice``). The ``noise`` bench command runs on the extracted netlist at every corner at 1.0 V and 1.2 V.
 
 Stimulus
 --------
@@ -91,7 +91,9 @@ Sign-off holds the offset and yield rows to 40 fixed-seed samples on every run, 
 Noise
 -----
 
-A transient run in ngspice has no device noise, so the noise bench adds ``trnoise`` voltage sources in series with the gates. It is a bench command that reads the extracted netlist that signoff hands it, sizes the sources, writes its own decks and prints ``input_mv``. Each source is sized at the point where its device acts:
+A transient run in ngspice has no device noise, so the noise bench adds white noise voltage sources in series with the gates. It is the command ``python3 -m phetile.noise``, which signoff runs once for each corner and supply with the netlist, the model header and a run folder in its environment (``$SIGNOFF_NETLIST``, ``$SIGNOFF_HEADER``, ``$SIGNOFF_DIR``, ``$SIGNOFF_VDD``, ``$SIGNOFF_TEMP``). The same options can be given on the command line. The command finds the devices of each group by their terminal nets, so it reads the schematic and the extracted netlist alike, sizes the sources, writes its own decks under the run folder and prints ``input_mv``. It also writes ``noise_sources.txt`` there, with the sizing instants, the capacitance of ``dip`` and ``din`` and every source.
+
+Every deck of the bench drives the comparator with the clock edges, reset time and loads of the other benches (50 ps edges, 4.95 ns low, 5 fF on each output). Each run has one settling cycle at 0 V, and the input of the run steps in during the next reset, so every measured cycle starts from the same state. The sizing and gain runs keep the clock high for 19.95 ns, as the offset bench does, so a slow corner still regenerates. Each source is sized at an instant of the measured cycle where its device acts:
 
 .. list-table::
    :header-rows: 1
@@ -99,17 +101,28 @@ A transient run in ngspice has no device noise, so the noise bench adds ``trnois
 
    * - Devices
      - Sizing point
-   * - input pair, tail switches
-     - start of evaluation (``clk`` high, ``dip`` and ``din`` at VDD, inputs at VDD/2)
-   * - latch, release devices
-     - balanced regeneration point, the instant in a 0 V input run at which the latch nodes cross their trip point
+   * - input pair, first-stage tail, second-stage tail
+     - start of evaluation, when ``clkd`` has risen to 0.9 VDD (``dip`` and ``din`` are then still at VDD)
+   * - release devices
+     - release point, when the latch nodes have risen to half their level at the regeneration point. At the regeneration point itself ``dip`` and ``din`` have fallen and the release devices are cut off.
+   * - latch
+     - regeneration point, when the mean of ``latp`` and ``latn`` meets the mean of ``senp`` and ``senn``, the sense inverters' trip point
    * - reset switches
      - no gate source (their noise enters as kT/C on ``dip`` and ``din``)
 
-A source has the white density S = 4kT gamma/gm of its device, with gm from the operating point and gamma from ``.noise`` of the same device at the same bias. It is written as ``trnoise(NA NT 0 0)`` with NA = sqrt(S / (2 NT)). NT is set from the noise bandwidth that ``.noise`` shows, and it must not divide the clock's edge time evenly, because ngspice then stops with "Timestep too small". A source above 10 mV rms is refused and the command exits non-zero, since a source that large means its device was sized where it does not conduct.
+The latch must be balanced at these instants. An extracted latch is not balanced at 0 V (it was 0.34 mV off at tt and 1.2 V), so the sizing cycle is run at the input that keeps the latch nodes within 10 mV of each other at the regeneration point, found by bisection within plus and minus 5 mV.
 
-The reset switches are off during evaluation, and their noise is the charge that they leave on ``dip`` and ``din`` when reset ends. Every cycle therefore starts with ``dip`` and ``din`` at VDD plus independent random offsets, drawn afresh for each node and each cycle, of variance kT/C with C the node's capacitance in the extracted netlist.
+A device is sized alone, at the terminal voltages of its instant, with its drain at the end where the channel current leaves. Devices in parallel, such as the fingers that the extraction lists one by one, share one gate source of density sum(S_id) / sum(gm)^2, which gives their summed drain noise. gm comes from ``.op`` and the drain current noise S_id from ``.noise`` at 1 GHz, where flicker noise is negligible, so gamma = S_id / (4kT gm) and the source's white density is S = 4kT gamma / gm = S_id / gm^2. The source is the process that ``trnoise(NA NT 0 0)`` describes, independent Gaussian draws of rms NA = sqrt(S / (2 NT)) every NT = 15 ps joined by straight lines, which gives a flat band to 33 GHz. ``.noise`` shows the drain noise flat to 10 GHz. A source above 10 mV rms is refused, since it means that its devices were sized where they do not conduct.
 
-Decision counts are not used as the figure, because a run that CI can afford gives too few decisions an input and ``trnoise`` does not repeat between runs. The bench instead runs a fixed count of evaluation-only cycles at 0 V differential input and reads the latch differential at one fixed instant inside the latch's linear range. Its standard deviation, divided by the gain at the same instant, is ``input_mv``. The gain comes from two deterministic runs at plus and minus a small input, with the noise sources and the reset offsets off. The cycle count is set for a relative error of 10 % or less and is at least 50, and the bench records the count and its CPU time.
+ngspice 45 draws ``trnoise`` from a pool that it seeds from its process id, and neither ``.option seed`` nor ``setseed`` nor ``rndseed`` repeats the draws, so a ``trnoise`` run cannot be repeated. The bench therefore draws the samples itself, from Python generators seeded by the bench's seed (1) and the name of each bundle's first device, writes them to a table (``noise/noise_table.txt`` in the run folder), and drives every gate source from one column of that table with the XSPICE ``filesource`` model. Two runs of the bench on the same netlist give the same figure to every printed digit (0.501384 mV on the extraction at tt and 1.2 V, twice). The table sets no time points, so ngspice reads the draws between its own steps, which the 5 ps step keeps well above the circuit's band. An NT that divides the 50 ps clock edge is still refused, so that the same NT also serves a ``trnoise`` source, which stops ngspice with "Timestep too small" at such an NT. The cross-checks below compare the table with ``trnoise``.
 
-Two cross-checks stand beside the bench. The first biases one input device and one latch device at their sizing points and compares the output variance from ``.noise``, integrated over the band of the source, with the variance of the same node in a transient run with the sized source. The two must agree within 20 %. The second compares the continuous figure once, at tt and 1.2 V and outside CI, with a probit fit of decision counts at three inputs around the trip point, and its result is kept in ``runs/``.
+The reset switches are off during evaluation, and their noise is the charge that they leave on ``dip`` and ``din`` as they open. A current source inside the comparator puts a charge on each node in a 20 ps window with 5 ps edges once a cycle, from the instant at which ``clkd`` passes VDD/2. The charge is a fresh Gaussian draw for each node and cycle, with a standard deviation of sqrt(kT C), so the node moves by kT/C in variance. The draws come from the bench's generators as well, through a second table that holds each draw from 1 ns before its window until the next. C is measured on the same netlist: a known charge of 1 fC put on the node in the same window moves it by 1 fC / C.
+
+The figure is read from 51 evaluation-only cycles at 0 V differential input, after one settling cycle, so its relative error is at most 10 %. Each cycle keeps the clock high until 0.5 ns after the read instant (rounded up to 0.5 ns) and then resets for 4.95 ns, so a cycle resets the latch soon after the read instant instead of after a full decision, whose memory would reach the next cycle. The bench reads v(latp) - v(latn) in every cycle at one instant, and ``input_mv`` is its standard deviation divided by the latch's gain at that instant. The gain comes from two deterministic runs at plus and minus 0.2 mV, and the read instant is the first at which the gain reaches 50, inside the latch's linear range. A gain that has the wrong sign or never reaches 50 fails the bench, and so does a spread over 150 mV at the read instant, which would lie outside the linear range.
+
+Cross-checks
+~~~~~~~~~~~~
+
+``tests/test_noise.py`` holds the sizing to two checks. A 10 kOhm resistor's sized source (2.35 mV rms at NT = 15 ps) in series with the resistor into 0.1 pF gives a capacitor variance of 0.975 to 0.989 of kT/C over 6 us runs, and the source's own variance, read at its 15 ps draws, lies within 1 % of 4kTR / (2 NT). One latch nMOS at its regeneration point and one input-pair finger at the start of evaluation are each biased alone with a noiseless load, and ``.noise`` of the load node, integrated from 0.5 MHz to 33 GHz, is compared with the variance of the same node in a transient run with the sized gate source. They must agree within 20 %. For the latch device they agreed within 7 %, and a source of twice or half the amplitude, or a density given per band, fails the check. For the pair finger they agree within 7 % behind a second noiseless pole, but at its drain the transient reads 2.8 times the ``.noise`` variance. The gate source couples into the drain through the finger's 2.6 fF gate-drain capacitance over its whole 33 GHz band, which the device's own noise does not do. That case is kept as an expected failure, and the miss stays pending (``noise:pair_gate_feedthrough``): with drain current sources of gm times the same noise voltage in place of the gate sources, the bench read 0.30 and 0.36 mV on the schematic at tt and 1.2 V, against 0.62 to 0.74 mV with the gate sources. The probe-charge capacitance of ``dip`` on the schematic (10.09 fF) matches an AC measurement of the six devices on ``dip`` at the opening instant (10.08 fF).
+
+At tt and 1.2 V, outside CI, the continuous figure is compared with a probit fit of decision counts at three inputs around the trip point (``runs/noise.md``).

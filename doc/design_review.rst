@@ -3,7 +3,7 @@ Design review
 
 The first table is the project's record of *Design review of the plan* (findings 1 to 13) and of *Cases from a second review of the plan* (cases 1 to 4). Each row gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
 
-The fixes built so far are the input pair's placement pattern (finding 7), the planted centroid fault with its check (finding 6), the decision rule of the built benches (case 2), and the sizing study's offset budget, junctions and wiring (findings 3, 4 and 11). Every other fix below is a decision for parts that are not built yet, and a row whose test or run is missing names the key that holds it in ``signoff/pending``.
+The fixes built so far are the input pair's placement pattern (finding 7), the planted centroid fault with its check (finding 6), the decision rule of the built benches (case 2), the sizing study's offset budget, junctions and wiring (findings 3, 4 and 11), and the noise bench (findings 1, 2 and 13, case 4). Every other fix below is a decision for parts that are not built yet or is built as its row states, and a row whose test or run is missing names the key that holds it in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +18,12 @@ The fixes built so far are the input pair's placement pattern (finding 7), the p
      - Sized at clock high, the latch nMOS is cut off (gm down to 1e-13 S) because the release devices hold the latch nodes near ground. Its gate source comes out at volts rms and every decision is random.
      - serious
      - Each source is sized where its device acts. The pair and tails are sized at the start of evaluation, the latch and release devices at the balanced regeneration point (reset devices as in case 4). A source above 10 mV rms is refused.
-     - Not built. The sizing test that fails above 10 mV and the ``.noise`` comparison on one latch device (``unbuilt:noise:crosscheck``, ``double_tail_comparator:spec:noise_sigma``).
+     - ``phetile.noise`` sizes each group at its own instant (doc/benches.rst, section Noise), with the release devices at the release point, since they are cut off at the regeneration point. ``test_amplitude_bound`` refuses a source just over 10 mV and ``test_noise_analysis_against_transient`` compares ``.noise`` with the transient for one latch device and one pair finger in ``tests/test_noise.py``. The pair finger misses at its drain (``noise:pair_gate_feedthrough``).
    * - Finding 2
      - At about 3 s of CPU a cycle, a 60 s run gives 6 decisions an input. A probit fit on so few counts often carries no information, and trnoise does not repeat, so a row that is met would fail at random.
      - serious
      - The gate uses a continuous figure, the latch differential at a fixed instant over at least 50 evaluation-only cycles divided by the deterministic gain, with the cycle count set for 10 % and its CPU time recorded. The probit fit stays as a second method at tt, outside CI.
-     - Not built. The noise bench's error test (``double_tail_comparator:spec:noise_sigma``) and the comparison of the two methods in ``runs/`` (``unbuilt:noise:probit``).
+     - ``phetile.noise`` reads 51 evaluation-only cycles for a relative error of 10 %, and the gain from runs at plus and minus 0.2 mV (``tests/test_noise.py``). Because ``trnoise`` in ngspice 45 cannot be seeded, the bench draws its noise from generators of a fixed seed and feeds it through a ``filesource`` table, so a run repeats to every digit (``test_tables_repeat_for_a_seed``). A noise run takes 60 to 90 s of CPU on the extracted netlist (``runs/ci_budget.md``). The comparison of the two methods is in ``runs/noise.md``.
    * - Finding 3
      - The offset budget counted the input pair alone (4.1 mV at 6/0.6). A latch pMOS pair at 2/0.35 adds 3.7 mV at a sensitivity of 0.2 and the release pair 1.4 mV, 5.7 mV in quadrature, and a 40-sample sigma can read 1.18 times the true value.
      - serious
@@ -78,7 +78,7 @@ The fixes built so far are the input pair's placement pattern (finding 7), the p
      - With 50 ps clock edges, a trnoise time step of 2 ps makes ngspice stop with "Timestep too small".
      - minor
      - NT must not divide the clock's edge time evenly, and a test holds this.
-     - Not built. The noise bench's tests (``double_tail_comparator:spec:noise_sigma``).
+     - ``check_nt`` refuses an NT that divides the 50 ps edge, and ``test_noise_step_dividing_an_edge_is_refused`` tries 25, 10 and 5 ps. The bench uses 15 ps. The window that puts the kT/C charge on ``dip`` and ``din`` has 5 ps edges, because 1 ps edges stopped one run at tt and 1.2 V.
    * - Case 1
      - If ``reset`` re-evaluates the random parameters of the ``_mm`` sections, each step of the offset search sees new mismatch, and a true sigma of 6 mV reads about 4 mV.
      - serious, if it occurs
@@ -98,7 +98,7 @@ The fixes built so far are the input pair's placement pattern (finding 7), the p
      - Sized at clock high, the reset switches are off and their gate sources are refused by the 10 mV rule, so the noise bench as planned cannot run. Their real noise is the kT/C left on ``dip`` and ``din`` when reset ends, about 0.86 mV rms differential for 15 fF at 125 C, or about 0.2 mV at the input for a first-stage gain of 4.
      - serious
      - Each noise cycle starts from independent random offsets on ``dip`` and ``din`` of variance kT/C, with C from the extracted node capacitance. The reset devices get no gate sources.
-     - Not built. The noise bench (``review2:noise_reset_ktc``).
+     - ``phetile.noise`` puts a fresh Gaussian charge of standard deviation sqrt(kT C) on ``dip`` and on ``din`` in a 20 ps window once a cycle, as the reset switches open, with C measured on the same netlist by a known 1 fC charge, and the reset switches get no gate sources. On the extraction at tt and 1.2 V the nodes read 20.3 and 20.4 fF, for 0.45 mV rms each (``noise_sources.txt`` of ``signoff sim signoff/double_tail_comparator.toml noise --corner tt --at vdd=1.2``).
 
 Review of the compiler's ring, reach and junctions
 --------------------------------------------------
