@@ -38,7 +38,7 @@ The fixes built so far are the input pair's placement pattern (finding 7), the p
      - Five corners, two supplies and 40 samples came to about 118 CPU minutes, which does not fit 60 minutes even on 2 cores, and to about 216 with a usable noise bench.
      - serious
      - CI holds four corners. Offset sigma is held at 1.0 V on tt, ss_cold and ff_hot and at 1.2 V on tt, and the rest by ``make montecarlo`` and ``make crossings``. The offset search costs at most 10 s of CPU a sample, for about 70 CPU minutes in all.
-     - Not built. The measured budget in ``runs/ci_budget.md`` from the first full run (``review1:5``).
+     - ``runs/ci_budget.md`` holds the measured gate at commit ea3a79c, with every bench on the extracted netlist, the offset rows at all four corners and both supplies and the noise bench at every corner: 420 s of wall time and 1903 s of CPU on 8 cores. The offset search takes about 2 s of CPU a sample on the schematic.
    * - Finding 6
      - ``DABBAD`` and ``DBAABD`` read the same backwards, so a patch that mirrors a row draws the same GDS, and swapping the groups of row 2 leaves both centroids where they were. The planted fault could never be caught.
      - serious

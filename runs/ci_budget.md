@@ -32,3 +32,5 @@ At commit 9c5cb48, which lays the comparator out and runs every bench on its ext
 At commit a50465d, which adds the guard-ring and symmetry checks and the guard-ring and tail-switch faults, `bash .ci/run` in a fresh clone beside a copy of the shared folder, with an empty HOME, took 230.3 s of wall time and 844.9 s of CPU (user + sys), timed as one with `/usr/bin/time`, with 406 pytest tests taking 101.2 s. The comparator sign-off reported 70 s for `spec` and 43 s for `faults`, which now plants four faults. The other steps were not timed alone on that run.
 
 At commit d7b22cb, which holds the offset rows at all four corners and both supplies (320 offset searches of 40 samples each, and 80 yield runs) and counts the clock pin in the energy figure, `bash .ci/run` in a fresh clone beside a copy of the shared folder, with an empty HOME, took 329.9 s of wall time and 1298.0 s of CPU (user + sys), timed as one with `/usr/bin/time`, with 518 pytest tests taking 134.7 s. The comparator sign-off reported 128 s for `spec` and 46 s for `faults`. Two noise runs of another worker shared the machine during that run. `make signoff` alone, in the working checkout at the same tree with nothing else running, took 142.8 s of wall time and 862.2 s of CPU, with 99 s for `spec` and 39 s for `faults`.
+
+At commit ea3a79c, which adds the noise bench to sign-off at all four corners and both supplies on the extracted netlist, `bash .ci/run` in a fresh clone beside a copy of the shared folder, with an empty HOME, took 420.0 s of wall time and 1903.4 s of CPU (user + sys), timed as one with the shell's `time`, with 599 pytest tests and one expected failure taking 160.6 s. The comparator sign-off reported 195 s for `spec` and 48 s for `faults`. A noise run took 43 to 99 s of CPU on the extraction in `make noise` (runs/noise.md), about 580 s for the eight corners and supplies, and the run at ss_cold and 1.0 V, which gives no figure, took 75 s before it failed. Short sizing runs of the same session shared the machine for about two minutes of that run.
