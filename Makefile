@@ -44,6 +44,7 @@ build/cases/%.gds: $(CELL_SOURCES) $(SIZE_CASES)
 netlists: views
 	cp build/input_pair/input_pair.spice netlists/input_pair.spice
 	cp build/double_tail_comparator/double_tail_comparator.spice netlists/double_tail_comparator.spice
+	cp build/double_tail_comparator/double_tail_comparator_schematic.spice netlists/double_tail_comparator_schematic.spice
 	for cell in $(ROW_CELLS); do cp build/$$cell/$$cell.spice netlists/$$cell.spice; done
 
 setup: build/.setup
@@ -77,6 +78,10 @@ signoff: views
 sizing: setup
 	$(PYTHON) -m phetile.studies.sizing report --out runs/sizing_tables.md
 	$(PYTHON) -m phetile.studies.sizing report --candidates second --out runs/sizing_second_tables.md
+	$(PYTHON) -m phetile.studies.sizing report --candidates third --every-corner --out runs/sizing_third_tables.md
+	$(PYTHON) -m phetile.studies.sizing report --candidates third_review --every-corner --out runs/sizing_third_review_tables.md
+	$(PYTHON) -m phetile.studies.sizing report --candidates third_direct_mid,third_direct_mid_layout --every-corner \
+		--noise-corners --out runs/sizing_third_chosen_tables.md
 	$(PYTHON) -m phetile.studies.leakage > runs/sizing_leakage.md
 	$(PYTHON) -m phetile.studies.bias > runs/sizing_bias.md
 

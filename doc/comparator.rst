@@ -1,7 +1,7 @@
 Double-tail comparator
 ======================
 
-``phetile.cells.double_tail_comparator.layout`` draws the whole comparator, and ``python3 -m phetile.cells.double_tail_comparator OUTDIR`` writes its GDS, netlist and position record, which ``make`` builds under ``build/double_tail_comparator`` and ``make netlists`` commits as ``netlists/double_tail_comparator.spice``. The netlist is the one that the sizing study simulates, device for device (``tests/test_comparator_layout.py``). Signoff holds the layout to DRC, LVS and extraction and runs every bench on the extracted netlist.
+``phetile.cells.double_tail_comparator.schematic`` writes the comparator at the third sizing attempt's point, the default of ``Sizes``, and ``layout`` draws the whole comparator at the second attempt's point, ``DRAWN``, whose layout was drawn before the third attempt. ``python3 -m phetile.cells.double_tail_comparator OUTDIR`` writes the layout's GDS, netlist and position record and the third attempt's schematic as ``double_tail_comparator_schematic.spice``. ``make`` builds both under ``build/double_tail_comparator`` and ``make netlists`` commits them as ``netlists/double_tail_comparator.spice`` and ``netlists/double_tail_comparator_schematic.spice``. The drawn netlist is the one that the sizing study simulates as ``drawn``, device for device (``tests/test_comparator_layout.py``). Signoff holds the drawn layout to DRC, LVS and extraction and runs every bench on its extracted netlist, and the third attempt's point is judged on its schematic by the sizing study until its layout is drawn.
 
 Ports
 -----
@@ -29,7 +29,9 @@ Ports
 Circuit
 -------
 
-The netlist follows the topology of Phetile architecture, section "Double-tail comparator" (``release``). The clock buffer makes ``clkb`` (low while evaluating) and ``clkd`` (a copy of ``clk``). ``clkd`` drives the first-stage tail switch ``T1`` and the pMOS reset switches ``RP`` and ``RN``, which hold ``dip`` and ``din`` at VDD during reset. The input pair is the compiler's ``DABABD/DBABAD`` array with its dummies, and its junctions are those that the compiler draws for the pair's unit. ``clkb`` turns on the second-stage pMOS tail ``T2``, which feeds the cross-coupled latch (``LPP``, ``LPN``, ``LNP``, ``LNN``) on ``latp`` and ``latn``. The release devices ``QP`` and ``QN``, gated by ``dip`` and ``din``, hold the latch nodes low until their gate falls, and the side whose drain falls first is released first. Each latch node drives two inverters in series (``SP`` then ``OP``, ``SN`` then ``ON``).
+The schematic (topology ``direct``) keeps the double tail of Phetile architecture, section "Double-tail comparator", and changes its clocking and its sense stage. ``clk`` drives the first-stage tail switch ``T1`` and the pMOS reset switches ``RP`` and ``RN`` directly, and one inverter ``CK1`` makes ``clkb`` (low while evaluating) for the second-stage pMOS tail ``T2``. The input pair is the compiler's ``DABABD/DBABAD`` array with its dummies, and its junctions are those that the compiler draws for the pair's unit. ``T2`` feeds the cross-coupled latch (``LPP``, ``LPN``, ``LNP``, ``LNN``) on ``latp`` and ``latn``. The release devices ``QP`` and ``QN``, gated by ``dip`` and ``din``, hold the latch nodes low until their gate falls, and the side whose drain falls first is released first. Each latch node drives a sense inverter and an output inverter in series (``SP`` then ``OP``, ``SN`` then ``ON``). The sense nMOS sources sit on the opposite latch node (``SPN`` on ``latn``, ``SNN`` on ``latp``), so a sense output falls only once its latch node stands a threshold above the other, and equal latch nodes leave both outputs low.
+
+The layout draws the architecture's own topology (``release``) at ``DRAWN``. There a clock buffer of two inverters makes ``clkb`` and ``clkd``, a copy of ``clk``, which drives ``T1``, ``RP`` and ``RN``, and the sense inverters' nMOS sources sit on ``vss``.
 
 Every device is one kit instance with ``nf`` fingers and no ``m=``. Its ``ad``, ``as``, ``pd`` and ``ps`` come from ``phetile.primitives.mos.junctions``, the function that ``draw_unit`` uses, for an unshared unit. A pMOS device takes the same regions, because the pMOS unit is the same diffusion drawn in an n-well.
 
@@ -92,68 +94,89 @@ The block is three row cells and the input pair in one p-tap guard ring on ``vss
 Sizes
 -----
 
-``Sizes`` holds one unit a device role, and a mirrored pair takes the same unit on both sides. A unit is written W/L in um, with the finger count after ``x`` (``2/0.35x2``), and ``Sizes.changed`` takes that text. The defaults are the point that the layout draws, ``drawn`` in the sizing study: the second attempt's choice ``second_reset_min`` (``runs/sizing.md``) with the reset switches and ``CK2N``, the device that pulls ``clkd`` low at the start of reset, widened from 0.42 to 0.84 um. On the extracted netlist the narrower devices left the last decision's output high after the 5 ns reset at ss_hot, so the next decision failed at 1.08 V and every yield sample failed at 1.0 V (``runs/comparator_layout.md``).
+``Sizes`` holds one unit a device role, and a mirrored pair takes the same unit on both sides. A unit is written W/L in um, with the finger count after ``x`` (``2/0.35x2``), and ``Sizes.changed`` takes that text. The defaults are the third attempt's point, ``third_direct_mid`` in the sizing study (``runs/sizing.md``, section "Third attempt"). ``DRAWN`` is the point that the layout draws, ``drawn`` in the sizing study: the second attempt's choice ``second_reset_min`` with the reset switches and ``CK2N``, the device that pulls ``clkd`` low at the start of reset, widened from 0.42 to 0.84 um. On the extracted netlist the narrower devices left the last decision's output high after the 5 ns reset at ss_hot, so the next decision failed at 1.08 V and every yield sample failed at 1.0 V (``runs/comparator_layout.md``). The row cells are drawn at ``DRAWN`` too.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 25 55
+   :widths: 20 25 30 25
 
    * - Role
      - Devices
      - Default (W/L um, fingers)
+     - ``DRAWN``
    * - ``pair``
      - ``A1`` to ``A4``, ``B1`` to ``B4``, dummies ``D1`` to ``D4``
+     - 4/0.35 x2
      - 4/0.35 x2
    * - ``tail``
      - ``T1``
      - 2/0.35
+     - 2/0.35
    * - ``reset``
      - ``RP``, ``RN``
+     - 0.42/0.35
      - 0.84/0.35
    * - ``latch_tail``
      - ``T2``
+     - 2/0.35
      - 1.5/0.35
    * - ``latch_p``
      - ``LPP``, ``LPN``
      - 1.5/0.35
+     - 1.5/0.35
    * - ``latch_n``
      - ``LNP``, ``LNN``
      - 0.42/0.35
+     - 0.42/0.35
    * - ``release``
      - ``QP``, ``QN``
+     - 0.84/0.35
      - 0.6/0.35
    * - ``clock_n``, ``clock_p``
      - ``CK1N``, ``CK1P``
+     - 0.42/0.35 and 0.42/0.5
      - 0.42/0.35 and 0.84/0.5
    * - ``driver_n``, ``driver_p``
      - ``CK2N``, ``CK2P``
+     - 0.84/0.35 and 1.5/0.35 (not in the schematic)
      - 0.84/0.35 and 1.5/0.35
    * - ``sense_n``, ``sense_p``
      - ``SPN``, ``SPP``, ``SNN``, ``SNP``
+     - 0.84/0.35 and 0.42/0.5
      - 0.42/0.35 and 0.42/0.5
    * - ``output_n``, ``output_p``
      - ``OPN``, ``OPP``, ``ONN``, ``ONP``
      - 0.42/0.35 and 0.84/0.5
+     - 0.42/0.35 and 0.84/0.5
    * - ``bias_stack``
      - ``YR1`` to ``YR4``
+     - 0.42/8
      - 0.42/8
    * - ``bias_p``, ``bias_n``
      - ``YP``, ``YM`` and ``YN``
      - 0.42/2 and 0.42/1
+     - 0.42/2 and 0.42/1
    * - ``bias_cap``
      - ``YCP``, ``YCN``
+     - 2/2
      - 2/2
    * - ``limit_n``, ``limit_p``
      - ``T1L``, ``T2L``
      - 8/0.35 x4 each
+     - 8/0.35 x4 each
    * - ``precharge``, ``keeper``
      - ``SPC``, ``SNC`` and ``KP``, ``KN``
      - 0.42/0.35 and 0.42/0.5
+     - 0.42/0.35 and 0.42/0.5
+   * - ``side_switch``, ``control``
+     - ``WP``, ``WN`` and ``CP``, ``CN``
+     - 2/0.35 and 0.84/0.35
+     - 2/0.35 and 0.84/0.35
 
 Study topologies
 ----------------
 
-``phetile.studies.topologies.schematic(sizes, topology)`` draws the variants that the sizing study judged, beside ``release``, which it takes from the cell module's own ``schematic(sizes)``. None of the variants is the comparator's design, and each is described here so that the study's tables can be read.
+``phetile.studies.topologies.schematic(sizes, topology)`` draws the variants that the sizing study judged, beside ``direct``, which it takes from the cell module's own ``schematic(sizes)``, and ``release``, the cell module's drawn topology. Each variant is described here against ``release`` so that the study's tables can be read.
 
 .. list-table::
    :header-rows: 1
@@ -173,13 +196,21 @@ Study topologies
      - ``limited`` without ``T1L``, so only the second-stage tail is limited.
    * - ``keeper``
      - The sense inverters are clocked. The pull-up of ``SP`` (``SPP`` in series with ``SPC``, gated by ``clkd``) works only in reset, and pMOS keepers ``KP`` and ``KN``, each gated by the other sense node, hold the losing sense node high while evaluating. The polarity of the outputs is unchanged.
+   * - ``crossed``
+     - The source of each sense nMOS sits on the opposite latch node (``SPN`` on ``latn``, ``SNN`` on ``latp``), so a sense output falls only once its latch node stands above the other by a threshold. Equal latch nodes leave both sense outputs high and both outputs low, whatever their level.
+   * - ``direct``
+     - The comparator's own schematic: ``crossed``, with ``T1``, ``RP`` and ``RN`` driven by ``clk`` itself. The one clock inverter ``CK1`` makes ``clkb`` for ``T2``, and ``clkd`` and ``CK2`` are gone.
+   * - ``feedback``
+     - ``direct`` with the feedback of *Analysis and Design of a Low-Voltage Low-Power Double-Tail Comparator* (IEEE Transactions on VLSI Systems, 2014) in the first stage. The pMOS control devices ``CP`` (on ``dip``, gate ``din``) and ``CN`` (on ``din``, gate ``dip``) pull the slower drain back to VDD, and the nMOS switches ``WP`` and ``WN``, between each side of the pair (``tailp``, ``tailn``) and ``tail``, are gated by the opposite drain, so the side whose drain is pulled back loses its current.
+   * - ``stopped``
+     - ``direct`` with the switches ``WP`` and ``WN`` of ``feedback`` gated by the sense outputs instead (``WP`` by ``senn``, ``WN`` by ``senp``), and no control devices. Once the latch has decided, the losing side of the pair loses its current and its drain stops falling, while the winning drain still falls to ``vss`` and turns its release device off.
 
 The bias branch of ``limited`` and ``limited_latch`` is a stack of ``BIAS_STACK`` (four) ``bias_stack`` units with their gates on ``vdd``, feeding the pMOS diode ``YP`` on ``vbp``. ``YM`` mirrors its current into the nMOS diode ``YN`` on ``vbn``, and the gate capacitors ``YCP`` and ``YCN`` hold both rails. Since the stack's gates sit on ``vdd``, the branch has no state without current and needs no start-up circuit. Its current at every corner and supply, its start-up from a slow ``vdd`` ramp and a hand calculation at tt are in ``runs/sizing_bias.md``.
 
 Sizing study
 ------------
 
-``python3 -m phetile.studies.sizing`` judges candidates on the schematic. Each candidate is a topology, a ``Sizes`` and the wiring capacitors that the study adds to ``vss`` (6.35 fF on ``dip`` and ``din``, the extraction of the first attempt's input pair of 1.5/0.6 units, and 2 fF on ``latp`` and ``latn``; the drawn comparator carries more, ``runs/comparator_layout.md``). The study writes its own decks and runs each of them in a folder of its own under ``build/sizing``, through the ngspice layer described below.
+``python3 -m phetile.studies.sizing`` judges candidates on the schematic. Each candidate is a topology, a ``Sizes`` and the wiring capacitors that the study adds to ``vss`` (6.35 fF on ``dip`` and ``din``, the extraction of the first attempt's input pair of 1.5/0.6 units, and 2 fF on ``latp`` and ``latn``; the drawn comparator carries more, ``runs/comparator_layout.md``; the third attempt takes the compact model ``COMPACT_WIRING`` and, for its ``_layout`` twins, the first layout's extraction ``LAYOUT_WIRING``). The study writes its own decks and runs each of them in a folder of its own under ``build/sizing``, through the ngspice layer described below.
 
 .. list-table::
    :header-rows: 1
@@ -189,8 +220,8 @@ Sizing study
      - Result
    * - ``search TOPOLOGY --count N --seed S [--corners LIST] [--pairs LIST]``
      - draws N candidates from the lever lists of ``LEVERS`` with a fixed seed, and prints each with its slowest decision time over the corners (ss_cold unless given), its energy at ff_hot and the Pelgrom sigma of its pair alone, sorted by the larger of decision and energy over its limit
-   * - ``report [--candidates LIST] [--offset LIST] [--samples N] [--out FILE]``
-     - judges the named candidates of ``CANDIDATES`` at every corner (decision, energy by supply branch, 20 mV at 1.0 V, and the decision with the first-stage tail at 0.42/0.35 um), then the offset budget and a Monte Carlo of N samples at four corner and supply pairs of those given to ``--offset`` (every candidate unless given), and ranks them by their largest relative miss over the binding rows. ``--candidates`` also takes a set, ``first`` (the default) or ``second``, the candidates of each sizing attempt. ``make sizing`` writes ``runs/sizing_tables.md`` and ``runs/sizing_second_tables.md`` with it.
+   * - ``report [--candidates LIST] [--offset LIST] [--samples N] [--every-corner] [--noise-corners] [--out FILE]``
+     - judges the named candidates of ``CANDIDATES`` at every corner (decision, energy by supply branch, 20 mV at 1.0 V, the reset level, and the decision with the first-stage tail at 0.42/0.35 um), then the offset budget and a Monte Carlo of N samples at four corner and supply pairs of those given to ``--offset`` (every candidate unless given), and ranks them by their largest relative miss over the binding rows. ``--every-corner`` runs the Monte Carlo at all eight corner and supply pairs, adds the budget at ss_hot and 1.0 V, the noise bench at tt and 1.2 V, the drains at the end of evaluation and a second ranking against the design targets (``TARGETS``), and ``--noise-corners`` adds the noise bench at every corner and 1.0 V. ``--candidates`` also takes a set: ``first`` (the default), ``second``, ``third``, ``third_review`` and ``third_layout``. ``make sizing`` writes every table of ``runs/`` with it.
    * - ``devices``
      - drain current a um of both devices at VDD/2 on the gate at every corner (off current is in the leakage table below)
 
@@ -207,7 +238,7 @@ Two more commands serve the second attempt, and ``make sizing`` writes their tab
    * - ``python3 -m phetile.studies.bias``
      - the bias branch of the default ``Sizes`` alone, at every corner and at 1.0 V and 1.2 V: its current from ``vdd``, ``vbp``, ``vbn``, and the current 1 us after a 100 ns ``vdd`` ramp, which must lie within 1 % of the operating point; then the square-law hand calculation at tt and 1.2 V (``runs/sizing_bias.md``). It exits 1 when the branch does not start.
 
-The energy bench of the study splits the supply into five branches: ``clock`` (``CK``), ``first`` (pair, dummies, ``T1``, ``T1L``, resets), ``second`` (``T2``, ``T2L``, latch, release devices), ``output`` (``S``, ``O``, ``K``) and ``bias`` (``Y``), and adds ``pin``, the charge that ``clk`` draws on its rising edge times VDD, as the energy deck counts it.
+The energy bench of the study splits the supply into five branches: ``clock`` (``CK``), ``first`` (pair, dummies, ``T1``, ``T1L``, resets, and the side switches and control devices of ``feedback`` and ``stopped``), ``second`` (``T2``, ``T2L``, latch, release devices), ``output`` (``S``, ``O``, ``K``) and ``bias`` (``Y``), and adds ``pin``, the charge that ``clk`` draws on its rising edge times VDD, as the energy deck counts it.
 
 The studies of the comparator run ngspice through ``phetile.ngspice``. Every failure of the layer raises ``SimulationError``, which the sizing study also knows as ``StudyError``.
 

@@ -262,3 +262,58 @@ One fresh reviewer read commits 9c5cb48 to f4adb55 against the architecture, the
      - minor
      - They stay as stand-alone cases of the router, which ``doc/comparator.rst`` now says. Their sign-off costs a few seconds.
      - None.
+
+Review of the third attempt's topology
+--------------------------------------
+
+The third sizing attempt changes the topology of Phetile architecture, section "Double-tail comparator". The chosen point runs the first-stage tail ``T1`` and the reset switches ``RP`` and ``RN`` from ``clk`` itself, drops ``CK2`` and ``clkd``, crosses the sense nMOS sources (``SPN`` on ``latn``, ``SNN`` on ``latp``) and widens the release devices. The study also judged ``stopped``, in which the latch's decision cuts the losing side of the pair from the tail, and ``feedback``, the published low-voltage double tail. One fresh reviewer was given the requirements, the architecture and the change, with the netlists of ``third_direct_release`` and ``third_stopped``, and worked their worst corners with its own decks at the compact wiring model. It built the architecture's ``release`` for comparison, and two variants of its own, ``direct`` with 0.6/0.35 release devices and ``direct`` with 0.42/0.35 reset switches. It did not run Monte Carlo, the noise bench, extracted netlists, the trigger level at ss_hot or tt, or the energy at ss_hot and tt. Its findings 2, 6 and 8 added the candidates ``third_direct_mid`` and ``third_direct_mid_latch``, and the first of them is the chosen point (``runs/sizing.md``, section "Third attempt").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Third 1
+     - The trigger level holds. With 1.2/0.35 release devices the latch leaves ground at ``dip`` = 0.894 V at ff_hot and 1.2 V, a fall of 0.31 V, where ``release`` leaves reset before the drains fall at all. At ss_cold and 1.0 V it triggers at 0.765 V, 0.235 V below VDD, with 7 mV between the drains.
+     - none
+     - None needed.
+     - The drain table of ``runs/sizing_third_tables.md`` gives the drains at the end of evaluation, not at the trigger.
+   * - Third 2
+     - The 1.2/0.35 release devices cost time at ss_cold, where the rows already fail: 4.53 ns at 1 mV and 1.08 V against 3.71 ns with 0.6/0.35, and 7.08 ns against 5.36 ns at 20 mV and 1.0 V.
+     - serious
+     - The release width is a trade between ss_cold and offset. The study judged 0.84/0.35 (``third_direct_mid``), which decides in 3.91 ns at ss_cold and reads 5.60 mV at ss_hot and 1.0 V over 40 samples, against 4.51 ns and 4.59 mV with 1.2/0.35 and 3.86 ns and 6.84 mV with 0.6/0.35. No width holds both rows, and both stay pending with the chosen point's figures.
+     - Decision, yield and offset tables of ``runs/sizing_third_tables.md`` and ``runs/sizing_third_review_tables.md``.
+   * - Third 3
+     - ``stopped`` stops nothing at ff_hot. Both drains are at 0.10 V by 1.25 ns, before ``senp`` starts to fall at 1.45 ns, so the losing drain rests at 19 to 36 mV. It draws 233 fJ against 213 fJ and decides in 1.91 ns against 1.59 ns at ff_hot, and in 5.23 ns against 4.53 ns at ss_cold and 1.08 V. Neither topology leaves a path on after the decision, and 2.4 uA of leakage stays at ff_hot, about 10 fJ a cycle.
+     - serious
+     - ``stopped`` and ``stopped_latch`` are dropped.
+     - Rows ``third_stopped`` and ``third_stopped_latch`` and the drain table of ``runs/sizing_third_tables.md``.
+   * - Third 4
+     - Every node resets. With the sign alternating after a full 5 ns reset, each cycle after the first decides in the same time for either sign (9.32 ns at ss_cold and 1.0 V over a 20 ns evaluation, 1.59 ns at ff_hot and 1.2 V), with the latch nodes and outputs at 0 and ``senp``, ``senn`` at VDD before each edge. The first cycle from the operating point is 0.35 ns slower, because ``tail`` and ``tail2`` do not return to their DC levels within 5 ns.
+     - none
+     - None needed. The decision bench already times the second evaluation, after one of the opposite sign.
+     - ``benches/decision.sp``, ``test_reset_level_against_two_clocked_cycles`` in ``tests/test_sizing.py`` and the reset table of ``runs/sizing_third_tables.md``.
+   * - Third 5
+     - Through 1 kOhm on each input at ff_hot and 1.2 V, ``direct`` kicks 1.12 mV onto ``inp`` - ``inn`` 0.64 ns after the falling edge, against 0.17 mV for ``release``, and 0.43 against 0.37 mV during the decision. Every disturbance is under 0.1 mV within 1.9 ns of the falling edge. ``stopped`` kicks 18.5 mV.
+     - minor
+     - None for this block, whose benches drive the inputs from ideal sources. A high-impedance driver must be judged again with the block that drives it.
+     - None.
+   * - Third 6
+     - The expected sigma at ss_hot and 1.0 V, from single-device shifts and the kit's coefficients, is 5.3 mV for ``third_direct_release`` (pair 3.48, latch pMOS 3.51, release devices 1.92 mV), over the limit, although the change halves the latch's sensitivity against ``release``. The crossed sense devices add nothing.
+     - serious
+     - ``third_direct_mid_latch`` doubles the latch pMOS area, which raised its sensitivity as well and read 5.89 mV against 5.60 mV for ``third_direct_mid``. The offset rows stay pending with the chosen point's figures, "third of three attempts".
+     - Offset tables and budgets of ``runs/sizing_third_review_tables.md``.
+   * - Third 7
+     - By reasoning, the later trigger and the crossed sense stage lower the input-referred noise.
+     - none
+     - None needed. The chosen point reads 0.411 mV at tt and 1.2 V and 0.468, 0.620 and 0.509 mV at tt, ss_hot and ff_hot and 1.0 V, with no figure at ss_cold and 1.0 V, where the latch nMOS at its balance level conducts too little for the bench's 10 mV bound (0.97 uS, a 22 mV source).
+     - Noise tables of ``runs/sizing_third_chosen_tables.md``.
+   * - Third 8
+     - The reset switches on ``clk`` kick the drains above VDD by 52 mV at ss_cold and 1.08 V and by 139 mV at ff_hot and 1.2 V in steady cycles, a little more than ``release`` (48 and 115 mV), though the drains return to VDD sooner. With 0.42/0.35 switches the kick falls to 35 and 103 mV and ss_cold speeds up from 4.53 to 4.38 ns, and the drains still reach VDD within 7 mV by the next edge.
+     - minor
+     - The chosen point takes 0.42/0.35 reset switches.
+     - The reset table of ``runs/sizing_third_review_tables.md``, which reads 0.000 V at every corner.

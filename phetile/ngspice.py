@@ -22,12 +22,16 @@ class SimulationError(RuntimeError):
 
 # kit and corners
 
-def corners(path=LIMITS):
+def limits_table(path=LIMITS, what="corner table"):
     try:
         with open(path, "rb") as handle:
-            table = tomllib.load(handle)
+            return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SimulationError(f"cannot read the corner table {path}: {error}") from None
+        raise SimulationError(f"cannot read the {what} {path}: {error}") from None
+
+
+def corners(path=LIMITS):
+    table = limits_table(path)
     found = {}
     for entry in table.get("corner", []):
         try:

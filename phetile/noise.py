@@ -44,6 +44,8 @@ BALANCED = 10e-3
 # the bracket of the balancing input, the specification's bound on the systematic offset
 BALANCE_BRACKET = 5e-3
 READ_GAIN = 50.0
+# the share of the latch's balance level at which a latch with crossed sense inverters is sized
+PLATEAU_SHARE = 0.95
 # a spread wider than this at the read instant leaves the latch's linear range, so it is no figure
 LINEAR_SPREAD = 0.15
 RELATIVE_ERROR = 0.1
@@ -59,6 +61,8 @@ WINDOW_EDGE = 5e-12
 WINDOW_AREA = WINDOW + WINDOW_EDGE
 
 GROUPS = ("pair", "tail", "latch", "release", "reset")
+FIRST_CLOCKS = ("clkd", "clk")
+SIDES = ("tailp", "tailn")
 SIZED_AT = {"pair": "start", "tail": "start", "latch": "regeneration", "release": "release"}
 DRAINS = ("dip", "din")
 
@@ -234,13 +238,16 @@ def group(device):
     ends = {device.drain, device.source}
     if device.gate in ("inp", "inn"):
         return "pair"
-    if device.gate == "clkd" and device.polarity == "n" and "tail" in ends:
+    if device.gate in FIRST_CLOCKS and device.polarity == "n" and "tail" in ends:
         return "tail"
-    if device.gate == "clkd" and device.polarity == "p" and ends & set(DRAINS):
+    # switches between a side of the pair and the tail carry the tail current too
+    if device.polarity == "n" and ends & set(SIDES) and "tail" in ends:
+        return "tail"
+    if device.gate in FIRST_CLOCKS and device.polarity == "p" and ends & set(DRAINS):
         return "reset"
     if device.gate in DRAINS and ends & {"latp", "latn"}:
         return "release"
-    if device.gate in ("latp", "latn") and ends & {"latp", "latn"}:
+    if device.gate in ("latp", "latn") and ends & {"latp", "latn"} and not ends & {"senp", "senn"}:
         return "latch"
     if device.gate == "clkb" and device.polarity == "p" and "tail2" in ends:
         return "tail"
@@ -282,10 +289,26 @@ cloadn outn 0 5f
 
 
 NETS = ("clk", "clkb", "clkd", "dip", "din", "tail", "tail2", "latp", "latn", "senp", "senn", "inp", "inn", "vdd")
+TOP = ("clk", "inp", "inn", "outp", "outn", "vdd")
+
+
+def first_clock(found):
+    """The clock on the first stage's tail: clkd behind the clock buffer, or clk itself."""
+    for device in found:
+        if device.polarity == "n" and device.gate in FIRST_CLOCKS and "tail" in (device.drain, device.source):
+            return device.gate
+    raise NoiseError("the netlist has no first-stage tail on clkd or clk")
+
+
+def nets_of(found):
+    """The nets that the bench records: those of NETS that the comparator holds, and every device terminal."""
+    inside = {getattr(device, role) for device in found for role in ("drain", "gate", "source", "body")}
+    inside -= {"vss", "0"}
+    return tuple(net for net in dict.fromkeys(NETS + tuple(sorted(inside))) if net in TOP or net in inside)
 
 
 def probes(nets):
-    return " ".join(f"v({net})" if net in ("clk", "inp", "inn", "vdd") else f"v(xdut.{net})" for net in nets)
+    return " ".join(f"v({net})" if net in TOP else f"v(xdut.{net})" for net in nets)
 
 
 def read_waves(path, nets=NETS):
@@ -345,22 +368,43 @@ def edge(cycle, clock=LONG):
     return clock.edge(cycle)
 
 
-def instants(time, values, vdd, cycle=SETTLE_CYCLES, clock=LONG):
+def instants(time, values, vdd, cycle=SETTLE_CYCLES, clock=LONG, first="clkd", crossed=False):
     """The instants of one cycle of a 0 V run at which the sources are sized, in s from the clock edge.
 
-    The reset switches open as clkd rises through VDD/2, and evaluation starts once clkd has reached
-    0.9 VDD and turned the first-stage tail fully on. The latch is at its regeneration point when the
-    mean of the latch nodes meets the mean of the sense outputs, the sense inverters' trip point. The
-    release devices are cut off there, since dip and din have fallen, so they are sized where they let
-    the latch go: when the latch nodes have risen to half their level at the regeneration point.
+    The reset switches open as the first stage's clock (first, clkd or clk) rises through VDD/2, and
+    evaluation starts once it has reached 0.9 VDD and turned the first-stage tail fully on, and with
+    clk on the tail once the drains have started to fall. The latch
+    is at its regeneration point when the mean of the latch nodes meets the mean of the sense outputs,
+    the sense inverters' trip point. Crossed sense inverters stay high while the latch is balanced, so
+    with them the point is where the mean of the latch nodes reaches PLATEAU_SHARE of its highest level
+    before the nodes part by BALANCED, the latch's balance point. The release devices are cut
+    off there, since dip and din have fallen, so they are sized where they let the latch go: when the
+    latch nodes have risen to half their level at the regeneration point.
     """
     start_edge = edge(cycle, clock)
-    opening = crossing(time, values["clkd"], vdd / 2, start_edge)
-    start = crossing(time, values["clkd"], 0.9 * vdd, opening)
+    opening = crossing(time, values[first], vdd / 2, start_edge)
+    start = crossing(time, values[first], 0.9 * vdd, opening)
+    if first == "clk":
+        # clk itself has risen before the tail node has discharged, so the pair is still off; its drains
+        # are kicked above VDD, and evaluation starts as they fall back past VDD less 10 mV
+        drains = [(p + n) / 2 for p, n in zip(values["dip"], values["din"])]
+        start = max(start, crossing(time, drains, vdd - 0.01, opening, rising=False))
     latch = [(p + n) / 2 for p, n in zip(values["latp"], values["latn"])]
-    sense = [(p + n) / 2 for p, n in zip(values["senp"], values["senn"])]
-    difference = [s - l for s, l in zip(sense, latch)]
-    regeneration = crossing(time, difference, 0.0, start, rising=False)
+    if crossed:
+        # the plateau of the latch nodes' mean before they part, which the sense stage does not mark
+        end = start_edge + clock.high
+        for index, instant in enumerate(time):
+            if instant > start and abs(values["latp"][index] - values["latn"][index]) > BALANCED:
+                end = min(end, instant)
+                break
+        plateau = max([value for instant, value in zip(time, latch) if start <= instant < end], default=0.0)
+        if not plateau > 0:
+            raise NoiseError("the latch nodes did not rise while the clock was high")
+        regeneration = crossing(time, latch, PLATEAU_SHARE * plateau, start)
+    else:
+        sense = [(p + n) / 2 for p, n in zip(values["senp"], values["senn"])]
+        difference = [s - l for s, l in zip(sense, latch)]
+        regeneration = crossing(time, difference, 0.0, start, rising=False)
     if regeneration > start_edge + clock.high:
         raise NoiseError("the latch did not reach its regeneration point while the clock was high")
     release = crossing(time, latch, at(time, latch, regeneration) / 2, start)
@@ -598,7 +642,8 @@ def balancing_input(plus, minus, read_s, cycle=SETTLE_CYCLES, clock=LONG):
     return -SMALL_INPUT * (up + down) / (up - down)
 
 
-def balanced_run(header, netlist, folder, vdd, guess, cycle=SETTLE_CYCLES, clock=LONG):
+def balanced_run(header, netlist, folder, vdd, guess, cycle=SETTLE_CYCLES, clock=LONG, nets=NETS, first="clkd",
+                 crossed=False):
     """The input, waveforms and sizing instants of a run whose latch is still balanced at its regeneration point.
 
     The input is bisected within plus and minus BALANCE_BRACKET, starting from the guess, on the sign
@@ -608,10 +653,10 @@ def balanced_run(header, netlist, folder, vdd, guess, cycle=SETTLE_CYCLES, clock
     value = min(max(guess, low), high)
     late = 0
     for step in range(BALANCE_STEPS):
-        waves = run_waves(f"balance_{step}", header, netlist, folder, value, cycle + 1, clock=clock)
+        waves = run_waves(f"balance_{step}", header, netlist, folder, value, cycle + 1, nets, clock)
         time, values = waves
         try:
-            points = instants(time, values, vdd, cycle, clock)
+            points = instants(time, values, vdd, cycle, clock, first, crossed)
             instant = edge(cycle, clock) + points["regeneration"]
             if abs(at(time, values["latp"], instant) - at(time, values["latn"], instant)) < BALANCED:
                 return value, waves, points
@@ -653,23 +698,27 @@ def measure(netlist, header, folder, vdd, temp_c, groups=GROUPS, cycles=None, se
     folder = Path(folder)
     check_nt()
     cycles = cycles or cycles_for()
-    found = grouped(devices(netlist))
+    every = devices(netlist)
+    found = grouped(every)
+    first = first_clock(every)
+    nets = nets_of(every)
+    crossed = any(device.drain in ("senp", "senn") and device.source in ("latp", "latn") for device in every)
 
     # gain and read instant from two deterministic runs
-    nets = ("latp", "latn", "clkd")
-    plus = run_waves("plus", header, netlist, folder, SMALL_INPUT, SETTLE_CYCLES + 1, nets)
-    minus = run_waves("minus", header, netlist, folder, -SMALL_INPUT, SETTLE_CYCLES + 1, nets)
-    start = crossing(plus[0], plus[1]["clkd"], 0.9 * vdd, edge(SETTLE_CYCLES)) - edge(SETTLE_CYCLES)
+    plus = run_waves("plus", header, netlist, folder, SMALL_INPUT, SETTLE_CYCLES + 1, ("latp", "latn", first))
+    minus = run_waves("minus", header, netlist, folder, -SMALL_INPUT, SETTLE_CYCLES + 1, ("latp", "latn", first))
+    start = crossing(plus[0], plus[1][first], 0.9 * vdd, edge(SETTLE_CYCLES)) - edge(SETTLE_CYCLES)
     read_s, gain = read_instant(plus, minus, start)
 
     # an extracted latch is not balanced at 0 V, so the sizing run takes the input that balances it
-    balance, base, points = balanced_run(header, netlist, folder, vdd, balancing_input(plus, minus, read_s))
+    balance, base, points = balanced_run(header, netlist, folder, vdd, balancing_input(plus, minus, read_s),
+                                         nets=nets, first=first, crossed=crossed)
     opening = points["opening"]
 
     capacitances = {}
     for net in DRAINS:
         probed = run_waves(f"probe_{net}", header, inside(netlist, injection({net: PROBE_CHARGE}, opening)),
-                           folder, balance, SETTLE_CYCLES + 1)
+                           folder, balance, SETTLE_CYCLES + 1, nets)
         capacitances[net] = capacitance(base, probed, net, opening)
 
     sources = []

@@ -7,6 +7,7 @@ import pytest
 
 from phetile import ngspice
 from phetile.cells import double_tail_comparator as comparator
+from phetile.studies import topologies
 
 from conftest import ROOT, patched_copy, run_in
 
@@ -243,10 +244,11 @@ def test_offset_reads_a_known_shift_with_its_sign(tmp_path, node, shift):
 
 
 def test_nominal_comparator_at_its_balance_fails_the_sample(tmp_path):
-    # with no mismatch the 0 V step is the latch's balance point, and both outputs rise
-    # because the sense inverters trip below it
+    # with no mismatch the 0 V step is the drawn latch's balance point, and both outputs rise
+    # because its plain sense inverters trip below it
+    drawn = topologies.schematic(comparator.DRAWN, "release")
     with pytest.raises(ngspice.SimulationError):
-        offset(comparator.schematic().spice("the test"), tmp_path)
+        offset(drawn.spice("the test"), tmp_path)
     assert "both outputs crossed VDD/2 at step 2" in (tmp_path / "run.log").read_text()
 
 

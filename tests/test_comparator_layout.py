@@ -16,7 +16,7 @@ def drawn():
 
 
 def test_the_layout_carries_the_study_netlist_device_for_device(drawn):
-    study = {device.name: device for device in comparator.schematic(sizing.DRAWN.sizes).devices}
+    study = {device.name: device for device in comparator.release(sizing.DRAWN.sizes)}
     assert sorted(device.name for device in drawn.devices) == sorted(study)
     for device in drawn.devices:
         for field in FIELDS:

@@ -679,3 +679,79 @@ def test_draw_table_changes_before_each_window(tmp_path):
 def test_garbled_tables_are_refused(tmp_path, times, columns):
     with pytest.raises(noise.NoiseError):
         noise.write_table(tmp_path / "t.txt", times, columns)
+
+
+# a first stage on clk, side switches and crossed sense inverters
+
+def part(name, drain, gate, source, polarity="n"):
+    model = f"sky130_fd_pr__{polarity}fet_01v8_lvt"
+    return noise.Device(name, drain, gate, source, "vss" if polarity == "n" else "vdd", model, "L=0.35 W=1")
+
+
+def test_groups_of_a_clk_driven_first_stage():
+    found = [part("XT1", "tail", "clk", "vss"), part("XRP", "dip", "clk", "vdd", "p"),
+             part("XWP", "tailp", "senn", "tail"), part("XSPN", "senp", "latp", "latn"),
+             part("XLNP", "latp", "latn", "vss"), part("XA1", "dip", "inp", "tailp")]
+    assert [noise.group(device) for device in found] == ["tail", "reset", "tail", None, "latch", "pair"]
+    assert noise.first_clock(found) == "clk"
+    assert noise.first_clock([part("XT1", "tail", "clkd", "vss")] + found) == "clkd"
+    with pytest.raises(noise.NoiseError, match="first-stage tail"):
+        noise.first_clock(found[1:])
+
+    nets = noise.nets_of(found)
+    assert "clkd" not in nets and {"tailp", "senn", "clk", "inp"} <= set(nets)
+    assert "vss" not in nets
+
+
+def synthetic_cycle(vdd=1.2):
+    """One cycle of a clk-driven comparator at balance, as straight lines: time and net values."""
+    clock = noise.clock_for(4e-9)
+    edge = noise.edge(noise.SETTLE_CYCLES, clock)
+    time = [index * 5e-12 for index in range(int((edge + 4e-9) / 5e-12))]
+
+    def line(points):
+        values = []
+        for instant in time:
+            value = points[0][1]
+            for (t0, v0), (t1, v1) in zip(points, points[1:]):
+                if t0 <= instant - edge <= t1:
+                    value = v0 + (v1 - v0) * (instant - edge - t0) / (t1 - t0)
+                elif instant - edge > t1:
+                    value = v1
+            values.append(value)
+        return values
+
+    clk = line([(-25e-12, 0.0), (25e-12, vdd)])
+    drains = line([(-25e-12, vdd), (100e-12, vdd + 0.1), (200e-12, vdd), (1.2e-9, 0.0)])
+    latch = line([(0.4e-9, 0.0), (1.4e-9, 0.7 * vdd)])
+    sense = line([(0.9e-9, vdd), (1.9e-9, 0.0)])
+    values = {"clk": clk, "dip": drains, "din": drains, "latp": latch, "latn": latch, "senp": sense, "senn": sense}
+    return time, values, clock, edge
+
+
+def test_instants_of_a_clk_driven_first_stage():
+    time, values, clock, edge = synthetic_cycle()
+    points = noise.instants(time, values, 1.2, clock=clock, first="clk")
+    assert points["opening"] == pytest.approx(0.0, abs=6e-12)
+    # clk is at 0.9 VDD 20 ps after the edge, and the kicked drains fall back past VDD less 10 mV at
+    # 200 ps + 10 mV / (1.2 V/ns)
+    assert points["start"] == pytest.approx(208.3e-12, abs=6e-12)
+    # the plain sense stage meets the rising latch where 1.2 - 1.2 (t - 0.9) = 0.84 (t - 0.4), t in ns
+    assert points["regeneration"] == pytest.approx(2.616 / 2.04 * 1e-9, abs=6e-12)
+
+
+def test_crossed_sense_regenerates_near_the_balance_level():
+    time, values, clock, edge = synthetic_cycle()
+    points = noise.instants(time, values, 1.2, clock=clock, first="clk", crossed=True)
+    # the latch mean levels off at 0.84 V and reaches 0.95 of it at 0.4 + 0.95 ns
+    assert points["regeneration"] == pytest.approx(0.4e-9 + 0.95e-9, abs=6e-12)
+
+    # nodes that part at 1 ns leave the plateau at the level reached then, 0.84 V/ns times 0.6 ns
+    parted = dict(values, latp=[value + (0.02 if instant > edge + 1e-9 else 0.0)
+                                for instant, value in zip(time, values["latp"])])
+    points = noise.instants(time, parted, 1.2, clock=clock, first="clk", crossed=True)
+    assert points["regeneration"] == pytest.approx(0.4e-9 + 0.95 * 0.6e-9, abs=6e-12)
+
+    flat = dict(values, latp=[0.0] * len(time), latn=[0.0] * len(time))
+    with pytest.raises(noise.NoiseError, match="did not rise"):
+        noise.instants(time, flat, 1.2, clock=clock, first="clk", crossed=True)

@@ -178,3 +178,17 @@ def test_the_report_gives_the_probit_beside_the_continuous_figure(monkeypatch):
     assert "| probit fit |" in section
     assert section.count("| 160 |") == len(study.PROBIT_STEPS)
     assert "python3 -m phetile.studies.noise probit" in text
+
+
+def test_the_limit_of_the_noise_row(tmp_path):
+    good = tmp_path / "good.toml"
+    good.write_text('[[spec]]\nname = "energy"\nmax = 150\n\n[[spec]]\nname = "noise_sigma"\nmax = 1.0\n')
+    assert study.limit(good) == pytest.approx(1e-3)
+    other = tmp_path / "other.toml"
+    other.write_text('[[spec]]\nname = "energy"\nmax = 150\n')
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = \n")
+    for path, message in ((other, "no row noise_sigma"), (garbled, "cannot read the limits"),
+                          (tmp_path / "absent.toml", "cannot read the limits")):
+        with pytest.raises(study.StudyError, match=message):
+            study.limit(path)

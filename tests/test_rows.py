@@ -38,7 +38,8 @@ def same(first, second):
 # the sizing study's devices
 
 def test_each_cell_carries_the_schematic_devices(built):
-    schematic = {device.name: device for device in double_tail_comparator.schematic().devices}
+    # the row cells are those of the drawn layout, the second attempt's point
+    schematic = {device.name: device for device in double_tail_comparator.release(double_tail_comparator.DRAWN)}
     for name, cell in built.items():
         for device in cell.devices:
             study = schematic[device.name]
@@ -49,8 +50,8 @@ def test_each_cell_carries_the_schematic_devices(built):
 def test_every_schematic_device_outside_the_first_stage_is_drawn_once(built):
     drawn = Counter(device.name for cell in built.values() for device in cell.devices)
     assert set(drawn.values()) == {1}
-    schematic = {device.name for device in double_tail_comparator.schematic().devices}
-    pair = {device.name for device in double_tail_comparator.pair_devices(double_tail_comparator.Sizes().pair,
+    schematic = {device.name for device in double_tail_comparator.release(double_tail_comparator.DRAWN)}
+    pair = {device.name for device in double_tail_comparator.pair_devices(double_tail_comparator.DRAWN.pair,
                                                                            double_tail_comparator.NMOS)}
     assert set(drawn) == schematic - pair - FIRST_STAGE
 

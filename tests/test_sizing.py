@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from phetile import ngspice, tech
+from phetile.cell import Cell
 from phetile.cells import double_tail_comparator as comparator
 from phetile.cells.double_tail_comparator import Sizes, Unit, unit
 from phetile.primitives.mos import junctions
@@ -47,8 +48,8 @@ def test_pmos_pair_dummies_sit_on_vdd():
 
 TOPOLOGY_CASES = Path(__file__).parent / "cases" / "topologies"
 
-# the sets that make sizing reports (first and second) and the drawn point
-CASE_SETS = ("first", "second", "layout")
+# the sets that make sizing reports (first and second), the drawn point and the third attempt
+CASE_SETS = ("first", "second", "layout", "third", "third_review")
 
 
 def topology_cases():
@@ -83,12 +84,15 @@ def test_the_netlist_cases_are_every_topology_and_every_candidate():
     names = {name for name, _, _ in topology_cases()} | {"bias_branch.spice"}
     assert {path.name for path in TOPOLOGY_CASES.glob("*.spice")} == names
     assert set(topologies.TOPOLOGIES) == {"release", "release_late", "pmos_release", "pmos_first", "limited",
-                                          "limited_latch", "keeper"}
+                                          "limited_latch", "keeper", "crossed", "direct", "feedback", "stopped"}
 
 
-def test_release_is_the_cell_own_schematic():
-    sizes = sizing.CANDIDATES["second_balanced"].sizes
-    assert topologies.schematic(sizes, "release").spice("x") == comparator.schematic(sizes).spice("x")
+def test_direct_is_the_cell_own_schematic_and_release_its_drawing():
+    sizes = sizing.CANDIDATES["third_direct_release"].sizes
+    assert topologies.schematic(sizes, "direct").spice("x") == comparator.schematic(sizes).spice("x")
+    drawn = {device.name: device for device in comparator.layout().devices}
+    assert {device.name: device for device in topologies.schematic(comparator.DRAWN, "release").devices} \
+        .keys() == drawn.keys()
     assert not hasattr(comparator, "TOPOLOGIES") and not hasattr(comparator, "bias_branch")
 
 
@@ -278,9 +282,15 @@ def test_search_draws_every_lever_from_its_list_and_repeats_with_its_seed(monkey
 
 
 def test_the_cell_defaults_are_the_chosen_point():
-    chosen = sizing.CANDIDATES["drawn"]
-    assert chosen.sizes == Sizes() and chosen.topology == "release" and chosen.wiring == sizing.WIRING
+    chosen = sizing.CANDIDATES[sizing.CHOSEN]
+    assert chosen.sizes == Sizes() and chosen.topology == "direct" and chosen.wiring == sizing.COMPACT_WIRING
     assert comparator.schematic().spice("x") == topologies.schematic(chosen.sizes, chosen.topology).spice("x")
+
+    # the layout still draws the second attempt's point
+    drawn = sizing.CANDIDATES["drawn"]
+    assert drawn.sizes == comparator.DRAWN and drawn.topology == "release"
+    assert sorted(device.name for device in comparator.layout().devices) == \
+        sorted(device.name for device in topologies.schematic(drawn.sizes, drawn.topology).devices)
 
 
 def test_the_nominal_comparator_has_no_offset(tmp_path):
@@ -387,8 +397,15 @@ def test_second_attempt_twins_differ_only_in_wiring():
         drawn, floor = sizing.CANDIDATES[name], sizing.CANDIDATES[name + "_2ff"]
         assert (drawn.topology, drawn.sizes) == (floor.topology, floor.sizes)
         assert drawn.wiring == sizing.WIRING and floor.wiring == sizing.FLOOR_WIRING
-    sets = [set(sizing.SETS[name]) for name in ("first", "second", "layout")]
+    sets = [set(sizing.SETS[name]) for name in ("first", "second", "layout", "third", "third_review", "third_layout")]
     assert sum(len(each) for each in sets) == len(set.union(*sets)) == len(sizing.CANDIDATES)
+
+
+def test_third_attempt_twins_differ_only_in_wiring():
+    for name in sizing.THIRD_ATTEMPT:
+        compact, drawn = sizing.CANDIDATES[name], sizing.CANDIDATES[name + "_layout"]
+        assert (compact.topology, compact.sizes) == (drawn.topology, drawn.sizes)
+        assert compact.wiring == sizing.COMPACT_WIRING and drawn.wiring == sizing.LAYOUT_WIRING
 
 
 @pytest.mark.parametrize("topology, names", [("limited", {"T1L", "T2L", "YP", "YM", "YN", "YR1", "YR4"}),
@@ -449,3 +466,129 @@ def test_reset_level_fails_without_a_decision(tmp_path, monkeypatch):
     monkeypatch.setattr(sizing, "RESET_CHECK", sizing.RESET_CHECK.replace("pulse(0 {vdd} 2n", "pulse(0 {vdd} 30n"))
     with pytest.raises(sizing.StudyError, match="exited|reset_v"):
         sizing.reset_level(sizing.CANDIDATES["second_reset"], ngspice.corners()["tt"], 1.0, tmp_path)
+
+
+# crossed sense stage
+
+EQUAL_LATCH = """
+xsense latp latn outp outn vdd 0 sense
+vdd vdd 0 1.2
+vlatch latp 0 0
+vtie latn latp 0
+cloadp outp 0 5f
+cloadn outn 0 5f
+.control
+dc vlatch 0 1.2 0.01
+let both = v(outp) + v(outn)
+let highest_v = vecmax(both)
+print highest_v
+.endc
+.end
+"""
+
+
+def equal_latch_highest(devices, tmp_path, corner="tt"):
+    cell = Cell("sense", ports=["latp", "latn", "outp", "outn", "vdd", "vss"])
+    cell.devices = devices
+    deck = ngspice.header(ngspice.corners()[corner], 1.2) + cell.spice("the test") + EQUAL_LATCH
+    return ngspice.simulate(deck, tmp_path, ["highest_v"])["highest_v"][0]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot", "ss_cold"])
+def test_crossed_sense_holds_both_outputs_low_for_equal_latch_nodes(corner, tmp_path):
+    # the sum of both outputs stays under VDD/2 for every equal level of the two latch nodes
+    assert equal_latch_highest(topologies.crossed_outputs(Sizes()), tmp_path / "crossed", corner) < 0.6
+    # the plain sense inverters raise both outputs there, which is what the crossing removes
+    assert equal_latch_highest(comparator.two_inverter_outputs(Sizes()), tmp_path / "plain", corner) > 1.2
+
+
+# the third attempt
+
+def test_energy_split_sums_to_the_whole(tmp_path):
+    total, parts = sizing.energy(sizing.CANDIDATES["third_direct_release"], ngspice.corners()["ff_hot"], tmp_path)
+    assert set(parts) == set(sizing.ENERGY_PARTS)
+    assert sum(parts.values()) == pytest.approx(total, rel=0.01)
+    assert parts["pin"] > 0 and parts["first"] > 0 and parts["second"] > 0
+
+
+TWO_CYCLES = """
+xdut clk inp inn outp outn vdd 0 double_tail_comparator
+vdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 2n 50p 50p 19.95n 25n)
+vinp inp 0 pwl(0 {vdd / 2 + 10m} 24n {vdd / 2 + 10m} 24.1n {vdd / 2 - 10m})
+vinn inn 0 pwl(0 {vdd / 2 - 10m} 24n {vdd / 2 - 10m} 24.1n {vdd / 2 + 10m})
+cloadp outp 0 5f
+cloadn outn 0 5f
+.control
+tran 5p 52n
+meas tran first_p find v(outp) at = 26.95n
+meas tran first_n find v(outn) at = 26.95n
+meas tran second_p find v(outp) at = 51.95n
+meas tran second_n find v(outn) at = 51.95n
+meas tran decided_n max v(outn) from = 27n to = 47n
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("name", [sizing.CHOSEN, "second_reset_min"])
+def test_reset_level_against_two_clocked_cycles(name, tmp_path):
+    """The reset level after either sign against a clocked run of two cycles, the second of the opposite sign."""
+    candidate, corner = sizing.CANDIDATES[name], ngspice.corners()["ss_cold"]
+    levels = sizing.reset_level(candidate, corner, 1.0, tmp_path / "reset")
+    deck = ngspice.header(corner, 1.0) + sizing.netlist(candidate) + TWO_CYCLES
+    found = ngspice.simulate(deck, tmp_path / "cycles", ["first_p", "first_n", "second_p", "second_n", "decided_n"])
+    assert found["decided_n"][0] > 0.5
+    clocked = [max(found["first_p"][0], found["first_n"][0]), max(found["second_p"][0], found["second_n"][0])]
+    assert clocked == pytest.approx(levels, abs=5e-3)
+
+
+def test_third_attempt_ranks_on_the_targets_just_past_each():
+    figures = dict(ranked_figures(offset_sigma=[4.0, 4.1], energy={"tt": (120.0, {}), "ff_hot": (130.0, {})}),
+                   noise={"tt": 0.5})
+    misses, largest = sizing.relative_misses(figures, sizing.TARGET_LIMITS)
+    assert largest < 1.0
+    for row, value in (("decision", {"tt": 2.727}), ("energy", {"tt": (136.35, {})}), ("offset_sigma", [4.242]),
+                       ("noise", {"tt": 0.808})):
+        misses, largest = sizing.relative_misses(dict(figures, **{row: value}), sizing.TARGET_LIMITS)
+        assert misses[row] == pytest.approx(1.01) and largest == misses[row]
+    # the limit itself, as the plain ranking reads it
+    misses, _ = sizing.relative_misses(dict(figures, noise={"tt": 1.01}), dict(sizing.ROW_LIMITS, noise=1.0))
+    assert misses["noise"] == pytest.approx(1.01)
+
+
+def test_noise_takes_the_worst_in_either_order():
+    for order in ({"tt": 0.5, "ss_hot": 0.72}, {"ss_hot": 0.72, "tt": 0.5}):
+        misses, _ = sizing.relative_misses(dict(ranked_figures(), noise=order), sizing.TARGET_LIMITS)
+        assert misses["noise"] == pytest.approx(0.9)
+
+
+def test_a_failed_noise_run_ranks_last():
+    figures = dict(ranked_figures(), noise={"tt": sizing.StudyError("noise: no balance")})
+    assert sizing.relative_misses(figures, sizing.TARGET_LIMITS)[1] == math.inf
+
+
+@pytest.mark.parametrize("topology, gates", [("feedback", {"WP": "din", "WN": "dip", "CP": "din", "CN": "dip"}),
+                                             ("stopped", {"WP": "senn", "WN": "senp"})])
+def test_side_switches_cut_the_pair_from_the_tail(topology, gates):
+    cell = topologies.schematic(Sizes(), topology)
+    found = {device.name: device for device in cell.devices}
+    assert {name: found[name].gate for name in gates} == gates
+    for device in cell.devices:
+        if device.gate == "inp":
+            assert (device.drain, device.source) == ("dip", "tailp")
+        if device.gate == "inn":
+            assert (device.drain, device.source) == ("din", "tailn")
+    assert (found["WP"].drain, found["WP"].source) == ("tailp", "tail")
+    assert found["T1"].gate == "clk" and "CK2N" not in found
+    assert {sizing.branch(name) for name in gates} == {"first"}
+
+
+def test_drain_levels_of_a_stopped_first_stage(tmp_path):
+    """dip wins a 1 mV decision; the full discharge of release leaves both drains near vss at ff_hot."""
+    loser, winner = sizing.drain_levels(sizing.CANDIDATES["third_direct_release"], ngspice.corners()["ff_hot"], 1.08,
+                                        tmp_path / "release")
+    assert loser < 0.05 and winner < 0.05
+    loser, winner = sizing.drain_levels(sizing.CANDIDATES["third_feedback"], ngspice.corners()["ff_hot"], 1.08,
+                                        tmp_path / "feedback")
+    assert loser > 0.9 and winner < 0.05

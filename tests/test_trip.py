@@ -2,7 +2,7 @@ import pytest
 
 from phetile import ngspice
 from phetile.cells import double_tail_comparator as comparator
-from phetile.studies import trip
+from phetile.studies import trip, topologies
 
 
 def result(output_peak=0.01, half=0.6, decision_ns=1.5, latch_peak=0.3):
@@ -117,8 +117,8 @@ def test_trip_point_against_a_slow_ramp(tmp_path):
     corner = ngspice.corners()["tt"]
     dc = trip.trip_point(corner, 1.2, tmp_path / "dc")
 
-    # the schematic's own SP lines, models and junctions as written there
-    text = comparator.schematic().spice("the test")
+    # the drawn schematic's own SP lines, models and junctions as written there
+    text = topologies.schematic(comparator.DRAWN, "release").spice("the test")
     lines = {line.split()[0]: " ".join(line.split()[5:]) for line in text.splitlines()
              if line.startswith(("XSPN ", "XSPP "))}
     deck = ngspice.header(corner, 1.2) + RAMP.format(n=lines["XSPN"], p=lines["XSPP"], vdd=1.2)

@@ -4,7 +4,7 @@ import sys
 
 from .. import rows
 from ..rows import Placement, RowCell, unit_width
-from .double_tail_comparator import Sizes, clock_buffer
+from .double_tail_comparator import DRAWN, clock_buffer
 
 NAME = "clock_buffer"
 PORTS = ["clk", "clkb", "clkd", "vdd", "vss"]
@@ -12,7 +12,7 @@ GAP = 340
 
 
 def placements(sizes=None):
-    devices = {device.name: device for device in clock_buffer(sizes or Sizes())}
+    devices = {device.name: device for device in clock_buffer(sizes or DRAWN)}
     found = []
     for row in (("CK1N", "CK2N"), ("CK1P", "CK2P")):
         x = 0

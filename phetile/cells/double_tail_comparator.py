@@ -1,9 +1,10 @@
-"""The double-tail latch comparator as drawn: its schematic and its layout."""
+"""The double-tail latch comparator: the third attempt's schematic, and the second attempt's layout."""
 
 import argparse
 import os
 import sys
 from dataclasses import dataclass, field, fields, replace
+from pathlib import Path
 
 from .. import tech
 from ..array import RING_CLEARANCE, VIA_REACH, check_latchup
@@ -63,24 +64,23 @@ def unit(text):
 class Sizes:
     """One unit a device role; a mirrored pair takes the same unit on each side.
 
-    The defaults are the point that the layout draws (drawn in the sizing study): the second
-    attempt's choice, second_reset_min in runs/sizing.md, with reset switches and the clkd
-    pull-down (driver_n) of 0.84/0.35.
+    The defaults are the third attempt's point (third_direct_mid in runs/sizing.md), which the
+    layout does not draw yet; DRAWN below is the point that it draws.
     """
 
     pair: Unit = field(default_factory=lambda: Unit(4000, 350, 2))
     tail: Unit = field(default_factory=lambda: Unit(2000))
-    reset: Unit = field(default_factory=lambda: Unit(840))
-    latch_tail: Unit = field(default_factory=lambda: Unit(1500))
+    reset: Unit = field(default_factory=lambda: Unit(420))
+    latch_tail: Unit = field(default_factory=lambda: Unit(2000))
     trigger: Unit = field(default_factory=lambda: Unit(840))
     latch_p: Unit = field(default_factory=lambda: Unit(1500))
     latch_n: Unit = field(default_factory=lambda: Unit(420))
-    release: Unit = field(default_factory=lambda: Unit(600))
+    release: Unit = field(default_factory=lambda: Unit(840))
     clock_n: Unit = field(default_factory=lambda: Unit(420))
-    clock_p: Unit = field(default_factory=lambda: Unit(840, 500))
+    clock_p: Unit = field(default_factory=lambda: Unit(420, 500))
     driver_n: Unit = field(default_factory=lambda: Unit(840))
     driver_p: Unit = field(default_factory=lambda: Unit(1500))
-    sense_n: Unit = field(default_factory=lambda: Unit(420))
+    sense_n: Unit = field(default_factory=lambda: Unit(840))
     sense_p: Unit = field(default_factory=lambda: Unit(420, 500))
     output_n: Unit = field(default_factory=lambda: Unit(420))
     output_p: Unit = field(default_factory=lambda: Unit(840, 500))
@@ -92,12 +92,20 @@ class Sizes:
     limit_p: Unit = field(default_factory=lambda: Unit(8000, 350, 4))
     precharge: Unit = field(default_factory=lambda: Unit(420))
     keeper: Unit = field(default_factory=lambda: Unit(420, 500))
+    side_switch: Unit = field(default_factory=lambda: Unit(2000))
+    control: Unit = field(default_factory=lambda: Unit(840))
 
     def changed(self, **texts):
         return replace(self, **{name: unit(text) if isinstance(text, str) else text for name, text in texts.items()})
 
     def table(self):
         return {item.name: getattr(self, item.name) for item in fields(self)}
+
+
+# the point that the layout draws: the second attempt's choice, second_reset_min in runs/sizing.md, with
+# reset switches and the clkd pull-down (driver_n) of 0.84/0.35
+DRAWN = Sizes().changed(reset="0.84/0.35", latch_tail="1.5/0.35", release="0.6/0.35", clock_p="0.84/0.5",
+                        sense_n="0.42/0.35")
 
 
 def device(name, kind, size, drain, gate, source):
@@ -164,15 +172,32 @@ def latch(sizes, gate, supply="vdd"):
 
 
 def release(sizes):
-    """The drawn design: the nMOS first stage, whose falling dip and din release the latch."""
+    """The second attempt's design, which the layout draws: the nMOS first stage, whose falling dip and din release the latch."""
     return clock_buffer(sizes) + nmos_first_stage(sizes) + latch(sizes, "clkb") + two_inverter_outputs(sizes)
 
 
+def crossed_outputs(sizes):
+    """Sense inverters whose nMOS sources sit on the opposite latch node, so equal latch nodes leave both outputs low."""
+    devices = []
+    for side, node, other, sense, output in (("P", "latp", "latn", "senp", "outp"), ("N", "latn", "latp", "senn", "outn")):
+        devices.append(device(f"S{side}N", NMOS, sizes.sense_n, sense, node, other))
+        devices.append(device(f"S{side}P", PMOS, sizes.sense_p, sense, node, "vdd"))
+        devices += inverter(f"O{side}", sizes.output_n, sizes.output_p, output, sense)
+    return devices
+
+
+def direct(sizes):
+    """The third attempt's design: the first stage's tail and reset switches on clk, one clock inverter for the latch's tail."""
+    devices = inverter("CK1", sizes.clock_n, sizes.clock_p, "clkb", "clk")
+    devices += [replace(unit, gate="clk") if unit.gate == "clkd" else unit for unit in nmos_first_stage(sizes)]
+    return devices + latch(sizes, "clkb") + crossed_outputs(sizes)
+
+
 def schematic(sizes=None):
-    """The drawn design's schematic; phetile.studies.topologies builds the study's variants."""
+    """The comparator's schematic at the third attempt's point; phetile.studies.topologies builds the study's variants."""
     cell = Cell(NAME, ports=list(PORTS))
-    cell.devices = release(sizes or Sizes())
-    cell.notes.append("topology release, schematic only")
+    cell.devices = direct(sizes or Sizes())
+    cell.notes.append("topology direct, schematic only")
     return cell
 
 
@@ -235,13 +260,13 @@ def tie_strip(cell, strip, hole, top=False):
 
 
 def layout(sizes=None):
-    """The whole comparator in one p-tap guard ring.
+    """The second attempt's comparator (release, at DRAWN unless given) in one p-tap guard ring.
 
     The core row cell sits above the bare input pair, and the clock buffer's row cell sits
     flipped on top of the core, so that the two share their n-tap strip and n-well and the
     clocks enter the core on its axis rather than along the latch.
     """
-    sizes = sizes or Sizes()
+    sizes = sizes or DRAWN
     core_cell = RowCell(NAME + "_core", ["outp", "outn", "vdd", "vss"], core_placements(sizes),
                         pairs=PAIRS, exits=EXITS, top_exits=CLOCKS, twins=["clkd"], reverse_crossings=False)
     core = core_cell.build()
@@ -316,6 +341,8 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     cell.write_views(args.outdir, command)
+    # the third attempt's point, whose layout is not drawn yet
+    (Path(args.outdir) / f"{NAME}_schematic.spice").write_text(schematic().spice(command))
     return 0
 
 

@@ -4,7 +4,7 @@ import sys
 
 from .. import rows, tech
 from ..rows import Placement, RowCell, mirror_pair, unit_width
-from .double_tail_comparator import Sizes, latch
+from .double_tail_comparator import DRAWN, latch
 
 NAME = "latch"
 PORTS = ["clkb", "dip", "din", "latp", "latn", "vdd", "vss"]
@@ -13,7 +13,7 @@ GAP = 340
 
 
 def placements(sizes=None):
-    devices = {device.name: device for device in latch(sizes or Sizes(), "clkb")}
+    devices = {device.name: device for device in latch(sizes or DRAWN, "clkb")}
     tail = devices["T2"]
 
     # the tail sits on the axis, so its source and drain lie either side of it

@@ -4,7 +4,7 @@ import sys
 
 from .. import rows
 from ..rows import RowCell, mirror_pair, unit_width
-from .double_tail_comparator import Sizes, two_inverter_outputs
+from .double_tail_comparator import DRAWN, two_inverter_outputs
 
 NAME = "output_buffer"
 PORTS = ["latp", "latn", "outp", "outn", "vdd", "vss"]
@@ -13,7 +13,7 @@ GAP = 340
 
 
 def placements(sizes=None):
-    devices = {device.name: device for device in two_inverter_outputs(sizes or Sizes())}
+    devices = {device.name: device for device in two_inverter_outputs(sizes or DRAWN)}
     found = []
     for sense, output in ((("SPN", "SNN"), ("OPN", "ONN")), (("SPP", "SNP"), ("OPP", "ONP"))):
         x = -GAP // 2 - unit_width(devices[sense[0]])

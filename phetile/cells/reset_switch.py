@@ -4,7 +4,7 @@ import sys
 
 from .. import rows
 from ..rows import RowCell, mirror_pair, unit_width
-from .double_tail_comparator import Sizes, nmos_first_stage
+from .double_tail_comparator import DRAWN, nmos_first_stage
 
 NAME = "reset_switch"
 PORTS = ["clkd", "dip", "din", "vdd"]
@@ -13,7 +13,7 @@ GAP = 340
 
 
 def placements(sizes=None):
-    devices = {device.name: device for device in nmos_first_stage(sizes or Sizes())}
+    devices = {device.name: device for device in nmos_first_stage(sizes or DRAWN)}
     x = -GAP // 2 - unit_width(devices["RP"])
     return mirror_pair(devices["RP"], devices["RN"], x, mirrored=True)
 

@@ -5,7 +5,6 @@ import json
 import math
 import resource
 import sys
-import tomllib
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy
 
 from .. import noise
 from ..montecarlo import sigma_interval
-from ..ngspice import LIMITS, ROOT, SimulationError, corners, header, parallel, simulate
+from ..ngspice import LIMITS, ROOT, SimulationError, corners, header, limits_table, parallel, simulate
 
 RUNS = ROOT / "build" / "noise_study"
 NETLISTS = {"schematic": ROOT / "build" / "double_tail_comparator" / "double_tail_comparator.spice",
@@ -76,10 +75,9 @@ class Run:
 
 def limit(path=LIMITS):
     try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"cannot read the limits {path}: {error}") from None
+        table = limits_table(path, "limits")
+    except SimulationError as error:
+        raise StudyError(str(error)) from None
     for row in table.get("spec", []):
         if row.get("name") == ROW:
             return float(row["max"]) * 1e-3

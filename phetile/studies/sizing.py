@@ -9,8 +9,9 @@ import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from .. import noise as noise_bench
 from .. import tech
-from ..cells.double_tail_comparator import Sizes, Unit
+from ..cells.double_tail_comparator import DRAWN as DRAWN_SIZES, Sizes, Unit
 from ..ngspice import SimulationError, bench_body, coefficients, corners, header, parallel, simulate
 from . import topologies
 
@@ -19,6 +20,11 @@ RUNS = Path("build") / "sizing"
 # wiring added to the schematic, in fF; dip and din take the extraction of the drawn input pair
 WIRING = {"dip": 6.35, "din": 6.35, "latp": 2.0, "latn": 2.0}
 FLOOR_WIRING = {"dip": 2.0, "din": 2.0, "latp": 2.0, "latn": 2.0}
+# what a compact layout must reach, and what the first layout carries (runs/comparator_layout.md), in fF to vss
+COMPACT_WIRING = {"dip": 3.0, "din": 3.0, "latp": 2.0, "latn": 2.0, "senp": 1.5, "senn": 1.5, "outp": 1.5,
+                  "outn": 1.5, "tail": 5.0, "clkd": 4.0, "clkb": 2.0}
+LAYOUT_WIRING = {"dip": 11.521, "din": 11.617, "latp": 6.898, "latn": 6.862, "senp": 4.411, "senn": 4.423,
+                 "outp": 2.552, "outn": 2.552, "tail": 14.238, "tail2": 1.634, "clkb": 3.994, "clkd": 10.255}
 
 BRANCHES = ("clock", "first", "second", "output", "bias")
 # the supply branches and the charge that the clk pin draws on its rising edge
@@ -49,7 +55,7 @@ def branch(name):
         return "clock"
     if name[0] == "Y":
         return "bias"
-    if name[0] in "ABD" or name in ("T1", "T1L", "RP", "RN"):
+    if name[0] in "ABD" or name in ("T1", "T1L", "RP", "RN", "WP", "WN", "CP", "CN"):
         return "first"
     if name[0] in "SOK":
         return "output"
@@ -66,6 +72,8 @@ def netlist(candidate, sizes=None, split=False, matched=None):
     and uses mult nowhere else, so a huge mult silences a device.
     """
     cell = topologies.schematic(sizes or candidate.sizes, candidate.topology)
+    # a topology without a net, such as clkd when the first stage runs from clk, carries no wiring there
+    nets = {getattr(device, role) for device in cell.devices for role in ("drain", "gate", "source")}
     lines = []
     for line in cell.spice("the sizing study").splitlines():
         if line.startswith("X"):
@@ -80,7 +88,7 @@ def netlist(candidate, sizes=None, split=False, matched=None):
         if line.startswith(".ends"):
             if split:
                 lines += [f"vsupply_{part} vdd vdd_{part} 0" for part in BRANCHES]
-            lines += [f"cwire_{net} {net} vss {value:g}f" for net, value in candidate.wiring.items()]
+            lines += [f"cwire_{net} {net} vss {value:g}f" for net, value in candidate.wiring.items() if net in nets]
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -153,6 +161,32 @@ end
 .endc
 .end
 """
+
+
+# one decision of 1 mV at the decision supply, and the drains 50 ps before the clock falls
+DRAIN_CHECK = """
+xdut clk inp inn outp outn vdd 0 double_tail_comparator
+vdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+vinp inp 0 dc {vdd / 2 + 0.5m}
+vinn inn 0 dc {vdd / 2 - 0.5m}
+cloadp outp 0 5f
+cloadn outn 0 5f
+
+.control
+tran 5p 7.1n
+meas tran dip_end find v(xdut.dip) at = 7n
+meas tran din_end find v(xdut.din) at = 7n
+.endc
+.end
+"""
+
+
+def drain_levels(candidate, corner, vdd, folder):
+    """The losing and the winning drain at the end of evaluation after a 1 mV decision (dip wins)."""
+    deck = header(corner, vdd) + netlist(candidate) + DRAIN_CHECK
+    found = simulate(deck, folder, ["dip_end", "din_end"])
+    return found["din_end"][0], found["dip_end"][0]
 
 
 def reset_level(candidate, corner, vdd, folder):
@@ -276,7 +310,7 @@ def offset(candidate, corner, vdd, folder, seed=None, shifts=None, bracket=0.2, 
 
 MIRROR = {}
 for left, right in (("dip", "din"), ("inp", "inn"), ("latp", "latn"), ("outp", "outn"),
-                    ("senp", "senn"), ("supp", "supn"), ("prep", "pren")):
+                    ("senp", "senn"), ("supp", "supn"), ("prep", "pren"), ("tailp", "tailn")):
     MIRROR[left], MIRROR[right] = right, left
 
 
@@ -393,10 +427,37 @@ def corner_job(arguments):
         if what == "tail_fault":
             sizes = replace(candidate.sizes, tail=TAIL_FAULT)
             return name, what, max(decision(candidate, corner, DECISION_VDD, folder, sizes=sizes))
+        if what == "noise":
+            return name, what, noise_figure(candidate, corner, NOISE_VDD, folder)
+        if what == "noise_low":
+            return name, what, noise_figure(candidate, corner, YIELD_VDD, folder)
+        if what == "drains":
+            return name, what, drain_levels(candidate, corner, DECISION_VDD, folder)
         total, parts = energy(candidate, corner, folder)
         return name, what, (total, parts)
     except StudyError as error:
         return name, what, error
+
+
+NOISE_VDD = 1.2
+NOISE_CORNER = "tt"
+
+
+# a tail switched by clk itself sits deep in triode, where its gate source is refused by the 10 mV bound; the
+# tails' noise is common mode and added 0.001 mV on the drawn extraction (runs/noise.md), so they are left out
+NOISE_GROUPS = tuple(group for group in noise_bench.GROUPS if group != "tail")
+
+
+def noise_figure(candidate, corner, vdd, folder):
+    """The noise bench's input-referred figure in mV, on the candidate's netlist with its wiring, tails left out."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text(header(corner, vdd))
+    try:
+        return noise_bench.measure(netlist(candidate), str(path.resolve()), folder, vdd, corner["temp"],
+                                   NOISE_GROUPS).input_v * 1e3
+    except noise_bench.NoiseError as error:
+        raise StudyError(f"noise: {error}") from None
 
 
 def judge(candidates, kinds=("decision", "energy", "yield"), workers=None):
@@ -406,6 +467,8 @@ def judge(candidates, kinds=("decision", "energy", "yield"), workers=None):
         for name, corner in table.items():
             for what in kinds:
                 if what == "yield" and corner["process"] != "ss":
+                    continue
+                if what == "noise" and name != NOISE_CORNER:
                     continue
                 jobs.append((candidate, name, corner, what))
     results = parallel(corner_job, jobs, workers)
@@ -517,7 +580,8 @@ LEVERS = {
 
 
 # the cell's pair and trigger before the second attempt; LEAN and START set every other role of the first attempt
-FIRST_BASE = Sizes().changed(pair="1.5/0.6x2", trigger="1/0.35")
+# the first and second attempts started from the sizes that the layout draws
+FIRST_BASE = DRAWN_SIZES.changed(pair="1.5/0.6x2", trigger="1/0.35")
 
 
 def lean(topology):
@@ -619,9 +683,49 @@ CANDIDATES = _candidates()
 DRAWN = CANDIDATES["second_reset_min"].with_sizes("drawn", reset="0.84/0.35", driver_n="0.84/0.35")
 CANDIDATES[DRAWN.name] = DRAWN
 
+
+
+def _third_attempt():
+    drawn = replace(DRAWN, wiring=dict(COMPACT_WIRING))
+    direct = replace(drawn, topology="direct")
+    # a slower first clock inverter, lighter release devices and latch tail, and a stronger sense nMOS
+    tuned = direct.with_sizes("third_direct_tuned", clock_p="0.42/0.5", release="0.42/0.35",
+                              latch_tail="2/0.35", sense_n="0.84/0.35")
+    return [
+        replace(drawn, name="third_drawn"),
+        replace(drawn, name="third_crossed", topology="crossed"),
+        replace(direct, name="third_direct"),
+        tuned,
+        # release devices that hold the latch until dip and din have fallen about 0.3 V
+        tuned.with_sizes("third_direct_release", release="1.2/0.35"),
+        tuned.with_sizes("third_direct_latch", release="1.2/0.35", latch_p="2/0.35x2", latch_n="0.84/0.35"),
+        # the published feedback between dip and din, and the latch's decision cutting the losing side
+        replace(direct, name="third_feedback", topology="feedback"),
+        replace(tuned.with_sizes("third_stopped", release="1.2/0.35"), topology="stopped"),
+        replace(tuned.with_sizes("third_stopped_latch", release="1.2/0.35", latch_p="2/0.35x2", latch_n="0.84/0.35"),
+                topology="stopped"),
+        # after the review: release devices between the two widths, and reset switches that kick the drains less
+        tuned.with_sizes("third_direct_mid", release="0.84/0.35", reset="0.42/0.35"),
+        tuned.with_sizes("third_direct_mid_latch", release="0.84/0.35", reset="0.42/0.35", latch_p="2/0.35x2"),
+    ]
+
+
+for _candidate in _third_attempt():
+    CANDIDATES[_candidate.name] = _candidate
+    # the same point at the wiring of the first layout's extraction
+    CANDIDATES[_candidate.name + "_layout"] = replace(_candidate, name=_candidate.name + "_layout",
+                                                     wiring=dict(LAYOUT_WIRING))
+THIRD_ATTEMPT = [candidate.name for candidate in _third_attempt()]
+# the third attempt's point, with the smallest largest relative miss (runs/sizing.md), and the default of Sizes
+CHOSEN = "third_direct_mid"
+
 # named sets of the report
-SETS = {"second": SECOND_ATTEMPT + [name + "_2ff" for name in SECOND_ATTEMPT], "layout": [DRAWN.name]}
-SETS["first"] = [name for name in CANDIDATES if name not in SETS["second"] + SETS["layout"]]
+# the third attempt's candidates before its review, and those that the review's findings added
+REVIEWED = ["third_direct_mid", "third_direct_mid_latch"]
+SETS = {"second": SECOND_ATTEMPT + [name + "_2ff" for name in SECOND_ATTEMPT], "layout": [DRAWN.name],
+        "third": [name for name in THIRD_ATTEMPT if name not in REVIEWED], "third_review": REVIEWED,
+        "third_layout": [name + "_layout" for name in THIRD_ATTEMPT]}
+SETS["first"] = [name for name in CANDIDATES if name not in sum((SETS[key] for key in SETS), [])]
 
 
 def named(names):
@@ -637,6 +741,10 @@ def named(names):
 # the port table's low at the end of reset is judged with the rows, against VDD/2 at 1.0 V
 ROW_LIMITS = {"decision": 3.0, "energy": 150.0, "yield": 5.0, "offset_sigma": 5.0, "offset_mean": 5.0,
               "reset_level": YIELD_VDD / 2}
+NOISE_LIMIT = 1.0
+# the third attempt's design targets, inside the limits
+TARGETS = {"decision": 2.7, "energy": 135.0, "offset_sigma": 4.2, "noise": 0.8}
+TARGET_LIMITS = {**ROW_LIMITS, "noise": NOISE_LIMIT, **TARGETS}
 
 
 def figure(value):
@@ -649,14 +757,14 @@ def figure(value):
     return float(value)
 
 
-def relative_misses(figures):
+def relative_misses(figures, limits=ROW_LIMITS):
     """The worst figure of each binding row over its limit, and the largest of them.
 
     A failed run or a figure that is missing where it was run counts as infinite; a row with no
     runs at all is an error, so a candidate is never ranked on the rows it happened to pass.
     """
     misses = {}
-    for row, limit in ROW_LIMITS.items():
+    for row, limit in limits.items():
         values = figures.get(row)
         if not values:
             raise StudyError(f"no figures for the row {row}")
@@ -666,12 +774,14 @@ def relative_misses(figures):
     return misses, max(misses.values())
 
 
-def cell(value, digits=2):
+def cell(value, digits=2, both=False):
     if value is None:
         return "no value"
     if isinstance(value, Exception):
         return "fails"
     if isinstance(value, tuple):
+        if both:
+            return " / ".join(f"{part:.{digits}f}" for part in value)
         value = value[0]
     return f"{value:.{digits}f}"
 
@@ -698,20 +808,30 @@ def role_used(name, topology):
     return base != probe
 
 
-def corner_table(found, candidates, what, title, digits=2):
+def corner_table(found, candidates, what, title, digits=2, both=False):
     names = list(corners())
     present = [name for name in names if any(name in found[c.name].get(what, {}) for c in candidates)]
     lines = [f"| {title} | " + " | ".join(present) + " |", "|---|" + "---|" * len(present)]
     for candidate in candidates:
         values = found[candidate.name].get(what, {})
-        lines.append(f"| {candidate.name} | " + " | ".join(cell(values.get(name), digits) for name in present) + " |")
+        lines.append(f"| {candidate.name} | " + " | ".join(cell(values.get(name), digits, both) for name in present) + " |")
     return "\n".join(lines)
 
 
-def report(names, samples=40, out=None, workers=None, command="", offset_names=None):
+# Monte Carlo corner and supply pairs of the report, and those of the third attempt, which holds every one
+OFFSET_PAIRS = {"tt12": ("tt", 1.2), "tt10": ("tt", 1.0), "ss10": ("ss_cold", 1.0), "ff10": ("ff_hot", 1.0)}
+EVERY_PAIR = {f"{corner}_{vdd:g}": (corner, vdd) for corner in ("tt", "ss_cold", "ss_hot", "ff_hot") for vdd in (1.2, 1.0)}
+# the worst corner of the 500-sample run, where the third attempt's budget is taken too
+WORST_OFFSET = ("ss_hot", 1.0)
+
+
+def report(names, samples=40, out=None, workers=None, command="", offset_names=None, every=False, noise_low=False):
     candidates = named(names)
     offset_candidates = candidates if offset_names is None else named(offset_names)
-    found = judge(candidates, kinds=("decision", "energy", "yield", "tail_fault", "reset_level"), workers=workers)
+    kinds = ("decision", "energy", "yield", "tail_fault", "reset_level") + (("noise", "drains") if every else ()) \
+        + (("noise_low",) if noise_low else ())
+    limits = dict(ROW_LIMITS, noise=NOISE_LIMIT) if every else ROW_LIMITS
+    found = judge(candidates, kinds=kinds, workers=workers)
     table = corners()
     parts = [f"<!-- written by {command}; edit the generator, not this file -->", "",
              "## Sizes (W/L in um, fingers after x)", "", sizes_table(candidates), "",
@@ -726,6 +846,14 @@ def report(names, samples=40, out=None, workers=None, command="", offset_names=N
              corner_table(found, candidates, "reset_level", "candidate", 3), "",
              "## Decision time (ns), 1 mV, 1.08 V, first-stage tail at 0.42/0.35", "",
              corner_table(found, candidates, "tail_fault", "candidate"), "",
+             *(["## Noise (mV), input-referred, the noise bench at 1.2 V", "",
+                "Every group but the tails, whose clk-driven switch sits in triode where its gate source is over "
+                "the bench's 10 mV bound; the tails added 0.001 mV on the drawn extraction (runs/noise.md).", "",
+                corner_table(found, candidates, "noise", "candidate", 3), "",
+                *(["## Noise (mV), input-referred, the noise bench at 1.0 V", "",
+                   corner_table(found, candidates, "noise_low", "candidate", 3), ""] if noise_low else []),
+                "## Drains at the end of evaluation (V), losing / winning, 1 mV, 1.08 V", "",
+                corner_table(found, candidates, "drains", "candidate", 3, both=True), ""] if every else []),
              "## Energy by supply branch (fJ), 1 mV, 1.2 V", "",
              "| candidate | corner | " + " | ".join(ENERGY_PARTS) + " |", "|---|---|" + "---|" * len(ENERGY_PARTS)]
     for candidate in candidates:
@@ -733,44 +861,69 @@ def report(names, samples=40, out=None, workers=None, command="", offset_names=N
             value = found[candidate.name]["energy"].get(name)
             split = value[1] if isinstance(value, tuple) else {}
             parts.append(f"| {candidate.name} | {name} | " + " | ".join(cell(split.get(b), 1) for b in ENERGY_PARTS) + " |")
+    pairs = EVERY_PAIR if every else OFFSET_PAIRS
+    nominal = "tt_1.2" if every else "tt12"
+    budgets = [("tt", 1.2)] + ([WORST_OFFSET] if every else [])
     parts += ["", "## Offset", "",
-              f"Budget from the sensitivity to the kit's own threshold term of each group, at tt and 1.2 V. "
+              f"Budget from the sensitivity to the kit's own threshold term of each group, at "
+              + ", and at ".join(f"{corner} and {vdd:.1f} V" for corner, vdd in budgets) + ". "
               f"Monte Carlo of {samples} samples, seeds 1 to {samples}, mismatch on every device. A sample whose "
               f"search ended undecided wider than {RESOLVED_MV:g} mV is unresolved and left out of mean and sigma; "
               f"the last column counts them in the order of the Monte Carlo columns.", "",
-              "| candidate | budget tt 1.2 V | MC sigma tt 1.2 V | MC mean tt 1.2 V | MC sigma tt 1.0 V | "
-              "MC sigma ss_cold 1.0 V | MC sigma ff_hot 1.0 V | unresolved samples |",
-              "|---|---|---|---|---|---|---|---|"]
+              "| candidate | " + " | ".join(f"budget {corner} {vdd:.1f} V" for corner, vdd in budgets)
+              + " | MC sigma tt 1.2 V | MC mean tt 1.2 V | "
+              + " | ".join(f"MC sigma {corner} {vdd:.1f} V" for key, (corner, vdd) in pairs.items() if key != nominal)
+              + " | unresolved samples |",
+              "|---|" + "---|" * (len(budgets) + len(pairs) + 2)]
     groups = []
-    ranking = []
+    ranking, aimed = [], []
     for candidate in offset_candidates:
-        rows, total = offset_budget(candidate, table["tt"], 1.2, workers)
+        totals = []
+        for index, (corner, vdd) in enumerate(budgets):
+            rows_here, total = offset_budget(candidate, table[corner], vdd, workers)
+            totals.append(total)
+            if index == 0:
+                rows = rows_here
         runs = {}
-        for key, (corner, vdd) in {"tt12": ("tt", 1.2), "tt10": ("tt", 1.0),
-                                   "ss10": ("ss_cold", 1.0), "ff10": ("ff_hot", 1.0)}.items():
+        for key, (corner, vdd) in pairs.items():
             try:
                 runs[key] = montecarlo(candidate, table[corner], vdd, samples, workers=workers)
             except StudyError as error:
                 runs[key] = {"sigma_mv": error, "mean_mv": error, "unresolved": samples}
-        unresolved = ", ".join(f"{runs[key]['unresolved']}" for key in ("tt12", "tt10", "ss10", "ff10"))
-        parts.append(f"| {candidate.name} | {total:.2f} | {cell(runs['tt12']['sigma_mv'])} | {cell(runs['tt12']['mean_mv'])} | "
-                     f"{cell(runs['tt10']['sigma_mv'])} | {cell(runs['ss10']['sigma_mv'])} | {cell(runs['ff10']['sigma_mv'])} | "
-                     f"{unresolved} |")
+        unresolved = ", ".join(f"{runs[key]['unresolved']}" for key in pairs)
+        parts.append(f"| {candidate.name} | " + " | ".join(f"{total:.2f}" for total in totals)
+                     + f" | {cell(runs[nominal]['sigma_mv'])} | {cell(runs[nominal]['mean_mv'])} | "
+                     + " | ".join(cell(runs[key]["sigma_mv"]) for key in pairs if key != nominal)
+                     + f" | {unresolved} |")
         groups.append((candidate, rows))
         judged = found[candidate.name]
-        ranking.append((candidate, *relative_misses({
-            "decision": judged["decision"], "energy": judged["energy"], "yield": judged["yield"],
-            "offset_sigma": [runs[key]["sigma_mv"] for key in runs],
-            "offset_mean": [runs["tt12"]["mean_mv"]], "reset_level": judged["reset_level"]})))
+        figures = {"decision": judged["decision"], "energy": judged["energy"], "yield": judged["yield"],
+                   "offset_sigma": [runs[key]["sigma_mv"] for key in runs],
+                   "offset_mean": [runs[nominal]["mean_mv"]], "reset_level": judged["reset_level"],
+                   **({"noise": judged["noise"]} if every else {})}
+        ranking.append((candidate, *relative_misses(figures, limits)))
+        if every:
+            aimed.append((candidate, *relative_misses(figures, TARGET_LIMITS)))
     parts += ["", "## Largest relative miss", "",
               "Each binding row's worst figure over its limit: decision time over 3 ns, energy over 150 fJ, the 20 mV "
               "decision at 1.0 V over 5 ns, offset sigma over 5 mV, the magnitude of the mean at tt and 1.2 V over "
               "5 mV, and the higher output at the end of reset over VDD/2. A run that failed counts as infinite. "
-              "Noise and area are not judged on the schematic.", "",
-              "| candidate | " + " | ".join(ROW_LIMITS) + " | largest |", "|---|" + "---|" * (len(ROW_LIMITS) + 1)]
+              + ("Noise over 1 mV at tt and 1.2 V is judged too, and area is not judged on the schematic." if every
+               else "Noise and area are not judged on the schematic."), "",
+              "| candidate | " + " | ".join(limits) + " | largest |", "|---|" + "---|" * (len(limits) + 1)]
     for candidate, misses, largest in sorted(ranking, key=lambda item: item[2]):
-        parts.append(f"| {candidate.name} | " + " | ".join(f"{misses[row]:.3f}" for row in ROW_LIMITS)
+        parts.append(f"| {candidate.name} | " + " | ".join(f"{misses[row]:.3f}" for row in limits)
                      + f" | {largest:.3f} |")
+    if every:
+        parts += ["", "## Largest relative miss of the design targets", "",
+                  "The same figures over the design targets where one is set inside the limit: decision time over "
+                  f"{TARGETS['decision']:g} ns, energy over {TARGETS['energy']:g} fJ, offset sigma over "
+                  f"{TARGETS['offset_sigma']:g} mV and noise over {TARGETS['noise']:g} mV; the other rows at their limits.",
+                  "", "| candidate | " + " | ".join(TARGET_LIMITS) + " | largest |",
+                  "|---|" + "---|" * (len(TARGET_LIMITS) + 1)]
+        for candidate, misses, largest in sorted(aimed, key=lambda item: item[2]):
+            parts.append(f"| {candidate.name} | " + " | ".join(f"{misses[row]:.3f}" for row in TARGET_LIMITS)
+                         + f" | {largest:.3f} |")
     for candidate, rows in groups:
         parts += ["", f"Offset budget of {candidate.name} (mV, tt, 1.2 V):", "",
                   "| group | device | area a side (um2) | sensitivity | sigma |", "|---|---|---|---|---|"]
@@ -834,6 +987,9 @@ def main(argv=None):
     report_command.add_argument("--samples", type=int, default=40)
     report_command.add_argument("--out")
     report_command.add_argument("--workers", type=int)
+    report_command.add_argument("--every-corner", action="store_true",
+                                help="Monte Carlo at every corner and supply, and the budget at ss_hot and 1.0 V too")
+    report_command.add_argument("--noise-corners", action="store_true", help="the noise bench at every corner and 1.0 V")
     args = parser.parse_args(argv)
     command = "python3 -m phetile.studies.sizing " + " ".join(sys.argv[1:] if argv is None else argv)
     try:
@@ -861,7 +1017,8 @@ def main(argv=None):
         else:
             offset_names = args.offset.split(",") if args.offset else None
             names = SETS.get(args.candidates, args.candidates.split(","))
-            print(report(names, args.samples, args.out, args.workers, command, offset_names), end="")
+            print(report(names, args.samples, args.out, args.workers, command, offset_names, args.every_corner,
+                         args.noise_corners), end="")
     except StudyError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

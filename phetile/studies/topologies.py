@@ -1,11 +1,15 @@
-"""The variants of the comparator that the sizing study judged beside the drawn `release`."""
+"""The variants of the comparator that the sizing study judged beside the cell's own `direct` and drawn `release`."""
+
+from dataclasses import replace
 
 from ..cell import Cell
 from ..cells import double_tail_comparator as comparator
-from ..cells.double_tail_comparator import (NMOS, PMOS, Sizes, clock_buffer, device, inverter, latch,
-                                            nmos_first_stage, pair_devices, two_inverter_outputs)
+from ..cells.double_tail_comparator import (NMOS, PMOS, Sizes, clock_buffer, crossed_outputs, device, direct,
+                                            inverter, latch, nmos_first_stage, pair_devices, release,
+                                            two_inverter_outputs)
 
-TOPOLOGIES = ("release", "release_late", "pmos_release", "pmos_first", "limited", "limited_latch", "keeper")
+TOPOLOGIES = ("release", "release_late", "pmos_release", "pmos_first", "limited", "limited_latch", "keeper",
+              "crossed", "direct", "feedback", "stopped")
 
 # the bias branch's current-setting device is this many units in series
 BIAS_STACK = 4
@@ -110,13 +114,54 @@ def pmos_first(sizes):
     return devices
 
 
+def crossed(sizes):
+    return clock_buffer(sizes) + nmos_first_stage(sizes) + latch(sizes, "clkb") + crossed_outputs(sizes)
+
+
+def split_first_stage(sizes, gates):
+    """The clk-driven first stage with an nMOS switch between each side of the pair and the tail.
+
+    gates maps each side's drain to the gate of its switch.
+    """
+    sides = {"dip": "tailp", "din": "tailn"}
+    devices = [device("T1", NMOS, sizes.tail, "tail", "clk", "vss")]
+    devices += [replace(unit, source=sides[unit.drain]) if unit.drain in sides else unit
+                for unit in pair_devices(sizes.pair, NMOS)]
+    devices.append(device("WP", NMOS, sizes.side_switch, "tailp", gates["dip"], "tail"))
+    devices.append(device("WN", NMOS, sizes.side_switch, "tailn", gates["din"], "tail"))
+    devices.append(device("RP", PMOS, sizes.reset, "dip", "clk", "vdd"))
+    devices.append(device("RN", PMOS, sizes.reset, "din", "clk", "vdd"))
+    return devices
+
+
+def feedback(sizes):
+    """The published low-voltage double tail: cross-coupled pMOS on dip and din, each side cut by the other drain."""
+    devices = inverter("CK1", sizes.clock_n, sizes.clock_p, "clkb", "clk")
+    devices += split_first_stage(sizes, {"dip": "din", "din": "dip"})
+    devices.append(device("CP", PMOS, sizes.control, "dip", "din", "vdd"))
+    devices.append(device("CN", PMOS, sizes.control, "din", "dip", "vdd"))
+    return devices + latch(sizes, "clkb") + crossed_outputs(sizes)
+
+
+def stopped(sizes):
+    """Each side of the pair cut once the latch has decided against it, so the losing drain stops falling.
+
+    A high latp pulls senp low and cuts the din side, and a high latn cuts the dip side. The winning
+    drain still falls to vss, which turns its release device off, so no current stays on.
+    """
+    devices = inverter("CK1", sizes.clock_n, sizes.clock_p, "clkb", "clk")
+    devices += split_first_stage(sizes, {"dip": "senn", "din": "senp"})
+    return devices + latch(sizes, "clkb") + crossed_outputs(sizes)
+
+
 BUILDERS = {"release_late": release_late, "pmos_release": pmos_release, "pmos_first": pmos_first,
-            "limited": limited, "limited_latch": lambda sizes: limited(sizes, first=False), "keeper": keeper}
+            "limited": limited, "limited_latch": lambda sizes: limited(sizes, first=False), "keeper": keeper,
+            "crossed": crossed, "feedback": feedback, "stopped": stopped, "release": release}
 
 
 def schematic(sizes=None, topology="release"):
-    """The comparator's subcircuit in one of TOPOLOGIES; release is the cell's own, drawn schematic."""
-    if topology == "release":
+    """The comparator's subcircuit in one of TOPOLOGIES; direct is the cell's own schematic, release its drawn one."""
+    if topology == "direct":
         return comparator.schematic(sizes)
     if topology not in BUILDERS:
         raise ValueError(f"unknown topology '{topology}' (known: {', '.join(TOPOLOGIES)})")

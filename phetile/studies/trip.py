@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from ..cell import Cell
-from ..cells.double_tail_comparator import Sizes, unit
+from ..cells.double_tail_comparator import DRAWN, unit
 from ..ngspice import SimulationError, bench_body, corners, header, parallel, simulate
 from . import sizing, topologies
 
@@ -16,7 +16,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 SUPPLIES = (1.2, sizing.DECISION_VDD, sizing.YIELD_VDD)
 SIGNS = (1, -1)
 WORKERS = 4
-DEFAULT = sizing.Candidate("default", "release", Sizes())
+DEFAULT = sizing.Candidate("default", "release", DRAWN)
 
 SENSE = ("SPN", "SPP")
 
@@ -78,7 +78,7 @@ PEAKS = ["latp_peak", "latn_peak", "outp_peak", "outn_peak"]
 
 def part(name, devices, ports, sizes=None):
     """Named devices of the comparator's schematic, as written there, in a subcircuit of their own."""
-    whole = topologies.schematic(sizes or Sizes(), DEFAULT.topology)
+    whole = topologies.schematic(sizes or DRAWN, DEFAULT.topology)
     chosen = [device for device in whole.devices if device.name in devices]
     if len(chosen) != len(devices):
         raise SimulationError(f"the schematic lacks one of {', '.join(devices)}")
@@ -202,7 +202,7 @@ def transient_job(arguments):
 def option_job(arguments):
     index, name, corner, vdd = arguments
     sense_n, sense_p = SENSE_OPTIONS[index]
-    sizes = Sizes().changed(sense_n=sense_n, sense_p=sense_p)
+    sizes = DRAWN.changed(sense_n=sense_n, sense_p=sense_p)
     return (index, name, vdd), trip_point(corner, vdd, RUNS / f"option{index}_{name}_{vdd}", sizes)
 
 
@@ -223,7 +223,7 @@ def option_lines(rows, trips, names=CORNERS, supplies=(1.2, sizing.YIELD_VDD)):
     balance = {(row["corner"], row["vdd"]): row["balance"] for row in rows}
     heads = [f"{name}, {vdd} V" for vdd in supplies for name in names]
     lines = ["| nMOS | pMOS | gate area (um2) | " + " | ".join(heads) + " |", "|---|---|---|" + "---|" * len(heads)]
-    default = (Sizes().sense_n.text(), Sizes().sense_p.text())
+    default = (DRAWN.sense_n.text(), DRAWN.sense_p.text())
     levels = {(row["corner"], row["vdd"]): row["trip"] for row in rows}
     for index, (sense_n, sense_p) in [(None, default)] + list(enumerate(SENSE_OPTIONS)):
         cells = []

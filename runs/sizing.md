@@ -1,14 +1,81 @@
 # Comparator sizing study
 
-No candidate of either sizing attempt holds every row of the specification on the schematic. The second attempt chose `second_reset_min`, its point whose largest relative miss over the binding rows is the smallest (1.45, the energy at ff_hot). The cell's default is now `drawn`, that point with wider reset switches and `CK2N` (section "Drawn point"). It keeps the architecture's `release` topology with a pair of four 4/0.35 um units of two fingers a side. With the drawn pair's 6.35 fF on `dip` and `din` it decides 1 mV in 1.65 to 2.51 ns at tt, ss_hot and ff_hot but takes 4.14 ns at ss_cold, draws 163 to 217 fJ, and decides 20 mV at ss_cold and 1.0 V in 6.56 ns. Its offset sigma over 40 samples is 4.55 mV at tt and 1.2 V and 4.86 to 5.04 mV at 1.0 V. This is the second of three attempts, and the pending rows give these figures. The first attempt's points, `chosen` and `pmos_fast`, are kept below with their tables.
+No candidate of the three sizing attempts holds every row of the specification on the schematic. The third attempt, the last, chose `third_direct_mid`, its point whose largest relative miss over the binding rows is the smallest (1.311, the energy at ff_hot), and it is the default of `Sizes` and the comparator's schematic: the first-stage tail and reset switches on `clk`, one clock inverter, sense nMOS sources on the opposite latch node and release devices of 0.84/0.35 um, with the drawn pair of four 4/0.35 um units of two fingers a side. At the compact wiring model it decides 1 mV in 1.85 to 2.71 ns at tt, ss_hot and ff_hot and in 3.91 ns at ss_cold, draws 156.0 to 196.6 fJ, decides 20 mV at ss_cold and 1.0 V in 6.10 ns, and reads 4.37 to 5.60 mV of offset sigma over 40 samples at the eight corners and supplies. The layout still draws `drawn`, the second attempt's point (section "Drawn point"), and sign-off measures that layout. The pending rows give the figures of both and say "third of three attempts". The second and first attempts are kept below with their tables.
 
 ## Method
 
-Every candidate is the netlist of `phetile.cells.double_tail_comparator.schematic` with its sizes and topology, plus wiring capacitors to `vss` of 6.35 fF on `dip` and `din` (the extracted wiring of the drawn input pair of 1.5/0.6 units, `runs/input_pair.md`) and 2 fF on `latp` and `latn`. Every candidate of the second attempt is judged once more as its `_2ff` twin, with 2 fF on `dip` and `din`, the floor that shorter drain routing could reach. Every device carries the junctions of the drawn unit. The models and corners are those of the locked table, selected as signoff selects them. Decision time and energy come from `benches/decision.sp` and `benches/energy.sp`, the decks that signoff runs, and the study splits the energy deck's supply into the clock buffer, the first stage, the second stage, the output buffers and the bias branch. The 20 mV figure is the decision bench at 20 mV and 1.0 V on nominal devices with its evaluation stretched to 20 ns, which stands in for the yield bench until it is built, so a slow candidate still has a figure. The tail fault is the first-stage tail switch narrowed to 0.42/0.35 um. The reset figure is the higher output 50 ps before the next clock edge, after a 20 mV decision of either sign over a 20 ns evaluation and the 5 ns reset of the 100 MHz clock, at 1.0 V. The port table has both outputs low in reset, and the ranking holds that figure against VDD/2.
+Every candidate is the netlist of `phetile.studies.topologies.schematic` with its sizes and topology, plus wiring capacitors to `vss` of 6.35 fF on `dip` and `din` (the extracted wiring of the drawn input pair of 1.5/0.6 units, `runs/input_pair.md`) and 2 fF on `latp` and `latn`. Every candidate of the second attempt is judged once more as its `_2ff` twin, with 2 fF on `dip` and `din`, the floor that shorter drain routing could reach. Every device carries the junctions of the drawn unit. The models and corners are those of the locked table, selected as signoff selects them. Decision time and energy come from `benches/decision.sp` and `benches/energy.sp`, the decks that signoff runs, and the study splits the energy deck's supply into the clock buffer, the first stage, the second stage, the output buffers and the bias branch. The 20 mV figure is the decision bench at 20 mV and 1.0 V on nominal devices with its evaluation stretched to 20 ns, which stands in for the yield bench until it is built, so a slow candidate still has a figure. The tail fault is the first-stage tail switch narrowed to 0.42/0.35 um. The reset figure is the higher output 50 ps before the next clock edge, after a 20 mV decision of either sign over a 20 ns evaluation and the 5 ns reset of the 100 MHz clock, at 1.0 V. The port table has both outputs low in reset, and the ranking holds that figure against VDD/2.
 
 Offset is judged twice. The budget takes each group's sensitivity, the input offset moved by a 10 mV shift of the kit's own threshold term (`delvto`, which is where the kit draws its mismatch), times sqrt(2) and the kit's coefficient over the root of the group's area a side (5.456 mV um for `nfet_01v8_lvt`, 10.89 mV um for `pfet_01v8_lvt`, read from the kit). The Monte Carlo draws the kit's mismatch on every device with seeds 1 to 40, and each sample's offset is found by a bisection from plus and minus 200 mV in 14 steps of one 20 ns evaluation each, in one ngspice run. A step that is undecided after 20 ns ends that sample's search. A sample whose search ended so with its bracket wider than 1 mV is unresolved, counted and left out of the mean and sigma, because a comparator that never decides would read zero. The study's search is its own and is not the offset bench that Phetile architecture, section "Benches", describes, which is not built.
 
 The tables of the first attempt are in `runs/sizing_tables.md`, written by `python3 -m phetile.studies.sizing report --candidates first --workers 3 --out runs/sizing_tables.md`, and those of the second in `runs/sizing_second_tables.md`, written by `python3 -m phetile.studies.sizing report --candidates second --workers 5 --out runs/sizing_second_tables.md`. The two ran together on the 8 cores and took 29 and 41 minutes. `make sizing` runs both with one worker a core. Both sets of tables were written before the energy deck counted the charge of the `clk` pin, so their energy figures are those of the `vdd` source alone; the deck now adds the pin (5.7 to 7.4 fJ on the extracted layout) and `make sizing` adds a `pin` column. The searches that found the first attempt's candidates are in `runs/sizing_search_*.md`, each headed by its command, the device figures below are in `runs/sizing_devices.md` (`python3 -m phetile.studies.sizing devices`), the leakage table in `runs/sizing_leakage.md` (`python3 -m phetile.studies.leakage`) and the bias branch's table in `runs/sizing_bias.md` (`python3 -m phetile.studies.bias`).
+
+## Third attempt
+
+The third attempt is the last recorded attempt at the comparator's circuit. It judges every candidate at the compact wiring model of Phetile architecture, section "What the second attempt and the first layout left" (`COMPACT_WIRING`: 3 fF on `dip` and `din`, 2 fF on each latch node, 1.5 fF on `senp`, `senn`, `outp` and `outn`, 5 fF on `tail`, 4 fF on `clkd` and 2 fF on `clkb`, all to `vss`), which is what the next layout must reach. The nets `tailp` and `tailn` of the split first stages carry no wiring. The report holds the offset at every corner and both supplies over 40 samples, beside the budget at tt and 1.2 V and at ss_hot and 1.0 V, the worst corner of the 500-sample run, and adds the noise bench at tt and 1.2 V with every group but the tails (a clk-driven tail sits in triode, where the bench's 10 mV bound refuses its gate source) and the level of both drains at the end of evaluation. The tables are `runs/sizing_third_tables.md` (`python3 -m phetile.studies.sizing report --candidates third --every-corner --workers 8 --out runs/sizing_third_tables.md`), `runs/sizing_third_review_tables.md` for the two candidates that the review added (`--candidates third_review`) and `runs/sizing_third_chosen_tables.md` for the chosen point at the compact wiring and at the wiring of the first layout's extraction, with the noise bench at every corner and 1.0 V (`--candidates third_direct_mid,third_direct_mid_layout --every-corner --noise-corners`). The three took 21.9 min, 4.4 min and 5.6 min on 8 workers.
+
+### Candidates
+
+| candidate | change | decision tt, ss_cold, ss_hot, ff_hot (ns) | energy tt, ss_cold, ss_hot, ff_hot (fJ) | 20 mV, ss_cold, ss_hot, 1.0 V (ns) | offset sigma, worst of 8 (mV) | noise, tt, 1.2 V (mV) |
+|---|---|---|---|---|---|---|
+| `third_drawn` | the drawn point (`release`) at the compact wiring | 2.39, 4.20, 2.85, 1.86 | 187.7, 176.3, 200.1, 241.4 | 6.50, 2.93 | 6.57 | 0.615 |
+| `third_crossed` | crossed sense sources (`crossed`) | 2.74, 4.44, 3.44, 2.32 | 188.2, 177.1, 200.2, 238.6 | 6.70, 3.24 | 6.60 | 0.606 |
+| `third_direct` | `T1`, `RP`, `RN` on `clk`, one clock inverter (`direct`) | 2.23, 3.86, 2.74, 1.86 | 153.1, 146.6, 162.3, 193.4 | 5.98, 2.42 | 6.84 | 0.427 |
+| `third_direct_tuned` | slower first clock inverter, release 0.42/0.35, latch tail 2/0.35, sense nMOS 0.84/0.35 | 2.16, 3.31, 2.70, 1.83 | 152.2, 144.1, 162.1, 196.1 | 4.75, 2.28 | 10.92 | 0.475 |
+| `third_direct_release` | `third_direct_tuned`, release 1.2/0.35 | 2.36, 4.51, 2.82, 1.92 | 172.9, 173.7, 181.5, 213.5 | 7.31, 2.44 | 4.59 | 0.347 |
+| `third_direct_latch` | `third_direct_release`, latch pMOS 2/0.35 x2, latch nMOS 0.84/0.35 | 2.20, 4.34, 2.52, 1.73 | 179.5, 180.7, 187.9, 222.3 | 7.11, 2.32 | 4.70 | 0.355 |
+| `third_feedback` | `third_direct`, control pMOS and side switches on the drains (`feedback`) | 2.53, 4.77, 3.03, 2.19 | 177.7, 146.0, 190.1, 242.8 | 7.33, 2.74 | 7.74 | 0.443 |
+| `third_stopped` | `third_direct_release`, side switches on the sense outputs (`stopped`) | 2.82, none, 3.39, 2.30 | 190.8, 184.6, 202.2, 233.4 | 8.02, 3.12 | 4.53 | 0.345 |
+| `third_stopped_latch` | `third_direct_latch` in `stopped` | 2.60, 4.88, 3.00, 2.08 | 197.0, 192.3, 207.8, 241.9 | 7.79, 2.91 | 4.64 | 0.340 |
+| `third_direct_mid` | `third_direct_tuned`, release 0.84/0.35, reset 0.42/0.35 (review) | 2.22, 3.91, 2.71, 1.85 | 157.9, 156.0, 166.2, 196.6 | 6.10, 2.30 | 5.60 | 0.411 |
+| `third_direct_mid_latch` | `third_direct_mid`, latch pMOS 2/0.35 x2 (review) | 2.13, 3.75, 2.62, 1.82 | 161.5, 159.9, 169.7, 202.9 | 5.82, 2.24 | 5.89 | 0.421 |
+
+The decision is at 1 mV and 1.08 V, and "none" is no decision within the 5 ns evaluation. Every candidate's outputs are below 1 mV at the end of reset after a decision of either sign at every corner, and no offset sample of any candidate was unresolved.
+
+### Where the drains stop
+
+Before any stopping lever was sized, the drains were read at the end of evaluation after a 1 mV decision at 1.08 V (table "Drains at the end of evaluation"). In every topology that lets both drains fall, both are at 3 mV or less at tt, ss_hot and ff_hot, and at ss_cold both are still falling (0.50 to 0.60 V) when the clock falls. `stopped` leaves the losing drain at 97 mV at tt, 45 mV at ss_hot and 41 mV at ff_hot: at ff_hot both drains pass 0.10 V 1.25 ns after the edge, while `senp` starts to fall only at 1.45 ns (doc/design_review.rst, item Third 3), so the cut comes after the charge has gone. `feedback` returns the losing drain to 0.89 V at tt and ss_hot and 1.07 V at ff_hot, but at ss_cold both drains stall together at 0.67 V. No candidate triggers the second stage from a partial swing: the release devices are released by the winning drain, which falls to `vss` wherever a decision is made, so the 1 uA and 0.1 uA bounds of a partial-swing trigger do not arise, and no candidate with pMOS triggers was built.
+
+### Best figure of each row
+
+| row | limit | target | best figure | candidate | chosen point |
+|---|---|---|---|---|---|
+| `decision_time`, worst corner (ss_cold) | 3 ns | 2.7 ns | 3.31 ns | `third_direct_tuned` | 3.91 ns |
+| `energy`, worst corner (ff_hot) | 150 fJ | 135 fJ | 193.4 fJ | `third_direct` | 196.6 fJ |
+| `yield` stand-in, 20 mV, ss_cold, 1.0 V | 5 ns | | 4.75 ns | `third_direct_tuned` | 6.10 ns |
+| `offset_sigma`, worst of 8 runs | 5 mV | 4.2 mV (ss_hot, 1.0 V) | 4.53 mV (ss_hot, 1.2 V) | `third_stopped` (4.59 mV for `third_direct_release`) | 5.60 mV (ss_hot, 1.0 V) |
+| `offset_mean`, tt, 1.2 V | 5 mV | | 0.04 mV | `third_drawn` | 0.73 mV |
+| outputs at the end of reset, 1.0 V | 0.5 V | | 0.001 V | every candidate | 0.001 V |
+| `noise_sigma`, tt, 1.2 V | 1 mV | 0.8 mV | 0.340 mV | `third_stopped_latch` | 0.411 mV |
+
+### Chosen point
+
+`third_direct_mid` has the smallest largest relative miss of the attempt, 1.311 (energy at ff_hot), against 1.368 for `third_direct` and 1.352 for `third_direct_mid_latch` (table "Largest relative miss"). It is the default of `Sizes` and the comparator's schematic (`netlists/double_tail_comparator_schematic.spice`): topology `direct`, the drawn pair of four 4/0.35 um units of two fingers a side, first-stage tail 2/0.35, reset switches 0.42/0.35 on `clk`, one clock inverter of 0.42/0.35 and 0.42/0.5, latch tail 2/0.35, latch pMOS 1.5/0.35, latch nMOS 0.42/0.35, release devices 0.84/0.35, sense nMOS 0.84/0.35 with crossed sources, sense pMOS 0.42/0.5 and output inverters 0.42/0.35 and 0.84/0.5. The layout still draws the second attempt's point (`DRAWN`, section "Drawn point"), so sign-off measures that point's extraction until the next layout is drawn.
+
+At the compact wiring `third_direct_mid` decides 1 mV in 2.22, 3.91, 2.71 and 1.85 ns at tt, ss_cold, ss_hot and ff_hot, draws 157.9, 156.0, 166.2 and 196.6 fJ with the `clk` pin, decides 20 mV at 1.0 V in 6.10 ns at ss_cold and 2.30 ns at ss_hot, and leaves 1 mV or less on either output after the reset that follows a decision of either sign. Its offset sigma over 40 samples is 4.59, 4.37, 5.20 and 4.68 mV at tt, ss_cold, ss_hot and ff_hot at 1.2 V and 4.76, 4.70, 5.60 and 4.90 mV at 1.0 V, against budgets of 4.35 mV at tt and 1.2 V and 5.44 mV at ss_hot and 1.0 V, and its mean at tt and 1.2 V is 0.73 mV. The noise bench reads 0.411 mV at tt and 1.2 V, and 0.468, 0.620 and 0.509 mV at tt, ss_hot and ff_hot at 1.0 V. At ss_cold and 1.0 V it gives no figure, because the latch nMOS at its balance level conducts too little there and its gate source comes out over the 10 mV bound (22 mV, gm 0.97 uS). With the first-stage tail at 0.42/0.35 um it decides in 3.08, 3.80 and 2.55 ns at tt, ss_hot and ff_hot and not at all at ss_cold, so the planted tail fault stays visible.
+
+At the wiring of the first layout's extraction (`LAYOUT_WIRING`, `third_direct_mid_layout`), the same point decides in 3.13 ns at tt, not within 5 ns at ss_cold, in 3.82 ns at ss_hot and 2.55 ns at ff_hot, draws 214.0 to 253.1 fJ, decides 20 mV in 8.97 ns at ss_cold, leaves 0.507 V on an output after reset at ss_hot, and reads up to 6.13 mV of offset sigma (ss_hot, 1.0 V). Its noise is 0.312 mV at tt and 1.2 V. The layout of this point must therefore reach the compact model.
+
+### What stops each missed row
+
+Energy. At ff_hot `third_direct_mid` draws 196.6 fJ: 12.7 fJ in the clock inverter, 81.8 in the first stage, 63.0 in the second, 25.4 in the output inverters and 13.7 from the `clk` pin. Both drains have fallen below 0.1 V before the latch nodes part, at every corner but ss_cold (drain table, and doc/design_review.rst, item Third 3), so every cycle the first stage moves its whole charge, 81.8 fJ / 1.2 V = 68 fC. Of that, the two drains' own recharge at the capacitance that the noise bench's 1 fC probe reads on this netlist (12.7 fF each at ff_hot and at tt) is 2 x 12.7 fF x 1.2 V = 30.5 fC, or 36.6 fJ. The rest is the charge of the tail node and of the pair's channels, refilled through the pair in reset, the larger junction capacitance of the drains below VDD, and the leakage of `RP` and `RN` into the empty drains (1.27 uA at ff_hot, item Third 3). The drains' capacitance is mostly the pair's own junctions and gate overlap, and the pair's area is set by the offset rows (3.23 mV of the 4.35 mV budget at tt and 1.2 V). The first stage, the output inverters at their least in any candidate (24.6 fJ, of which 7.2 fJ is the 5 fF loads), the clock inverter and the pin (26.4 fJ) take 132.8 fJ, which leaves 17 fJ for the second stage. The second stage's least in any candidate is 54.4 fJ at ff_hot (`third_direct`), because `T2` conducts into the latch nodes while the release devices hold them, until the drains have fallen by the trigger swing. The floor at the pair area that the offset needs is therefore about 133 + 54 = 187 fJ, against 150 fJ, and every lever that stops a drain part way acts after the drains have emptied.
+
+Decision time and yield. At ss_cold and 1.08 V the reset switches on `clk` kick the drains to 1.165 V, and they then fall at 0.147 V/ns (waveforms of the chosen netlist, 1 mV, read every 0.2 ns). With 12.7 fF a side, the pair carries 12.7 fF x 0.147 V/ns = 1.9 uA a side, 0.23 uA a um of its 8 um, the subthreshold current that the architecture gives for ss_cold. The latch leaves reset once the drains have fallen about 0.32 V from the kick, which takes 12.7 fF x 0.32 V / 1.9 uA = 2.2 ns, and the latch and outputs then take about 1.5 ns, for the 3.91 ns measured. A 3 ns decision needs the first stage's part near 1.3 ns, 1.7 times the current at the same capacitance. In subthreshold the current and the drain junctions both grow with the pair's width, so a wider pair gains only on the fixed part of the drain capacitance (the release devices, the reset switches and the 3 fF of wiring) and adds energy at ff_hot. A smaller trigger swing, with narrower release devices, gives back the offset: `third_direct_tuned` decides in 3.31 ns at ss_cold and 4.75 ns at 20 mV and 1.0 V, the only candidate within 5 ns there, but reads 10.92 mV at ss_hot and 1.0 V. The 20 mV decision at 1.0 V meets the same floor at 0.5 V of gate voltage (6.10 ns for the chosen point).
+
+Offset. The chosen point reads 5.60 mV at ss_hot and 1.0 V over 40 samples, against a budget of 5.44 mV, and 4.37 to 5.20 mV at every other corner and supply. The pair's term is set by its area, which energy and speed bound from the other side, and the latch pMOS and release terms shrink only as the trigger swing grows, which costs time at ss_cold (`third_direct_release`: 4.59 mV at worst and 4.51 ns at ss_cold). A larger latch pMOS (`third_direct_mid_latch`) raised the latch's sensitivity with its area and read 5.89 mV.
+
+### Tried and dropped
+
+- `third_crossed`, the crossed sense stage alone, which holds both outputs low for any two equal latch nodes (`test_crossed_sense_holds_both_outputs_low_for_equal_latch_nodes`). It changed the rest by little (4.44 ns at ss_cold against 4.20 ns, 238.6 fJ against 241.4 fJ at ff_hot), and it is kept in every later candidate. At the compact wiring no offset sample of `third_drawn` failed either, so the study's Monte Carlo does not show the failures that the plain sense inverters gave on the extracted layout and in the 500-sample run.
+- `third_direct_tuned`, release devices 0.42/0.35: the fastest at ss_cold (3.31 ns) and the only candidate that decides 20 mV at ss_cold and 1.0 V within 5 ns (4.75 ns), but its latch is released before the first stage has built any gain, and its offset reads 10.92 mV at ss_hot and 1.0 V (budget 11.37 mV).
+- `third_direct_release` and `third_direct_latch`, release devices 1.2/0.35 with and without a larger latch: they meet the offset rows (4.59 and 4.70 mV at worst), but take 4.51 and 4.34 ns at ss_cold and draw 213.5 and 222.3 fJ at ff_hot.
+- `third_feedback`, the published feedback between the drains with switches on each side of the pair: the drains stall together near 0.67 V at ss_cold, so it decides in 4.77 ns there and draws 242.8 fJ at ff_hot (106.6 fJ in the first stage), and its offset reads 7.74 mV at ss_cold and 1.0 V.
+- `third_stopped` and `third_stopped_latch`, the latch's decision cutting the losing side: nothing is stopped at the fast corners (section "Where the drains stop"), the switches' gates load the sense outputs, so `third_stopped` gives no decision within 5 ns at ss_cold and 8.02 ns at 20 mV, and both draw 233 to 242 fJ at ff_hot.
+- A stop of both tails once an output has risen, with an output stage that holds the result, was reasoned through and not built: a drain held part way keeps its release device on against the winning latch node, so the second-stage tail must be cut too, and the outputs must then hold the result by themselves. Since the drains are empty before the latch decides at ff_hot, it could save nothing there.
+
+### Review
+
+The topology change was read by one fresh reviewer (doc/design_review.rst, section "Review of the third attempt's topology"). Its findings on the width of the release devices, the latch's share of the offset and the kick of the reset switches added `third_direct_mid` and `third_direct_mid_latch`, and the first of them is the chosen point. It found `stopped` to stop nothing at ff_hot, and it was dropped.
 
 ## Second attempt
 
