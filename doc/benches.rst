@@ -110,9 +110,11 @@ Every deck of the bench drives the comparator with the clock edges, reset time a
    * - reset switches
      - no gate source (their noise enters as kT/C on ``dip`` and ``din``)
 
+A comparator whose first stage runs from ``clk`` itself (the third sizing attempt's ``direct``) is read the same way, with ``clk`` in place of ``clkd``. Its evaluation starts once the drains, kicked above VDD by the reset switches' edge, have fallen back below VDD less 10 mV, because ``clk`` reaches 0.9 VDD before the tail node has discharged. Crossed sense inverters stay high while the latch is balanced, so with them the regeneration point is where the mean of the latch nodes reaches 0.95 of its highest level before the nodes part by 10 mV, the latch's balance level. The bench records every net that the comparator's devices touch, and switches between a side of the pair and the tail (``tailp``, ``tailn``) count with the tails.
+
 The latch must be balanced at these instants. An extracted latch is not balanced at 0 V (it was 0.34 mV off at tt and 1.2 V), so the sizing cycle is run at the input that keeps the latch nodes within 10 mV of each other at the regeneration point, found by bisection within plus and minus 5 mV.
 
-A device is sized alone, at the terminal voltages of its instant, with its drain at the end where the channel current leaves. Devices in parallel, such as the fingers that the extraction lists one by one, share one gate source of density sum(S_id) / sum(gm)^2, which gives their summed drain noise. gm comes from ``.op`` and the drain current noise S_id from ``.noise`` at 1 GHz, where flicker noise is negligible, so gamma = S_id / (4kT gm) and the source's white density is S = 4kT gamma / gm = S_id / gm^2. The source is the process that ``trnoise(NA NT 0 0)`` describes, independent Gaussian draws of rms NA = sqrt(S / (2 NT)) every NT = 15 ps joined by straight lines, which gives a flat band to 33 GHz. ``.noise`` shows the drain noise flat to 10 GHz. A source above 10 mV rms is refused, since it means that its devices were sized where they do not conduct.
+A device is sized alone, at the terminal voltages of its instant, with its drain at the end where the channel current leaves. Devices in parallel, such as the fingers that the extraction lists one by one, share one gate source of density sum(S_id) / sum(gm)^2, which gives their summed drain noise. gm comes from ``.op`` and the drain current noise S_id from ``.noise`` at 1 GHz, where flicker noise is negligible, so gamma = S_id / (4kT gm) and the source's white density is S = 4kT gamma / gm = S_id / gm^2. The source is the process that ``trnoise(NA NT 0 0)`` describes, independent Gaussian draws of rms NA = sqrt(S / (2 NT)) every NT = 15 ps joined by straight lines, which gives a flat band to 33 GHz. ``.noise`` shows the drain noise flat to 10 GHz. A source above 10 mV rms is refused, since it means that its devices were sized where they do not conduct. The one exception is a switch in deep triode, such as a first-stage tail driven by ``clk``, whose gds passes its gm: its gate source would come out over the bound while its channel conducts, so its noise is put across drain and source instead, as a current source of density S_id and rms sqrt(S_id / (2 NT)) driven from the same table. A device that is cut off has little gds as well and is still refused.
 
 ngspice 45 draws ``trnoise`` from a pool that it seeds from its process id, and neither ``.option seed`` nor ``setseed`` nor ``rndseed`` repeats the draws, so a ``trnoise`` run cannot be repeated. The bench therefore draws the samples itself, from Python generators seeded by the bench's seed (1) and the name of each bundle's first device, writes them to a table (``noise/noise_table.txt`` in the run folder), and drives every gate source from one column of that table with the XSPICE ``filesource`` model. Two runs of the bench on the same netlist give the same figure to every printed digit (0.501384 mV on the extraction at tt and 1.2 V, twice). The table sets no time points, so ngspice reads the draws between its own steps, which the 5 ps step keeps well above the circuit's band. An NT that divides the 50 ps clock edge is still refused, so that the same NT also serves a ``trnoise`` source, which stops ngspice with "Timestep too small" at such an NT. The cross-checks below compare the table with ``trnoise``.
 
@@ -123,6 +125,6 @@ The figure is read from 51 evaluation-only cycles at 0 V differential input, aft
 Cross-checks
 ~~~~~~~~~~~~
 
-``tests/test_noise.py`` holds the sizing to two checks. A 10 kOhm resistor's sized source (2.35 mV rms at NT = 15 ps) in series with the resistor into 0.1 pF gives a capacitor variance of 0.975 to 0.989 of kT/C over 6 us runs, and the source's own variance, read at its 15 ps draws, lies within 1 % of 4kTR / (2 NT). One latch nMOS at its regeneration point and one input-pair finger at the start of evaluation are each biased alone with a noiseless load, and ``.noise`` of the load node, integrated from 0.5 MHz to 33 GHz, is compared with the variance of the same node in a transient run with the sized gate source. They must agree within 20 %. For the latch device they agreed within 7 %, and a source of twice or half the amplitude, or a density given per band, fails the check. For the pair finger they agree within 7 % behind a second noiseless pole, but at its drain the transient reads 2.8 times the ``.noise`` variance. The gate source couples into the drain through the finger's 2.6 fF gate-drain capacitance over its whole 33 GHz band, which the device's own noise does not do. That case is kept as an expected failure, and the miss stays pending (``noise:pair_gate_feedthrough``): with drain current sources of gm times the same noise voltage in place of the gate sources, the bench read 0.30 and 0.36 mV on the schematic at tt and 1.2 V, against 0.62 to 0.74 mV with the gate sources. The probe-charge capacitance of ``dip`` on the schematic (10.09 fF) matches an AC measurement of the six devices on ``dip`` at the opening instant (10.08 fF).
+``tests/test_noise.py`` holds the sizing to two checks. A 10 kOhm resistor's sized source (2.35 mV rms at NT = 15 ps) in series with the resistor into 0.1 pF gives a capacitor variance of 0.975 to 0.989 of kT/C over 6 us runs, and the source's own variance, read at its 15 ps draws, lies within 1 % of 4kTR / (2 NT). One latch nMOS at its regeneration point and one input-pair finger at the start of evaluation are each biased alone with a noiseless load, and ``.noise`` of the load node, integrated from 0.5 MHz to 33 GHz, is compared with the variance of the same node in a transient run with the sized gate source. They must agree within 20 %. For the latch device they agreed within 7 %, and a source of twice or half the amplitude, or a density given per band, fails the check. For the pair finger they agree within 7 % behind a second noiseless pole, but at its drain the transient reads 2.8 times the ``.noise`` variance. The gate source couples into the drain through the finger's 2.6 fF gate-drain capacitance over its whole 33 GHz band, which the device's own noise does not do. That case is kept as an expected failure, and the miss stays pending (``noise:pair_gate_feedthrough``): with drain current sources of gm times the same noise voltage in place of the gate sources, the bench read 0.30 and 0.36 mV on the schematic at tt and 1.2 V, against 0.62 to 0.74 mV with the gate sources. The probe-charge capacitance of ``dip`` on the schematic (10.09 fF) matches an AC measurement of the six devices on ``dip`` at the opening instant (10.08 fF). A 2/0.35 um nMOS switch with its gate at 1.2 V and 50 mV across it takes a channel source, and into 1 pF its transient variance is 0.96 of the ``.noise`` variance of the same node, which is 0.86 of kT/C (``test_channel_source_against_noise_analysis``).
 
 At tt and 1.2 V, outside CI, the continuous figure is compared with a probit fit of decision counts at three inputs around the trip point (``runs/noise.md``).

@@ -18,7 +18,7 @@ The fixes built so far are the input pair's placement pattern (finding 7), the p
      - Sized at clock high, the latch nMOS is cut off (gm down to 1e-13 S) because the release devices hold the latch nodes near ground. Its gate source comes out at volts rms and every decision is random.
      - serious
      - Each source is sized where its device acts. The pair and tails are sized at the start of evaluation, the latch and release devices at the balanced regeneration point (reset devices as in case 4). A source above 10 mV rms is refused.
-     - ``phetile.noise`` sizes each group at its own instant (doc/benches.rst, section Noise), with the release devices at the release point, since they are cut off at the regeneration point. ``test_amplitude_bound`` refuses a source just over 10 mV and ``test_noise_analysis_against_transient`` compares ``.noise`` with the transient for one latch device and one pair finger in ``tests/test_noise.py``. The pair finger misses at its drain (``noise:pair_gate_feedthrough``).
+     - ``phetile.noise`` sizes each group at its own instant (doc/benches.rst, section Noise), with the release devices at the release point, since they are cut off at the regeneration point. ``test_amplitude_bound`` refuses a source just over 10 mV and ``test_noise_analysis_against_transient`` compares ``.noise`` with the transient for one latch device and one pair finger in ``tests/test_noise.py``. The pair finger misses at its drain (``noise:pair_gate_feedthrough``). A switch in deep triode whose gate source would be over the bound, such as a tail on ``clk``, takes a current source across its channel instead, and a cut-off device is still refused (``test_a_switch_in_triode_takes_a_channel_source``, ``test_channel_needs_both_triode_and_an_oversized_gate_source``).
    * - Finding 2
      - At about 3 s of CPU a cycle, a 60 s run gives 6 decisions an input. A probit fit on so few counts often carries no information, and trnoise does not repeat, so a row that is met would fail at random.
      - serious
@@ -310,7 +310,7 @@ The third sizing attempt changes the topology of Phetile architecture, section "
    * - Third 7
      - By reasoning, the later trigger and the crossed sense stage lower the input-referred noise.
      - none
-     - None needed. The chosen point reads 0.411 mV at tt and 1.2 V and 0.468, 0.620 and 0.509 mV at tt, ss_hot and ff_hot and 1.0 V, with no figure at ss_cold and 1.0 V, where the latch nMOS at its balance level conducts too little for the bench's 10 mV bound (0.97 uS, a 22 mV source).
+     - None needed. The chosen point reads 0.411 mV at tt and 1.2 V and 0.469, 0.619 and 0.509 mV at tt, ss_hot and ff_hot and 1.0 V, with no figure at ss_cold and 1.0 V, where the latch nMOS at its balance level conducts too little for the bench's 10 mV bound (0.97 uS, a 22 mV source).
      - Noise tables of ``runs/sizing_third_chosen_tables.md``.
    * - Third 8
      - The reset switches on ``clk`` kick the drains above VDD by 52 mV at ss_cold and 1.08 V and by 139 mV at ff_hot and 1.2 V in steady cycles, a little more than ``release`` (48 and 115 mV), though the drains return to VDD sooner. With 0.42/0.35 switches the kick falls to 35 and 103 mV and ss_cold speeds up from 4.53 to 4.38 ns, and the drains still reach VDD within 7 mV by the next edge.

@@ -19,6 +19,9 @@ NT = 15e-12
 EDGES = (50e-12,)
 LARGEST_RMS = 10e-3
 SIZING_FREQUENCY = 1e9
+# a device whose output conductance passes its gm is in deep triode, such as a tail switch driven by clk
+# itself; where its gate source would be over the bound, its noise is put across its channel instead
+TRIODE = 1.0
 
 # ngspice's own trnoise draws from a pool that it seeds from its process id, which no seed option
 # reaches, so a run cannot be repeated; the bench draws the same process itself, independent Gaussian
@@ -117,20 +120,33 @@ class Source:
     gm: float
     gamma: float
     density: float
+    gds: float = 0.0
 
     @property
     def drain_noise(self):
         return self.density * self.gm ** 2
 
+    @property
+    def channel(self):
+        """A switch in deep triode whose gate source would be over the bound, so its noise goes across its channel.
+
+        A device that is cut off has little gds as well, so it keeps its gate source and is still refused.
+        """
+        return self.gds > TRIODE * self.gm and math.sqrt(self.density / (2 * NT)) > LARGEST_RMS
+
 
 @dataclass
 class Bundle:
-    """Devices in parallel (the fingers of one device in an extracted netlist) and their one gate source."""
+    """Devices in parallel (the fingers of one device in an extracted netlist) and their one source.
+
+    A gate source's density is in V^2/Hz and its rms in V; a channel source's in A^2/Hz and A.
+    """
     group: str
     devices: list
     gm: float
     density: float
     rms: float
+    channel: bool = False
 
     @property
     def name(self):
@@ -141,22 +157,28 @@ def bundles(sources):
     """One source for every set of devices in parallel, each of density sum(S_id) / sum(gm)^2.
 
     Fingers in parallel share a gate, so one source of that density gives their summed drain noise.
+    A set of switches in deep triode takes one current source of density sum(S_id) across it instead.
     """
     sets = {}
     for source in sources:
         device = source.device
-        key = (source.group, device.gate, frozenset((device.drain, device.source)), device.body, device.model.lower())
+        key = (source.group, device.gate, frozenset((device.drain, device.source)), device.body, device.model.lower(),
+               source.channel)
         sets.setdefault(key, []).append(source)
     found = []
-    for members in sets.values():
+    for (*_, channel), members in sets.items():
         gm = sum(source.gm for source in members)
-        density = sum(source.drain_noise for source in members) / gm ** 2
         names = ", ".join(source.device.name for source in members)
-        try:
-            rms = amplitude(density)
-        except NoiseError as error:
-            raise NoiseError(f"{names} ({members[0].group}, gm {gm:.3g} S): {error}") from None
-        found.append(Bundle(members[0].group, [source.device for source in members], gm, density, rms))
+        if channel:
+            density = sum(source.drain_noise for source in members)
+            rms = math.sqrt(density / (2 * NT))
+        else:
+            density = sum(source.drain_noise for source in members) / gm ** 2
+            try:
+                rms = amplitude(density)
+            except NoiseError as error:
+                raise NoiseError(f"{names} ({members[0].group}, gm {gm:.3g} S): {error}") from None
+        found.append(Bundle(members[0].group, [source.device for source in members], gm, density, rms, channel))
     return found
 
 
@@ -436,6 +458,8 @@ hout out 0 vsense 1
 op
 let gm = abs(@m.xm.m{model}[gm])
 print gm
+let gds = abs(@m.xm.m{model}[gds])
+print gds
 noise v(out) vg lin 1 {frequency:g} {frequency:g}
 setplot noise1
 let drain_noise = onoise_spectrum
@@ -454,15 +478,15 @@ def size_source(device, terminals, header, temp_c, folder, group_name):
     deck = SIZING.format(name=device.name, header=header, model=device.model.lower(),
                          parameters=device.parameters, frequency=SIZING_FREQUENCY, **terminals)
     try:
-        found = simulate(deck, folder, ["gm", "drain_noise"])
+        found = simulate(deck, folder, ["gm", "gds", "drain_noise"])
     except SimulationError as error:
         raise NoiseError(f"sizing {device.name}: {error}") from None
-    gm, drain_noise = found["gm"][0], found["drain_noise"][0]
-    if not gm > 0 or not drain_noise > 0:
-        raise NoiseError(f"sizing {device.name}: gm = {gm} S and drain noise = {drain_noise} A/rtHz")
+    gm, gds, drain_noise = found["gm"][0], found["gds"][0], found["drain_noise"][0]
+    if not gm > 0 or not drain_noise > 0 or not gds >= 0:
+        raise NoiseError(f"sizing {device.name}: gm = {gm} S, gds = {gds} S and drain noise = {drain_noise} A/rtHz")
     gamma = drain_noise ** 2 / (4 * kt(temp_c) * gm)
     density = 4 * kt(temp_c) * gamma / gm
-    return Source(device, group_name, gm, gamma, density)
+    return Source(device, group_name, gm, gamma, density, gds)
 
 
 def inside(netlist, lines):
@@ -528,10 +552,12 @@ def white_table(path, sources, stop, seed=SEED, nt=NT):
 def noisy_netlist(netlist, sources, table):
     """The netlist with a noise source in series with the gate of each bundle of devices.
 
+    A channel bundle keeps its gate and takes a current source across its drain and source instead.
     The sources are the columns of the table that white_table wrote for the same bundles in the same order.
     """
-    by_name = {device.name: bundle for bundle in sources for device in bundle.devices}
-    devices_by_name = {device.name: device for bundle in sources for device in bundle.devices}
+    gated = [bundle for bundle in sources if not bundle.channel]
+    by_name = {device.name: bundle for bundle in gated for device in bundle.devices}
+    devices_by_name = {device.name: device for bundle in gated for device in bundle.devices}
     lines, replaced = [], False
     for line in netlist.splitlines():
         words = line.split()
@@ -548,8 +574,15 @@ def noisy_netlist(netlist, sources, table):
             lines.append(line)
     if by_name:
         raise NoiseError(f"the netlist lost {', '.join(sorted(by_name))}")
-    ports = [f"%vd({node_of(bundle)} {bundle.devices[0].gate})" for bundle in sources]
-    return inside("\n".join(lines), table_model("noise", table, ports))
+    ports, currents = [], []
+    for bundle in sources:
+        first = bundle.devices[0]
+        if bundle.channel:
+            ports.append(f"%v({node_of(bundle)})")
+            currents.append(f"gnoise_{bundle.name.lower()} {first.drain} {first.source} {node_of(bundle)} 0 1")
+        else:
+            ports.append(f"%vd({node_of(bundle)} {first.gate})")
+    return inside("\n".join(lines), table_model("noise", table, ports) + currents)
 
 
 def node_of(bundle):
@@ -760,7 +793,11 @@ def describe(result, temp_c):
     lines.append("devices | group | gm (S) | density (V^2/Hz) | rms (mV)")
     for bundle in result.sources:
         names = " ".join(device.name for device in bundle.devices)
-        lines.append(f"{names} | {bundle.group} | {bundle.gm:.4g} | {bundle.density:.4g} | {bundle.rms * 1e3:.4g}")
+        if bundle.channel:
+            lines.append(f"{names} | {bundle.group}, channel | {bundle.gm:.4g} | {bundle.density:.4g} A^2/Hz | "
+                         f"{bundle.rms * 1e9:.4g} nA")
+        else:
+            lines.append(f"{names} | {bundle.group} | {bundle.gm:.4g} | {bundle.density:.4g} | {bundle.rms * 1e3:.4g}")
     return "\n".join(lines) + "\n"
 
 

@@ -755,3 +755,96 @@ def test_crossed_sense_regenerates_near_the_balance_level():
     flat = dict(values, latp=[0.0] * len(time), latn=[0.0] * len(time))
     with pytest.raises(noise.NoiseError, match="did not rise"):
         noise.instants(time, flat, 1.2, clock=clock, first="clk", crossed=True)
+
+
+# a switch in deep triode
+
+def triode_switch(header, folder):
+    device = noise.Device("XT1", "tail", "clk", "vss", "vss", "sky130_fd_pr__nfet_01v8_lvt", "L=0.35 W=2 nf=1")
+    terminals = {"drain": 0.05, "gate": 1.2, "source": 0.0, "body": 0.0}
+    return device, noise.size_source(device, terminals, header, TEMP, folder, "tail")
+
+
+def test_a_switch_in_triode_takes_a_channel_source(header, tmp_path):
+    device, source = triode_switch(header, tmp_path)
+    assert source.gds > source.gm and math.sqrt(source.density / (2 * noise.NT)) > noise.LARGEST_RMS
+    assert source.channel
+    bundle = noise.bundles([source])[0]
+    assert bundle.channel and bundle.density == pytest.approx(source.drain_noise)
+    assert bundle.rms == pytest.approx(math.sqrt(source.drain_noise / (2 * noise.NT)))
+
+    # the gate keeps its net, and a current source from the table lies across drain and source
+    netlist = f".subckt double_tail_comparator clk vss\n{device.line()}\n.ends double_tail_comparator\n"
+    text = noise.noisy_netlist(netlist, [bundle], noise.white_table(tmp_path / "t.txt", [bundle], 1e-9))
+    assert device.line() in text.splitlines()
+    assert "gnoise_xt1 tail vss noise_xt1 0 1" in text.splitlines()
+    assert "anoise [%v(noise_xt1)] noise_model" in text.splitlines()
+
+
+@pytest.mark.parametrize("gds, rms, channel", [
+    (2e-4, 11e-3, True),
+    (0.5e-4, 11e-3, False),
+    (2e-4, 9e-3, False),
+])
+def test_channel_needs_both_triode_and_an_oversized_gate_source(gds, rms, channel):
+    gm = 1e-4
+    density = rms ** 2 * 2 * noise.NT
+    source = noise.Source(noise.Device("X1", "d", "g", "s", "vss", "sky130_fd_pr__nfet_01v8_lvt", ""), "tail", gm, 1.0,
+                          density, gds)
+    assert source.channel == channel
+
+
+def test_channel_bundle_adds_the_fingers_currents():
+    device = noise.Device("X1", "tail", "clk", "vss", "vss", "sky130_fd_pr__nfet_01v8_lvt", "")
+    first = noise.Source(device, "tail", 1e-5, 1.0, 1e-12, 1e-3)
+    second = noise.Source(noise.Device("X2", *list(vars(device).values())[1:]), "tail", 3e-5, 1.0, 4e-13, 3e-3)
+    for order in ([first, second], [second, first]):
+        (bundle,) = noise.bundles(order)
+        assert bundle.channel
+        assert bundle.density == pytest.approx(first.drain_noise + second.drain_noise)
+
+
+def test_channel_source_against_noise_analysis(header, tmp_path):
+    """The triode switch into 1 pF: .noise of the drain against a transient with the channel source."""
+    device, source = triode_switch(header, tmp_path / "sizing")
+    bundle = noise.bundles([source])[0]
+    conductance, capacitance, stop = 10e-6, 1e-12, 2e-6
+    circuit = f"""xm d g 0 0 {device.model} {device.parameters}
+vg g 0 dc 1.2 ac 1
+vx x 0 dc 0.05
+gload d x d x {conductance:g}
+cload d 0 {capacitance:g}
+"""
+    band = f"dec 40 {1 / stop:g} {1 / (2 * noise.NT):g}"
+    analysis = simulate(f"""* triode switch, .noise
+.include {header}
+{circuit}.control
+noise v(d) vg {band}
+setplot noise2
+let total_d = onoise_total
+print total_d
+.endc
+.end
+""", tmp_path / "noise", ["total_d"])["total_d"][0] ** 2
+
+    (tmp_path / "tran").mkdir()
+    table = noise.white_table(tmp_path / "tran" / noise.TABLE, [bundle], stop)
+    lines = noise.table_model("noise", table, ["%v(channel)"])
+    simulate(f"""* triode switch, channel source
+.include {header}
+.option interp
+{lines[0]}
+{lines[1]}
+gnoise d 0 channel 0 1
+{circuit}.control
+tran {noise.NT:g} {stop:g}
+wrdata waves.txt v(d)
+let done = 1
+print done
+.endc
+.end
+""", tmp_path / "tran", ["done"])
+    (drain,) = settled_columns(tmp_path / "tran" / "waves.txt", after=50e-9)
+    assert drain.var() == pytest.approx(analysis, rel=0.2)
+    # a channel near gamma = 1 leaves about kT/C on the node
+    assert 0.5 < analysis / (noise.kt(TEMP) / capacitance) < 2

@@ -443,19 +443,13 @@ NOISE_VDD = 1.2
 NOISE_CORNER = "tt"
 
 
-# a tail switched by clk itself sits deep in triode, where its gate source is refused by the 10 mV bound; the
-# tails' noise is common mode and added 0.001 mV on the drawn extraction (runs/noise.md), so they are left out
-NOISE_GROUPS = tuple(group for group in noise_bench.GROUPS if group != "tail")
-
-
 def noise_figure(candidate, corner, vdd, folder):
-    """The noise bench's input-referred figure in mV, on the candidate's netlist with its wiring, tails left out."""
+    """The noise bench's input-referred figure in mV, on the candidate's netlist with its wiring."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "header.spice"
     path.write_text(header(corner, vdd))
     try:
-        return noise_bench.measure(netlist(candidate), str(path.resolve()), folder, vdd, corner["temp"],
-                                   NOISE_GROUPS).input_v * 1e3
+        return noise_bench.measure(netlist(candidate), str(path.resolve()), folder, vdd, corner["temp"]).input_v * 1e3
     except noise_bench.NoiseError as error:
         raise StudyError(f"noise: {error}") from None
 
@@ -847,8 +841,6 @@ def report(names, samples=40, out=None, workers=None, command="", offset_names=N
              "## Decision time (ns), 1 mV, 1.08 V, first-stage tail at 0.42/0.35", "",
              corner_table(found, candidates, "tail_fault", "candidate"), "",
              *(["## Noise (mV), input-referred, the noise bench at 1.2 V", "",
-                "Every group but the tails, whose clk-driven switch sits in triode where its gate source is over "
-                "the bench's 10 mV bound; the tails added 0.001 mV on the drawn extraction (runs/noise.md).", "",
                 corner_table(found, candidates, "noise", "candidate", 3), "",
                 *(["## Noise (mV), input-referred, the noise bench at 1.0 V", "",
                    corner_table(found, candidates, "noise_low", "candidate", 3), ""] if noise_low else []),

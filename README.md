@@ -32,7 +32,7 @@ The times are wall times on a machine of 8 cores, each target run alone in a bui
 | `make noise` | `runs/noise.md`: the noise bench on the schematic and on the last `make signoff`'s extraction at every corner and supply, and the share of each device group | 4.5 min on 7 workers (27 CPU min) |
 | `make noise-probit` | adds to `runs/noise.md` a probit fit of decision counts at tt and 1.2 V beside the noise figure | 1 min on 7 workers (4 CPU min) |
 | `make montecarlo` | 500 offset samples at every corner and both supplies and 500 yield samples at ss_cold and ss_hot into `build/montecarlo`, then `runs/montecarlo.md` and its histograms | about 1.5 CPU hours |
-| `make sizing` | the three attempts of the sizing study on the schematic: `runs/sizing_tables.md`, `runs/sizing_second_tables.md`, `runs/sizing_third_tables.md`, `runs/sizing_third_review_tables.md`, `runs/sizing_third_chosen_tables.md`, `runs/sizing_leakage.md` and `runs/sizing_bias.md` | 29 and 41 min for the first two attempts, run together, and 32 min for the third on 8 workers |
+| `make sizing` | the three attempts of the sizing study on the schematic: `runs/sizing_tables.md`, `runs/sizing_second_tables.md`, `runs/sizing_third_tables.md`, `runs/sizing_third_review_tables.md`, `runs/sizing_third_chosen_tables.md`, `runs/sizing_leakage.md` and `runs/sizing_bias.md` | 29 and 41 min for the first two attempts, run together, and 30 min for the third on 8 workers |
 | `make clean` | removes `build/` | |
 
 `make montecarlo`, `make noise` and `make sizing` run outside CI and are best started in the background.

@@ -12,25 +12,25 @@ The tables of the first attempt are in `runs/sizing_tables.md`, written by `pyth
 
 ## Third attempt
 
-The third attempt is the last recorded attempt at the comparator's circuit. It judges every candidate at the compact wiring model of Phetile architecture, section "What the second attempt and the first layout left" (`COMPACT_WIRING`: 3 fF on `dip` and `din`, 2 fF on each latch node, 1.5 fF on `senp`, `senn`, `outp` and `outn`, 5 fF on `tail`, 4 fF on `clkd` and 2 fF on `clkb`, all to `vss`), which is what the next layout must reach. The nets `tailp` and `tailn` of the split first stages carry no wiring. The report holds the offset at every corner and both supplies over 40 samples, beside the budget at tt and 1.2 V and at ss_hot and 1.0 V, the worst corner of the 500-sample run, and adds the noise bench at tt and 1.2 V with every group but the tails (a clk-driven tail sits in triode, where the bench's 10 mV bound refuses its gate source) and the level of both drains at the end of evaluation. The tables are `runs/sizing_third_tables.md` (`python3 -m phetile.studies.sizing report --candidates third --every-corner --workers 8 --out runs/sizing_third_tables.md`), `runs/sizing_third_review_tables.md` for the two candidates that the review added (`--candidates third_review`) and `runs/sizing_third_chosen_tables.md` for the chosen point at the compact wiring and at the wiring of the first layout's extraction, with the noise bench at every corner and 1.0 V (`--candidates third_direct_mid,third_direct_mid_layout --every-corner --noise-corners`). The three took 21.9 min, 4.4 min and 5.6 min on 8 workers.
+The third attempt is the last recorded attempt at the comparator's circuit. It judges every candidate at the compact wiring model of Phetile architecture, section "What the second attempt and the first layout left" (`COMPACT_WIRING`: 3 fF on `dip` and `din`, 2 fF on each latch node, 1.5 fF on `senp`, `senn`, `outp` and `outn`, 5 fF on `tail`, 4 fF on `clkd` and 2 fF on `clkb`, all to `vss`), which is what the next layout must reach. The nets `tailp` and `tailn` of the split first stages carry no wiring. The report holds the offset at every corner and both supplies over 40 samples, beside the budget at tt and 1.2 V and at ss_hot and 1.0 V, the worst corner of the 500-sample run, and adds the noise bench at tt and 1.2 V, where a tail switch driven by `clk` takes a current source across its channel (doc/benches.rst, section Noise), and the level of both drains at the end of evaluation. The tables are `runs/sizing_third_tables.md` (`python3 -m phetile.studies.sizing report --candidates third --every-corner --workers 8 --out runs/sizing_third_tables.md`), `runs/sizing_third_review_tables.md` for the two candidates that the review added (`--candidates third_review`) and `runs/sizing_third_chosen_tables.md` for the chosen point at the compact wiring and at the wiring of the first layout's extraction, with the noise bench at every corner and 1.0 V (`--candidates third_direct_mid,third_direct_mid_layout --every-corner --noise-corners`). The three took 20.4, 4.3 and 5.1 min of wall time, one after the other on 8 workers.
 
 ### Candidates
 
 | candidate | change | decision tt, ss_cold, ss_hot, ff_hot (ns) | energy tt, ss_cold, ss_hot, ff_hot (fJ) | 20 mV, ss_cold, ss_hot, 1.0 V (ns) | offset sigma, worst of 8 (mV) | noise, tt, 1.2 V (mV) |
 |---|---|---|---|---|---|---|
-| `third_drawn` | the drawn point (`release`) at the compact wiring | 2.39, 4.20, 2.85, 1.86 | 187.7, 176.3, 200.1, 241.4 | 6.50, 2.93 | 6.57 | 0.615 |
+| `third_drawn` | the drawn point (`release`) at the compact wiring | 2.39, 4.20, 2.85, 1.86 | 187.7, 176.3, 200.1, 241.4 | 6.50, 2.93 | 6.57 | 0.614 |
 | `third_crossed` | crossed sense sources (`crossed`) | 2.74, 4.44, 3.44, 2.32 | 188.2, 177.1, 200.2, 238.6 | 6.70, 3.24 | 6.60 | 0.606 |
 | `third_direct` | `T1`, `RP`, `RN` on `clk`, one clock inverter (`direct`) | 2.23, 3.86, 2.74, 1.86 | 153.1, 146.6, 162.3, 193.4 | 5.98, 2.42 | 6.84 | 0.427 |
 | `third_direct_tuned` | slower first clock inverter, release 0.42/0.35, latch tail 2/0.35, sense nMOS 0.84/0.35 | 2.16, 3.31, 2.70, 1.83 | 152.2, 144.1, 162.1, 196.1 | 4.75, 2.28 | 10.92 | 0.475 |
 | `third_direct_release` | `third_direct_tuned`, release 1.2/0.35 | 2.36, 4.51, 2.82, 1.92 | 172.9, 173.7, 181.5, 213.5 | 7.31, 2.44 | 4.59 | 0.347 |
-| `third_direct_latch` | `third_direct_release`, latch pMOS 2/0.35 x2, latch nMOS 0.84/0.35 | 2.20, 4.34, 2.52, 1.73 | 179.5, 180.7, 187.9, 222.3 | 7.11, 2.32 | 4.70 | 0.355 |
-| `third_feedback` | `third_direct`, control pMOS and side switches on the drains (`feedback`) | 2.53, 4.77, 3.03, 2.19 | 177.7, 146.0, 190.1, 242.8 | 7.33, 2.74 | 7.74 | 0.443 |
-| `third_stopped` | `third_direct_release`, side switches on the sense outputs (`stopped`) | 2.82, none, 3.39, 2.30 | 190.8, 184.6, 202.2, 233.4 | 8.02, 3.12 | 4.53 | 0.345 |
-| `third_stopped_latch` | `third_direct_latch` in `stopped` | 2.60, 4.88, 3.00, 2.08 | 197.0, 192.3, 207.8, 241.9 | 7.79, 2.91 | 4.64 | 0.340 |
+| `third_direct_latch` | `third_direct_release`, latch pMOS 2/0.35 x2, latch nMOS 0.84/0.35 | 2.20, 4.34, 2.52, 1.73 | 179.5, 180.7, 187.9, 222.3 | 7.11, 2.32 | 4.70 | 0.354 |
+| `third_feedback` | `third_direct`, control pMOS and side switches on the drains (`feedback`) | 2.53, 4.77, 3.03, 2.19 | 177.7, 146.0, 190.1, 242.8 | 7.33, 2.74 | 7.74 | 0.937 |
+| `third_stopped` | `third_direct_release`, side switches on the sense outputs (`stopped`) | 2.82, none, 3.39, 2.30 | 190.8, 184.6, 202.2, 233.4 | 8.02, 3.12 | 4.53 | none |
+| `third_stopped_latch` | `third_direct_latch` in `stopped` | 2.60, 4.88, 3.00, 2.08 | 197.0, 192.3, 207.8, 241.9 | 7.79, 2.91 | 4.64 | none |
 | `third_direct_mid` | `third_direct_tuned`, release 0.84/0.35, reset 0.42/0.35 (review) | 2.22, 3.91, 2.71, 1.85 | 157.9, 156.0, 166.2, 196.6 | 6.10, 2.30 | 5.60 | 0.411 |
-| `third_direct_mid_latch` | `third_direct_mid`, latch pMOS 2/0.35 x2 (review) | 2.13, 3.75, 2.62, 1.82 | 161.5, 159.9, 169.7, 202.9 | 5.82, 2.24 | 5.89 | 0.421 |
+| `third_direct_mid_latch` | `third_direct_mid`, latch pMOS 2/0.35 x2 (review) | 2.13, 3.75, 2.62, 1.82 | 161.5, 159.9, 169.7, 202.9 | 5.82, 2.24 | 5.89 | 0.422 |
 
-The decision is at 1 mV and 1.08 V, and "none" is no decision within the 5 ns evaluation. Every candidate's outputs are below 1 mV at the end of reset after a decision of either sign at every corner, and no offset sample of any candidate was unresolved.
+The decision is at 1 mV and 1.08 V, and "none" is no decision within the 5 ns evaluation. A noise of "none" is a spread at the read instant past the latch's linear range (311 mV for `third_stopped`). In `third_stopped`, with only the tails' noise on, the channel source of `T1` alone moves nothing and the side switches alone give 0.20 mV, but the two together give 6.13 mV, which no path through the circuit explains, so the bench's figure for the side-switch topologies is not trusted (`noise:side_switch_interaction` in `signoff/pending`). With the tails left out, the first pass of this report read 0.345 mV for `third_stopped`, 0.340 mV for `third_stopped_latch` and 0.443 mV for `third_feedback`. Both topologies are dropped on other rows. Every candidate's outputs are below 1 mV at the end of reset after a decision of either sign at every corner, and no offset sample of any candidate was unresolved.
 
 ### Where the drains stop
 
@@ -46,13 +46,13 @@ Before any stopping lever was sized, the drains were read at the end of evaluati
 | `offset_sigma`, worst of 8 runs | 5 mV | 4.2 mV (ss_hot, 1.0 V) | 4.53 mV (ss_hot, 1.2 V) | `third_stopped` (4.59 mV for `third_direct_release`) | 5.60 mV (ss_hot, 1.0 V) |
 | `offset_mean`, tt, 1.2 V | 5 mV | | 0.04 mV | `third_drawn` | 0.73 mV |
 | outputs at the end of reset, 1.0 V | 0.5 V | | 0.001 V | every candidate | 0.001 V |
-| `noise_sigma`, tt, 1.2 V | 1 mV | 0.8 mV | 0.340 mV | `third_stopped_latch` | 0.411 mV |
+| `noise_sigma`, tt, 1.2 V | 1 mV | 0.8 mV | 0.347 mV | `third_direct_release` | 0.411 mV |
 
 ### Chosen point
 
 `third_direct_mid` has the smallest largest relative miss of the attempt, 1.311 (energy at ff_hot), against 1.368 for `third_direct` and 1.352 for `third_direct_mid_latch` (table "Largest relative miss"). It is the default of `Sizes` and the comparator's schematic (`netlists/double_tail_comparator_schematic.spice`): topology `direct`, the drawn pair of four 4/0.35 um units of two fingers a side, first-stage tail 2/0.35, reset switches 0.42/0.35 on `clk`, one clock inverter of 0.42/0.35 and 0.42/0.5, latch tail 2/0.35, latch pMOS 1.5/0.35, latch nMOS 0.42/0.35, release devices 0.84/0.35, sense nMOS 0.84/0.35 with crossed sources, sense pMOS 0.42/0.5 and output inverters 0.42/0.35 and 0.84/0.5. The layout still draws the second attempt's point (`DRAWN`, section "Drawn point"), so sign-off measures that point's extraction until the next layout is drawn.
 
-At the compact wiring `third_direct_mid` decides 1 mV in 2.22, 3.91, 2.71 and 1.85 ns at tt, ss_cold, ss_hot and ff_hot, draws 157.9, 156.0, 166.2 and 196.6 fJ with the `clk` pin, decides 20 mV at 1.0 V in 6.10 ns at ss_cold and 2.30 ns at ss_hot, and leaves 1 mV or less on either output after the reset that follows a decision of either sign. Its offset sigma over 40 samples is 4.59, 4.37, 5.20 and 4.68 mV at tt, ss_cold, ss_hot and ff_hot at 1.2 V and 4.76, 4.70, 5.60 and 4.90 mV at 1.0 V, against budgets of 4.35 mV at tt and 1.2 V and 5.44 mV at ss_hot and 1.0 V, and its mean at tt and 1.2 V is 0.73 mV. The noise bench reads 0.411 mV at tt and 1.2 V, and 0.468, 0.620 and 0.509 mV at tt, ss_hot and ff_hot at 1.0 V. At ss_cold and 1.0 V it gives no figure, because the latch nMOS at its balance level conducts too little there and its gate source comes out over the 10 mV bound (22 mV, gm 0.97 uS). With the first-stage tail at 0.42/0.35 um it decides in 3.08, 3.80 and 2.55 ns at tt, ss_hot and ff_hot and not at all at ss_cold, so the planted tail fault stays visible.
+At the compact wiring `third_direct_mid` decides 1 mV in 2.22, 3.91, 2.71 and 1.85 ns at tt, ss_cold, ss_hot and ff_hot, draws 157.9, 156.0, 166.2 and 196.6 fJ with the `clk` pin, decides 20 mV at 1.0 V in 6.10 ns at ss_cold and 2.30 ns at ss_hot, and leaves 1 mV or less on either output after the reset that follows a decision of either sign. Its offset sigma over 40 samples is 4.59, 4.37, 5.20 and 4.68 mV at tt, ss_cold, ss_hot and ff_hot at 1.2 V and 4.76, 4.70, 5.60 and 4.90 mV at 1.0 V, against budgets of 4.35 mV at tt and 1.2 V and 5.44 mV at ss_hot and 1.0 V, and its mean at tt and 1.2 V is 0.73 mV. The noise bench reads 0.411 mV at tt and 1.2 V, and 0.469, 0.619 and 0.509 mV at tt, ss_hot and ff_hot at 1.0 V. At ss_cold and 1.0 V it gives no figure, because the latch nMOS at its balance level conducts too little there and its gate source comes out over the 10 mV bound (22 mV, gm 0.97 uS). With the first-stage tail at 0.42/0.35 um it decides in 3.08, 3.80 and 2.55 ns at tt, ss_hot and ff_hot and not at all at ss_cold, so the planted tail fault stays visible.
 
 At the wiring of the first layout's extraction (`LAYOUT_WIRING`, `third_direct_mid_layout`), the same point decides in 3.13 ns at tt, not within 5 ns at ss_cold, in 3.82 ns at ss_hot and 2.55 ns at ff_hot, draws 214.0 to 253.1 fJ, decides 20 mV in 8.97 ns at ss_cold, leaves 0.507 V on an output after reset at ss_hot, and reads up to 6.13 mV of offset sigma (ss_hot, 1.0 V). Its noise is 0.312 mV at tt and 1.2 V. The layout of this point must therefore reach the compact model.
 

@@ -72,8 +72,6 @@ The 5 ns reset of the 100 MHz clock follows a 20 ns evaluation. The port table h
 
 ## Noise (mV), input-referred, the noise bench at 1.2 V
 
-Every group but the tails, whose clk-driven switch sits in triode where its gate source is over the bench's 10 mV bound; the tails added 0.001 mV on the drawn extraction (runs/noise.md).
-
 | candidate | tt |
 |---|---|
 | third_direct_mid | 0.411 |
@@ -83,7 +81,7 @@ Every group but the tails, whose clk-driven switch sits in triode where its gate
 
 | candidate | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| third_direct_mid | 0.468 | fails | 0.620 | 0.509 |
+| third_direct_mid | 0.469 | fails | 0.619 | 0.509 |
 | third_direct_mid_layout | 0.396 | fails | 0.495 | 0.496 |
 
 ## Drains at the end of evaluation (V), losing / winning, 1 mV, 1.08 V
@@ -131,7 +129,7 @@ The same figures over the design targets where one is set inside the limit: deci
 | candidate | decision | energy | yield | offset_sigma | offset_mean | reset_level | noise | largest |
 |---|---|---|---|---|---|---|---|---|
 | third_direct_mid | 1.448 | 1.456 | 1.220 | 1.334 | 0.146 | 0.002 | 0.514 | 1.456 |
-| third_direct_mid_layout | inf | 1.875 | 1.793 | 1.459 | 0.122 | 1.015 | 0.390 | inf |
+| third_direct_mid_layout | inf | 1.875 | 1.793 | 1.459 | 0.122 | 1.015 | 0.391 | inf |
 
 Offset budget of third_direct_mid (mV, tt, 1.2 V):
 

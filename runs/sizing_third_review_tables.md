@@ -72,12 +72,10 @@ The 5 ns reset of the 100 MHz clock follows a 20 ns evaluation. The port table h
 
 ## Noise (mV), input-referred, the noise bench at 1.2 V
 
-Every group but the tails, whose clk-driven switch sits in triode where its gate source is over the bench's 10 mV bound; the tails added 0.001 mV on the drawn extraction (runs/noise.md).
-
 | candidate | tt |
 |---|---|
 | third_direct_mid | 0.411 |
-| third_direct_mid_latch | 0.421 |
+| third_direct_mid_latch | 0.422 |
 
 ## Drains at the end of evaluation (V), losing / winning, 1 mV, 1.08 V
 
@@ -115,7 +113,7 @@ Each binding row's worst figure over its limit: decision time over 3 ns, energy 
 | candidate | decision | energy | yield | offset_sigma | offset_mean | reset_level | noise | largest |
 |---|---|---|---|---|---|---|---|---|
 | third_direct_mid | 1.303 | 1.311 | 1.220 | 1.121 | 0.146 | 0.002 | 0.411 | 1.311 |
-| third_direct_mid_latch | 1.250 | 1.352 | 1.164 | 1.179 | 0.152 | 0.002 | 0.421 | 1.352 |
+| third_direct_mid_latch | 1.250 | 1.352 | 1.164 | 1.179 | 0.152 | 0.002 | 0.422 | 1.352 |
 
 ## Largest relative miss of the design targets
 

@@ -107,19 +107,17 @@ The 5 ns reset of the 100 MHz clock follows a 20 ns evaluation. The port table h
 
 ## Noise (mV), input-referred, the noise bench at 1.2 V
 
-Every group but the tails, whose clk-driven switch sits in triode where its gate source is over the bench's 10 mV bound; the tails added 0.001 mV on the drawn extraction (runs/noise.md).
-
 | candidate | tt |
 |---|---|
-| third_drawn | 0.615 |
+| third_drawn | 0.614 |
 | third_crossed | 0.606 |
 | third_direct | 0.427 |
 | third_direct_tuned | 0.475 |
 | third_direct_release | 0.347 |
-| third_direct_latch | 0.355 |
-| third_feedback | 0.443 |
-| third_stopped | 0.345 |
-| third_stopped_latch | 0.340 |
+| third_direct_latch | 0.354 |
+| third_feedback | 0.937 |
+| third_stopped | fails |
+| third_stopped_latch | fails |
 
 ## Drains at the end of evaluation (V), losing / winning, 1 mV, 1.08 V
 
@@ -199,14 +197,14 @@ Each binding row's worst figure over its limit: decision time over 3 ns, energy 
 | candidate | decision | energy | yield | offset_sigma | offset_mean | reset_level | noise | largest |
 |---|---|---|---|---|---|---|---|---|
 | third_direct | 1.286 | 1.290 | 1.196 | 1.368 | 0.194 | 0.002 | 0.427 | 1.368 |
-| third_direct_latch | 1.445 | 1.482 | 1.421 | 0.939 | 0.110 | 0.002 | 0.355 | 1.482 |
+| third_direct_latch | 1.445 | 1.482 | 1.421 | 0.939 | 0.110 | 0.002 | 0.354 | 1.482 |
 | third_direct_release | 1.505 | 1.424 | 1.463 | 0.918 | 0.105 | 0.002 | 0.347 | 1.505 |
 | third_crossed | 1.480 | 1.591 | 1.340 | 1.320 | 0.007 | 0.002 | 0.606 | 1.591 |
-| third_drawn | 1.399 | 1.609 | 1.299 | 1.313 | 0.008 | 0.002 | 0.615 | 1.609 |
-| third_feedback | 1.588 | 1.619 | 1.465 | 1.547 | 0.054 | 0.002 | 0.443 | 1.619 |
-| third_stopped_latch | 1.626 | 1.613 | 1.557 | 0.929 | 0.108 | 0.002 | 0.340 | 1.626 |
+| third_drawn | 1.399 | 1.609 | 1.299 | 1.313 | 0.008 | 0.002 | 0.614 | 1.609 |
+| third_feedback | 1.588 | 1.619 | 1.465 | 1.547 | 0.054 | 0.002 | 0.937 | 1.619 |
 | third_direct_tuned | 1.104 | 1.307 | 0.950 | 2.183 | 0.283 | 0.002 | 0.475 | 2.183 |
-| third_stopped | inf | 1.556 | 1.604 | 0.907 | 0.104 | 0.002 | 0.345 | inf |
+| third_stopped | inf | 1.556 | 1.604 | 0.907 | 0.104 | 0.002 | inf | inf |
+| third_stopped_latch | 1.626 | 1.613 | 1.557 | 0.929 | 0.108 | 0.002 | inf | inf |
 
 ## Largest relative miss of the design targets
 
@@ -217,12 +215,12 @@ The same figures over the design targets where one is set inside the limit: deci
 | third_direct | 1.429 | 1.433 | 1.196 | 1.629 | 0.194 | 0.002 | 0.534 | 1.629 |
 | third_direct_latch | 1.606 | 1.647 | 1.421 | 1.118 | 0.110 | 0.002 | 0.443 | 1.647 |
 | third_direct_release | 1.672 | 1.582 | 1.463 | 1.092 | 0.105 | 0.002 | 0.434 | 1.672 |
-| third_crossed | 1.644 | 1.768 | 1.340 | 1.572 | 0.007 | 0.002 | 0.758 | 1.768 |
-| third_drawn | 1.554 | 1.788 | 1.299 | 1.563 | 0.008 | 0.002 | 0.768 | 1.788 |
-| third_stopped_latch | 1.807 | 1.792 | 1.557 | 1.106 | 0.108 | 0.002 | 0.425 | 1.807 |
-| third_feedback | 1.765 | 1.799 | 1.465 | 1.842 | 0.054 | 0.002 | 0.553 | 1.842 |
+| third_crossed | 1.644 | 1.768 | 1.340 | 1.572 | 0.007 | 0.002 | 0.757 | 1.768 |
+| third_drawn | 1.554 | 1.788 | 1.299 | 1.563 | 0.008 | 0.002 | 0.767 | 1.788 |
+| third_feedback | 1.765 | 1.799 | 1.465 | 1.842 | 0.054 | 0.002 | 1.172 | 1.842 |
 | third_direct_tuned | 1.227 | 1.452 | 0.950 | 2.599 | 0.283 | 0.002 | 0.594 | 2.599 |
-| third_stopped | inf | 1.729 | 1.604 | 1.080 | 0.104 | 0.002 | 0.431 | inf |
+| third_stopped | inf | 1.729 | 1.604 | 1.080 | 0.104 | 0.002 | inf | inf |
+| third_stopped_latch | 1.807 | 1.792 | 1.557 | 1.106 | 0.108 | 0.002 | inf | inf |
 
 Offset budget of third_drawn (mV, tt, 1.2 V):
 
