@@ -715,9 +715,9 @@ CHOSEN = "third_direct_mid"
 
 # named sets of the report
 # the third attempt's candidates before its review, and those that the review's findings added
-REVIEWED = ["third_direct_mid", "third_direct_mid_latch"]
+AFTER_REVIEW = ["third_direct_mid", "third_direct_mid_latch"]
 SETS = {"second": SECOND_ATTEMPT + [name + "_2ff" for name in SECOND_ATTEMPT], "layout": [DRAWN.name],
-        "third": [name for name in THIRD_ATTEMPT if name not in REVIEWED], "third_review": REVIEWED,
+        "third": [name for name in THIRD_ATTEMPT if name not in AFTER_REVIEW], "third_review": AFTER_REVIEW,
         "third_layout": [name + "_layout" for name in THIRD_ATTEMPT]}
 SETS["first"] = [name for name in CANDIDATES if name not in sum((SETS[key] for key in SETS), [])]
 
