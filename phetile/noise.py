@@ -317,7 +317,7 @@ TOP = ("clk", "inp", "inn", "outp", "outn", "vdd")
 def first_clock(found):
     """The clock on the first stage's tail: clkd behind the clock buffer, or clk itself."""
     for device in found:
-        if device.polarity == "n" and device.gate in FIRST_CLOCKS and "tail" in (device.drain, device.source):
+        if group(device) == "tail" and device.gate in FIRST_CLOCKS:
             return device.gate
     raise NoiseError("the netlist has no first-stage tail on clkd or clk")
 

@@ -1,6 +1,7 @@
 import math
 import subprocess
 import sys
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy
@@ -19,6 +20,21 @@ LOAD = 10e-6
 POLE = 250e6
 DEVICE_RUN = 2e-6
 SETTLED = 50 / (2 * math.pi * POLE)
+
+
+def noise_run(title, body, folder, stop, probes, after):
+    """A transient of the given circuit at NT, read at its own steps, and each probe's samples after settling."""
+    simulate(f"""* {title}
+.option interp
+{body}.control
+tran {noise.NT:g} {stop:g}
+wrdata waves.txt {" ".join(probes)}
+let done = 1
+print done
+.endc
+.end
+""", folder, ["done"])
+    return settled_columns(Path(folder) / "waves.txt", after=after)
 
 
 def settled_columns(path, after=0.0):
@@ -73,23 +89,12 @@ def test_resistor_source_gives_kt_over_c(tmp_path, kind):
     stop = 6e-6
     density = 4 * noise.kt(TEMP) * resistance
     rms = noise.amplitude(density)
-    deck = f"""* resistor noise into a capacitor
-.option interp
-{gate_source(kind, tmp_path, "n", rms, stop)}rseries n c {resistance:g}
-cnode c 0 {capacitance:g}
-.control
-tran {noise.NT:g} {stop:g}
-wrdata waves.txt v(n) v(c)
-let done = 1
-print done
-.endc
-.end
-"""
-    simulate(deck, tmp_path, ["done"])
+    body = f"{gate_source(kind, tmp_path, 'n', rms, stop)}rseries n c {resistance:g}\ncnode c 0 {capacitance:g}\n"
 
     # trnoise is read at its own draws, because ngspice interpolates between them and the variance
     # there falls to 2/3 of NA^2; the table sets no time points, so its draws are read from the table
-    source, node = settled_columns(tmp_path / "waves.txt", after=20 * resistance * capacitance)
+    source, node = noise_run("resistor noise into a capacitor", body, tmp_path, stop, ["v(n)", "v(c)"],
+                             after=20 * resistance * capacitance)
     if kind == "table":
         source = numpy.loadtxt(tmp_path / noise.TABLE)[:, 1]
     assert source.var() == pytest.approx(density / (2 * noise.NT), rel=0.1)
@@ -169,21 +174,8 @@ def transient_variances(circuit, header, folder, rms, stop=DEVICE_RUN):
     folder.mkdir(parents=True, exist_ok=True)
     table = noise.white_table(folder / noise.TABLE, [SimpleNamespace(name="vnoise", rms=rms)], stop)
     source = noise.table_model("noise", table, ["%vd(gn g)"])
-    deck = f"""* loaded device, sized gate source
-.include {header}
-.option interp
-{source[0]}
-{source[1]}
-{circuit}.control
-tran {noise.NT:g} {stop:g}
-wrdata waves.txt v(d) v(f)
-let done = 1
-print done
-.endc
-.end
-"""
-    simulate(deck, folder, ["done"])
-    drain, filtered = settled_columns(folder / "waves.txt", after=SETTLED)
+    body = f".include {header}\n{source[0]}\n{source[1]}\n{circuit}"
+    drain, filtered = noise_run("loaded device, sized gate source", body, folder, stop, ["v(d)", "v(f)"], SETTLED)
     return {"d": drain.var(), "f": filtered.var()}
 
 
@@ -830,21 +822,8 @@ print total_d
     (tmp_path / "tran").mkdir()
     table = noise.white_table(tmp_path / "tran" / noise.TABLE, [bundle], stop)
     lines = noise.table_model("noise", table, ["%v(channel)"])
-    simulate(f"""* triode switch, channel source
-.include {header}
-.option interp
-{lines[0]}
-{lines[1]}
-gnoise d 0 channel 0 1
-{circuit}.control
-tran {noise.NT:g} {stop:g}
-wrdata waves.txt v(d)
-let done = 1
-print done
-.endc
-.end
-""", tmp_path / "tran", ["done"])
-    (drain,) = settled_columns(tmp_path / "tran" / "waves.txt", after=50e-9)
+    body = f".include {header}\n{lines[0]}\n{lines[1]}\ngnoise d 0 channel 0 1\n{circuit}"
+    (drain,) = noise_run("triode switch, channel source", body, tmp_path / "tran", stop, ["v(d)"], after=50e-9)
     assert drain.var() == pytest.approx(analysis, rel=0.2)
     # a channel near gamma = 1 leaves about kT/C on the node
     assert 0.5 < analysis / (noise.kt(TEMP) / capacitance) < 2

@@ -433,15 +433,7 @@ def test_stretched_decision_deck_and_its_failure():
         sizing.stretched(body.replace("tran 5p 17.5n", "tran 5p 18n"))
 
 
-SAME_SIGN = """
-xdut clk inp inn outp outn vdd 0 double_tail_comparator
-vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
-vinp inp 0 dc {vdd / 2 + 10m}
-vinn inn 0 dc {vdd / 2 - 10m}
-cloadp outp 0 5f
-cloadn outn 0 5f
-.control
+SAME_SIGN = "\n" + sizing.frame("4.95n", "10n", "dc {vdd / 2 + 10m}", "dc {vdd / 2 - 10m}") + """.control
 tran 5p 22n
 meas tran decided find v(outp) at = 16.9n
 meas tran left find v(outp) at = 21.95n
@@ -511,15 +503,9 @@ def test_energy_split_sums_to_the_whole(tmp_path):
     assert parts["pin"] > 0 and parts["first"] > 0 and parts["second"] > 0
 
 
-TWO_CYCLES = """
-xdut clk inp inn outp outn vdd 0 double_tail_comparator
-vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 2n 50p 50p 19.95n 25n)
-vinp inp 0 pwl(0 {vdd / 2 + 10m} 24n {vdd / 2 + 10m} 24.1n {vdd / 2 - 10m})
-vinn inn 0 pwl(0 {vdd / 2 - 10m} 24n {vdd / 2 - 10m} 24.1n {vdd / 2 + 10m})
-cloadp outp 0 5f
-cloadn outn 0 5f
-.control
+# the input changes sign in the first reset
+TWO_CYCLES = "\n" + sizing.frame("19.95n", "25n", "pwl(0 {vdd / 2 + 10m} 24n {vdd / 2 + 10m} 24.1n {vdd / 2 - 10m})",
+                                  "pwl(0 {vdd / 2 - 10m} 24n {vdd / 2 - 10m} 24.1n {vdd / 2 + 10m})") + """.control
 tran 5p 52n
 meas tran first_p find v(outp) at = 26.95n
 meas tran first_n find v(outn) at = 26.95n

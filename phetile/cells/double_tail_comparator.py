@@ -186,11 +186,15 @@ def crossed_outputs(sizes):
     return devices
 
 
+def clk_first_stage(sizes):
+    """The nMOS first stage with its tail and reset switches on clk itself."""
+    return [replace(unit, gate="clk") if unit.gate == "clkd" else unit for unit in nmos_first_stage(sizes)]
+
+
 def direct(sizes):
-    """The third attempt's design: the first stage's tail and reset switches on clk, one clock inverter for the latch's tail."""
+    """The third attempt's design: the first stage on clk, and one clock inverter for the latch's tail."""
     devices = inverter("CK1", sizes.clock_n, sizes.clock_p, "clkb", "clk")
-    devices += [replace(unit, gate="clk") if unit.gate == "clkd" else unit for unit in nmos_first_stage(sizes)]
-    return devices + latch(sizes, "clkb") + crossed_outputs(sizes)
+    return devices + clk_first_stage(sizes) + latch(sizes, "clkb") + crossed_outputs(sizes)
 
 
 def schematic(sizes=None):

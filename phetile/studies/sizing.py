@@ -122,16 +122,14 @@ def decision(candidate, corner, vdd, folder, vd=1e-3, sizes=None, long=False):
 
 
 # a decision of 20 mV with a long evaluation, so every candidate decides, then the 5 ns reset of the 100 MHz clock
-RESET_CHECK = """
-.param side = 1
-xdut clk inp inn outp outn vdd 0 double_tail_comparator
-vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 2n 50p 50p 19.95n 25n)
-vinp inp 0 dc {vdd / 2 + side * 10m}
-vinn inn 0 dc {vdd / 2 - side * 10m}
-cloadp outp 0 5f
-cloadn outn 0 5f
+def frame(high, period, plus, minus):
+    """The comparator, its supply, a clock whose first edge is at 2 ns, the inputs and the 5 fF loads."""
+    return (f"xdut clk inp inn outp outn vdd 0 double_tail_comparator\nvdd vdd 0 {{vdd}}\n"
+            f"vclk clk 0 pulse(0 {{vdd}} 2n 50p 50p {high} {period})\nvinp inp 0 {plus}\nvinn inn 0 {minus}\n"
+            "cloadp outp 0 5f\ncloadn outn 0 5f\n")
 
+
+RESET_CHECK = "\n.param side = 1\n" + frame("19.95n", "25n", "dc {vdd / 2 + side * 10m}", "dc {vdd / 2 - side * 10m}") + """
 .control
 let failures = 0
 foreach sign 1 -1
@@ -164,15 +162,7 @@ end
 
 
 # one decision of 1 mV at the decision supply, and the drains 50 ps before the clock falls
-DRAIN_CHECK = """
-xdut clk inp inn outp outn vdd 0 double_tail_comparator
-vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
-vinp inp 0 dc {vdd / 2 + 0.5m}
-vinn inn 0 dc {vdd / 2 - 0.5m}
-cloadp outp 0 5f
-cloadn outn 0 5f
-
+DRAIN_CHECK = "\n" + frame("4.95n", "10n", "dc {vdd / 2 + 0.5m}", "dc {vdd / 2 - 0.5m}") + """
 .control
 tran 5p 7.1n
 meas tran dip_end find v(xdut.dip) at = 7n

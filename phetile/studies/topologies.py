@@ -4,8 +4,8 @@ from dataclasses import replace
 
 from ..cell import Cell
 from ..cells import double_tail_comparator as comparator
-from ..cells.double_tail_comparator import (NMOS, PMOS, Sizes, clock_buffer, crossed_outputs, device, direct,
-                                            inverter, latch, nmos_first_stage, pair_devices, release,
+from ..cells.double_tail_comparator import (NMOS, PMOS, Sizes, clk_first_stage, clock_buffer, crossed_outputs, device,
+                                            direct, inverter, latch, nmos_first_stage, pair_devices, release,
                                             two_inverter_outputs)
 
 TOPOLOGIES = ("release", "release_late", "pmos_release", "pmos_first", "limited", "limited_latch", "keeper",
@@ -123,15 +123,13 @@ def split_first_stage(sizes, gates):
 
     gates maps each side's drain to the gate of its switch.
     """
-    sides = {"dip": "tailp", "din": "tailn"}
-    devices = [device("T1", NMOS, sizes.tail, "tail", "clk", "vss")]
-    devices += [replace(unit, source=sides[unit.drain]) if unit.drain in sides else unit
-                for unit in pair_devices(sizes.pair, NMOS)]
-    devices.append(device("WP", NMOS, sizes.side_switch, "tailp", gates["dip"], "tail"))
-    devices.append(device("WN", NMOS, sizes.side_switch, "tailn", gates["din"], "tail"))
-    devices.append(device("RP", PMOS, sizes.reset, "dip", "clk", "vdd"))
-    devices.append(device("RN", PMOS, sizes.reset, "din", "clk", "vdd"))
-    return devices
+    sides = {"inp": "tailp", "inn": "tailn"}
+    devices = [replace(unit, source=sides[unit.gate]) if unit.gate in sides else unit for unit in clk_first_stage(sizes)]
+    switches = [device("WP", NMOS, sizes.side_switch, "tailp", gates["dip"], "tail"),
+                device("WN", NMOS, sizes.side_switch, "tailn", gates["din"], "tail")]
+    # the switches follow the pair, ahead of the reset switches
+    reset = next(index for index, unit in enumerate(devices) if unit.name == "RP")
+    return devices[:reset] + switches + devices[reset:]
 
 
 def feedback(sizes):
@@ -156,13 +154,11 @@ def stopped(sizes):
 
 BUILDERS = {"release_late": release_late, "pmos_release": pmos_release, "pmos_first": pmos_first,
             "limited": limited, "limited_latch": lambda sizes: limited(sizes, first=False), "keeper": keeper,
-            "crossed": crossed, "feedback": feedback, "stopped": stopped, "release": release}
+            "crossed": crossed, "direct": direct, "feedback": feedback, "stopped": stopped, "release": release}
 
 
 def schematic(sizes=None, topology="release"):
     """The comparator's subcircuit in one of TOPOLOGIES; direct is the cell's own schematic, release its drawn one."""
-    if topology == "direct":
-        return comparator.schematic(sizes)
     if topology not in BUILDERS:
         raise ValueError(f"unknown topology '{topology}' (known: {', '.join(TOPOLOGIES)})")
     cell = Cell(comparator.NAME, ports=list(comparator.PORTS))
