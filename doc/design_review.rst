@@ -266,7 +266,7 @@ One fresh reviewer read commits 9c5cb48 to f4adb55 against the architecture, the
 Review of the third attempt's topology
 --------------------------------------
 
-The third sizing attempt changes the topology of Phetile architecture, section "Double-tail comparator". The chosen point runs the first-stage tail ``T1`` and the reset switches ``RP`` and ``RN`` from ``clk`` itself, drops ``CK2`` and ``clkd``, crosses the sense nMOS sources (``SPN`` on ``latn``, ``SNN`` on ``latp``) and widens the release devices. The study also judged ``stopped``, in which the latch's decision cuts the losing side of the pair from the tail, and ``feedback``, the published low-voltage double tail. One fresh reviewer was given the requirements, the architecture and the change, with the netlists of ``third_direct_release`` and ``third_stopped``, and worked their worst corners with its own decks at the compact wiring model. It built the architecture's ``release`` for comparison, and two variants of its own, ``direct`` with 0.6/0.35 release devices and ``direct`` with 0.42/0.35 reset switches. It did not run Monte Carlo, the noise bench, extracted netlists, the trigger level at ss_hot or tt, or the energy at ss_hot and tt. Its findings 2, 6 and 8 added the candidates ``third_direct_mid`` and ``third_direct_mid_latch``, and the first of them is the chosen point (``runs/sizing.md``, section "Third attempt").
+The third sizing attempt changes the topology of Phetile architecture, section "Double-tail comparator". The chosen point runs the first-stage tail ``T1`` and the reset switches ``RP`` and ``RN`` from ``clk`` itself, drops ``CK2`` and ``clkd``, crosses the sense nMOS sources (``SPN`` on ``latn``, ``SNN`` on ``latp``) and widens the release devices. The study also judged ``stopped``, in which the latch's decision cuts the losing side of the pair from the tail, and ``feedback``, the published low-voltage double tail. One fresh reviewer was given the requirements, the architecture and the change, with the netlists of ``third_direct_release`` and ``third_stopped``, and worked their worst corners with its own decks at the compact wiring model. It built the architecture's ``release`` for comparison, and two variants of its own, ``direct`` with 0.6/0.35 release devices and ``direct`` with 0.42/0.35 reset switches. It did not run Monte Carlo, the noise bench, extracted netlists, the trigger level at ss_hot or tt, or the energy at ss_hot and tt. Its figures below come from those decks, which were written outside the repository and not committed. Its findings 2, 6 and 8 added the candidates ``third_direct_mid`` and ``third_direct_mid_latch``, and the first of them is the chosen point (``runs/sizing.md``, section "Third attempt").
 
 .. list-table::
    :header-rows: 1
