@@ -9,9 +9,9 @@ RING_CELLS = input_pair double_tail_comparator
 CELL_SOURCES = $(wildcard phetile/*.py phetile/primitives/*.py phetile/cells/*.py)
 
 # the comparator's row cells, each drawn by its own module
-ROW_CELLS = latch reset_switch clock_buffer output_buffer
+ROW_CELLS = comparator_core comparator_clock
 
-.PHONY: all views netlists setup check test check-layout check-symmetry signoff sizing montecarlo layout-report trip noise noise-probit clean
+.PHONY: all views netlists setup check test check-layout check-symmetry check-wiring signoff sizing montecarlo layout-report trip noise noise-probit clean
 
 all: views
 
@@ -44,7 +44,6 @@ build/cases/%.gds: $(CELL_SOURCES) $(SIZE_CASES)
 netlists: views
 	cp build/input_pair/input_pair.spice netlists/input_pair.spice
 	cp build/double_tail_comparator/double_tail_comparator.spice netlists/double_tail_comparator.spice
-	cp build/double_tail_comparator/double_tail_comparator_schematic.spice netlists/double_tail_comparator_schematic.spice
 	for cell in $(ROW_CELLS); do cp build/$$cell/$$cell.spice netlists/$$cell.spice; done
 
 setup: build/.setup
@@ -53,11 +52,15 @@ build/.setup: pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
 	mkdir -p build && touch $@
 
-check: test check-layout signoff check-symmetry
+check: test check-layout signoff check-symmetry check-wiring
 
-# reads the extracted netlist that signoff wrote, so it runs after make signoff
+# both read the extracted netlist that signoff wrote, so they run after make signoff; a miss listed in
+# signoff/pending is printed and does not fail
 check-symmetry:
 	$(PYTHON) -m phetile.checks.symmetry
+
+check-wiring:
+	$(PYTHON) -m phetile.checks.wiring_budget
 
 check-layout: views
 	@status=0; for cell in $(PAIR_CELLS); do \
@@ -100,6 +103,7 @@ montecarlo: setup views
 layout-report: setup views
 	$(SIGNOFF) sim signoff/double_tail_comparator.toml decision energy offset yield --schematic \
 		--out build/schematic_sim || true
+	$(SIGNOFF) sim signoff/double_tail_comparator.toml noise --schematic --out build/schematic_noise || true
 	$(PYTHON) -m phetile.studies.comparator_layout > runs/comparator_layout.md
 
 # trip point of the sense inverters against the latch's balance point, outside CI; fails while the rule is missed

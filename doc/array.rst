@@ -61,6 +61,13 @@ Array compiler
 
 Each row has its source and drain tracks in met2 below the diffusion and its gate tracks in met2 above the poly heads, 0.26 um wide on a 0.54 um pitch. Every terminal's met1 strap runs straight to its own track and drops a via there. Each track runs only from its first to its last via. A net with tracks in more than one row is joined by a vertical met1 strap at the side of the array. The pair of nets that the pattern's mirror exchanges (``dip`` and ``din``, ``inp`` and ``inn``) are strapped on opposite sides, so the two halves of a mirror-symmetric pattern carry the same wiring. Row by row the track order follows the letter map that turns the first row into that row, so each drain takes the near and the far track position equally often. A net that two groups share, such as a current mirror's gate on the other group's drain, keeps a track in every row that uses it. ``Array.build`` works in three steps that share a ``Tiling``: ``columns`` fixes the flips, the shared boundaries and the places of units and straps, ``tile`` draws each row with its terminals strapped to their tracks, and ``strap`` draws the side straps and the tracks. ``finish`` then labels, lays the implants, sets the ports and closes the ring. A parent cell reads the tracks and body straps of the built array from ``Array.tiling`` and ``Array.body_straps``, as the comparator does to drop its drain wiring onto the pair. ``drain_spacing`` (0 unless given) keeps every track and side strap of a group's drain that much further from its neighbours. The input pair takes 0.5 um (``DRAIN_SPACING``), which ``runs/input_pair.md`` weighs against its area.
 
+Facing rows
+~~~~~~~~~~~
+
+``facing=True`` (``--facing``) draws one or two rows of two-finger units for a pair whose drains must carry little wiring. The lower row is drawn upside down, so both rows have their gate heads on their outer side and turn their drains into one channel between them. Each row's drains take lines of their own in the channel, the upper row's in the mirrored order, so no drain strap passes another of the same x. Each outer side holds, from the heads outward, the row's source tracks, its gate tracks and the body track, and a dummy's drain runs outward through its own gate contact. Contacts are split: a drain is contacted over the 40 % of the finger away from the gate head and a source over the 40 % next to it, so the drain and source contact columns never run side by side. A two-row array joins its sections on met3, a source on its own strap on the axis where it has one there and any other net at its side place, and joins each drain's two channel lines on its own strap farthest from the axis and m3.2 clear of every other join. The side places are a join and m3.2 apart. ``Array.tiling.joins`` gives each join's x and span, from which a parent cell carries the drains and the source on.
+
+The compiler refuses facing rows of other than two fingers a unit (the sources must lie at the unit's ends, clear of the gate contact), of more than two rows, with fingers under 1 um, and where a group's drain is shared with another group or with a gate or source net. The contacts cover less of each region than a full contact column, which adds series resistance that the extraction does not see: about 150 ohm a 2 um nMOS region against 31 ohm fully contacted, from n+ diffusion at 120 ohm a square and 185 ohm a licon cut (a hand estimate, not simulated). The facing size cases of ``tests/cases/array_sizes.tsv`` (``array_facing`` to ``array_facing_pmos``) hold one and two rows, three groups, rows of one group each and pMOS to DRC and LVS.
+
 The body net is strapped on both outer edges, and those straps are tied to a p-tap guard ring 0.4 um outside the array. Only ``bare=True`` (``--bare``) leaves the ring out, for an array that a parent cell places and taps. A bare array fails LU.2 and has an untied body on its own, so it is never signed off as a cell.
 
 An array of ``pfet_01v8_lvt`` units (``--device pfet_01v8_lvt``) takes ``vdd`` as its body. Its dummies sit on ``vdd``, and it is closed in an n-tap ring under one n-well that covers the ring and the units. The size cases ``array_pmos`` and ``array_pmos_min`` hold it to DRC and LVS.
@@ -139,7 +146,7 @@ The record is a CSV file with a header row and one row a unit, and nothing else,
 Input pair
 ----------
 
-``phetile.cells.input_pair`` draws ``DABABD/DBABAD`` with 4/0.35 um units of two fingers (16/0.35 um a side), the unit that the second sizing attempt chose, inside a p-tap ring and with 0.5 um of extra spacing around its drains. The comparator places the same array bare inside its own ring.
+``phetile.cells.input_pair`` draws ``DABABD/DBABAD`` with 4/0.35 um units of two fingers (16/0.35 um a side), the unit that the second sizing attempt chose, in facing rows inside a p-tap ring and with 0.5 um of extra spacing around its drain lines. The comparator places the same array bare inside its own ring.
 
 .. list-table::
    :header-rows: 1

@@ -43,10 +43,20 @@ Symmetry
 
 ``phetile.checks.symmetry [NETLIST]`` sums the coupling capacitors of an extracted netlist by net (by default the comparator's, as the last ``signoff run`` wrote it) and fails unless each mirrored pair (``dip`` and ``din``, ``latp`` and ``latn``, ``outp`` and ``outn``, ``inp`` and ``inn``) differs by 0.1 fF or less. It prints each pair. A missing netlist, a missing net or a line it cannot read fails.
 
+Wiring budget
+-------------
+
+``phetile.checks.wiring_budget [NETLIST]`` sums the same netlist by net and holds each net to the compact wiring model that the third sizing attempt judged the comparator at (``COMPACT_WIRING`` in ``phetile.wiring``): 3 fF on ``dip`` and ``din``, 2 fF on ``latp`` and ``latn``, 1.5 fF on ``senp``, ``senn``, ``outp`` and ``outn``, 5 fF on ``tail`` and 2 fF on ``clkb``. It also holds the coupling from ``dip`` and from ``din`` to ``tail`` to 0.5 fF each. A net of the model that the comparator's schematic lacks (``clkd``) is not held. ``make check-wiring`` runs it after the sign-off, and ``runs/comparator_layout.md`` prints each figure beside its budget.
+
+Listed misses
+-------------
+
+Both checks of the extracted netlist key each failure (``symmetry:latp-latn``, ``wiring:dip``, ``wiring:dip-tail``) and read ``signoff/pending`` as signoff reads it. A failure whose key stands there is printed as a listed miss and does not fail the check, and a row of the check's own under which nothing fails does, so a row must go once its figure is met. A pending list that cannot be read, or a row without a reason, fails the check.
+
 Planted faults
 --------------
 
-``tests/faults/centroid_first_row.patch`` is a deliberate test bug in the array compiler. The tiler draws every row with the letters of the first row, so the input pair's ``DABABD/DBABAD`` is drawn as ``DABABD/DABABD``. The netlist follows the drawing, so LVS passes, and the A centroid lies one column pitch from the B centroid (1.76 um, printed by ``make check-layout`` on a copy of commit e4f7f44 with the patch applied). The ``centroid_pattern`` fault of ``signoff/double_tail_comparator.toml`` applies it to a copy of the project, runs ``make check-layout`` there and expects it to fail with ``centroids differ``. A mirrored row would be no use as a fault here, because both rows of ``DABBAD/DBAABD`` read the same backwards and the drawn layout would not change.
+``tests/faults/centroid_first_row.patch`` is a deliberate test bug in the array compiler. The tiler draws every row with the letters of the first row, so the input pair's ``DABABD/DBABAD`` is drawn as ``DABABD/DABABD``. The patch acts on facing rows and on the input pair alone, the rows that the comparator draws. The netlist follows the drawing, so LVS passes, and the A centroid lies one column pitch from the B centroid (1.26 um, printed by ``make check-layout`` on a copy of the tree that draws the pair in facing rows, with the patch applied). The ``centroid_pattern`` fault of ``signoff/double_tail_comparator.toml`` applies it to a copy of the project, runs ``make check-layout`` there and expects it to fail with ``centroids differ``. A mirrored row would be no use as a fault here, because both rows of ``DABBAD/DBAABD`` read the same backwards and the drawn layout would not change.
 
 ``tests/faults/half_width.patch`` is a deliberate test bug in the array compiler. It draws the four A units of the input pair (gate ``inp``) at half width, so the comparator drawn around the pair carries a systematic offset, and its netlist follows the drawing. The ``half_width`` fault applies it to a copy, rebuilds the views with ``make views`` and expects signoff's ``offset_mean`` row to fail. In the sign-off run that adds the comparator's layout, the row read 31.1 mV over 40 samples at tt and 1.2 V under the fault, against 0.62 mV without it. ``test_half_width_fault_moves_the_offset_past_the_limit`` applies the same patch and moves the offset of sample 1 by more than the 5 mV limit on the schematic.
 

@@ -1,7 +1,7 @@
 Double-tail comparator
 ======================
 
-``phetile.cells.double_tail_comparator.schematic`` writes the comparator at the third sizing attempt's point, the default of ``Sizes``, and ``layout`` draws the whole comparator at the second attempt's point, ``DRAWN``, whose layout was drawn before the third attempt. ``python3 -m phetile.cells.double_tail_comparator OUTDIR`` writes the layout's GDS, netlist and position record and the third attempt's schematic as ``double_tail_comparator_schematic.spice``. ``make`` builds both under ``build/double_tail_comparator`` and ``make netlists`` commits them as ``netlists/double_tail_comparator.spice`` and ``netlists/double_tail_comparator_schematic.spice``. The drawn netlist is the one that the sizing study simulates as ``drawn``, device for device (``tests/test_comparator_layout.py``). Signoff holds the drawn layout to DRC, LVS and extraction and runs every bench on its extracted netlist, and the third attempt's point is judged on its schematic by the sizing study until its layout is drawn.
+``phetile.cells.double_tail_comparator.schematic`` writes the comparator at the third sizing attempt's point, the default of ``Sizes``, and ``layout`` draws it. ``python3 -m phetile.cells.double_tail_comparator OUTDIR`` writes the layout's GDS, netlist and position record, ``make`` builds them under ``build/double_tail_comparator`` and ``make netlists`` commits the netlist as ``netlists/double_tail_comparator.spice``. The drawn netlist carries the schematic's devices, device for device (``tests/test_comparator_layout.py``). Signoff holds the layout to DRC, LVS and extraction and runs every bench on its extracted netlist.
 
 Ports
 -----
@@ -31,48 +31,40 @@ Circuit
 
 The schematic (topology ``direct``) keeps the double tail of Phetile architecture, section "Double-tail comparator", and changes its clocking and its sense stage. ``clk`` drives the first-stage tail switch ``T1`` and the pMOS reset switches ``RP`` and ``RN`` directly, and one inverter ``CK1`` makes ``clkb`` (low while evaluating) for the second-stage pMOS tail ``T2``. The input pair is the compiler's ``DABABD/DBABAD`` array with its dummies, and its junctions are those that the compiler draws for the pair's unit. ``T2`` feeds the cross-coupled latch (``LPP``, ``LPN``, ``LNP``, ``LNN``) on ``latp`` and ``latn``. The release devices ``QP`` and ``QN``, gated by ``dip`` and ``din``, hold the latch nodes low until their gate falls, and the side whose drain falls first is released first. Each latch node drives a sense inverter and an output inverter in series (``SP`` then ``OP``, ``SN`` then ``ON``). The sense nMOS sources sit on the opposite latch node (``SPN`` on ``latn``, ``SNN`` on ``latp``), so a sense output falls only once its latch node stands a threshold above the other, and equal latch nodes leave both outputs low.
 
-The layout draws the architecture's own topology (``release``) at ``DRAWN``. There a clock buffer of two inverters makes ``clkb`` and ``clkd``, a copy of ``clk``, which drives ``T1``, ``RP`` and ``RN``, and the sense inverters' nMOS sources sit on ``vss``.
+The first layout drew the architecture's own topology (``release``) at ``DRAWN``, the second attempt's point. There a clock buffer of two inverters made ``clkb`` and ``clkd``, a copy of ``clk``, which drove ``T1``, ``RP`` and ``RN``, and the sense inverters' nMOS sources sat on ``vss``.
 
 Every device is one kit instance with ``nf`` fingers and no ``m=``. Its ``ad``, ``as``, ``pd`` and ``ps`` come from ``phetile.primitives.mos.junctions``, the function that ``draw_unit`` uses, for an unshared unit. A pMOS device takes the same regions, because the pMOS unit is the same diffusion drawn in an n-well.
 
 Cells
 -----
 
-The comparator's layout draws the ``input_pair`` array bare and places every other device in row cells of its own (section Layout). Four further row cells (``phetile.rows``, described with the compiler) hold the same devices by function and are drawn and signed off as stand-alone cells, which the block does not instance. Each row cell is a module under ``phetile/cells/`` with a ``build(sizes)`` function and the command ``python3 -m phetile.cells.NAME OUTDIR``. ``make`` draws each under ``build/NAME``, ``make netlists`` copies its netlist to ``netlists/``, and ``signoff/double_tail_comparator.toml`` lists each with its layout, schematic and ports, so that every run holds it to DRC, LVS and extraction. A cell carries the schematic's devices by name, with the same sizes, junctions and terminals and one instance a unit, and ``tests/test_rows.py`` holds this. The first-stage tail ``T1`` is drawn with the comparator's layout.
+The comparator's layout places the ``input_pair`` array bare, the core and the clock inverter, and every device is drawn once. The clock inverter is a row cell (``phetile.rows``, described with the compiler). The core is drawn by hand in ``phetile.cells.comparator_core``, because the row cell's channels carried each latch node on four tracks and a met3 join the height of the cell. Each of the two is a module under ``phetile/cells/`` with a ``build(sizes)`` function and the command ``python3 -m phetile.cells.NAME OUTDIR``, and the block places what that function builds. ``make`` draws each under ``build/NAME``, ``make netlists`` copies its netlist to ``netlists/``, and ``signoff/double_tail_comparator.toml`` lists each with its layout, schematic and ports, so that every run holds it to DRC, LVS and extraction. A cell carries the schematic's devices by name, with the same sizes, junctions and terminals and one instance a unit, and ``tests/test_rows.py`` holds this.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 30 26 28
+   :widths: 18 40 24 18
 
    * - Cell
      - Devices
      - Ports
      - Symmetry
-   * - ``latch``
-     - ``T2``, ``LPP``, ``LPN``, ``LNP``, ``LNN``, ``QP``, ``QN``
-     - ``clkb dip din latp latn vdd vss``
-     - mirror images about the axis through ``T2``
-   * - ``reset_switch``
-     - ``RP``, ``RN``
-     - ``clkd dip din vdd``
-     - mirror images in every layer
-   * - ``clock_buffer``
-     - ``CK1N``, ``CK1P``, ``CK2N``, ``CK2P``
-     - ``clk clkb clkd vdd vss``
-     - none
-   * - ``output_buffer``
-     - ``SPN``, ``SPP``, ``OPN``, ``OPP`` and ``SNN``, ``SNP``, ``ONN``, ``ONP``
-     - ``latp latn outp outn vdd vss``
-     - mirror images in every layer
+   * - ``comparator_core``
+     - ``T1`` and ``T2`` on the axis, ``LPP``, ``LPN``, ``LNP``, ``LNN``, ``QP``, ``QN``, ``RP``, ``RN``, ``SPN``, ``SPP``, ``SNN``, ``SNP``, ``OPN``, ``OPP``, ``ONN``, ``ONP``
+     - ``clk clkb dip din tail outp outn vdd vss``
+     - device layers mirror images about the axis
+   * - ``comparator_clock``
+     - ``CK1N``, ``CK1P`` on the axis
+     - ``clk clkb vdd vss``
+     - device layers mirror images
 
-In the latch each device of the ``latp`` half has its mirror image on the ``latn`` half, with mirrored nets, and the met3 joins of ``latp`` and ``latn`` are mirror images. Two things cannot be mirrored. ``T2`` is one finger on the axis, so its source (``vdd``) lies left of the axis and its drain (``tail2``) right of it. ``latp`` and ``latn`` cross the axis in both gate channels, so there they run on different lines of the channel, of equal length. The area and extracted wiring of each cell are in ``runs/row_cells.md``.
+The core has one nMOS row with its gate heads up and one pMOS row with its heads down, and four columns a side from the axis outward: the latch inverter (``LNP`` under ``LPP``), the release device under the reset switch (``QP`` under ``RP``), the sense inverter (``SNN`` under ``SNP``) and the output inverter (``ONN`` under ``ONP``). The ``latp`` side holds the sense and output stage of ``senn`` and ``outn``, whose sense nMOS has its source on ``latp``, so every terminal of a latch node but the gates it drives lies on its own side. Where a column's two gates are one net, a poly strip joins the heads. A latch node joins its drains and the sense source in met2 inside the nMOS row, rises in met2 to its pMOS drain, and crosses the axis in met3 to the other side's two gates. ``latp`` crosses 0.7 um below ``latn``, and it drops in met2 to the nMOS heads while ``latn`` rises in met2 to the pMOS heads, so both carry the same length of each metal and the symmetry check holds them within 0.01 fF (``runs/comparator_layout.md``). ``T1`` and ``T2`` sit on the axis, one contact column each side of it. ``clk`` reaches ``T1``'s gate and both reset switches in met1 between the rows and climbs to the clock inverter in met3 over the reset switches' sources, and ``clkb`` comes down in met3 on the axis to ``T2``.
 
 The rule of *Cases from a second review of the plan*, case 2, asks the output buffers to trip above the latch's balance point. The default sense inverter (0.42/0.35 nMOS, 0.42/0.5 pMOS) misses it by 71 to 111 mV at every corner, with the balance point taken as the latch's operating point with the tail on, the release devices off and the two nodes tied. The losing latch node turns back before it reaches the balance point, so for 1 mV of either sign the losing output of the schematic stays below VDD/2 at every corner, 10.3 mV at most (ff_hot, 1.2 V). There the losing latch node passes the trip point by 10 mV. Near the trip point, where the latch stays balanced for longer, both outputs can rise, and the offset search fails such samples (``runs/montecarlo.md``, ``runs/comparator_layout.md``). A plain inverter clears the balance point at ss_cold and 1.0 V only with about three times the gate area on each latch node, and then by 1 to 4 mV. ``make trip`` writes these figures to ``runs/trip_point.md`` with ``python3 -m phetile.studies.trip``, and the miss stays pending for the third sizing attempt.
 
 Layout
 ------
 
-The block is three row cells and the input pair in one p-tap guard ring on ``vss``, all mirror-symmetric about one vertical axis except the clock buffer.
+The block is the core, the clock inverter and the input pair in one p-tap guard ring on ``vss``, mirror-symmetric about one vertical axis in its devices.
 
 .. list-table::
    :header-rows: 1
@@ -80,21 +72,21 @@ The block is three row cells and the input pair in one p-tap guard ring on ``vss
 
    * - Part, top to bottom
      - Contents
-   * - clock buffer
-     - ``CK1N``, ``CK1P`` left of the axis and ``CK2N``, ``CK2P`` right of it, flipped so that its n-tap strip lies on the core's and the two share their n-well
+   * - clock inverter
+     - ``comparator_clock``, flipped so that its n-tap strip lies on the core's and the two share their n-well
    * - core
-     - ``T1`` and ``T2`` on the axis, and the mirror pairs ``LNP``/``LNN``, ``QP``/``QN``, ``SPN``/``SNN``, ``OPN``/``ONN`` (nMOS row) and ``LPP``/``LPN``, ``RP``/``RN``, ``SPP``/``SNP``, ``OPP``/``ONP`` (pMOS row)
+     - ``comparator_core``, drawn by hand (section Cells)
    * - input pair
-     - the compiler's ``DABABD/DBABAD`` of 4/0.35 um units with two fingers, drawn bare, its axis on the core's
+     - the compiler's ``DABABD/DBABAD`` of 4/0.35 um units with two fingers in facing rows (``doc/array.rst``), drawn bare, its axis on the core's
 
-``clkb`` and ``clkd`` leave the clock buffer downward and enter the core through its top edge, ``clkb`` on one met3 join and ``clkd`` on two joins that are mirror images of each other, so the clocks reach ``T2``, ``T1``, ``RP`` and ``RN`` without running along one latch node only. ``dip``, ``din`` and ``tail`` leave the core through its bottom edge and drop in met3 onto the pair's tracks nearest the core. The two drains drop to the same depth, the lower of their two tracks, so their met3 is of equal length. The guard ring is tied in met1 to the pair's outer body straps and to both p-tap strips, whose ends are filled with tap up to the ring so that their implants merge with it. Every port is labelled on metal in the top cell: ``clk`` on the clock buffer's track, ``outp``, ``outn`` and ``vdd`` in the core, ``inp`` and ``inn`` on the pair's straps and ``vss`` on the ring.
+The input pair's facing rows turn their drains into one channel between the rows, with the sources and gates outward and split contacts, so no drain wire runs beside a source or gate wire. Each drain's two channel lines are joined by a met3 on its own strap farthest from the axis, and that met3 rises through the pair's upper row and jogs across, in the gap below the core, to the core's entry over the reset switch's drain. Both drains' joins reach down to the lowest channel line, so each crosses two lines of the other. The tail's met3 joins the pair's two tail tracks on the axis and jogs to ``T1``'s drain. The guard ring is tied in met1 to the pair's outer body straps and to both p-tap strips, whose ends are filled with tap up to the ring so that their implants merge with it. Every port is labelled on metal in the top cell: ``clk`` on the clock inverter's track, ``outp``, ``outn`` and ``vdd`` in the core, ``inp`` and ``inn`` on the pair's tracks and ``vss`` on the ring.
 
-``layout`` refuses, with ``TechError``, a tail that cannot be centred on the grid, a drain exit that lies over no track of the pair, and a pair diffusion more than 14.5 um inside the ring. The core's and clock buffer's own strips tie their devices within that reach, and signoff's DRC holds LU.2 and LU.3 on the whole block. The area, a picture and every row on the schematic and on the extracted netlist are in ``runs/comparator_layout.md``, written by ``make layout-report`` with ``python3 -m phetile.studies.comparator_layout`` after ``make signoff``.
+``layout`` refuses, with ``TechError``, a tail that cannot be centred on the grid and a pair diffusion more than 14.5 um inside the ring, and the core refuses a device of more than one finger, one wider than its rows' 2 um, one too wide for its 1.4 um column pitch and a schematic that lacks one of its devices. The core's and clock inverter's own strips tie their devices within that reach, and signoff's DRC holds LU.2 and LU.3 on the whole block. The area, a picture, every row on the schematic and on the extracted netlist and the wiring against its budget are in ``runs/comparator_layout.md``, written by ``make layout-report`` with ``python3 -m phetile.studies.comparator_layout`` after ``make signoff``.
 
 Sizes
 -----
 
-``Sizes`` holds one unit a device role, and a mirrored pair takes the same unit on both sides. A unit is written W/L in um, with the finger count after ``x`` (``2/0.35x2``), and ``Sizes.changed`` takes that text. The defaults are the third attempt's point, ``third_direct_mid`` in the sizing study (``runs/sizing.md``, section "Third attempt"). ``DRAWN`` is the point that the layout draws, ``drawn`` in the sizing study: the second attempt's choice ``second_reset_min`` with the reset switches and ``CK2N``, the device that pulls ``clkd`` low at the start of reset, widened from 0.42 to 0.84 um. On the extracted netlist the narrower devices left the last decision's output high after the 5 ns reset at ss_hot, so the next decision failed at 1.08 V and every yield sample failed at 1.0 V (``runs/comparator_layout.md``). The row cells are drawn at ``DRAWN`` too.
+``Sizes`` holds one unit a device role, and a mirrored pair takes the same unit on both sides. A unit is written W/L in um, with the finger count after ``x`` (``2/0.35x2``), and ``Sizes.changed`` takes that text. The defaults are the third attempt's point, ``third_direct_mid`` in the sizing study (``runs/sizing.md``, section "Third attempt"). ``DRAWN`` is the point that the first layout drew, ``drawn`` in the sizing study: the second attempt's choice ``second_reset_min`` with the reset switches and ``CK2N``, the device that pulls ``clkd`` low at the start of reset, widened from 0.42 to 0.84 um.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +168,7 @@ Sizes
 Study topologies
 ----------------
 
-``phetile.studies.topologies.schematic(sizes, topology)`` draws the variants that the sizing study judged, beside ``direct``, which it takes from the cell module's own ``schematic(sizes)``, and ``release``, the cell module's drawn topology. Each variant is described here against ``release`` so that the study's tables can be read.
+``phetile.studies.topologies.schematic(sizes, topology)`` draws the variants that the sizing study judged, beside ``direct``, which it takes from the cell module's own ``schematic(sizes)``, and ``release``, the first layout's topology. Each variant is described here against ``release`` so that the study's tables can be read.
 
 .. list-table::
    :header-rows: 1

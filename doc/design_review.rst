@@ -317,3 +317,48 @@ The third sizing attempt changes the topology of Phetile architecture, section "
      - minor
      - The chosen point takes 0.42/0.35 reset switches.
      - The reset table of ``runs/sizing_third_review_tables.md``, which reads 0.000 V at every corner.
+
+Review of the third attempt's layout
+------------------------------------
+
+The layout of the third attempt's point adds facing rows to the array compiler (``doc/array.rst``), draws the input pair with them and replaces the core's row cell by a core drawn by hand. One fresh reviewer was given the requirements, the architecture and the diff of the compiler, the primitives, the input pair, the comparator and the centroid check, at the stage where the core was still a row cell. It ran the compiler with facing rows on 22 patterns, sizes and devices outside the project's cases and held each to DRC, LVS and extraction with scratch sign-off configurations, compared the extracted junctions with the schematic's, estimated the split contacts' resistance from the kit's sheet and contact resistance, and read the comparator's extracted wiring. It did not run the benches, a whole sign-off, pytest or ``make``. The core drawn by hand came after the review and was not read by it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Layout 1
+     - ``DABBAD/DBAABD``, ``ABBA/BAAB``, ``DABAD/DBABD``, ``DDABABDD/DDBABADD``, ``DABBBAD/DBAAABD`` and ``DABCCBAD/DCBAABCD`` in facing rows short two drains in LVS, because both drains' met3 joins took the same strap place.
+     - serious
+     - The joins are chosen in turn, each on the drain's own strap farthest from the axis that keeps m3.2 from every join already placed and from the axis, and a pattern with no such place is refused.
+     - ``test_met3_joins_keep_m3_2_where_they_overlap`` in ``tests/test_facing.py`` and the size cases ``array_facing`` and ``array_facing_three``.
+   * - Layout 2
+     - The same patterns, ``DABCABCD/DCBACBAD`` and separate sources broke m3.2 between the 330 nm joins of neighbouring side places, which sat on the 540 nm track pitch.
+     - serious
+     - Facing rows space their side places a join and m3.2 apart (630 nm).
+     - ``test_side_places_are_a_join_apart`` and the same size cases.
+   * - Layout 3
+     - ``DAAAAD/DBBBBD`` crashed with ``KeyError`` instead of drawing.
+     - serious
+     - Each row's drains take channel lines only for the drains that the row holds, and a drain on one line takes no join.
+     - ``test_rows_with_one_drain_each_take_one_line_and_no_join`` and the size case ``array_facing_stacked``.
+   * - Layout 4
+     - The extracted junctions equal the schematic's. The split contacts add series resistance that the extraction does not see: about 150 ohm a 2 um nMOS region against 31 ohm fully contacted, and about 640 against 195 ohm a 1 um pMOS region, from 120 and 197 ohm a square and 185 and 585 ohm a contact (a hand estimate, not simulated).
+     - minor
+     - Written down in ``doc/array.rst``. An RC extraction of the pair was not run.
+     - None.
+   * - Layout 5
+     - The comparator's extraction was over the compact wiring model on every net, and ``latn`` carried 1.4 fF more than ``latp`` inside the row-cell core.
+     - serious
+     - The core is drawn by hand (``doc/comparator.rst``, section Cells), which takes the latch nodes from 9.1 and 10.5 fF to 4.88 fF each, within 0.01 fF of each other, the sense nodes from 4.8 to 1.75 fF and the outputs from 3.4 to 0.71 fF. The remaining misses stand in ``signoff/pending`` as ``wiring:*``.
+     - ``make check-wiring``, ``make check-symmetry`` and the wiring table of ``runs/comparator_layout.md``.
+   * - Layout 6
+     - ``inp`` couples 1.76 fF and ``inn`` 1.59 fF to ``tail`` in the facing rows, because the two gates' tracks run beside the tail's over different lengths.
+     - minor
+     - None yet. The inputs are driven from ideal sources in every bench, and ``inp`` and ``inn`` carry totals within 0.01 fF.
+     - ``make check-symmetry`` holds the totals.

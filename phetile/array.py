@@ -8,9 +8,10 @@ from dataclasses import dataclass, field
 from . import tech
 from .cell import Cell
 from .pattern import DUMMY, PatternError, letter_map, parse
-from .primitives.contact import via1
+from .primitives.contact import via1, via2
 from .primitives.guard_ring import guard_ring, ntap_ring
-from .primitives.mos import ENDCAP, GATE_HEAD, GATE_HEAD_GAP, STRAP, device_layers, draw_unit, region_widths
+from .primitives.mos import (ENDCAP, GATE_HEAD, GATE_HEAD_GAP, SPLIT_FINGER, STRAP, device_layers, draw_unit,
+                             region_widths)
 from .primitives.wire import port_label
 
 R = tech.RULES
@@ -22,6 +23,7 @@ DRAIN_SPACING = 500
 ISLAND_GAP = 340
 STRAP_TO_UNITS = 400
 VIA_REACH = R["via.1a"] // 2 + R["via.5a"]
+JOIN = R["via2.1a"] + 2 * R["m3.4"]
 RING_CLEARANCE = 400
 
 # Magic's LU.2 check grows 14.915 um from the tap contacts, which sit licon.7 inside the ring,
@@ -41,6 +43,7 @@ class Tiling:
     x_strap_right: list
     tracks: dict = field(default_factory=dict)
     diffusion: list = field(default_factory=list)
+    joins: dict = field(default_factory=dict)
 
     def straps(self):
         return list(zip(self.strap_left, self.x_strap_left)) + list(zip(self.strap_right, self.x_strap_right))
@@ -53,7 +56,8 @@ def default_nets(letter):
 
 class Array:
     def __init__(self, pattern, device="nfet_01v8_lvt", w=1500, l=600, nf=2, nets=None,
-                 body=None, name="array", ratio=None, groups=None, bare=False, ports=None, drain_spacing=0):
+                 body=None, name="array", ratio=None, groups=None, bare=False, ports=None, drain_spacing=0,
+                 facing=False):
         self.spec = tech.device(device)
         # sizes and the pattern's extent are bounded before the pattern is read or anything drawn
         tech.check_array_size(w, l, nf)
@@ -76,6 +80,26 @@ class Array:
         if drain_spacing < 0 or drain_spacing % tech.GRID:
             raise tech.TechError(f"drain spacing of {drain_spacing} nm is not a length on the {tech.GRID} nm grid")
         self.drain_spacing = drain_spacing
+        self.facing = facing
+        if facing:
+            self.check_facing()
+
+    def check_facing(self):
+        """Facing rows take two fingers a unit, at most two rows, and drains on nets of their own."""
+        if self.nf != 2:
+            raise tech.TechError(f"facing rows take units of 2 fingers, not {self.nf}, so that the sources lie "
+                                 f"at the unit's ends, clear of the gate contact")
+        if len(self.pattern.rows) > 2:
+            raise tech.TechError(f"facing rows take one or two rows, not {len(self.pattern.rows)}")
+        if self.w // self.nf < SPLIT_FINGER:
+            raise tech.TechError(f"facing rows take fingers of at least {SPLIT_FINGER / 1000:g} um for their split "
+                                 f"contacts, not {self.w // self.nf / 1000:g} um")
+        drains = {self.nets[letter]["drain"] for letter in self.pattern.groups}
+        others = {self.nets[letter][role] for letter in self.pattern.groups for role in ("gate", "source")}
+        shared = sorted(drains & (others | {self.body}))
+        if shared or len(drains) != len(self.pattern.groups):
+            raise tech.TechError(f"facing rows need each group's drain on a net of its own "
+                                 f"({', '.join(shared) or 'two groups share a drain'})")
 
     # net orders
 
@@ -122,10 +146,15 @@ class Array:
         return sd, gates
 
     def strapped_nets(self):
-        """Nets whose tracks lie in more than one row, and the body."""
+        """Nets whose tracks lie in more than one row, and the body.
+
+        Facing rows carry their drains on one channel between them, so only sources and gates count.
+        """
         tracks = {}
         for row in self.pattern.rows:
             sd, gates = self.row_nets(row)
+            if self.facing:
+                sd = {self.nets[letter]["source"] for letter in set(row)}
             for net in list(sd) + list(gates):
                 tracks[net] = tracks.get(net, 0) + 1
         return {net for net, count in tracks.items() if count > 1} | {self.body}
@@ -154,15 +183,18 @@ class Array:
             left = self.rename(left, self.mirror) if self.mirror else []
         return left + [self.body]
 
-    def pitches(self, order):
+    def pitches(self, order, pitch=TRACK_PITCH):
         """Offsets of tracks or straps in this order from the first, a pitch apart and drain_spacing more beside a drain."""
         drains = {self.nets[letter]["drain"] for letter in self.pattern.groups} - {self.body}
         offsets, offset = [], 0
         for index, net in enumerate(order):
             if index:
-                offset += TRACK_PITCH + (self.drain_spacing if {net, order[index - 1]} & drains else 0)
+                offset += pitch + (self.drain_spacing if {net, order[index - 1]} & drains else 0)
             offsets.append(offset)
         return offsets
+
+    def unit_width(self):
+        return sum(region_widths(self.nf, False, False)) + self.nf * self.l
 
     # unit terminals
 
@@ -211,7 +243,7 @@ class Array:
     def build(self):
         cell = Cell(self.name)
         tiling = self.columns()
-        self.tile(cell, tiling)
+        (self.tile_facing if self.facing else self.tile)(cell, tiling)
         self.strap(cell, tiling)
         self.finish(cell, tiling)
         self.tiling = tiling
@@ -233,7 +265,9 @@ class Array:
 
         strap_left = self.strap_order("left")
         strap_right = self.strap_order("right")
-        steps = self.pitches(list(reversed(strap_left)))
+        # facing rows join their sections on met3 at the strap places, which need m3.2 between joins
+        pitch = max(TRACK_PITCH, JOIN + R["m3.2"]) if self.facing else TRACK_PITCH
+        steps = self.pitches(list(reversed(strap_left)), pitch)
         x_strap_left = list(reversed([TRACK // 2 + step for step in steps]))
         x = x_strap_left[0] + STRAP // 2 + STRAP_TO_UNITS
         unit_x = []
@@ -244,7 +278,7 @@ class Array:
             x += sum(region_widths(self.nf, left, right)) + self.nf * self.l
             if column < columns - 1 and not shared[column]:
                 x += ISLAND_GAP
-        x_strap_right = [x + STRAP_TO_UNITS + STRAP // 2 + step for step in self.pitches(strap_right)]
+        x_strap_right = [x + STRAP_TO_UNITS + STRAP // 2 + step for step in self.pitches(strap_right, pitch)]
         return Tiling(mirrored, unit_x, strap_left, strap_right, x_strap_left, x_strap_right)
 
     def tile(self, cell, tiling):
@@ -299,15 +333,127 @@ class Array:
             for bridge in gap_bridges(gate_npc, R["npc.2"]):
                 cell.add("npc", *bridge)
 
-        # renumber devices in reading order, top row first
+        self.number(cell, row_devices)
+
+    def number(self, cell, row_devices):
+        """Name the devices in reading order, top row first."""
         count = {}
-        for r in range(len(rows)):
-            for column in range(len(rows[0])):
+        for r, row in enumerate(self.pattern.rows):
+            for column in range(len(row)):
                 device, letter = row_devices[(r, column)]
                 count[letter] = count.get(letter, 0) + 1
                 name = f"{letter}{count[letter]}"
                 cell.devices.append(device.__class__(**{**device.__dict__, "name": name, "group": letter,
                                                         "row": r, "column": column}))
+
+    def tile_facing(self, cell, tiling):
+        """Rows that turn their drains into one channel between them, sources and gates outward.
+
+        The lower row is drawn upside down, so both rows have their gate heads on their outer side.
+        Each outer side holds, from the heads outward, the row's gate tracks, its source tracks and
+        the body track; a dummy's drain runs outward through its gate contact to the body track.
+        Contacts are split (draw_unit), so no drain wire runs beside a source wire.
+        """
+        rows = self.pattern.rows
+        finger = self.w // self.nf
+        bottom = rows[-1]
+        drains = [net for net in self.base_sd_order() if net in {self.nets[g]["drain"] for g in self.pattern.groups}]
+
+        def outer(row):
+            mapping = letter_map(bottom, row) if row is not bottom else None
+            present = {self.nets[letter][role] for letter in set(row) for role in ("source", "gate")}
+            if DUMMY in row or self.body in present:
+                present.add(self.body)
+            gates = self.row_order(self.base_gate_order()[:-1], mapping, present)
+            sources = self.row_order(self.source_nets() + [self.body], mapping, present)
+            return [net for net in sources if net != self.body] + gates + [self.body] * (self.body in present)
+
+        def lines(order, start, step):
+            offsets = self.pitches(order)
+            return {net: start + step * offset for net, offset in zip(order, offsets)}, start + step * offsets[-1]
+
+        # heights, bottom up; each row's drains take lines of their own in the channel, the upper
+        # row's in the mirrored order, so no drain strap passes another
+        below = outer(bottom)
+        outer_y, last = lines(list(reversed(below)), TRACK // 2, 1)
+        y_low = last + TRACK // 2 + 300 + GATE_HEAD + GATE_HEAD_GAP
+        def present(row):
+            return {self.nets[letter]["drain"] for letter in set(row) if letter != DUMMY}
+
+        channel = [(net, len(rows) - 1) for net in drains if net in present(bottom)]
+        if len(rows) == 2:
+            upper = self.row_order(drains, letter_map(bottom, rows[0]), present(rows[0]))
+            channel += [(net, 0) for net in reversed(upper)]
+        offsets = self.pitches([net for net, _ in channel])
+        start = y_low + finger + ENDCAP + 300 + TRACK // 2
+        channel_y = {(net, r): start + offset for (net, r), offset in zip(channel, offsets)}
+        last = start + offsets[-1]
+        places = [(len(rows) - 1, y_low, True)]
+        if len(rows) == 2:
+            y_high = last + TRACK // 2 + 300 + ENDCAP
+            above = outer(rows[0])
+            top_y, _ = lines(above, y_high + finger + GATE_HEAD_GAP + GATE_HEAD + 300 + TRACK // 2, 1)
+            places.append((0, y_high, False))
+        else:
+            top_y = {}
+
+        row_devices = {}
+        for r, y_diff, flipped in places:
+            row = rows[r]
+            section = outer_y if flipped else top_y
+            gate_npc = []
+            for column, letter in enumerate(row):
+                x0, left, right = tiling.unit_x[column]
+                nets = self.nets[letter]
+                scratch = Cell("unit")
+                device, terminals, _ = draw_unit(
+                    scratch, self.device, self.w, self.l, self.nf, nets["drain"], nets["gate"], nets["source"],
+                    self.body, x0, 0, letter, left_shared=left, right_shared=right, split=True)
+                scratch.devices.append(device)
+                if flipped:
+                    cell.place(scratch, 0, y_diff + finger, flip_y=True)
+                else:
+                    cell.place(scratch, 0, y_diff)
+                row_devices[(r, column)] = (cell.devices.pop(), letter)
+                edge = x0
+                for region in region_widths(self.nf, left, right):
+                    tiling.diffusion.append((edge, y_diff, edge + region, y_diff + finger))
+                    edge += region + self.l
+                for terminal in terminals:
+                    y0, y1 = terminal.y0 + y_diff, terminal.y1 + y_diff
+                    if flipped:
+                        y0, y1 = y_diff + finger - terminal.y1, y_diff + finger - terminal.y0
+                    if terminal.kind == "gate":
+                        npc = terminal.npc.flipped(False, True).moved(0, y_diff + finger) if flipped \
+                            else terminal.npc.moved(0, y_diff)
+                        gate_npc.append(npc)
+                    inward = terminal.kind == "sd" and terminal.net == nets["drain"] and letter != DUMMY
+                    ty = channel_y[(terminal.net, r)] if inward else section[terminal.net]
+                    cell.add("met1", terminal.x - STRAP // 2, min(y0, ty - VIA_REACH),
+                             terminal.x + STRAP // 2, max(y1, ty + VIA_REACH))
+                    via1(cell, terminal.x, ty)
+                    tiling.tracks.setdefault((terminal.net, ty), set()).add(terminal.x)
+            for bridge in gap_bridges(gate_npc, R["npc.2"]):
+                cell.add("npc", *bridge)
+
+        # one met3 join a drain net between its two lines, on its own strap farthest from the middle and
+        # m3.2 clear of every other join, the middle kept for a source's join
+        middle = (tiling.unit_x[0][0] + tiling.unit_x[-1][0] + self.unit_width()) // 2
+        taken = [(middle, min(channel_y.values()), max(channel_y.values()))]
+        for net in drains:
+            ys = sorted(y for (name, _), y in channel_y.items() if name == net)
+            if len(ys) < 2:
+                continue
+            straps = sorted((-abs(x - middle), -ty, x) for (name, ty), xs in tiling.tracks.items()
+                            if name == net and ty in ys for x in xs)
+            free = [x for _, _, x in straps if all(abs(x - other) >= JOIN + R["m3.2"] or high < ys[0] or ys[1] < low
+                                                    for other, low, high in taken)]
+            if not free:
+                raise tech.TechError(f"facing rows: no strap of {net} leaves room for its met3 join")
+            self.join(cell, tiling, net, free[0], ys, ys[0], ys[1])
+            taken.append((free[0], ys[0], ys[1]))
+
+        self.number(cell, row_devices)
 
     def strap(self, cell, tiling):
         """Side straps that join the rows, and each track from its first to its last via.
@@ -322,22 +468,48 @@ class Array:
             span[net] = (min(low, ty), max(high, ty))
         image = dict(zip(tiling.strap_left, tiling.strap_right)) if self.mirror else {}
         image.update({value: key for key, value in image.items()})
+        # facing rows join their sections in met3, a net on its own strap in the middle where it has one
+        middle = self.middle_joins(tiling) if self.facing else {}
         for net, sx in tiling.straps():
             ys = sorted(ty for track_net, ty in tracks if track_net == net)
-            if not ys:
+            if not ys or net in middle:
                 continue
             low, high = span[net]
             partner = image.get(net)
             if partner in span:
                 low, high = min(low, span[partner][0]), max(high, span[partner][1])
+            if self.facing and net != self.body:
+                self.join(cell, tiling, net, sx, ys, low, high)
+                continue
             strap = cell.add("met1", sx - STRAP // 2, low - VIA_REACH, sx + STRAP // 2, high + VIA_REACH)
             if net == self.body:
                 self.body_straps.append(strap)
             for ty in ys:
                 via1(cell, sx, ty)
                 tracks[(net, ty)].add(sx)
+        for net, x in middle.items():
+            ys = sorted(ty for track_net, ty in tracks if track_net == net)
+            self.join(cell, tiling, net, x, ys, ys[0], ys[-1])
         for (net, ty), xs in tracks.items():
             cell.add("met2", min(xs) - VIA_REACH, ty - TRACK // 2, max(xs) + VIA_REACH, ty + TRACK // 2)
+
+    @staticmethod
+    def join(cell, tiling, net, x, ys, low, high):
+        for ty in ys:
+            via2(cell, x, ty)
+            tiling.tracks[(net, ty)].add(x)
+        cell.add("met3", x - JOIN // 2, low - JOIN // 2, x + JOIN // 2, high + JOIN // 2)
+        tiling.joins[net] = (x, low, high)
+
+    def middle_joins(self, tiling):
+        """Nets with a strap on the array's axis on every one of their tracks, joined there."""
+        middle = (tiling.unit_x[0][0] + tiling.unit_x[-1][0] + self.unit_width()) // 2
+        found = {}
+        for net, _ in tiling.straps():
+            ys = [ty for track_net, ty in tiling.tracks if track_net == net]
+            if net != self.body and len(ys) > 1 and all(middle in tiling.tracks[(net, ty)] for ty in ys):
+                found[net] = middle
+        return found
 
     def finish(self, cell, tiling):
         """Port labels, implants, ports, header notes and the ring."""
@@ -347,7 +519,7 @@ class Array:
         self.labelled = {}
         for net, sx in tiling.straps():
             ys = sorted(ty for track_net, ty in tracks if track_net == net)
-            if ys and net not in self.labelled:
+            if ys and net not in self.labelled and net not in tiling.joins:
                 self.labelled[net] = ("met1", sx, tech.snap((ys[0] + ys[-1]) / 2))
         for (net, ty), xs in sorted(tracks.items(), key=lambda item: item[0][1]):
             if net not in self.labelled:
@@ -509,6 +681,9 @@ def main(argv=None):
     parser.add_argument("--bare", action="store_true",
                         help="leave out the tap ring, for an array placed inside a parent cell that ties the body; "
                              "a bare array fails DRC (LU.2 or LU.3) and LVS on its own")
+    parser.add_argument("--facing", action="store_true",
+                        help="one or two rows of 2-finger units that turn their drains into one channel, with split "
+                             "contacts, so that no drain wire runs beside a source or gate wire")
     # a malformed pattern may start with a dash, so it is taken from what argparse leaves over
     args, extra = parser.parse_known_args(joined_sizes(argv))
     unknown = [word for word in extra if word.startswith("--")]
@@ -523,7 +698,7 @@ def main(argv=None):
         sizes = given_sizes(args)
         tech.check_array_size(sizes["w"], sizes["l"], sizes["nf"], given={"w": args.w, "l": args.l, "nf": args.nf})
         array = Array(args.pattern, device=args.device, w=grid_size(args.w, "W"), l=grid_size(args.l, "L"),
-                      nf=sizes["nf"], name=args.name, bare=args.bare)
+                      nf=sizes["nf"], name=args.name, bare=args.bare, facing=args.facing)
         cell = array.build()
     except (PatternError, tech.TechError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -8,6 +8,10 @@ from pathlib import Path
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 UNITS = {"f": 1e-15, "p": 1e-12, "a": 1e-18}
 
+# the compact wiring model, in fF to ground, that the comparator's sizing assumed and its layout must keep
+COMPACT_WIRING = {"dip": 3.0, "din": 3.0, "latp": 2.0, "latn": 2.0, "senp": 1.5, "senn": 1.5, "outp": 1.5,
+                  "outn": 1.5, "tail": 5.0, "clkd": 4.0, "clkb": 2.0}
+
 
 class WiringError(RuntimeError):
     pass

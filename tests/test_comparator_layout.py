@@ -16,7 +16,7 @@ def drawn():
 
 
 def test_the_layout_carries_the_study_netlist_device_for_device(drawn):
-    study = {device.name: device for device in comparator.release(sizing.DRAWN.sizes)}
+    study = {device.name: device for device in comparator.direct(sizing.CANDIDATES[sizing.CHOSEN].sizes)}
     assert sorted(device.name for device in drawn.devices) == sorted(study)
     for device in drawn.devices:
         for field in FIELDS:
@@ -30,14 +30,28 @@ def test_every_port_is_labelled_on_metal_once_or_more(drawn):
 
 
 def test_the_clocks_and_drains_enter_the_core_on_mirrored_or_axis_joins():
-    core = comparator.RowCell("core", ["outp", "outn", "vdd", "vss"], comparator.core_placements(comparator.Sizes()),
-                              pairs=comparator.PAIRS, exits=comparator.EXITS, top_exits=comparator.CLOCKS,
-                              twins=["clkd"])
+    core = comparator.core_row(comparator.Sizes())
     core.build()
     (dip,), (din,) = core.exit_x["dip"], core.exit_x["din"]
-    assert dip == -din
-    first, second = core.exit_x["clkd"]
+    assert dip == -din and dip < 0
+    first, second = core.exit_x["clk"]
     assert first == -second
+    assert core.exit_x["clkb"] == (0,)
+    # the tail enters on T1's drain, one contact column right of the axis
+    (tail,) = core.exit_x["tail"]
+    assert 0 < tail < comparator.unit_width(next(d for d in comparator.direct(comparator.Sizes()) if d.name == "T1"))
+
+
+def test_the_drains_and_tail_rise_from_the_pairs_joins_to_the_cores_exits(drawn):
+    array, _, dx = comparator.pair_array(comparator.Sizes())
+    core = comparator.core_row(comparator.Sizes())
+    core.build()
+    met3 = [box for box in drawn.boxes if box.layer == "met3"]
+    for net in comparator.EXITS:
+        (x,) = core.exit_x[net]
+        assert any(box.x0 < x < box.x1 and box.y0 < 0 <= box.y1 for box in met3), net
+        x = array.tiling.joins[net][0] + dx
+        assert any(box.x0 < x < box.x1 and box.y1 < 0 for box in met3), net
 
 
 def test_an_off_grid_tail_is_refused():
@@ -114,3 +128,51 @@ def test_a_report_older_than_the_layout_is_refused(tmp_path):
     report.fresh(signoff, gds)
     with pytest.raises(report.ReportError, match="missing"):
         report.fresh(tmp_path / "nokit", gds)
+
+
+# the noise table and the worst figures
+
+def write_noise(folder, name, text):
+    run = folder / "spec" / "noise" / name
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(text)
+
+
+def test_the_noise_table_takes_the_figure_or_the_reason(tmp_path):
+    write_noise(tmp_path, "tt_vdd_1.2", "sizing\ninput_mv = 0.4123\n")
+    write_noise(tmp_path, "ss_cold_vdd_1.0", "noise: X22 (latch): a source of 31 mV rms is over the 10 mV bound\n")
+    found = report.read_noise(tmp_path)
+    assert found[("tt", "1.2")] == "0.412 mV"
+    assert found[("ss_cold", "1.0")].startswith("no value: noise: X22")
+
+
+@pytest.mark.parametrize("name, text", [("tt_vdd_1.2", "sizing\n"), ("nokit", "input_mv = 0.4\n")],
+                         ids=["no_figure", "bad_folder"])
+def test_a_garbled_noise_run_fails(tmp_path, name, text):
+    write_noise(tmp_path, name, text)
+    with pytest.raises(report.ReportError):
+        report.read_noise(tmp_path)
+
+
+def test_a_missing_noise_folder_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="missing"):
+        report.read_noise(tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_figure_is_the_slowest_or_least_in_either_order(order):
+    decision = {("tt", "1.08"): [(None, [2.5, 2.7], None)], ("ss_cold", "1.08"): [(None, [4.4, 4.6], None)]}
+    fractions = {("ss_cold", "1.0"): [(str(index), [1.0 if index < 3 else 0.0], None) for index in range(4)],
+                 ("ss_hot", "1.0"): [(str(index), [1.0], None) for index in range(4)]}
+    decision = dict(list(decision.items())[::order])
+    fractions = dict(list(fractions.items())[::order])
+    assert report.worst("decision", decision) == 4.6
+    assert report.worst("yield", fractions) == 0.75
+
+
+def test_a_failed_decision_run_gives_no_worst_figure():
+    groups = {("ss_cold", "1.08"): [(None, None, "decision: no output crossed VDD/2 before reset for sign 1")],
+              ("tt", "1.08"): [(None, [2.5, 2.7], None)]}
+    assert report.worst("decision", groups) is None
+    rows = report.gap_rows({"decision": groups}, {"decision": groups})
+    assert rows[0] == ("decision_time", None, None, "ns")

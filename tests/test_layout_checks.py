@@ -26,27 +26,29 @@ BALANCED = {"dip": 10.0, "din": 10.0, "latp": 6.0, "latn": 6.0, "outp": 2.5, "ou
 def test_a_difference_of_exactly_the_tolerance_passes_on_either_side(tmp_path, first, second):
     values = dict(BALANCED, **{first: 6.1})
     lines, failures = symmetry.check(netlist(tmp_path, values))
-    assert failures == [] and len(lines) == 4
+    assert failures == {} and len(lines) == 4
 
 
 @pytest.mark.parametrize("first, second", [("dip", "din"), ("din", "dip"), ("inn", "inp"), ("outp", "outn")])
 def test_a_difference_just_past_the_tolerance_fails_on_either_side(tmp_path, first, second):
     values = dict(BALANCED, **{first: BALANCED[first] + 0.11})
     _, failures = symmetry.check(netlist(tmp_path, values))
-    assert len(failures) == 1 and "0.110 fF" in failures[0]
+    assert len(failures) == 1 and "0.110 fF" in list(failures.values())[0]
 
 
 def test_a_missing_net_fails(tmp_path):
     values = {net: value for net, value in BALANCED.items() if net != "latn"}
     _, failures = symmetry.check(netlist(tmp_path, values))
-    assert failures and "latn" in failures[0]
+    assert failures and "latn" in failures["symmetry:latp-latn"]
 
 
 def test_a_missing_or_garbled_netlist_fails(tmp_path, capsys):
-    assert symmetry.main([str(tmp_path / "none.spice")]) == 1
+    empty = tmp_path / "pending"
+    empty.write_text("")
+    assert symmetry.main([str(tmp_path / "none.spice"), "--pending", str(empty)]) == 1
     path = tmp_path / "garbled.spice"
     path.write_text(".subckt cell dip din\nCw0 dip din 1.2q\n.ends cell\n")
-    assert symmetry.main([str(path)]) == 1
+    assert symmetry.main([str(path), "--pending", str(empty)]) == 1
     assert "symmetry check failed" in capsys.readouterr().out
 
 
@@ -157,3 +159,31 @@ def test_the_centroid_fault_breaks_the_comparators_pair(clean, tmp_path):
     assert centroid.check_cell("double_tail_comparator", str(clean)).failures == []
     failures = centroid.check_cell("double_tail_comparator", str(faulted)).failures
     assert any(failure.startswith("centroids differ") for failure in failures)
+
+
+# listed misses
+
+def test_a_listed_miss_passes_and_an_unlisted_one_fails(tmp_path):
+    values = dict(BALANCED, latp=7.0)
+    _, failures = symmetry.check(netlist(tmp_path, values))
+    pending = tmp_path / "pending"
+    pending.write_text("symmetry:latp-latn   the crossed sense sources load latn\n")
+    assert symmetry.main([str(netlist(tmp_path, values)), "--pending", str(pending)]) == 0
+    pending.write_text("nokit:row   another check's row\n")
+    assert symmetry.main([str(netlist(tmp_path, values)), "--pending", str(pending)]) == 1
+    assert list(failures) == ["symmetry:latp-latn"]
+
+
+def test_a_listed_row_under_which_nothing_fails_fails(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("symmetry:dip-din   no longer true\n")
+    assert symmetry.main([str(netlist(tmp_path, BALANCED)), "--pending", str(pending)]) == 1
+    assert "nothing fails under it" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["symmetry:latp-latn\n", None], ids=["no_reason", "missing"])
+def test_a_garbled_or_missing_pending_list_fails(tmp_path, text):
+    pending = tmp_path / "pending"
+    if text is not None:
+        pending.write_text(text)
+    assert symmetry.main([str(netlist(tmp_path, BALANCED)), "--pending", str(pending)]) == 1

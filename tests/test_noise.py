@@ -65,9 +65,10 @@ def header(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def zero_run(schematic, header, tmp_path_factory):
+    every = noise.devices(schematic)
     base = noise.run_waves("zero", header, schematic, tmp_path_factory.mktemp("zero"), 0.0,
-                           noise.SETTLE_CYCLES + 1)
-    return base, noise.instants(*base, VDD)
+                           noise.SETTLE_CYCLES + 1, noise.nets_of(every))
+    return base, noise.instants(*base, VDD, first=noise.first_clock(every), crossed=True)
 
 
 def gate_source(kind, folder, node, rms, stop):
@@ -200,11 +201,10 @@ def device_bench(schematic, header, zero_run, tmp_path_factory):
 
 
 # f sits behind a second pole, where the gate source's coupling through the gate-drain
-# capacitance no longer adds to the drain noise
+# capacitance no longer adds to the drain noise; at the second attempt's point XA1's d read 2.8 times
+# the variance of .noise through that coupling, and at the third attempt's point it agrees
 @pytest.mark.parametrize("name, node", [
-    pytest.param("XA1", "d", marks=pytest.mark.xfail(strict=True, reason=(
-        "the gate source also reaches d through the pair's gate-drain capacitance of about 2.6 fF "
-        "over its whole 33 GHz band, which gives about 2.8 times the variance of .noise"))),
+    ("XA1", "d"),
     ("XA1", "f"),
     ("XLNP", "d"),
     ("XLNP", "f"),
@@ -423,8 +423,8 @@ def test_noisy_netlist_replaces_every_sized_gate(schematic, tmp_path):
 
 
 def test_noisy_netlist_with_continued_lines(schematic, tmp_path):
-    continued = edited(schematic, "XT1 tail clkd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1",
-                       "XT1 tail clkd vss vss\n+ sky130_fd_pr__nfet_01v8_lvt\n+ L=0.35 W=2 nf=1")
+    continued = edited(schematic, "XT1 tail clk vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1",
+                       "XT1 tail clk vss vss\n+ sky130_fd_pr__nfet_01v8_lvt\n+ L=0.35 W=2 nf=1")
     device = next(device for device in noise.devices(continued) if device.name == "XT1")
     noisy, _, _ = noisy_devices(continued, noise.bundles([noise.Source(device, "tail", 1e-4, 1.0, 1e-16)]), tmp_path)
     changed = next(device for device in noisy if device.name == "XT1")

@@ -8,16 +8,14 @@ import pytest
 
 from phetile import rows, tech
 from phetile.cell import Cell
-from phetile.cells import clock_buffer, double_tail_comparator, latch, output_buffer, reset_switch
+from phetile.cells import comparator_clock, comparator_core, double_tail_comparator
 from phetile.primitives.guard_ring import ntap_ring
 from phetile.primitives.tap import ntap
 from phetile.rows import JOIN, Placement, RowCell, mirror_pair, unit_width
 
 from conftest import ROOT
 
-CELLS = {"latch": latch, "reset_switch": reset_switch, "clock_buffer": clock_buffer, "output_buffer": output_buffer}
-# drawn with the input pair when the comparator is laid out
-FIRST_STAGE = {"T1"}
+CELLS = {"comparator_core": comparator_core, "comparator_clock": comparator_clock}
 DEVICE_LAYERS = ("diff", "tap", "poly", "licon", "npc", "li", "mcon", "nsdm", "psdm", "lvtn", "nwell")
 
 
@@ -38,8 +36,7 @@ def same(first, second):
 # the sizing study's devices
 
 def test_each_cell_carries_the_schematic_devices(built):
-    # the row cells are those of the drawn layout, the second attempt's point
-    schematic = {device.name: device for device in double_tail_comparator.release(double_tail_comparator.DRAWN)}
+    schematic = {device.name: device for device in double_tail_comparator.direct(double_tail_comparator.Sizes())}
     for name, cell in built.items():
         for device in cell.devices:
             study = schematic[device.name]
@@ -47,13 +44,13 @@ def test_each_cell_carries_the_schematic_devices(built):
                 assert getattr(device, field) == getattr(study, field), (name, device.name, field)
 
 
-def test_every_schematic_device_outside_the_first_stage_is_drawn_once(built):
+def test_every_schematic_device_outside_the_input_pair_is_drawn_once(built):
     drawn = Counter(device.name for cell in built.values() for device in cell.devices)
     assert set(drawn.values()) == {1}
-    schematic = {device.name for device in double_tail_comparator.release(double_tail_comparator.DRAWN)}
-    pair = {device.name for device in double_tail_comparator.pair_devices(double_tail_comparator.DRAWN.pair,
-                                                                           double_tail_comparator.NMOS)}
-    assert set(drawn) == schematic - pair - FIRST_STAGE
+    sizes = double_tail_comparator.Sizes()
+    schematic = {device.name for device in double_tail_comparator.direct(sizes)}
+    pair = {device.name for device in double_tail_comparator.pair_devices(sizes.pair, double_tail_comparator.NMOS)}
+    assert set(drawn) == schematic - pair
 
 
 def test_netlists_have_one_instance_a_unit_and_no_m(built):
@@ -66,20 +63,18 @@ def test_netlists_have_one_instance_a_unit_and_no_m(built):
 
 # symmetry
 
-@pytest.mark.parametrize("name", ["latch", "reset_switch", "output_buffer"])
+@pytest.mark.parametrize("name", sorted(CELLS))
 def test_device_layers_are_mirror_images_about_the_axis(built, name):
     cell = built[name]
     for layer in DEVICE_LAYERS:
         assert same(region(cell, layer), region(cell, layer, flip=True)), (name, layer)
 
 
-@pytest.mark.parametrize("name", ["latch", "reset_switch", "output_buffer"])
-def test_mirror_devices_sit_at_mirrored_places_on_mirrored_nets(built, name):
-    module = CELLS[name]
+def test_mirror_devices_sit_at_mirrored_places_on_mirrored_nets(built):
     image = {}
-    for a, b in module.PAIRS:
+    for a, b in double_tail_comparator.PAIRS:
         image[a], image[b] = b, a
-    devices = built[name].devices
+    devices = built["comparator_core"].devices
     for device in devices:
         if device.x == 0:
             continue
@@ -89,16 +84,11 @@ def test_mirror_devices_sit_at_mirrored_places_on_mirrored_nets(built, name):
             assert getattr(partner[0], role) == image.get(getattr(device, role), getattr(device, role))
 
 
-@pytest.mark.parametrize("name", ["reset_switch", "output_buffer"])
-def test_cells_without_a_crossing_are_mirror_images_in_every_metal(built, name):
-    cell = built[name]
-    for layer in ("met1", "via", "met2", "via2", "met3"):
-        assert same(region(cell, layer), region(cell, layer, flip=True)), (name, layer)
-
-
-def test_latch_joins_are_mirror_images(built):
-    cell = built["latch"]
-    assert same(region(cell, "met3"), region(cell, "met3", flip=True))
+def test_the_cores_drain_and_clock_joins_are_mirror_images(built):
+    core = double_tail_comparator.core_row(double_tail_comparator.Sizes())
+    core.build()
+    for first, second in (("dip", "din"), ("clk", "clk")):
+        assert sorted(core.exit_x[first]) == sorted(-x for x in core.exit_x[second])
 
 
 # row cell errors
@@ -236,14 +226,14 @@ def test_port_listed_twice_is_refused():
 
 def test_mirror_pair_is_exact_where_the_gate_contact_snaps():
     # 0.355 um gates put the contact half a grid step off the unit's centre
-    cell = reset_switch.build(double_tail_comparator.Sizes().changed(reset="1/0.355"))
-    for layer in DEVICE_LAYERS + ("met1", "via", "met2"):
+    cell = comparator_core.build(double_tail_comparator.Sizes().changed(reset="1/0.355"))
+    for layer in DEVICE_LAYERS:
         assert same(region(cell, layer), region(cell, layer, flip=True)), layer
 
 
 def test_latch_tail_that_cannot_be_centred_is_refused():
     with pytest.raises(tech.TechError, match="centred on the axis"):
-        latch.build(double_tail_comparator.Sizes().changed(latch_tail="1.5/0.355"))
+        comparator_core.build(double_tail_comparator.Sizes().changed(latch_tail="1.5/0.355"))
 
 
 # n-tap and its ring
@@ -282,5 +272,22 @@ def test_cell_command_needs_one_folder(name):
 
 
 def test_cell_command_writes_three_views(tmp_path):
-    assert rows.main("latch", latch.build, [str(tmp_path)]) == 0
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["latch.csv", "latch.gds", "latch.spice"]
+    assert rows.main("comparator_clock", comparator_clock.build, [str(tmp_path)]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == \
+        ["comparator_clock.csv", "comparator_clock.gds", "comparator_clock.spice"]
+
+
+# the hand-drawn core
+
+def test_the_core_refuses_what_it_cannot_draw():
+    sizes = double_tail_comparator.Sizes()
+    with pytest.raises(tech.TechError, match="fingers"):
+        comparator_core.build(sizes.changed(latch_p="1.5/0.35x2"))
+    with pytest.raises(tech.TechError, match="over the rows"):
+        comparator_core.build(sizes.changed(latch_p="2.5/0.35"))
+    with pytest.raises(tech.TechError, match="column pitch"):
+        comparator_core.build(sizes.changed(output_p="0.84/1"))
+    devices = [device for device in double_tail_comparator.direct(sizes) if device.name != "QN"]
+    with pytest.raises(tech.TechError, match="QN"):
+        comparator_core.Core(devices)
+

@@ -87,12 +87,11 @@ def test_the_netlist_cases_are_every_topology_and_every_candidate():
                                           "limited_latch", "keeper", "crossed", "direct", "feedback", "stopped"}
 
 
-def test_direct_is_the_cell_own_schematic_and_release_its_drawing():
+def test_direct_is_the_cell_own_schematic_and_drawing():
     sizes = sizing.CANDIDATES["third_direct_release"].sizes
     assert topologies.schematic(sizes, "direct").spice("x") == comparator.schematic(sizes).spice("x")
     drawn = {device.name: device for device in comparator.layout().devices}
-    assert {device.name: device for device in topologies.schematic(comparator.DRAWN, "release").devices} \
-        .keys() == drawn.keys()
+    assert {device.name: device for device in topologies.schematic(Sizes(), "direct").devices}.keys() == drawn.keys()
     assert not hasattr(comparator, "TOPOLOGIES") and not hasattr(comparator, "bias_branch")
 
 
@@ -286,11 +285,11 @@ def test_the_cell_defaults_are_the_chosen_point():
     assert chosen.sizes == Sizes() and chosen.topology == "direct" and chosen.wiring == sizing.COMPACT_WIRING
     assert comparator.schematic().spice("x") == topologies.schematic(chosen.sizes, chosen.topology).spice("x")
 
-    # the layout still draws the second attempt's point
+    # the layout draws the chosen point; the study's drawn candidate is the first layout's point
+    assert sorted(device.name for device in comparator.layout().devices) == \
+        sorted(device.name for device in topologies.schematic(chosen.sizes, chosen.topology).devices)
     drawn = sizing.CANDIDATES["drawn"]
     assert drawn.sizes == comparator.DRAWN and drawn.topology == "release"
-    assert sorted(device.name for device in comparator.layout().devices) == \
-        sorted(device.name for device in topologies.schematic(drawn.sizes, drawn.topology).devices)
 
 
 def test_the_nominal_comparator_has_no_offset(tmp_path):

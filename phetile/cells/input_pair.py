@@ -1,4 +1,4 @@
-"""The comparator's input pair: a common-centroid nMOS array in a p-tap ring."""
+"""The comparator's input pair: a common-centroid nMOS array of facing rows in a p-tap ring."""
 
 import sys
 
@@ -18,9 +18,9 @@ UNIT_L = 350
 FINGERS = 2
 
 
-def array(pattern=PATTERN, w=UNIT_W, l=UNIT_L, nf=FINGERS, bare=False):
+def array(pattern=PATTERN, w=UNIT_W, l=UNIT_L, nf=FINGERS, bare=False, facing=True):
     return Array(pattern, w=w, l=l, nf=nf, nets=NETS, body=BODY, name=NAME, ports=PORTS, drain_spacing=DRAIN_SPACING,
-                 bare=bare)
+                 bare=bare, facing=facing)
 
 
 def build(**sizes):

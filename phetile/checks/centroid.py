@@ -12,11 +12,11 @@ import klayout.db as kdb
 from .. import tech
 from ..pattern import DUMMY
 
-# gate region of any MOS, and the kit's connections from diffusion and poly up to met2
-CONDUCTORS = ["diff", "tap", "poly", "licon", "npc", "li", "mcon", "met1", "via", "met2"]
-TEXTS = {"li": "li_label", "met1": "met1_label", "met2": "met2_label"}
+# gate region of any MOS, and the kit's connections from diffusion and poly up to met3
+CONDUCTORS = ["diff", "tap", "poly", "licon", "npc", "li", "mcon", "met1", "via", "met2", "via2", "met3"]
+TEXTS = {"li": "li_label", "met1": "met1_label", "met2": "met2_label", "met3": "met3_label"}
 STEPS = [("sd", "licon"), ("tap", "licon"), ("poly", "licon_npc"), ("licon_npc", "licon"), ("licon", "li"),
-         ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
+         ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3")]
 
 
 class LayoutError(Exception):

@@ -15,6 +15,10 @@ GATE_HEAD_GAP = 250                                  # diff to the poly head, cl
 GATE_HEAD = R["licon.1"] + 2 * R["licon.8a"]
 ENDCAP = R["poly.8"]
 STRAP = 260                                          # met1 that takes a via (via.4a on both sides)
+# split contacts: each region is contacted over this share of the finger, drains away from the gate head
+# and sources next to it, so that drain and source li and met1 never run side by side
+SPLIT_SHARE = 0.4
+SPLIT_FINGER = 1000
 
 
 @dataclass
@@ -52,11 +56,12 @@ def junctions(w, nf, left_shared=False, right_shared=False, mirrored=False):
 
 
 def draw_unit(cell, kind, w, l, nf, drain, gate, source, body, x, y, name,
-              left_shared=False, right_shared=False, mirrored=False):
+              left_shared=False, right_shared=False, mirrored=False, split=False):
     """Draw a unit with its left diffusion edge at x and its diffusion bottom at y.
 
     w is the unit's total width over all fingers.  Returns the device and its terminals,
-    whose met1 the caller carries on to the tracks.
+    whose met1 the caller carries on to the tracks.  split contacts each drain near the
+    diffusion's bottom edge and each source near its top edge, under the gate head.
     """
     spec = tech.device(kind)
     if nf < 1:
@@ -102,14 +107,23 @@ def draw_unit(cell, kind, w, l, nf, drain, gate, source, body, x, y, name,
     for index in range(nf + 1):
         is_source = (index % 2 == 0) != mirrored
         nets.append(source if is_source else drain)
-    licon_rows = cut_positions(y + R["licon.5a"], y + finger - R["licon.5a"], R["licon.1"], R["licon.2"])
-    li_y0 = licon_rows[0] - R["li.5"]
-    li_y1 = licon_rows[-1] + R["licon.1"] + R["li.5"]
-    mcon_rows = cut_positions(li_y0, li_y1, R["ct.1"], R["ct.2"])
-    strap_y0 = mcon_rows[0] - R["m1.5"]
-    strap_y1 = mcon_rows[-1] + R["ct.1"] + R["m1.5"]
+    if split and finger < SPLIT_FINGER:
+        raise tech.TechError(f"{name}: fingers of {finger} nm are too narrow for split contacts "
+                             f"(at least {SPLIT_FINGER} nm)")
+    low, high = y + R["licon.5a"], y + finger - R["licon.5a"]
+    windows = {"drain": (low, high), "source": (low, high)}
+    if split:
+        reach = tech.snap(SPLIT_SHARE * finger)
+        windows = {"drain": (low, y + reach), "source": (y + finger - reach, high)}
     edge = x
     for index, net in enumerate(nets):
+        role = "source" if (index % 2 == 0) != mirrored else "drain"
+        licon_rows = cut_positions(*windows[role], R["licon.1"], R["licon.2"])
+        li_y0 = licon_rows[0] - R["li.5"]
+        li_y1 = licon_rows[-1] + R["licon.1"] + R["li.5"]
+        mcon_rows = cut_positions(li_y0, li_y1, R["ct.1"], R["ct.2"])
+        strap_y0 = mcon_rows[0] - R["m1.5"]
+        strap_y1 = mcon_rows[-1] + R["ct.1"] + R["m1.5"]
         width = widths[index]
         if index == 0:
             centre = x if left_shared else x + width - R["licon.11"] - half

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from .. import montecarlo, ngspice, wiring
+from ..checks import wiring_budget
 from . import sizing
 
 RUN = re.compile(r"(?P<corner>[A-Za-z0-9_]+?)_vdd_(?P<vdd>\d+(?:\.\d+)?)(?:_sample_(?P<sample>\d+))?")
@@ -15,6 +16,7 @@ FIGURES = {"decision": "time_ns", "energy": "per_comparison_fj", "offset": "inpu
 UNITS = {"decision": "ns", "energy": "fJ", "offset": "mV", "yield": ""}
 SIGNOFF = Path("build") / "signoff" / "double_tail_comparator"
 SCHEMATIC = Path("build") / "schematic_sim"
+SCHEMATIC_NOISE = Path("build") / "schematic_noise"
 PICTURE = Path("runs") / "comparator_layout.png"
 LONG_CORNER = "ss_cold"
 
@@ -54,6 +56,36 @@ def read_bench(folder, bench):
     if not groups:
         raise ReportError(f"{runs} holds no runs")
     return groups
+
+
+NOISE_FIGURE = re.compile(r"^input_mv = (\S+)$", re.M)
+
+
+def read_noise(folder):
+    """The noise bench's figure or the reason it gave none, by corner and supply."""
+    runs = Path(folder) / "spec" / "noise"
+    if not runs.is_dir():
+        raise ReportError(f"{runs} is missing")
+    found = {}
+    for run in sorted(runs.iterdir()):
+        match = RUN.fullmatch(run.name)
+        if not match:
+            raise ReportError(f"{run}: not a run folder named CORNER_vdd_VDD")
+        try:
+            text = (run / "command.log").read_text(errors="replace")
+        except OSError as error:
+            raise ReportError(f"cannot read {run / 'command.log'}: {error.strerror or error}") from None
+        figures = NOISE_FIGURE.findall(text)
+        reasons = [line.strip() for line in text.splitlines() if line.startswith("noise:")]
+        if figures:
+            found[(match["corner"], match["vdd"])] = f"{float(figures[-1]):.3f} mV"
+        elif reasons:
+            found[(match["corner"], match["vdd"])] = f"no value: {reasons[-1]}"
+        else:
+            raise ReportError(f"{run / 'command.log'} holds neither 'input_mv = number' nor a 'noise:' reason")
+    if not found:
+        raise ReportError(f"{runs} holds no runs")
+    return found
 
 
 def describe(bench, runs):
@@ -136,7 +168,23 @@ def picture(gds, path):
     view.save_image(str(path), 800, 1000)
 
 
-WIRED = ["dip", "din", "latp", "latn", "senp", "senn", "outp", "outn", "tail", "tail2", "clkb", "clkd"]
+WIRED = ["dip", "din", "latp", "latn", "senp", "senn", "outp", "outn", "tail", "tail2", "clk", "clkb"]
+
+
+def budget_table(path):
+    """Each wired net's extracted wiring and its budget, and the drains' coupling to the tail."""
+    pairs = wiring.couplings(path)
+    sums = wiring.totals(pairs)
+    missing = [net for net in WIRED if net not in sums]
+    if missing:
+        raise wiring.WiringError(f"{path} has no capacitance on {', '.join(missing)}")
+    limits = wiring_budget.budgets()
+    lines = ["| net | extracted (fF) | budget (fF) |", "|---|---|---|"]
+    lines += [f"| `{net}` | {sums[net]:.3f} | {limits.get(net, 'none')} |" for net in WIRED]
+    for (first, second), limit in wiring_budget.COUPLING_FF.items():
+        value = pairs.get(tuple(sorted((first, second))), 0.0)
+        lines.append(f"| `{first}` to `{second}` | {value:.3f} | {limit} |")
+    return "\n".join(lines) + "\n"
 
 
 def revision():
@@ -153,12 +201,40 @@ def revision():
     return f"commit {commit}" + (" with uncommitted changes" if changed else "")
 
 
-def report(signoff, schematic, long_times, area_um2, picture_path, command, wiring_table="", tree="this tree"):
+def worst(bench, groups):
+    """The worst figure over the groups: the slowest decision, the largest energy or sigma, the least yield."""
+    values = []
+    for runs in groups.values():
+        good = [values for _, values, failure in runs if failure is None]
+        if bench in ("decision", "energy"):
+            if len(good) != len(runs):
+                return None
+            values += [value for each in good for value in each]
+        elif bench == "offset":
+            values.append(montecarlo.sigma([each[0] for each in good]))
+        else:
+            values.append(montecarlo.mean([each[0] for each in good]) if good else 0.0)
+    if not values:
+        return None
+    return min(values) if bench == "yield" else max(values)
+
+
+def gap_rows(schematic, signoff):
+    rows = []
+    for bench, name in (("decision", "decision_time"), ("energy", "energy"), ("offset", "offset sigma"),
+                        ("yield", "yield")):
+        first, second = worst(bench, schematic.get(bench, {})), worst(bench, signoff.get(bench, {}))
+        rows.append((name, first, second, "" if bench == "yield" else UNITS[bench]))
+    return rows
+
+
+def report(signoff, schematic, long_times, area_um2, picture_path, command, wiring_table="", tree="this tree",
+           noise=None):
     lines = [f"<!-- written by {command}; edit the generator, not this file -->", "",
              "# Double-tail comparator, laid out", "",
              f"![layout of double_tail_comparator]({picture_path.name})", "",
-             f"The comparator is drawn at the sizing study's point `{sizing.DRAWN.name}`, the second attempt's "
-             f"`second_reset_min` with reset switches and the `clkd` pull-down of 0.84/0.35 um. This report was "
+             f"The comparator is drawn at the sizing study's point `{sizing.CHOSEN}`, the third attempt's choice "
+             f"and the default of `Sizes`: topology `direct`, with the input pair in facing rows. This report was "
              f"written at {tree}, from the runs that the commands below left in `build/`.", "",
              f"The block's bounding box, guard ring included, is {area_um2:.1f} um2 (signoff's "
              f"`double_tail_comparator.area_um2`). The extracted column is the last `signoff run "
@@ -174,13 +250,40 @@ def report(signoff, schematic, long_times, area_um2, picture_path, command, wiri
             cells = [describe(bench, group[key]) if key in group else "not run" for group in (own, theirs)]
             lines.append(f"| {key[0]} | {key[1]} | {cells[0]} | {cells[1]} |")
         lines.append("")
+    if noise is not None:
+        own, theirs = noise
+        keys = sorted(set(own) | set(theirs), key=lambda key: (float(key[1]), key[0]))
+        lines += ["## noise", "", f"The noise bench (`python3 -m phetile.noise`) on the schematic "
+                  f"(`signoff sim signoff/double_tail_comparator.toml noise --schematic --out {SCHEMATIC_NOISE}`) "
+                  f"and in the sign-off run.", "", "| corner | VDD (V) | schematic | extracted |", "|---|---|---|---|"]
+        for key in keys:
+            lines.append(f"| {key[0]} | {key[1]} | {own.get(key, 'not run')} | {theirs.get(key, 'not run')} |")
+        lines.append("")
     lines += [f"With the sizing study's 20 ns evaluation (`sizing.stretched`), the extracted netlist decides 1 mV "
               f"at {LONG_CORNER} and {sizing.DECISION_VDD} V in "
               + " and ".join(f"{value:.2f}" for value in long_times) + " ns (+1 mV and -1 mV).", ""]
+    gaps = gap_rows(schematic, signoff)
+    if gaps:
+        lines += ["## Gap between schematic and extraction", "",
+                  "The worst figure of each row over its corners and supplies, as the two columns above give it. "
+                  "The schematic carries no wiring at all, so each gap is the extracted wiring of the table below: "
+                  "the drains' load slows the first stage and the latch's slows regeneration, which lengthens the "
+                  "decision and the time that the tail currents flow, and so raises the energy. The two offset "
+                  "columns draw their 40 samples on devices listed in another order, so part of the offset gap "
+                  "is the draw. The expected sigma from the sensitivity budget was not computed on the "
+                  "extraction, because the study's budget shifts the thresholds of the schematic's named groups "
+                  "and the extracted netlist does not carry those names.", "",
+                  "| row | schematic | extracted | gap |", "|---|---|---|---|"]
+        for name, first, second, unit in gaps:
+            cells = [f"{value:.2f} {unit}".strip() if value is not None else "no value" for value in (first, second)]
+            gap = f"{second - first:+.2f} {unit}".strip() if None not in (first, second) else "no value"
+            lines.append(f"| {name} | {cells[0]} | {cells[1]} | {gap} |")
+        lines.append("")
     if wiring_table:
         lines += ["## Wiring", "", "The coupling capacitors of the extracted netlist that the sign-off run simulated, "
-                  "summed by net with `phetile.wiring`. The sizing study added 6.35 fF to `dip` and `din` "
-                  "and 2 fF to `latp` and `latn`.", "", wiring_table.rstrip("\n")]
+                  "summed by net with `phetile.wiring`, beside the compact wiring model that the third sizing "
+                  "attempt put on each net and that `make check-wiring` holds the extraction to.", "",
+                  wiring_table.rstrip("\n")]
     return "\n".join(lines) + "\n"
 
 
@@ -188,6 +291,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m phetile.studies.comparator_layout")
     parser.add_argument("--signoff", default=str(SIGNOFF))
     parser.add_argument("--schematic", default=str(SCHEMATIC))
+    parser.add_argument("--schematic-noise", default=str(SCHEMATIC_NOISE))
     parser.add_argument("--gds", default="build/double_tail_comparator/double_tail_comparator.gds")
     parser.add_argument("--picture", default=str(PICTURE))
     args = parser.parse_args(argv)
@@ -199,13 +303,14 @@ def main(argv=None):
         schematic = {bench: read_bench(args.schematic, bench) for bench in benches}
         long_times = long_decision(extracted_netlist(args.signoff), Path("build") / "comparator_layout" / "long")
         area_um2 = area(args.signoff)
-        wired = wiring.table(Path(args.signoff) / "netlists" / "double_tail_comparator.spice", WIRED)
+        wired = budget_table(Path(args.signoff) / "netlists" / "double_tail_comparator.spice")
+        noise = (read_noise(args.schematic_noise), read_noise(args.signoff))
         picture(args.gds, Path(args.picture))
     except (ReportError, ngspice.SimulationError, wiring.WiringError) as error:
         print(f"comparator_layout: {error}", file=sys.stderr)
         return 1
-    print(report(signoff, schematic, long_times, area_um2, Path(args.picture), command.strip(), wired, revision()),
-          end="")
+    print(report(signoff, schematic, long_times, area_um2, Path(args.picture), command.strip(), wired, revision(),
+                 noise), end="")
     return 0
 
 

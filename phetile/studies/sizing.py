@@ -11,6 +11,7 @@ from pathlib import Path
 
 from .. import noise as noise_bench
 from .. import tech
+from ..wiring import COMPACT_WIRING
 from ..cells.double_tail_comparator import DRAWN as DRAWN_SIZES, Sizes, Unit
 from ..ngspice import SimulationError, bench_body, coefficients, corners, header, parallel, simulate
 from . import topologies
@@ -21,8 +22,6 @@ RUNS = Path("build") / "sizing"
 WIRING = {"dip": 6.35, "din": 6.35, "latp": 2.0, "latn": 2.0}
 FLOOR_WIRING = {"dip": 2.0, "din": 2.0, "latp": 2.0, "latn": 2.0}
 # what a compact layout must reach, and what the first layout carries (runs/comparator_layout.md), in fF to vss
-COMPACT_WIRING = {"dip": 3.0, "din": 3.0, "latp": 2.0, "latn": 2.0, "senp": 1.5, "senn": 1.5, "outp": 1.5,
-                  "outn": 1.5, "tail": 5.0, "clkd": 4.0, "clkb": 2.0}
 LAYOUT_WIRING = {"dip": 11.521, "din": 11.617, "latp": 6.898, "latn": 6.862, "senp": 4.411, "senn": 4.423,
                  "outp": 2.552, "outn": 2.552, "tail": 14.238, "tail2": 1.634, "clkb": 3.994, "clkd": 10.255}
 

@@ -1,0 +1,313 @@
+"""The comparator's core: latch, release devices, reset switches, both tails and the crossed sense and output stages."""
+
+import sys
+
+from .. import rows, tech
+from ..cell import Cell
+from ..primitives.contact import via1, via2
+from ..primitives.mos import GATE_HEAD_GAP, STRAP, device_layers, draw_unit
+from ..primitives.tap import ntap, ptap
+from ..primitives.wire import port_label
+from ..rows import STRIP
+from .comparator_schematic import Sizes, direct
+
+NAME = "comparator_core"
+PORTS = ["clk", "clkb", "dip", "din", "tail", "outp", "outn", "vdd", "vss"]
+
+R = tech.RULES
+WIRE = 260                       # met1 and met2 wires
+JOIN = R["via2.1a"] + 2 * R["m3.4"]
+AXIS_GAP = 340
+PITCH = 1400                     # column pitch, wide enough for a 0.5 um pMOS beside its neighbour
+COLUMNS = 4
+PAD = R["licon.8a"] + R["licon.1"] // 2          # gate contact centre above the head's lower edge
+
+# rows and levels, bottom up, from the top of the nMOS diffusions (YN) and the bottom of the pMOS ones (YP)
+TALLEST = 2000
+YN = STRIP + 600 + TALLEST
+TAP_LEVEL = GATE_HEAD_GAP + PAD                  # gate contacts of the nMOS heads, above YN
+CROSS_LEVEL = 1100                               # clk and senn in met1, latp in met3, above YN
+HIGH_LEVEL = 1800                                # latn in met3, above YN
+YP = YN + 2900
+TOP_STRIP = YP + TALLEST + 600
+IN_ROW = 210                                     # met2 across a row, inside its shortest diffusion
+
+# the left half (latp side) by column from the axis outward: (nMOS, pMOS, drain on the left, gates linked)
+LEFT = [("LNP", "LPP", True, True), ("QP", "RP", False, False), ("SNN", "SNP", True, True),
+        ("ONN", "ONP", True, True)]
+IMAGE = {"LNP": "LNN", "LPP": "LPN", "QP": "QN", "RP": "RN", "SNN": "SPN", "SNP": "SPP", "ONN": "OPN",
+         "ONP": "OPP", "T1": "T1", "T2": "T2"}
+NETS = {"latp": "latn", "senn": "senp", "outn": "outp", "dip": "din"}
+NETS.update({value: key for key, value in list(NETS.items())})
+
+
+class Core:
+    """The core drawn by hand: one nMOS row and one pMOS row, gates of a column joined in poly."""
+
+    def __init__(self, devices):
+        wanted = set(IMAGE) | set(IMAGE.values())
+        self.devices = {device.name: device for device in devices if device.name in wanted}
+        missing = sorted(wanted - set(self.devices))
+        if missing:
+            raise tech.TechError(f"{NAME}: the schematic has no {', '.join(missing)}")
+        for name in ("T1", "T2"):
+            if self.unit_width(self.devices[name]) % (2 * tech.GRID):
+                raise tech.TechError(f"{name} is {self.unit_width(self.devices[name])} nm wide, so it cannot be "
+                                     f"centred on the axis on the grid")
+        for device in self.devices.values():
+            if device.nf != 1:
+                raise tech.TechError(f"{NAME}: {device.name} has {device.nf} fingers; the core draws one a device")
+            if device.w > TALLEST:
+                raise tech.TechError(f"{NAME}: {device.name} is {device.w} nm wide, over the rows' {TALLEST} nm")
+        widest = max(self.unit_width(device) for device in self.devices.values() if device.name not in ("T1", "T2"))
+        if widest + R["difftap.3"] > PITCH:
+            raise tech.TechError(f"{NAME}: a unit of {widest} nm does not fit the {PITCH} nm column pitch")
+
+    @staticmethod
+    def unit_width(device):
+        return rows.unit_width(device)
+
+    def column_x(self, index):
+        """Left diffusion edge of the left half's nMOS unit of a column."""
+        return -self.unit_width(self.devices["T1"]) // 2 - AXIS_GAP - self.unit_width(self.devices["LNP"]) \
+            - index * PITCH
+
+    # drawing
+
+    def unit(self, cell, name, x_left, side, drain_left, aligned_gate):
+        """One device, for side -1 at x_left, for side +1 its mirror image; returns its terminals by kind.
+
+        A pMOS unit of another length is shifted so that its gate centre lies over the nMOS gate's.
+        """
+        device = self.devices[name if side < 0 else IMAGE[name]]
+        pmos = tech.device(device.kind)["polarity"] == "p"
+        width = self.unit_width(device)
+        x = x_left + tech.snap((aligned_gate - device.l) / 2)
+        scratch = Cell("unit")
+        drawn, terminals, _ = draw_unit(scratch, device.kind, device.w, device.l, device.nf, device.drain,
+                                        device.gate, device.source, device.body, 0, 0, device.name,
+                                        mirrored=drain_left)
+        scratch.devices.append(drawn)
+        finger = device.w
+        if side < 0:
+            place_x, flip_x = x, False
+        else:
+            place_x, flip_x = -x, True
+        if pmos:
+            cell.place(scratch, place_x, YP + finger, flip_x=flip_x, flip_y=True)
+        else:
+            cell.place(scratch, place_x, YN - finger, flip_x=flip_x)
+        found = {}
+        for terminal in terminals:
+            tx = place_x - terminal.x if flip_x else place_x + terminal.x
+            if pmos:
+                y0, y1 = YP + finger - terminal.y1, YP + finger - terminal.y0
+            else:
+                y0, y1 = YN - finger + terminal.y0, YN - finger + terminal.y1
+            role = "gate" if terminal.kind == "gate" else ("drain" if terminal.net == device.drain else "source")
+            found[role] = (tx, y0, y1, terminal.net)
+        return found, (min(place_x, place_x + (-width if flip_x else width)),
+                       max(place_x, place_x + (-width if flip_x else width)))
+
+    def build(self):
+        cell = Cell(NAME, ports=list(PORTS))
+        diffusion = {"n": [], "p": []}
+        terminals = {}
+        self.exit_x, self.labels = {}, {}
+
+        def rail(terminal, net):
+            x, y0, y1, _ = terminal
+            if net == "vss":
+                cell.add("met1", x - STRAP // 2, STRIP // 2, x + STRAP // 2, y1)
+            else:
+                cell.add("met1", x - STRAP // 2, y0, x + STRAP // 2, TOP_STRIP + STRIP // 2)
+
+        # the tails on the axis
+        for name, pmos in (("T1", False), ("T2", True)):
+            device = self.devices[name]
+            found, span = self.unit(cell, name, -self.unit_width(device) // 2, -1, False, device.l)
+            terminals[name] = found
+            diffusion["p" if pmos else "n"].append((span, device.w))
+
+        # both halves, the right one the mirror image of the left
+        for side in (-1, 1):
+            for index, (n_name, p_name, drain_left, _) in enumerate(LEFT):
+                x = self.column_x(index)
+                n_device = self.devices[n_name]
+                for name in (n_name, p_name):
+                    found, span = self.unit(cell, name, x, side, drain_left, n_device.l)
+                    terminals[(name, side)] = found
+                    device = self.devices[name]
+                    diffusion["p" if tech.device(device.kind)["polarity"] == "p" else "n"].append((span, device.w))
+            self.route(cell, terminals, side)
+
+        # tails' own wiring
+        t1, t2 = terminals["T1"], terminals["T2"]
+        rail(t1["source"], "vss")
+        rail(t2["source"], "vdd")
+        x = t1["drain"][0]
+        via1(cell, x, YN - TALLEST // 2)
+        via2(cell, x, YN - TALLEST // 2)
+        cell.add("met3", x - JOIN // 2, 0, x + JOIN // 2, YN - TALLEST // 2)
+        self.exit_x["tail"] = (x,)
+
+        # clkb from the top edge onto T2's gate
+        gate_y = YP - TAP_LEVEL
+        via1(cell, 0, gate_y, vertical_met1=False)
+        via2(cell, 0, gate_y)
+        self.top = TOP_STRIP + STRIP
+        cell.add("met3", -JOIN // 2, gate_y, JOIN // 2, self.top)
+        self.exit_x["clkb"] = (0,)
+
+        # tail2 across the pMOS row
+        y = YP + IN_ROW
+        xs = [t2["drain"][0]] + [terminals[("LPP", side)]["source"][0] for side in (-1, 1)]
+        for x in xs:
+            via1(cell, x, y, vertical_met1=False)
+        cell.add("met2", min(xs) - 160, y - WIRE // 2, max(xs) + 160, y + WIRE // 2)
+
+        # clk: T1's gate, both reset switches and the top edge
+        level = YN + CROSS_LEVEL
+        reset = [terminals[("RP", side)]["gate"][0] for side in (-1, 1)]
+        cell.add("met1", min(reset) - WIRE // 2, level - WIRE // 2, max(reset) + WIRE // 2, level + WIRE // 2)
+        cell.add("met1", -WIRE // 2, YN + TAP_LEVEL, WIRE // 2, level + WIRE // 2)
+        # the climb to the top sits over the reset switch's source, clear of its drain's met2
+        climbs = []
+        for side in (-1, 1):
+            x = terminals[("RP", side)]["gate"][0]
+            climb = terminals[("RP", side)]["source"][0]
+            cell.add("met1", x - WIRE // 2, level - WIRE // 2, x + WIRE // 2, YP - TAP_LEVEL)
+            cell.add("met1", min(x, climb) - 160, YP - TAP_LEVEL - 130, max(x, climb) + 160, YP - TAP_LEVEL + 130)
+            via1(cell, climb, YP - TAP_LEVEL, vertical_met1=False)
+            via2(cell, climb, YP - TAP_LEVEL)
+            cell.add("met3", climb - JOIN // 2, YP - TAP_LEVEL, climb + JOIN // 2, self.top)
+            climbs.append(climb)
+        self.exit_x["clk"] = tuple(sorted(climbs))
+
+        # strips, device layers and the n-well
+        spans = [span for boxes in diffusion.values() for span, _ in boxes]
+        x0 = tech.snap(min(s[0] for s in spans) - 600)
+        x1 = tech.snap(max(s[1] for s in spans) + 600)
+        ptap(cell, x0, 0, x1, STRIP)
+        ntap(cell, x0, TOP_STRIP, x1, TOP_STRIP + STRIP)
+        n_low = YN - max(w for _, w in diffusion["n"])
+        p_high = YP + max(w for _, w in diffusion["p"])
+        device_layers(cell, self.devices["LNP"].kind, min(s[0] for s, _ in diffusion["n"]), n_low,
+                      max(s[1] for s, _ in diffusion["n"]), YN)
+        device_layers(cell, self.devices["LPP"].kind, min(s[0] for s, _ in diffusion["p"]), YP,
+                      max(s[1] for s, _ in diffusion["p"]), p_high)
+        cell.add("nwell", x0 - R["difftap.10"], YP - R["difftap.8"], x1 + R["difftap.10"], TOP_STRIP)
+
+        # labels
+        port_label(cell, "met1", "vss", tech.snap((x0 + x1) / 2), STRIP // 2)
+        port_label(cell, "met1", "vdd", tech.snap((x0 + x1) / 2), TOP_STRIP + STRIP // 2)
+        port_label(cell, "met1", "clk", 0, level)
+        port_label(cell, "met3", "clkb", 0, self.top - JOIN)
+        port_label(cell, "met3", "tail", self.exit_x["tail"][0], JOIN)
+        for net in ("dip", "din", "outp", "outn"):
+            x, y = self.labels[net]
+            port_label(cell, "met2" if net.startswith("out") else "met3", net, x, y)
+        return cell
+
+    def route(self, cell, terminals, side):
+        """One half's wiring; side -1 is the latp half."""
+        def net(name):
+            return name if side < 0 else NETS.get(name, name)
+
+        def at(name):
+            return terminals[(name, side)]
+
+        tap_y = YN + TAP_LEVEL
+        level = YN + CROSS_LEVEL
+        cross = YN + (CROSS_LEVEL if side < 0 else HIGH_LEVEL)
+        n_mid, p_mid = YN - IN_ROW, YP + IN_ROW
+        toward = -side                       # from a column's gate toward the axis
+
+        # rails
+        for name, role, rail_net in (("LNP", "source", "vss"), ("QP", "source", "vss"), ("ONN", "source", "vss"),
+                                     ("RP", "source", "vdd"), ("SNP", "source", "vdd"), ("ONP", "source", "vdd")):
+            x, y0, y1, _ = at(name)[role]
+            if rail_net == "vss":
+                cell.add("met1", x - STRAP // 2, STRIP // 2, x + STRAP // 2, y1)
+            else:
+                cell.add("met1", x - STRAP // 2, y0, x + STRAP // 2, TOP_STRIP + STRIP // 2)
+
+        # poly between the heads of a column whose gates are one net; a head's contact may be left
+        # unwired, so its met1 is grown to m1.6's area
+        for n_name, p_name, _, linked in LEFT:
+            if linked:
+                gate = at(n_name)["gate"][0]
+                x = at(p_name)["gate"][0]
+                cell.add("met1", x - WIRE // 2, YP - TAP_LEVEL - 200, x + WIRE // 2, YP - TAP_LEVEL + 145)
+                cell.add("met1", gate - WIRE // 2, tap_y - 145, gate + WIRE // 2, tap_y + 200)
+                length = self.devices[n_name].l
+                cell.add("poly", gate - length // 2, YN + GATE_HEAD_GAP, gate + length // 2, YP - GATE_HEAD_GAP)
+
+        # the latch node of this half: drains of LNP and QP, source of SNN, drain of LPP
+        drain = at("LNP")["drain"][0]
+        xs = [at("LNP")["drain"][0], at("QP")["drain"][0], at("SNN")["source"][0]]
+        for x in xs:
+            via1(cell, x, n_mid, vertical_met1=False)
+        cell.add("met2", min(xs) - 160, n_mid - WIRE // 2, max(xs) + 160, n_mid + WIRE // 2)
+        high = YP + self.devices["LPP"].w // 2
+        via1(cell, drain, high, vertical_met1=False)
+        cell.add("met2", drain - WIRE // 2, n_mid, drain + WIRE // 2, high)
+        via2(cell, drain, cross)
+
+        # across the axis onto the other half's latch and sense gates, in met2 beside each gate: latp
+        # drops to the nMOS heads and latn rises to the pMOS heads, so both carry the same met2
+        levels = {-1: tap_y, 1: YP - TAP_LEVEL}
+        taps = []
+        for name in ("LNP", "SNN"):
+            gate = -at(name)["gate"][0]
+            taps.append(gate + side * 235)
+        for x in taps:
+            via2(cell, x, cross)
+            cell.add("met2", x - WIRE // 2, min(levels[side], cross), x + WIRE // 2, max(levels[side], cross))
+        ends = [drain] + taps
+        cell.add("met3", min(ends) - JOIN // 2, cross - JOIN // 2, max(ends) + JOIN // 2, cross + JOIN // 2)
+
+        # this half's latch and sense gates take the other node's met2
+        level_in = levels[-side]
+        for n_name, p_name in (("LNP", "LPP"), ("SNN", "SNP")):
+            gate = at(n_name if level_in == tap_y else p_name)["gate"][0]
+            x = gate + toward * 235
+            cell.add("met1", min(gate, x) - 160, level_in - 130, max(gate, x) + 160, level_in + 130)
+            via1(cell, x, level_in, vertical_met1=False)
+
+        # the release device's gate and the reset switch's drain, and the drain's way down to the pair
+        gate = at("QP")["gate"][0]
+        x = at("RP")["drain"][0]
+        cell.add("met1", min(gate, x) - 130, tap_y - 130, max(gate, x) + 130, tap_y + 130)
+        via1(cell, x, tap_y, vertical_met1=False)
+        via2(cell, x, tap_y)
+        via1(cell, x, p_mid, vertical_met1=False)
+        cell.add("met2", x - WIRE // 2, tap_y, x + WIRE // 2, p_mid)
+        cell.add("met3", x - JOIN // 2, 0, x + JOIN // 2, tap_y)
+        self.exit_x[net("dip")] = (x,)
+        self.labels[net("dip")] = (x, JOIN)
+
+        # sense output: SNN and SNP drains, then the output inverter's gate
+        x = at("SNN")["drain"][0]
+        via1(cell, x, n_mid, vertical_met1=False)
+        via1(cell, x, p_mid, vertical_met1=False)
+        cell.add("met2", x - WIRE // 2, n_mid, x + WIRE // 2, p_mid)
+        via1(cell, x, level, vertical_met1=False)
+        gate = at("ONN")["gate"][0]
+        cell.add("met1", min(gate, x) - WIRE // 2, level - WIRE // 2, max(gate, x) + WIRE // 2, level + WIRE // 2)
+        cell.add("met1", gate - WIRE // 2, tap_y, gate + WIRE // 2, level + WIRE // 2)
+
+        # output
+        x = at("ONN")["drain"][0]
+        via1(cell, x, n_mid, vertical_met1=False)
+        via1(cell, x, p_mid, vertical_met1=False)
+        cell.add("met2", x - WIRE // 2, n_mid, x + WIRE // 2, p_mid)
+        self.labels[net("outn")] = (x, (n_mid + p_mid) // 2)
+
+
+def build(sizes=None):
+    return Core(direct(sizes or Sizes())).build()
+
+
+if __name__ == "__main__":
+    sys.exit(rows.main(NAME, build))

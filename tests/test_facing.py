@@ -1,0 +1,87 @@
+from dataclasses import fields
+
+import pytest
+
+from phetile import tech
+from phetile.array import JOIN, Array
+from phetile.cell import Cell
+from phetile.primitives.mos import SPLIT_FINGER, draw_unit
+
+NETS = {"A": {"drain": "dip", "gate": "inp", "source": "tail"}, "B": {"drain": "din", "gate": "inn", "source": "tail"}}
+SPACE = JOIN + tech.RULES["m3.2"]
+
+
+def facing(pattern="DABABD/DBABAD", w=4000, l=350, nf=2, nets=NETS, **options):
+    array = Array(pattern, w=w, l=l, nf=nf, nets=nets, facing=True, **options)
+    return array, array.build()
+
+
+@pytest.mark.parametrize("options, match", [
+    ({"nf": 1, "w": 2000}, "2 fingers"),
+    ({"nf": 4, "w": 8000}, "2 fingers"),
+    ({"pattern": "DABD/DBAD/DABD"}, "one or two rows"),
+    ({"w": 2 * SPLIT_FINGER - 10}, "at least 1 um"),
+    ({"nets": {"A": {"drain": "d", "gate": "inp", "source": "tail"},
+               "B": {"drain": "d", "gate": "inn", "source": "tail"}}}, "own"),
+    ({"nets": {"A": {"drain": "inn", "gate": "inp", "source": "tail"},
+               "B": {"drain": "din", "gate": "inn", "source": "tail"}}}, "own"),
+])
+def test_what_facing_rows_cannot_draw_is_refused(options, match):
+    with pytest.raises(tech.TechError, match=match):
+        facing(**options)
+
+
+def test_fingers_of_exactly_the_split_minimum_are_drawn():
+    facing(w=2 * SPLIT_FINGER)
+
+
+def test_split_contacts_keep_drain_and_source_apart_along_the_finger():
+    cell = Cell("unit")
+    _, terminals, _ = draw_unit(cell, "nfet_01v8_lvt", 4000, 350, 2, "d", "g", "s", "vss", 0, 0, "A", split=True)
+    drains = [t for t in terminals if t.kind == "sd" and t.net == "d"]
+    sources = [t for t in terminals if t.kind == "sd" and t.net == "s"]
+    # the head is above the diffusion: drains contacted low, sources high
+    assert max(t.y1 for t in drains) < min(t.y0 for t in sources)
+    with pytest.raises(tech.TechError, match="too narrow for split contacts"):
+        draw_unit(Cell("unit"), "nfet_01v8_lvt", 2 * SPLIT_FINGER - 10, 350, 2, "d", "g", "s", "vss", 0, 0, "A",
+                  split=True)
+
+
+@pytest.mark.parametrize("pattern", ["DABBAD/DBAABD", "DABABD/DBABAD", "ABBA/BAAB", "DABAD/DBABD"])
+def test_met3_joins_keep_m3_2_where_they_overlap(pattern):
+    array, cell = facing(pattern)
+    joins = list(array.tiling.joins.values())
+    for index, (x, low, high) in enumerate(joins):
+        for other, other_low, other_high in joins[index + 1:]:
+            if low <= other_high and other_low <= high:
+                assert abs(x - other) >= SPACE, (pattern, x, other)
+
+
+def test_rows_with_one_drain_each_take_one_line_and_no_join():
+    array, _ = facing("DAAAAD/DBBBBD")
+    assert "dip" not in array.tiling.joins and "din" not in array.tiling.joins
+    assert sorted(net for net, _ in array.tiling.tracks if net in ("dip", "din")) == ["din", "dip"]
+
+
+def test_side_places_are_a_join_apart():
+    array, _ = facing("DABCABCD/DCBACBAD", nets=dict(NETS, C={"drain": "dc", "gate": "gc", "source": "tail"}))
+    for places in (array.tiling.x_strap_left, array.tiling.x_strap_right):
+        assert all(abs(a - b) >= SPACE for a, b in zip(places, places[1:]))
+
+
+def test_facing_rows_carry_the_devices_of_plain_rows():
+    # the comparator's schematic takes its pair from plain rows, so the junctions must agree
+    plain = Array("DABABD/DBABAD", w=4000, l=350, nf=2, nets=NETS).build().devices
+    _, cell = facing()
+    keep = [item.name for item in fields(plain[0]) if item.name not in ("x", "y", "mirrored")]
+    assert [[getattr(d, name) for name in keep] for d in cell.devices] == \
+        [[getattr(d, name) for name in keep] for d in plain]
+
+
+def test_the_drains_and_gates_face_away_from_each_other():
+    array, cell = facing()
+    channel = [y for (net, y) in array.tiling.tracks if net in ("dip", "din")]
+    outer = [y for (net, y) in array.tiling.tracks if net not in ("dip", "din")]
+    rows = sorted({d.y for d in cell.devices})
+    assert rows[0] < min(channel) and max(channel) < rows[-1]
+    assert all(y < rows[0] or y > rows[-1] for y in outer)

@@ -25,9 +25,10 @@ The times are wall times on a machine of 8 cores, each target run alone in a bui
 | `make check-layout` | the centroid check on every cell that holds an input pair and the guard-ring check on every ringed cell, read from their GDS | 1.4 s |
 | `make signoff` | `signoff run` on every configuration in `signoff/`, into `build/signoff/` | 2.4 min (14 CPU min) |
 | `make check-symmetry` | holds mirrored nets of the comparator's extracted netlist to equal wiring within 0.1 fF, so it runs after `make signoff` | 0.2 s |
-| `make check` | `make test`, `make check-layout`, `make signoff` and `make check-symmetry` in that order | about 5 min |
+| `make check-wiring` | holds each net of the comparator's extracted netlist to the compact wiring model, so it runs after `make signoff`; both checks print a miss that `signoff/pending` lists and do not fail on it | 0.3 s |
+| `make check` | `make test`, `make check-layout`, `make signoff`, `make check-symmetry` and `make check-wiring` in that order | about 5 min |
 | `make netlists` | copies the built netlist of every signed-off cell to `netlists/`, where `[[rebuilt]]` compares it with the build | under 1 s |
-| `make layout-report` | `runs/comparator_layout.md`: every row on the schematic beside the last `make signoff`, the wiring per net and a picture | 1.5 min (11 CPU min) |
+| `make layout-report` | `runs/comparator_layout.md`: every row on the schematic beside the last `make signoff`, the noise bench on both, the gap of each row, the wiring per net against its budget and a picture | 1.5 min (11 CPU min) for the deck benches, and 2 min more for the noise bench on the schematic, timed beside other work |
 | `make trip` | `runs/trip_point.md`: the sense inverter's trip point against the latch's balance point at every corner; it fails while the rule is missed | 20 s |
 | `make noise` | `runs/noise.md`: the noise bench on the schematic and on the last `make signoff`'s extraction at every corner and supply, and the share of each device group | 4.5 min on 7 workers (27 CPU min) |
 | `make noise-probit` | adds to `runs/noise.md` a probit fit of decision counts at tt and 1.2 V beside the noise figure | 1 min on 7 workers (4 CPU min) |
@@ -57,6 +58,7 @@ The pattern lists rows top first, separated by `/`. Each capital letter is one u
 | `--nf` | 2 | 1 to 16, and nf times L at most 20 um | fingers a unit |
 | pattern | | 8 rows of 32 units | placement |
 | `--bare` | off | | leaves out the ring, for an array placed inside a parent cell that ties the body; such a cell fails DRC (LU.2) and LVS on its own |
+| `--facing` | off | two fingers a unit, one or two rows, fingers of at least 1 um | turns the rows' drains into one channel between them, with split contacts, so that no drain wire runs beside a source or gate wire (`doc/array.rst`) |
 
 The floor of 0.42 um a finger is difftap.2 and 0.35 um is the project's floor on L. A finger wider than 29 um, twice the ring's 14.5 um LU.2 reach, has its middle out of reach of the ring above and below. The kit's models of both devices end at L = 20.2 um. The finger count, the gate span of a unit and the pattern's extent are practical bounds. Sixteen fingers of 20 um drew a row 10 mm long whose DRC had not finished after 8 minutes, while the largest rows that keep their ring within the bounds, 32 units of 16 fingers of 23 um at L = 0.35 um (327 um by 30 um) and of 16 fingers at L = 1.25 um (788 um by 30 um), passed `signoff run --only drc` in 23 s and 19 s.
 
@@ -68,6 +70,6 @@ The floor of 0.42 um a finger is difftap.2 and 0.35 um is the project's floor on
 python3 -m phetile.cells.double_tail_comparator build/double_tail_comparator
 ```
 
-writes the comparator's layout, its netlist and its position record, and the schematic of the third sizing attempt's point as `double_tail_comparator_schematic.spice`. The layout still draws the second attempt's point, so signoff holds that layout to DRC, LVS and extraction and runs every bench on its extracted netlist, while the third attempt's point, the default of `Sizes`, is judged on its schematic by the sizing study until its layout is drawn. The sizes come from the sizing study (`python3 -m phetile.studies.sizing`, `runs/sizing.md`), and the rows of the drawn point on the schematic and on the extraction are in `runs/comparator_layout.md`.
+writes the comparator's layout, its netlist and its position record at the third sizing attempt's point, the default of `Sizes`. Signoff holds that layout to DRC, LVS and extraction and runs every bench on its extracted netlist. The sizes come from the sizing study (`python3 -m phetile.studies.sizing`, `runs/sizing.md`), and the rows on the schematic and on the extraction, with the extracted wiring against its budget, are in `runs/comparator_layout.md`.
 
 The reference manual is in `doc/`.

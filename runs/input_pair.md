@@ -1,18 +1,20 @@
 # Input pair, extracted wiring
 
-The figures are the coupling capacitors of Magic's extracted netlist (`parasitics = "c"`), summed by net with `python3 -m phetile.studies.wiring NETLIST dip din inp inn tail vss` (the module is now `phetile.wiring`). Device junctions are carried by the devices' `ad`, `as`, `pd` and `ps` and are not in these sums. `tests/test_wiring.py` extracts the current cell again with `signoff extract` and holds the last column to it within 1 %.
+The figures are the coupling capacitors of Magic's extracted netlist (`parasitics = "c"`), summed by net with `python3 -m phetile.studies.wiring NETLIST dip din inp inn tail vss` (the module is now `phetile.wiring`). Device junctions are carried by the devices' `ad`, `as`, `pd` and `ps` and are not in these sums. `tests/test_wiring.py` extracts the current cell again with `signoff extract` and holds the last column to it within 1 %. The last column is the facing rows that the comparator now draws: the lower row upside down, both rows' drains on lines of their own in one channel between them, sources and gates outward, and split contacts, so that no drain wire runs beside a source wire (`signoff extract signoff/double_tail_comparator.toml input_pair`, on the tree that adds the column).
 
-| net | 1.5/0.6 x2 units, at 98e016d (fF) | 4/0.35 x2 units, drain spacing 0 (fF) | 4/0.35 x2 units, drain spacing 0.5 um (fF) |
-|---|---|---|---|
-| `dip` | 6.345 | 7.678 | 7.104 |
-| `din` | 6.346 | 7.685 | 7.104 |
-| `inp` | 6.98 | 6.667 | 6.990 |
-| `inn` | 6.86 | 6.572 | 6.899 |
-| `tail` | 9.26 | 13.095 | 12.491 |
-| `vss` | 15.95 | 15.229 | 16.822 |
+| net | 1.5/0.6 x2 units, at 98e016d (fF) | 4/0.35 x2 units, drain spacing 0 (fF) | 4/0.35 x2 units, drain spacing 0.5 um (fF) | 4/0.35 x2 units, facing rows (fF) |
+|---|---|---|---|---|
+| `dip` | 6.345 | 7.678 | 7.104 | 2.576 |
+| `din` | 6.346 | 7.685 | 7.104 | 2.535 |
+| `inp` | 6.98 | 6.667 | 6.990 | 7.180 |
+| `inn` | 6.86 | 6.572 | 6.899 | 7.182 |
+| `tail` | 9.26 | 13.095 | 12.491 | 5.893 |
+| `vss` | 15.95 | 15.229 | 16.822 | 10.732 |
 
 The first column is the cell that the first sizing attempt used, extracted by `make && signoff run signoff/double_tail_comparator.toml` at commit 98e016d. The second and third are the unit of the second attempt (4/0.35 um, two fingers, 16/0.35 um a side), drawn once with the compiler's default routing and once with the 0.5 um of extra spacing that `input_pair` now asks for around every drain track and strap (`DRAIN_SPACING`). The second was extracted with `signoff extract` from a copy of the cell built with `drain_spacing=0`, the third with `signoff extract signoff/double_tail_comparator.toml input_pair`, both on the tree that adds the comparator's layout.
 
 The spacing takes 0.58 fF (7.5 %) off each drain, at a cost of 84 um2 of area (238.7 to 322.1 um2), because the drains' tracks and straps stand apart from the `tail` and `vss` tracks and from each other. Most of what remains lies inside the units, where each drain's contact column sits 0.37 um from its two source columns over the 2 um finger: in the third column `dip` couples 3.29 fF to `tail`, 2.26 fF to `vss`, 0.89 fF to `inp` and 0.65 fF to `din`. Shorter straps would not help here, since each drain has only one strap a side, and a track on met3 would add a via stack to every drain. The two drains differ by less than 0.001 fF in the cell. The symmetry check of the comparator (`make check-symmetry`) is not built, so these sums are a reading of one extraction and not a gate.
 
 In the comparator the drains carry 11.4 to 11.5 fF of wiring in all (`runs/comparator_layout.md`), against the 6.35 fF that the sizing study took from the first attempt's pair.
+
+The facing rows of the fourth column take each drain to 2.5 to 2.6 fF and the tail to 5.9 fF in 234 um2. Each drain's contacts cover the 40 % of its finger away from the gate head and each source's the 40 % next to it, so the two contact columns no longer run side by side, and the drains meet in a channel that holds no source or gate track. The drains differ by 0.04 fF, whose cause was not traced. Each drain's two lines are joined by one met3 on its own strap farthest from the middle, and each join crosses one line of the other drain.
