@@ -57,7 +57,7 @@ The comparator's layout places the ``input_pair`` array bare, the core and the c
      - ``clk clkb vdd vss``
      - device layers mirror images
 
-The core has one nMOS row with its gate heads up and one pMOS row with its heads down, and four columns a side from the axis outward: the latch inverter (``LNP`` under ``LPP``), the release device under the reset switch (``QP`` under ``RP``), the sense inverter (``SNN`` under ``SNP``) and the output inverter (``ONN`` under ``ONP``). The ``latp`` side holds the sense and output stage of ``senn`` and ``outn``, whose sense nMOS has its source on ``latp``, so every terminal of a latch node but the gates it drives lies on its own side. Where a column's two gates are one net, a poly strip joins the heads. A latch node joins its drains and the sense source in met2 inside the nMOS row, rises in met2 to its pMOS drain, and crosses the axis in met3 to the other side's two gates. ``latp`` crosses 0.7 um below ``latn``, and it drops in met2 to the nMOS heads while ``latn`` rises in met2 to the pMOS heads, so both carry the same length of each metal and the symmetry check holds them within 0.01 fF (``runs/comparator_layout.md``). ``T1`` and ``T2`` sit on the axis, one contact column each side of it. ``clk`` reaches ``T1``'s gate and both reset switches in met1 between the rows and climbs to the clock inverter in met3 over the reset switches' sources, and ``clkb`` comes down in met3 on the axis to ``T2``.
+The core has one nMOS row with its gate heads up and one pMOS row with its heads down, and four columns a side from the axis outward: the latch inverter (``LNP`` under ``LPP``), the release device under the reset switch (``QP`` under ``RP``), the sense inverter (``SNN`` under ``SNP``) and the output inverter (``ONN`` under ``ONP``). The ``latp`` side holds the sense and output stage of ``senn`` and ``outn``, whose sense nMOS has its source on ``latp``, so every terminal of a latch node but the gates it drives lies on its own side. Where a column's two gates are one net, a poly strip joins the heads. A latch node joins its drains and the sense source in met2 inside the nMOS row, rises in met2 to its pMOS drain, and crosses the axis in met3 to the other side's two gates. ``latp`` crosses 0.7 um below ``latn``, and it drops 0.9 um in met2 to the nMOS heads while ``latn`` rises 0.9 um in met2 to the pMOS heads, so both carry the same length of each metal (``runs/comparator_layout.md`` gives both sums). Each column keeps 0.34 um from its neighbours and from the tails in both rows, and a pMOS of another length than its nMOS is shifted so that their gate centres line up. ``T1`` and ``T2`` sit on the axis, one contact column each side of it. ``clk`` reaches ``T1``'s gate and both reset switches in met1 halfway between the two crossings and climbs to the clock inverter in met3 over the reset switches' sources, and ``clkb`` comes down in met3 on the axis to ``T2``.
 
 The rule of *Cases from a second review of the plan*, case 2, asks the output buffers to trip above the latch's balance point. The default sense inverter (0.42/0.35 nMOS, 0.42/0.5 pMOS) misses it by 71 to 111 mV at every corner, with the balance point taken as the latch's operating point with the tail on, the release devices off and the two nodes tied. The losing latch node turns back before it reaches the balance point, so for 1 mV of either sign the losing output of the schematic stays below VDD/2 at every corner, 10.3 mV at most (ff_hot, 1.2 V). There the losing latch node passes the trip point by 10 mV. Near the trip point, where the latch stays balanced for longer, both outputs can rise, and the offset search fails such samples (``runs/montecarlo.md``, ``runs/comparator_layout.md``). A plain inverter clears the balance point at ss_cold and 1.0 V only with about three times the gate area on each latch node, and then by 1 to 4 mV. ``make trip`` writes these figures to ``runs/trip_point.md`` with ``python3 -m phetile.studies.trip``, and the miss stays pending for the third sizing attempt.
 
@@ -81,7 +81,7 @@ The block is the core, the clock inverter and the input pair in one p-tap guard 
 
 The input pair's facing rows turn their drains into one channel between the rows, with the sources and gates outward and split contacts, so no drain wire runs beside a source or gate wire. Each drain's two channel lines are joined by a met3 on its own strap farthest from the axis, and that met3 rises through the pair's upper row and jogs across, in the gap below the core, to the core's entry over the reset switch's drain. Both drains' joins reach down to the lowest channel line, so each crosses two lines of the other. The tail's met3 joins the pair's two tail tracks on the axis and jogs to ``T1``'s drain. The guard ring is tied in met1 to the pair's outer body straps and to both p-tap strips, whose ends are filled with tap up to the ring so that their implants merge with it. Every port is labelled on metal in the top cell: ``clk`` on the clock inverter's track, ``outp``, ``outn`` and ``vdd`` in the core, ``inp`` and ``inn`` on the pair's tracks and ``vss`` on the ring.
 
-``layout`` refuses, with ``TechError``, a tail that cannot be centred on the grid and a pair diffusion more than 14.5 um inside the ring, and the core refuses a device of more than one finger, one wider than its rows' 2 um, one too wide for its 1.4 um column pitch and a schematic that lacks one of its devices. The core's and clock inverter's own strips tie their devices within that reach, and signoff's DRC holds LU.2 and LU.3 on the whole block. The area, a picture, every row on the schematic and on the extracted netlist and the wiring against its budget are in ``runs/comparator_layout.md``, written by ``make layout-report`` with ``python3 -m phetile.studies.comparator_layout`` after ``make signoff``.
+``layout`` refuses, with ``TechError``, a tail that cannot be centred on the grid and a pair diffusion more than 14.5 um inside the ring, and the core refuses a device of more than one finger, one wider than its rows' 2 um and a schematic that lacks one of its devices. The core's and clock inverter's own strips tie their devices within that reach, and signoff's DRC holds LU.2 and LU.3 on the whole block. The area, a picture, every row on the schematic and on the extracted netlist and the wiring against its budget are in ``runs/comparator_layout.md``, written by ``make layout-report`` with ``python3 -m phetile.studies.comparator_layout`` after ``make signoff``.
 
 Sizes
 -----

@@ -321,7 +321,7 @@ The third sizing attempt changes the topology of Phetile architecture, section "
 Review of the third attempt's layout
 ------------------------------------
 
-The layout of the third attempt's point adds facing rows to the array compiler (``doc/array.rst``), draws the input pair with them and replaces the core's row cell by a core drawn by hand. One fresh reviewer was given the requirements, the architecture and the diff of the compiler, the primitives, the input pair, the comparator and the centroid check, at the stage where the core was still a row cell. It ran the compiler with facing rows on 22 patterns, sizes and devices outside the project's cases and held each to DRC, LVS and extraction with scratch sign-off configurations, compared the extracted junctions with the schematic's, estimated the split contacts' resistance from the kit's sheet and contact resistance, and read the comparator's extracted wiring. It did not run the benches, a whole sign-off, pytest or ``make``. The core drawn by hand came after the review and was not read by it.
+The layout of the third attempt's point adds facing rows to the array compiler (``doc/array.rst``), draws the input pair with them and replaces the core's row cell by a core drawn by hand. One fresh reviewer was given the requirements, the architecture and the diff of the compiler, the primitives, the input pair, the comparator and the centroid check, at the stage where the core was still a row cell. It ran the compiler with facing rows on 22 patterns, sizes and devices outside the project's cases and held each to DRC, LVS and extraction with scratch sign-off configurations, compared the extracted junctions with the schematic's, estimated the split contacts' resistance from the kit's sheet and contact resistance, and read the comparator's extracted wiring. It did not run the benches, a whole sign-off, pytest or ``make``. The core drawn by hand came after this review, and a second fresh reviewer read it (next section).
 
 .. list-table::
    :header-rows: 1
@@ -362,3 +362,48 @@ The layout of the third attempt's point adds facing rows to the array compiler (
      - minor
      - None yet. The inputs are driven from ideal sources in every bench, and ``inp`` and ``inn`` carry totals within 0.01 fF.
      - ``make check-symmetry`` holds the totals.
+
+Review of the core drawn by hand
+--------------------------------
+
+A second fresh reviewer was given the requirements, the architecture, ``phetile/cells/comparator_core.py``, the block's layout functions and the sections Cells and Layout of this manual. It built the core at 43 sizes and the block at 27, held each to DRC, LVS and extraction with scratch sign-off configurations, applied the tail-switch patch to a copy, and read the extracted couplings. Its share of each net by structure is a hand estimate from areas and Magic's coefficients. It did not run pytest, the benches, Monte Carlo or a whole sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Core 1
+     - ``tail="0.42/0.35"``, the tail-switch fault's own size, and ``tail="0.84/0.35"`` failed DRC and left ``tail`` open in LVS, because ``T1``'s drain via sat at a fixed height off a narrow diffusion. The fault would have failed its bench on an open tail.
+     - serious
+     - The via sits at the middle of ``T1``'s diffusion.
+     - ``test_the_core_keeps_its_diffusions_apart_at_other_sizes`` at ``tail="0.42/0.35"``, and the faulted figures in the pending row of ``tail_switch``.
+   * - Core 2
+     - ``latch_p="1.5/0.5"`` and ``latch_tail="2/0.5"`` broke difftap.3 at the axis, and ``output_n="0.42/0.5"`` between two columns, because the axis gap and the 1.4 um column pitch ignored the pMOS unit's shift.
+     - serious
+     - Each column is placed from the extents of both its units, 0.34 um from its neighbour and from the wider tail.
+     - The same test at those sizes.
+   * - Core 3
+     - ``latch_n="0.42/0.6"`` was refused by the fixed pitch although it can be drawn.
+     - minor
+     - The pitch is no longer fixed, so it is drawn.
+     - The same test.
+   * - Core 4
+     - ``latch_p="1.005/0.35"`` raised ``ValueError`` (a via off the grid) instead of drawing.
+     - minor
+     - The via's height is snapped to the grid.
+     - The same test.
+   * - Core 5
+     - ``clkb`` couples 0.108 fF to ``latn`` and 0.049 fF to ``latp``, and ``clk`` 0.436 against 0.414 fF after the fix below, because ``latn`` rises to the pMOS heads beside ``T2``'s gate contact. By hand that is a few mV of differential kick on the latch nodes at the clock edge, while the release devices still hold them. It was not simulated.
+     - minor
+     - The ``clk`` met1 now runs halfway between the two crossings, which it ran under ``latp``'s before. The ``clkb`` difference stays.
+     - None. The symmetry check holds the totals, not the couplings to each clock.
+   * - Core 6
+     - The block carried ``latp`` at 4.88 fF against the compact model's 2 fF (5.10 fF after the fixes above, whose met2 drops are 0.2 um longer), 1.77 fF of it to ``vss``, by its estimate mainly the poly strips that join the heads and the node's met2 in the nMOS row, and 0.99 fF to ``latn``, where the two met3 crossings run side by side for 3.5 um.
+     - serious
+     - None in this change. The misses stand in ``signoff/pending`` as ``wiring:*``.
+     - ``make check-wiring``.

@@ -285,9 +285,28 @@ def test_the_core_refuses_what_it_cannot_draw():
         comparator_core.build(sizes.changed(latch_p="1.5/0.35x2"))
     with pytest.raises(tech.TechError, match="over the rows"):
         comparator_core.build(sizes.changed(latch_p="2.5/0.35"))
-    with pytest.raises(tech.TechError, match="column pitch"):
-        comparator_core.build(sizes.changed(output_p="0.84/1"))
+    # a long device widens its column rather than being refused
+    comparator_core.build(sizes.changed(output_p="0.84/1"))
     devices = [device for device in double_tail_comparator.direct(sizes) if device.name != "QN"]
     with pytest.raises(tech.TechError, match="QN"):
         comparator_core.Core(devices)
 
+
+
+CORE_SIZES = [{"tail": "0.42/0.35"}, {"latch_p": "1.5/0.5"}, {"latch_tail": "2/0.5"}, {"output_n": "0.42/0.5"},
+              {"latch_n": "0.42/0.6"}, {"latch_p": "1.005/0.35"},
+              {"sense_p": "0.84/0.5", "output_p": "1.2/0.5", "latch_n": "0.84/0.35"}]
+
+
+@pytest.mark.parametrize("changes", CORE_SIZES, ids=lambda changes: ",".join(f"{k}={v}" for k, v in changes.items()))
+def test_the_core_keeps_its_diffusions_apart_at_other_sizes(changes):
+    sizes = double_tail_comparator.Sizes().changed(**changes)
+    core = comparator_core.Core(double_tail_comparator.direct(sizes))
+    cell = core.build()
+    diffusion = region(cell, "diff")
+    assert diffusion.space_check(tech.RULES["difftap.3"]).is_empty()
+    # the tail's via lands on T1's drain, however narrow T1 is
+    (x,) = core.exit_x["tail"]
+    vias = [box for box in cell.boxes if box.layer == "via" and box.x0 < x < box.x1 and box.y1 <= comparator_core.YN]
+    assert len(vias) == 1
+    assert (diffusion & kdb.Region(kdb.Box(vias[0].x0, vias[0].y0, vias[0].x1, vias[0].y1))).area() > 0

@@ -17,8 +17,7 @@ PORTS = ["clk", "clkb", "dip", "din", "tail", "outp", "outn", "vdd", "vss"]
 R = tech.RULES
 WIRE = 260                       # met1 and met2 wires
 JOIN = R["via2.1a"] + 2 * R["m3.4"]
-AXIS_GAP = 340
-PITCH = 1400                     # column pitch, wide enough for a 0.5 um pMOS beside its neighbour
+GAP = 340                        # between the diffusions of neighbouring columns, and from the tails
 COLUMNS = 4
 PAD = R["licon.8a"] + R["licon.1"] // 2          # gate contact centre above the head's lower edge
 
@@ -26,9 +25,13 @@ PAD = R["licon.8a"] + R["licon.1"] // 2          # gate contact centre above the
 TALLEST = 2000
 YN = STRIP + 600 + TALLEST
 TAP_LEVEL = GATE_HEAD_GAP + PAD                  # gate contacts of the nMOS heads, above YN
-CROSS_LEVEL = 1100                               # clk and senn in met1, latp in met3, above YN
-HIGH_LEVEL = 1800                                # latn in met3, above YN
-YP = YN + 2900
+DROP = 900                                       # each latch node's met2 between its crossing and the heads
+CROSSING = 700                                   # latp's crossing below latn's, both in met3
+CROSS_LEVEL = TAP_LEVEL + DROP                   # latp's crossing, above YN
+HIGH_LEVEL = CROSS_LEVEL + CROSSING              # latn's crossing, above YN
+YP = YN + HIGH_LEVEL + DROP + TAP_LEVEL
+# clk and senn in met1 halfway between the crossings, so clk lies as close to one node as to the other
+MIDDLE_LEVEL = (CROSS_LEVEL + HIGH_LEVEL) // 2
 TOP_STRIP = YP + TALLEST + 600
 IN_ROW = 210                                     # met2 across a row, inside its shortest diffusion
 
@@ -59,18 +62,31 @@ class Core:
                 raise tech.TechError(f"{NAME}: {device.name} has {device.nf} fingers; the core draws one a device")
             if device.w > TALLEST:
                 raise tech.TechError(f"{NAME}: {device.name} is {device.w} nm wide, over the rows' {TALLEST} nm")
-        widest = max(self.unit_width(device) for device in self.devices.values() if device.name not in ("T1", "T2"))
-        if widest + R["difftap.3"] > PITCH:
-            raise tech.TechError(f"{NAME}: a unit of {widest} nm does not fit the {PITCH} nm column pitch")
-
     @staticmethod
     def unit_width(device):
         return rows.unit_width(device)
 
-    def column_x(self, index):
-        """Left diffusion edge of the left half's nMOS unit of a column."""
-        return -self.unit_width(self.devices["T1"]) // 2 - AXIS_GAP - self.unit_width(self.devices["LNP"]) \
-            - index * PITCH
+    @staticmethod
+    def shift(n_device, p_device):
+        """How far the pMOS unit sits right of the nMOS unit, so that their gate centres line up."""
+        return tech.snap((n_device.l - p_device.l) / 2)
+
+    def columns(self):
+        """Left diffusion edge of the left half's nMOS unit of each column, from the axis outward.
+
+        Each column keeps GAP from its neighbour in both rows, whatever the lengths of its devices.
+        """
+        half = max(self.unit_width(self.devices[name]) for name in ("T1", "T2")) // 2
+        edge = -half - GAP
+        found = []
+        for n_name, p_name, _, _ in LEFT:
+            n_device, p_device = self.devices[n_name], self.devices[p_name]
+            shift = self.shift(n_device, p_device)
+            right = max(self.unit_width(n_device), shift + self.unit_width(p_device))
+            x = edge - right
+            found.append(x)
+            edge = x + min(0, shift) - GAP
+        return found
 
     # drawing
 
@@ -131,8 +147,7 @@ class Core:
 
         # both halves, the right one the mirror image of the left
         for side in (-1, 1):
-            for index, (n_name, p_name, drain_left, _) in enumerate(LEFT):
-                x = self.column_x(index)
+            for x, (n_name, p_name, drain_left, _) in zip(self.columns(), LEFT):
                 n_device = self.devices[n_name]
                 for name in (n_name, p_name):
                     found, span = self.unit(cell, name, x, side, drain_left, n_device.l)
@@ -146,9 +161,10 @@ class Core:
         rail(t1["source"], "vss")
         rail(t2["source"], "vdd")
         x = t1["drain"][0]
-        via1(cell, x, YN - TALLEST // 2)
-        via2(cell, x, YN - TALLEST // 2)
-        cell.add("met3", x - JOIN // 2, 0, x + JOIN // 2, YN - TALLEST // 2)
+        y = YN - tech.snap(self.devices["T1"].w / 2)
+        via1(cell, x, y)
+        via2(cell, x, y)
+        cell.add("met3", x - JOIN // 2, 0, x + JOIN // 2, y)
         self.exit_x["tail"] = (x,)
 
         # clkb from the top edge onto T2's gate
@@ -167,7 +183,7 @@ class Core:
         cell.add("met2", min(xs) - 160, y - WIRE // 2, max(xs) + 160, y + WIRE // 2)
 
         # clk: T1's gate, both reset switches and the top edge
-        level = YN + CROSS_LEVEL
+        level = YN + MIDDLE_LEVEL
         reset = [terminals[("RP", side)]["gate"][0] for side in (-1, 1)]
         cell.add("met1", min(reset) - WIRE // 2, level - WIRE // 2, max(reset) + WIRE // 2, level + WIRE // 2)
         cell.add("met1", -WIRE // 2, YN + TAP_LEVEL, WIRE // 2, level + WIRE // 2)
@@ -218,7 +234,7 @@ class Core:
             return terminals[(name, side)]
 
         tap_y = YN + TAP_LEVEL
-        level = YN + CROSS_LEVEL
+        level = YN + MIDDLE_LEVEL
         cross = YN + (CROSS_LEVEL if side < 0 else HIGH_LEVEL)
         n_mid, p_mid = YN - IN_ROW, YP + IN_ROW
         toward = -side                       # from a column's gate toward the axis
@@ -249,7 +265,7 @@ class Core:
         for x in xs:
             via1(cell, x, n_mid, vertical_met1=False)
         cell.add("met2", min(xs) - 160, n_mid - WIRE // 2, max(xs) + 160, n_mid + WIRE // 2)
-        high = YP + self.devices["LPP"].w // 2
+        high = YP + tech.snap(self.devices["LPP"].w / 2)
         via1(cell, drain, high, vertical_met1=False)
         cell.add("met2", drain - WIRE // 2, n_mid, drain + WIRE // 2, high)
         via2(cell, drain, cross)

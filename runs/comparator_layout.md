@@ -4,40 +4,40 @@
 
 ![layout of double_tail_comparator](comparator_layout.png)
 
-The comparator is drawn at the sizing study's point `third_direct_mid`, the third attempt's choice and the default of `Sizes`: topology `direct`, with the input pair in facing rows. This report was written at commit 864f844 with uncommitted changes, from the runs that the commands below left in `build/`.
+The comparator is drawn at the sizing study's point `third_direct_mid`, the third attempt's choice and the default of `Sizes`: topology `direct`, with the input pair in facing rows. This report was written at commit 4d9601e with uncommitted changes, from the runs that the commands below left in `build/`.
 
-The block's bounding box, guard ring included, is 491.3 um2 (signoff's `double_tail_comparator.area_um2`). The extracted column is the last `signoff run signoff/double_tail_comparator.toml` (`build/signoff/double_tail_comparator`), the schematic column `signoff sim signoff/double_tail_comparator.toml decision energy offset yield --schematic --out build/schematic_sim`. Both run the same benches at the same corners and seeds, and a failed run is given with the first reason its log states.
+The block's bounding box, guard ring included, is 487.3 um2 (signoff's `double_tail_comparator.area_um2`). The extracted column is the last `signoff run signoff/double_tail_comparator.toml` (`build/signoff/double_tail_comparator`), the schematic column `signoff sim signoff/double_tail_comparator.toml decision energy offset yield --schematic --out build/schematic_sim`. Both run the same benches at the same corners and seeds, and a failed run is given with the first reason its log states.
 
 ## decision
 
 | corner | VDD (V) | schematic | extracted |
 |---|---|---|---|
-| ff_hot | 1.08 | 1.53, 1.53 ns | 2.23, 2.17 ns |
-| ss_cold | 1.08 | 3.10, 3.10 ns | 4.51, 4.49 ns |
-| ss_hot | 1.08 | 2.21, 2.21 ns | 3.30, 3.23 ns |
-| tt | 1.08 | 1.80, 1.80 ns | 2.67, 2.63 ns |
+| ff_hot | 1.08 | 1.53, 1.53 ns | 2.24, 2.22 ns |
+| ss_cold | 1.08 | 3.10, 3.10 ns | 4.56, 4.55 ns |
+| ss_hot | 1.08 | 2.21, 2.21 ns | 3.34, 3.31 ns |
+| tt | 1.08 | 1.80, 1.80 ns | 2.70, 2.69 ns |
 
 ## energy
 
 | corner | VDD (V) | schematic | extracted |
 |---|---|---|---|
-| ff_hot | 1.2 | 171.80 fJ | 219.44 fJ |
-| ss_cold | 1.2 | 130.05 fJ | 177.73 fJ |
-| ss_hot | 1.2 | 142.96 fJ | 186.75 fJ |
-| tt | 1.2 | 133.88 fJ | 177.56 fJ |
+| ff_hot | 1.2 | 171.80 fJ | 220.24 fJ |
+| ss_cold | 1.2 | 130.05 fJ | 178.86 fJ |
+| ss_hot | 1.2 | 142.96 fJ | 187.72 fJ |
+| tt | 1.2 | 133.88 fJ | 178.64 fJ |
 
 ## offset
 
 | corner | VDD (V) | schematic | extracted |
 |---|---|---|---|
-| ff_hot | 1.0 | sigma 4.90 mV, mean 0.04 mV over 40 | sigma 5.71 mV, mean 0.57 mV over 40 |
-| ss_cold | 1.0 | sigma 4.49 mV, mean 0.04 mV over 40 | sigma 4.86 mV, mean 0.45 mV over 40 |
-| ss_hot | 1.0 | sigma 5.50 mV, mean -0.07 mV over 40 | sigma 6.85 mV, mean 0.48 mV over 40 |
-| tt | 1.0 | sigma 4.52 mV, mean 0.05 mV over 40 | sigma 5.12 mV, mean 0.45 mV over 40 |
-| ff_hot | 1.2 | sigma 4.85 mV, mean 0.03 mV over 40 | sigma 5.63 mV, mean 0.78 mV over 40 |
-| ss_cold | 1.2 | sigma 4.23 mV, mean 0.06 mV over 40 | sigma 4.51 mV, mean 0.55 mV over 40 |
-| ss_hot | 1.2 | sigma 5.31 mV, mean -0.08 mV over 40 | sigma 6.50 mV, mean 0.69 mV over 40 |
-| tt | 1.2 | sigma 4.52 mV, mean 0.02 mV over 40 | sigma 5.18 mV, mean 0.64 mV over 40 |
+| ff_hot | 1.0 | sigma 4.90 mV, mean 0.04 mV over 40 | sigma 5.12 mV, mean -0.94 mV over 40 |
+| ss_cold | 1.0 | sigma 4.49 mV, mean 0.04 mV over 40 | sigma 4.36 mV, mean -0.84 mV over 40 |
+| ss_hot | 1.0 | sigma 5.50 mV, mean -0.07 mV over 40 | sigma 5.76 mV, mean -0.98 mV over 40 |
+| tt | 1.0 | sigma 4.52 mV, mean 0.05 mV over 40 | sigma 4.55 mV, mean -0.88 mV over 40 |
+| ff_hot | 1.2 | sigma 4.85 mV, mean 0.03 mV over 40 | sigma 5.14 mV, mean -0.83 mV over 40 |
+| ss_cold | 1.2 | sigma 4.23 mV, mean 0.06 mV over 40 | sigma 4.15 mV, mean -0.76 mV over 40 |
+| ss_hot | 1.2 | sigma 5.31 mV, mean -0.08 mV over 40 | sigma 5.60 mV, mean -0.84 mV over 40 |
+| tt | 1.2 | sigma 4.52 mV, mean 0.02 mV over 40 | sigma 4.64 mV, mean -0.78 mV over 40 |
 
 ## yield
 
@@ -52,16 +52,16 @@ The noise bench (`python3 -m phetile.noise`) on the schematic (`signoff sim sign
 
 | corner | VDD (V) | schematic | extracted |
 |---|---|---|---|
-| ff_hot | 1.0 | 0.566 mV | 0.593 mV |
-| ss_cold | 1.0 | no value: noise: XLNP (latch, gm 5.73e-07 S): a source of 29.36 mV rms is over the 10 mV bound | no value: noise: X22 (latch, gm 2.16e-11 S): a source of 31383.88 mV rms is over the 10 mV bound |
-| ss_hot | 1.0 | 0.652 mV | 0.550 mV |
+| ff_hot | 1.0 | 0.566 mV | 0.545 mV |
+| ss_cold | 1.0 | no value: noise: XLNP (latch, gm 5.73e-07 S): a source of 29.36 mV rms is over the 10 mV bound | no value: noise: X14 (latch, gm 2.04e-11 S): a source of 33193.51 mV rms is over the 10 mV bound |
+| ss_hot | 1.0 | 0.652 mV | 0.533 mV |
 | tt | 1.0 | 0.523 mV | 0.448 mV |
-| ff_hot | 1.2 | 0.545 mV | 0.481 mV |
-| ss_cold | 1.2 | 0.298 mV | 0.346 mV |
-| ss_hot | 1.2 | 0.569 mV | 0.610 mV |
-| tt | 1.2 | 0.446 mV | 0.360 mV |
+| ff_hot | 1.2 | 0.545 mV | 0.594 mV |
+| ss_cold | 1.2 | 0.298 mV | no value: noise: X14 (latch, gm 5.07e-06 S): a source of 10.12 mV rms is over the 10 mV bound |
+| ss_hot | 1.2 | 0.569 mV | 0.552 mV |
+| tt | 1.2 | 0.446 mV | 0.460 mV |
 
-With the sizing study's 20 ns evaluation (`sizing.stretched`), the extracted netlist decides 1 mV at ss_cold and 1.08 V in 4.60 and 4.59 ns (+1 mV and -1 mV).
+With the sizing study's 20 ns evaluation (`sizing.stretched`), the extracted netlist decides 1 mV at ss_cold and 1.08 V in 4.65 and 4.64 ns (+1 mV and -1 mV).
 
 ## Gap between schematic and extraction
 
@@ -69,9 +69,9 @@ The worst figure of each row over its corners and supplies, as the two columns a
 
 | row | schematic | extracted | gap |
 |---|---|---|---|
-| decision_time | 3.10 ns | 4.51 ns | +1.41 ns |
-| energy | 171.80 fJ | 219.44 fJ | +47.64 fJ |
-| offset sigma | 5.50 mV | 6.85 mV | +1.35 mV |
+| decision_time | 3.10 ns | 4.56 ns | +1.46 ns |
+| energy | 171.80 fJ | 220.24 fJ | +48.44 fJ |
+| offset sigma | 5.50 mV | 5.76 mV | +0.26 mV |
 | yield | 0.90 | 0.00 | -0.90 |
 
 ## Wiring
@@ -80,17 +80,17 @@ The coupling capacitors of the extracted netlist that the sign-off run simulated
 
 | net | extracted (fF) | budget (fF) |
 |---|---|---|
-| `dip` | 5.060 | 3.0 |
-| `din` | 5.051 | 3.0 |
-| `latp` | 4.875 | 2.0 |
-| `latn` | 4.878 | 2.0 |
-| `senp` | 1.756 | 1.5 |
-| `senn` | 1.744 | 1.5 |
-| `outp` | 0.706 | 1.5 |
-| `outn` | 0.706 | 1.5 |
+| `dip` | 5.126 | 3.0 |
+| `din` | 5.118 | 3.0 |
+| `latp` | 5.098 | 2.0 |
+| `latn` | 5.142 | 2.0 |
+| `senp` | 1.929 | 1.5 |
+| `senn` | 1.924 | 1.5 |
+| `outp` | 0.766 | 1.5 |
+| `outn` | 0.766 | 1.5 |
 | `tail` | 7.464 | 5.0 |
-| `tail2` | 1.538 | none |
-| `clk` | 5.298 | none |
+| `tail2` | 1.535 | none |
+| `clk` | 5.249 | none |
 | `clkb` | 2.250 | 2.0 |
-| `dip` to `tail` | 0.892 | 0.5 |
-| `din` to `tail` | 0.875 | 0.5 |
+| `dip` to `tail` | 0.894 | 0.5 |
+| `din` to `tail` | 0.879 | 0.5 |
