@@ -66,7 +66,7 @@ Facing rows
 
 ``facing=True`` (``--facing``) draws one or two rows of two-finger units for a pair whose drains must carry little wiring. The lower row is drawn upside down, so both rows have their gate heads on their outer side and turn their drains into one channel between them. Each row's drains take lines of their own in the channel, the upper row's in the mirrored order, so no drain strap passes another of the same x. Each outer side holds, from the heads outward, the row's source tracks, its gate tracks and the body track, and a dummy's drain runs outward through its own gate contact. Contacts are split: a drain is contacted over the 40 % of the finger away from the gate head and a source over the 40 % next to it, so the drain and source contact columns never run side by side. A two-row array joins its sections on met3, a source on its own strap on the axis where it has one there and any other net at its side place, and joins each drain's two channel lines on its own strap farthest from the axis and m3.2 clear of every other join. The side places are a join and m3.2 apart. ``Array.tiling.joins`` gives each join's x and span, from which a parent cell carries the drains and the source on.
 
-The compiler refuses facing rows of other than two fingers a unit (the sources must lie at the unit's ends, clear of the gate contact), of more than two rows, with fingers under 1 um, and where a group's drain is shared with another group or with a gate or source net. The contacts cover less of each region than a full contact column, which adds series resistance that the extraction does not see: about 150 ohm a 2 um nMOS region against 31 ohm fully contacted, from n+ diffusion at 120 ohm a square and 185 ohm a licon cut (a hand estimate, not simulated). The facing size cases of ``tests/cases/array_sizes.tsv`` (``array_facing`` to ``array_facing_pmos``) hold one and two rows, three groups, rows of one group each and pMOS to DRC and LVS.
+The compiler refuses facing rows of other than two fingers a unit (the sources must lie at the unit's ends, clear of the gate contact), of more than two rows, with fingers under 1 um, and where a group's drain is shared with another group or with a gate or source net. The contacts cover less of each region than a full contact column, which adds series resistance that the extraction does not see: about 150 ohm a 2 um nMOS region against 31 ohm fully contacted, from n+ diffusion at 120 ohm a square and 185 ohm a licon cut (an estimate from those figures, not simulated). The facing size cases of ``tests/cases/array_sizes.tsv`` (``array_facing`` to ``array_facing_pmos``) hold one and two rows, three groups, rows of one group each and pMOS to DRC and LVS.
 
 The body net is strapped on both outer edges, and those straps are tied to a p-tap guard ring 0.4 um outside the array. Only ``bare=True`` (``--bare``) leaves the ring out, for an array that a parent cell places and taps. A bare array fails LU.2 and has an untied body on its own, so it is never signed off as a cell.
 

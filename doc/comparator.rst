@@ -38,7 +38,7 @@ Every device is one kit instance with ``nf`` fingers and no ``m=``. Its ``ad``, 
 Cells
 -----
 
-The comparator's layout places the ``input_pair`` array bare, the core and the clock inverter, and every device is drawn once. The clock inverter is a row cell (``phetile.rows``, described with the compiler). The core is drawn by hand in ``phetile.cells.comparator_core``, because the row cell's channels carried each latch node on four tracks and a met3 join the height of the cell. Each of the two is a module under ``phetile/cells/`` with a ``build(sizes)`` function and the command ``python3 -m phetile.cells.NAME OUTDIR``, and the block places what that function builds. ``make`` draws each under ``build/NAME``, ``make netlists`` copies its netlist to ``netlists/``, and ``signoff/double_tail_comparator.toml`` lists each with its layout, schematic and ports, so that every run holds it to DRC, LVS and extraction. A cell carries the schematic's devices by name, with the same sizes, junctions and terminals and one instance a unit, and ``tests/test_rows.py`` holds this.
+The comparator's layout places the ``input_pair`` array bare, the core and the clock inverter, and every device is drawn once. The clock inverter is a row cell (``phetile.rows``, described with the compiler). The core is drawn device by device in ``phetile.cells.comparator_core``, with its own placement and wiring, because the row cell's channels carried each latch node on four tracks and a met3 join the height of the cell. Each of the two is a module under ``phetile/cells/`` with a ``build(sizes)`` function and the command ``python3 -m phetile.cells.NAME OUTDIR``, and the block places what that function builds. ``make`` draws each under ``build/NAME``, ``make netlists`` copies its netlist to ``netlists/``, and ``signoff/double_tail_comparator.toml`` lists each with its layout, schematic and ports, so that every run holds it to DRC, LVS and extraction. A cell carries the schematic's devices by name, with the same sizes, junctions and terminals and one instance a unit, and ``tests/test_rows.py`` holds this.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ The block is the core, the clock inverter and the input pair in one p-tap guard 
    * - clock inverter
      - ``comparator_clock``, flipped so that its n-tap strip lies on the core's and the two share their n-well
    * - core
-     - ``comparator_core``, drawn by hand (section Cells)
+     - ``comparator_core``, drawn device by device (section Cells)
    * - input pair
      - the compiler's ``DABABD/DBABAD`` of 4/0.35 um units with two fingers in facing rows (``doc/array.rst``), drawn bare, its axis on the core's
 

@@ -321,7 +321,7 @@ The third sizing attempt changes the topology of Phetile architecture, section "
 Review of the third attempt's layout
 ------------------------------------
 
-The layout of the third attempt's point adds facing rows to the array compiler (``doc/array.rst``), draws the input pair with them and replaces the core's row cell by a core drawn by hand. One fresh reviewer was given the requirements, the architecture and the diff of the compiler, the primitives, the input pair, the comparator and the centroid check, at the stage where the core was still a row cell. It ran the compiler with facing rows on 22 patterns, sizes and devices outside the project's cases and held each to DRC, LVS and extraction with scratch sign-off configurations, compared the extracted junctions with the schematic's, estimated the split contacts' resistance from the kit's sheet and contact resistance, and read the comparator's extracted wiring. It did not run the benches, a whole sign-off, pytest or ``make``. The core drawn by hand came after this review, and a second fresh reviewer read it (next section).
+The layout of the third attempt's point adds facing rows to the array compiler (``doc/array.rst``), draws the input pair with them and replaces the core's row cell by a core drawn device by device. One fresh reviewer was given the requirements, the architecture and the diff of the compiler, the primitives, the input pair, the comparator and the centroid check, at the stage where the core was still a row cell. It ran the compiler with facing rows on 22 patterns, sizes and devices outside the project's cases and held each to DRC, LVS and extraction with scratch sign-off configurations, compared the extracted junctions with the schematic's, estimated the split contacts' resistance from the kit's sheet and contact resistance, and read the comparator's extracted wiring. It did not run the benches, a whole sign-off, pytest or ``make``. The core drawn device by device came after this review, and a second fresh reviewer read it (next section).
 
 .. list-table::
    :header-rows: 1
@@ -348,14 +348,14 @@ The layout of the third attempt's point adds facing rows to the array compiler (
      - Each row's drains take channel lines only for the drains that the row holds, and a drain on one line takes no join.
      - ``test_rows_with_one_drain_each_take_one_line_and_no_join`` and the size case ``array_facing_stacked``.
    * - Layout 4
-     - The extracted junctions equal the schematic's. The split contacts add series resistance that the extraction does not see: about 150 ohm a 2 um nMOS region against 31 ohm fully contacted, and about 640 against 195 ohm a 1 um pMOS region, from 120 and 197 ohm a square and 185 and 585 ohm a contact (a hand estimate, not simulated).
+     - The extracted junctions equal the schematic's. The split contacts add series resistance that the extraction does not see: about 150 ohm a 2 um nMOS region against 31 ohm fully contacted, and about 640 against 195 ohm a 1 um pMOS region, from 120 and 197 ohm a square and 185 and 585 ohm a contact (an estimate from those figures, not simulated).
      - minor
      - Written down in ``doc/array.rst``. An RC extraction of the pair was not run.
      - None.
    * - Layout 5
      - The comparator's extraction was over the compact wiring model on every net, and ``latn`` carried 1.4 fF more than ``latp`` inside the row-cell core.
      - serious
-     - The core is drawn by hand (``doc/comparator.rst``, section Cells), which takes the latch nodes from 9.1 and 10.5 fF to 4.88 fF each, within 0.01 fF of each other, the sense nodes from 4.8 to 1.75 fF and the outputs from 3.4 to 0.71 fF. The remaining misses stand in ``signoff/pending`` as ``wiring:*``.
+     - The core is drawn device by device (``doc/comparator.rst``, section Cells), which took the latch nodes from 9.1 and 10.5 fF to 4.88 fF each, within 0.01 fF of each other, the sense nodes from 4.8 to 1.75 fF and the outputs from 3.4 to 0.71 fF (``signoff run --only drc,lvs,pex`` on a scratch configuration of the block, before and after). After the fixes of the next section the sign-off run of ``runs/comparator_layout.md`` reads 5.10 and 5.14 fF, 1.93 and 0.77 fF. The remaining misses stand in ``signoff/pending`` as ``wiring:*``.
      - ``make check-wiring``, ``make check-symmetry`` and the wiring table of ``runs/comparator_layout.md``.
    * - Layout 6
      - ``inp`` couples 1.76 fF and ``inn`` 1.59 fF to ``tail`` in the facing rows, because the two gates' tracks run beside the tail's over different lengths.
@@ -363,10 +363,10 @@ The layout of the third attempt's point adds facing rows to the array compiler (
      - None yet. The inputs are driven from ideal sources in every bench, and ``inp`` and ``inn`` carry totals within 0.01 fF.
      - ``make check-symmetry`` holds the totals.
 
-Review of the core drawn by hand
---------------------------------
+Review of the core drawn device by device
+-----------------------------------------
 
-A second fresh reviewer was given the requirements, the architecture, ``phetile/cells/comparator_core.py``, the block's layout functions and the sections Cells and Layout of this manual. It built the core at 43 sizes and the block at 27, held each to DRC, LVS and extraction with scratch sign-off configurations, applied the tail-switch patch to a copy, and read the extracted couplings. Its share of each net by structure is a hand estimate from areas and Magic's coefficients. It did not run pytest, the benches, Monte Carlo or a whole sign-off.
+A second fresh reviewer was given the requirements, the architecture, ``phetile/cells/comparator_core.py``, the block's layout functions and the sections Cells and Layout of this manual. It built the core at 43 sizes and the block at 27, held each to DRC, LVS and extraction with scratch sign-off configurations, applied the tail-switch patch to a copy, and read the extracted couplings. Its share of each net by structure is an estimate from areas and Magic's coefficients, not an extraction. It did not run pytest, the benches, Monte Carlo or a whole sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -398,7 +398,7 @@ A second fresh reviewer was given the requirements, the architecture, ``phetile/
      - The via's height is snapped to the grid.
      - The same test.
    * - Core 5
-     - ``clkb`` couples 0.108 fF to ``latn`` and 0.049 fF to ``latp``, and ``clk`` 0.436 against 0.414 fF after the fix below, because ``latn`` rises to the pMOS heads beside ``T2``'s gate contact. By hand that is a few mV of differential kick on the latch nodes at the clock edge, while the release devices still hold them. It was not simulated.
+     - ``clkb`` couples 0.108 fF to ``latn`` and 0.049 fF to ``latp``, and ``clk`` 0.436 against 0.414 fF after the fix below, because ``latn`` rises to the pMOS heads beside ``T2``'s gate contact. An estimate from these couplings gives a few mV of differential kick on the latch nodes at the clock edge, while the release devices still hold them. It was not simulated.
      - minor
      - The ``clk`` met1 now runs halfway between the two crossings, which it ran under ``latp``'s before. The ``clkb`` difference stays.
      - None. The symmetry check holds the totals, not the couplings to each clock.

@@ -193,8 +193,10 @@ class Array:
             offsets.append(offset)
         return offsets
 
-    def unit_width(self):
-        return sum(region_widths(self.nf, False, False)) + self.nf * self.l
+    def axis(self, tiling):
+        """The x of the array's vertical axis, midway between its outer units' edges."""
+        width = sum(region_widths(self.nf, False, False)) + self.nf * self.l
+        return (tiling.unit_x[0][0] + tiling.unit_x[-1][0] + width) // 2
 
     # unit terminals
 
@@ -350,7 +352,7 @@ class Array:
         """Rows that turn their drains into one channel between them, sources and gates outward.
 
         The lower row is drawn upside down, so both rows have their gate heads on their outer side.
-        Each outer side holds, from the heads outward, the row's gate tracks, its source tracks and
+        Each outer side holds, from the heads outward, the row's source tracks, its gate tracks and
         the body track; a dummy's drain runs outward through its gate contact to the body track.
         Contacts are split (draw_unit), so no drain wire runs beside a source wire.
         """
@@ -374,12 +376,12 @@ class Array:
 
         # heights, bottom up; each row's drains take lines of their own in the channel, the upper
         # row's in the mirrored order, so no drain strap passes another
-        below = outer(bottom)
-        outer_y, last = lines(list(reversed(below)), TRACK // 2, 1)
-        y_low = last + TRACK // 2 + 300 + GATE_HEAD + GATE_HEAD_GAP
         def present(row):
             return {self.nets[letter]["drain"] for letter in set(row) if letter != DUMMY}
 
+        below = outer(bottom)
+        outer_y, last = lines(list(reversed(below)), TRACK // 2, 1)
+        y_low = last + TRACK // 2 + 300 + GATE_HEAD + GATE_HEAD_GAP
         channel = [(net, len(rows) - 1) for net in drains if net in present(bottom)]
         if len(rows) == 2:
             upper = self.row_order(drains, letter_map(bottom, rows[0]), present(rows[0]))
@@ -438,7 +440,7 @@ class Array:
 
         # one met3 join a drain net between its two lines, on its own strap farthest from the middle and
         # m3.2 clear of every other join, the middle kept for a source's join
-        middle = (tiling.unit_x[0][0] + tiling.unit_x[-1][0] + self.unit_width()) // 2
+        middle = self.axis(tiling)
         taken = [(middle, min(channel_y.values()), max(channel_y.values()))]
         for net in drains:
             ys = sorted(y for (name, _), y in channel_y.items() if name == net)
@@ -503,7 +505,7 @@ class Array:
 
     def middle_joins(self, tiling):
         """Nets with a strap on the array's axis on every one of their tracks, joined there."""
-        middle = (tiling.unit_x[0][0] + tiling.unit_x[-1][0] + self.unit_width()) // 2
+        middle = self.axis(tiling)
         found = {}
         for net, _ in tiling.straps():
             ys = [ty for track_net, ty in tiling.tracks if track_net == net]

@@ -71,9 +71,7 @@ def test_device_layers_are_mirror_images_about_the_axis(built, name):
 
 
 def test_mirror_devices_sit_at_mirrored_places_on_mirrored_nets(built):
-    image = {}
-    for a, b in double_tail_comparator.PAIRS:
-        image[a], image[b] = b, a
+    image = comparator_core.NETS
     devices = built["comparator_core"].devices
     for device in devices:
         if device.x == 0:

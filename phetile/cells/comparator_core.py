@@ -18,8 +18,9 @@ R = tech.RULES
 WIRE = 260                       # met1 and met2 wires
 JOIN = R["via2.1a"] + 2 * R["m3.4"]
 GAP = 340                        # between the diffusions of neighbouring columns, and from the tails
-COLUMNS = 4
 PAD = R["licon.8a"] + R["licon.1"] // 2          # gate contact centre above the head's lower edge
+# a gate is tapped this far from its contact toward its source, clear of the drain column's met2
+TAP_OFFSET = 235
 
 # rows and levels, bottom up, from the top of the nMOS diffusions (YN) and the bottom of the pMOS ones (YP)
 TALLEST = 2000
@@ -45,7 +46,7 @@ NETS.update({value: key for key, value in list(NETS.items())})
 
 
 class Core:
-    """The core drawn by hand: one nMOS row and one pMOS row, gates of a column joined in poly."""
+    """The core drawn device by device: one nMOS row and one pMOS row, gates of a column joined in poly."""
 
     def __init__(self, devices):
         wanted = set(IMAGE) | set(IMAGE.values())
@@ -62,6 +63,7 @@ class Core:
                 raise tech.TechError(f"{NAME}: {device.name} has {device.nf} fingers; the core draws one a device")
             if device.w > TALLEST:
                 raise tech.TechError(f"{NAME}: {device.name} is {device.w} nm wide, over the rows' {TALLEST} nm")
+
     @staticmethod
     def unit_width(device):
         return rows.unit_width(device)
@@ -90,15 +92,15 @@ class Core:
 
     # drawing
 
-    def unit(self, cell, name, x_left, side, drain_left, aligned_gate):
+    def unit(self, cell, name, x_left, side, drain_left, below):
         """One device, for side -1 at x_left, for side +1 its mirror image; returns its terminals by kind.
 
-        A pMOS unit of another length is shifted so that its gate centre lies over the nMOS gate's.
+        A unit of another length than the device below it is shifted so that their gate centres line up.
         """
         device = self.devices[name if side < 0 else IMAGE[name]]
         pmos = tech.device(device.kind)["polarity"] == "p"
         width = self.unit_width(device)
-        x = x_left + tech.snap((aligned_gate - device.l) / 2)
+        x = x_left + self.shift(below, device)
         scratch = Cell("unit")
         drawn, terminals, _ = draw_unit(scratch, device.kind, device.w, device.l, device.nf, device.drain,
                                         device.gate, device.source, device.body, 0, 0, device.name,
@@ -122,8 +124,8 @@ class Core:
                 y0, y1 = YN - finger + terminal.y0, YN - finger + terminal.y1
             role = "gate" if terminal.kind == "gate" else ("drain" if terminal.net == device.drain else "source")
             found[role] = (tx, y0, y1, terminal.net)
-        return found, (min(place_x, place_x + (-width if flip_x else width)),
-                       max(place_x, place_x + (-width if flip_x else width)))
+        left = place_x - width if flip_x else place_x
+        return found, (left, left + width)
 
     def build(self):
         cell = Cell(NAME, ports=list(PORTS))
@@ -131,17 +133,10 @@ class Core:
         terminals = {}
         self.exit_x, self.labels = {}, {}
 
-        def rail(terminal, net):
-            x, y0, y1, _ = terminal
-            if net == "vss":
-                cell.add("met1", x - STRAP // 2, STRIP // 2, x + STRAP // 2, y1)
-            else:
-                cell.add("met1", x - STRAP // 2, y0, x + STRAP // 2, TOP_STRIP + STRIP // 2)
-
         # the tails on the axis
         for name, pmos in (("T1", False), ("T2", True)):
             device = self.devices[name]
-            found, span = self.unit(cell, name, -self.unit_width(device) // 2, -1, False, device.l)
+            found, span = self.unit(cell, name, -self.unit_width(device) // 2, -1, False, device)
             terminals[name] = found
             diffusion["p" if pmos else "n"].append((span, device.w))
 
@@ -150,7 +145,7 @@ class Core:
             for x, (n_name, p_name, drain_left, _) in zip(self.columns(), LEFT):
                 n_device = self.devices[n_name]
                 for name in (n_name, p_name):
-                    found, span = self.unit(cell, name, x, side, drain_left, n_device.l)
+                    found, span = self.unit(cell, name, x, side, drain_left, n_device)
                     terminals[(name, side)] = found
                     device = self.devices[name]
                     diffusion["p" if tech.device(device.kind)["polarity"] == "p" else "n"].append((span, device.w))
@@ -158,8 +153,8 @@ class Core:
 
         # tails' own wiring
         t1, t2 = terminals["T1"], terminals["T2"]
-        rail(t1["source"], "vss")
-        rail(t2["source"], "vdd")
+        self.rail(cell, t1["source"], "vss")
+        self.rail(cell, t2["source"], "vdd")
         x = t1["drain"][0]
         y = YN - tech.snap(self.devices["T1"].w / 2)
         via1(cell, x, y)
@@ -225,6 +220,22 @@ class Core:
             port_label(cell, "met2" if net.startswith("out") else "met3", net, x, y)
         return cell
 
+    @staticmethod
+    def rail(cell, terminal, net):
+        """A source strap on to its strip: vss below the nMOS row, vdd above the pMOS row."""
+        x, y0, y1, _ = terminal
+        if net == "vss":
+            cell.add("met1", x - STRAP // 2, STRIP // 2, x + STRAP // 2, y1)
+        else:
+            cell.add("met1", x - STRAP // 2, y0, x + STRAP // 2, TOP_STRIP + STRIP // 2)
+
+    @staticmethod
+    def column(cell, x, low, high):
+        """An nMOS drain joined in met2 to the pMOS drain above it."""
+        via1(cell, x, low, vertical_met1=False)
+        via1(cell, x, high, vertical_met1=False)
+        cell.add("met2", x - WIRE // 2, low, x + WIRE // 2, high)
+
     def route(self, cell, terminals, side):
         """One half's wiring; side -1 is the latp half."""
         def net(name):
@@ -242,11 +253,7 @@ class Core:
         # rails
         for name, role, rail_net in (("LNP", "source", "vss"), ("QP", "source", "vss"), ("ONN", "source", "vss"),
                                      ("RP", "source", "vdd"), ("SNP", "source", "vdd"), ("ONP", "source", "vdd")):
-            x, y0, y1, _ = at(name)[role]
-            if rail_net == "vss":
-                cell.add("met1", x - STRAP // 2, STRIP // 2, x + STRAP // 2, y1)
-            else:
-                cell.add("met1", x - STRAP // 2, y0, x + STRAP // 2, TOP_STRIP + STRIP // 2)
+            self.rail(cell, at(name)[role], rail_net)
 
         # poly between the heads of a column whose gates are one net; a head's contact may be left
         # unwired, so its met1 is grown to m1.6's area
@@ -261,13 +268,11 @@ class Core:
 
         # the latch node of this half: drains of LNP and QP, source of SNN, drain of LPP
         drain = at("LNP")["drain"][0]
-        xs = [at("LNP")["drain"][0], at("QP")["drain"][0], at("SNN")["source"][0]]
-        for x in xs:
+        xs = [drain, at("QP")["drain"][0], at("SNN")["source"][0]]
+        for x in xs[1:]:
             via1(cell, x, n_mid, vertical_met1=False)
         cell.add("met2", min(xs) - 160, n_mid - WIRE // 2, max(xs) + 160, n_mid + WIRE // 2)
-        high = YP + tech.snap(self.devices["LPP"].w / 2)
-        via1(cell, drain, high, vertical_met1=False)
-        cell.add("met2", drain - WIRE // 2, n_mid, drain + WIRE // 2, high)
+        self.column(cell, drain, n_mid, YP + tech.snap(self.devices["LPP"].w / 2))
         via2(cell, drain, cross)
 
         # across the axis onto the other half's latch and sense gates, in met2 beside each gate: latp
@@ -276,7 +281,7 @@ class Core:
         taps = []
         for name in ("LNP", "SNN"):
             gate = -at(name)["gate"][0]
-            taps.append(gate + side * 235)
+            taps.append(gate + side * TAP_OFFSET)
         for x in taps:
             via2(cell, x, cross)
             cell.add("met2", x - WIRE // 2, min(levels[side], cross), x + WIRE // 2, max(levels[side], cross))
@@ -287,7 +292,7 @@ class Core:
         level_in = levels[-side]
         for n_name, p_name in (("LNP", "LPP"), ("SNN", "SNP")):
             gate = at(n_name if level_in == tap_y else p_name)["gate"][0]
-            x = gate + toward * 235
+            x = gate + toward * TAP_OFFSET
             cell.add("met1", min(gate, x) - 160, level_in - 130, max(gate, x) + 160, level_in + 130)
             via1(cell, x, level_in, vertical_met1=False)
 
@@ -305,9 +310,7 @@ class Core:
 
         # sense output: SNN and SNP drains, then the output inverter's gate
         x = at("SNN")["drain"][0]
-        via1(cell, x, n_mid, vertical_met1=False)
-        via1(cell, x, p_mid, vertical_met1=False)
-        cell.add("met2", x - WIRE // 2, n_mid, x + WIRE // 2, p_mid)
+        self.column(cell, x, n_mid, p_mid)
         via1(cell, x, level, vertical_met1=False)
         gate = at("ONN")["gate"][0]
         cell.add("met1", min(gate, x) - WIRE // 2, level - WIRE // 2, max(gate, x) + WIRE // 2, level + WIRE // 2)
@@ -315,9 +318,7 @@ class Core:
 
         # output
         x = at("ONN")["drain"][0]
-        via1(cell, x, n_mid, vertical_met1=False)
-        via1(cell, x, p_mid, vertical_met1=False)
-        cell.add("met2", x - WIRE // 2, n_mid, x + WIRE // 2, p_mid)
+        self.column(cell, x, n_mid, p_mid)
         self.labels[net("outn")] = (x, (n_mid + p_mid) // 2)
 
 

@@ -29,7 +29,6 @@ PAIR_ONLY = True
 # layout
 
 PAIR_GAP = 1000
-PAIRS = [("dip", "din"), ("latp", "latn"), ("senp", "senn"), ("outp", "outn")]
 EXITS = ["dip", "din", "tail"]
 
 CLOCKS = ["clk", "clkb"]
@@ -47,8 +46,6 @@ def clock_placements(sizes):
     return [centred(device) for device in inverter("CK1", sizes.clock_n, sizes.clock_p, "clkb", "clk")]
 
 
-CORE = "comparator_core"
-CORE_PORTS = ["clk", "clkb", "dip", "din", "tail", "outp", "outn", "vdd", "vss"]
 CLOCK = "comparator_clock"
 CLOCK_PORTS = ["clk", "clkb", "vdd", "vss"]
 
@@ -65,7 +62,7 @@ def pair_array(sizes):
 
 
 def core_row(sizes):
-    """The core, drawn by hand (phetile.cells.comparator_core)."""
+    """The core, drawn device by device (phetile.cells.comparator_core)."""
     return Core(direct(sizes))
 
 
@@ -119,13 +116,14 @@ def layout(sizes=None):
     cell.place(clock, 0, clock_dy, flip_y=True)
     cell.place(pair, dx, dy)
 
-    # the pair's joins rise to the core's exits, jogging across in the gap between the two
     # each drain's join reaches down to the lowest drain line, so that both cross two lines of the other
-    jog = -tech.snap((R_PSD + PAIR_GAP) / 2)
     lowest = min(tiling.joins[net][1] for net in ("dip", "din"))
     for net in ("dip", "din"):
         x, low, _ = tiling.joins[net]
         cell.add("met3", x + dx - JOIN // 2, lowest + dy - JOIN // 2, x + dx + JOIN // 2, low + dy)
+
+    # the pair's joins rise to the core's exits, jogging across in the gap between the two
+    jog = -tech.snap((R_PSD + PAIR_GAP) / 2)
     for net in EXITS:
         x, _, high = tiling.joins[net]
         (core_x,) = core_cell.exit_x[net]

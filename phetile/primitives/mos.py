@@ -103,10 +103,8 @@ def draw_unit(cell, kind, w, l, nf, drain, gate, source, body, x, y, name,
     terminals.append(Terminal(gate, "gate", gate_x, met1_y0, licon_y0 + R["ct.1"] + R["m1.5"], npc))
 
     # source and drain contacts
-    nets = []
-    for index in range(nf + 1):
-        is_source = (index % 2 == 0) != mirrored
-        nets.append(source if is_source else drain)
+    roles = ["source" if (index % 2 == 0) != mirrored else "drain" for index in range(nf + 1)]
+    nets = [source if role == "source" else drain for role in roles]
     if split and finger < SPLIT_FINGER:
         raise tech.TechError(f"{name}: fingers of {finger} nm are too narrow for split contacts "
                              f"(at least {SPLIT_FINGER} nm)")
@@ -116,8 +114,7 @@ def draw_unit(cell, kind, w, l, nf, drain, gate, source, body, x, y, name,
         reach = tech.snap(SPLIT_SHARE * finger)
         windows = {"drain": (low, y + reach), "source": (y + finger - reach, high)}
     edge = x
-    for index, net in enumerate(nets):
-        role = "source" if (index % 2 == 0) != mirrored else "drain"
+    for index, (net, role) in enumerate(zip(nets, roles)):
         licon_rows = cut_positions(*windows[role], R["licon.1"], R["licon.2"])
         li_y0 = licon_rows[0] - R["li.5"]
         li_y1 = licon_rows[-1] + R["licon.1"] + R["li.5"]
