@@ -11,7 +11,7 @@ CELL_SOURCES = $(wildcard phetile/*.py phetile/primitives/*.py phetile/cells/*.p
 # the comparator's row cells, each drawn by its own module
 ROW_CELLS = comparator_core comparator_clock
 
-.PHONY: all views netlists setup check test check-layout check-symmetry check-wiring signoff sizing montecarlo layout-report trip noise noise-probit clean
+.PHONY: all views netlists setup check test check-layout check-symmetry check-wiring signoff sizing montecarlo extraction-budget layout-report trip noise noise-probit clean
 
 all: views
 
@@ -99,8 +99,12 @@ montecarlo: setup views
 	$(PYTHON) -m phetile.montecarlo build/montecarlo > runs/montecarlo.md || status=1; \
 	exit $$status
 
+# the offset sensitivity budget on the last make signoff's extraction, outside CI (about 14 CPU minutes)
+extraction-budget: setup
+	$(PYTHON) -m phetile.studies.extraction_budget
+
 # the comparator's rows on its schematic beside those of the last make signoff, with a picture of the layout
-layout-report: setup views
+layout-report: setup views extraction-budget
 	$(SIGNOFF) sim signoff/double_tail_comparator.toml decision energy offset yield --schematic \
 		--out build/schematic_sim || true
 	$(SIGNOFF) sim signoff/double_tail_comparator.toml noise --schematic --out build/schematic_noise || true

@@ -1,4 +1,5 @@
 import os
+from pathlib import Path
 
 import pytest
 
@@ -176,3 +177,26 @@ def test_a_failed_decision_run_gives_no_worst_figure():
     assert report.worst("decision", groups) is None
     rows = report.gap_rows({"decision": groups}, {"decision": groups})
     assert rows[0] == ("decision_time", None, None, "ns")
+
+
+# the expected sigma beside the samples
+
+BUDGETS = {"tt_vdd_1": {"total_mv": 4.94, "rows": {"A": {"sigma_mv": 3.22}, "LNN": {"sigma_mv": 0.02}}},
+           "ss_hot_vdd_1.2": {"total_mv": 6.06, "rows": {"A": {"sigma_mv": 3.22}, "LNN": {"sigma_mv": 0.3}}}}
+
+
+def test_the_offset_table_gives_the_budget_beside_the_samples():
+    offset = {("tt", "1.0"): [("1", [2.0], None), ("2", [-2.0], None)],
+              ("ss_cold", "1.0"): [("1", [1.0], None), ("2", [-1.0], None)]}
+    text = report.report({"offset": offset}, {"offset": offset}, [4.6, 4.6], 487.0, Path("picture.png"), "test",
+                         budgets=BUDGETS)
+    assert "| tt | 1.0 | sigma 2.83 mV, mean 0.00 mV over 2 | sigma 2.83 mV, mean 0.00 mV over 2 | 4.94 mV |" in text
+    assert "| ss_cold | 1.0 |" in text and text.split("| ss_cold | 1.0 |")[1].split("\n")[0].endswith("| not run |")
+
+
+def test_the_group_table_keeps_a_term_over_its_floor_at_any_corner():
+    lines = report.group_table(BUDGETS)
+    assert "| A | 3.22 | 3.22 |" in lines
+    # LNN is under the floor at tt but on it at ss_hot, so it stays, with both figures
+    assert "| LNN | 0.02 | 0.30 |" in lines
+    assert not any(line.startswith("| LNN") for line in report.group_table(BUDGETS, floor_mv=0.31))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .. import montecarlo, ngspice, wiring
 from ..checks import wiring_budget
-from . import sizing
+from . import extraction_budget, sizing
 
 RUN = re.compile(r"(?P<corner>[A-Za-z0-9_]+?)_vdd_(?P<vdd>\d+(?:\.\d+)?)(?:_sample_(?P<sample>\d+))?")
 FIGURES = {"decision": "time_ns", "energy": "per_comparison_fj", "offset": "input_mv", "yield": "resolved"}
@@ -228,8 +228,29 @@ def gap_rows(schematic, signoff):
     return rows
 
 
+def expected(budgets, corner, vdd):
+    entry = budgets.get(f"{corner}_vdd_{float(vdd):g}")
+    return f"{entry['total_mv']:.2f} mV" if entry else "not run"
+
+
+def group_table(budgets, floor_mv=0.3):
+    """The budget's larger terms: each group pair's sigma in mV at every corner and supply."""
+    keys = sorted(budgets, key=lambda key: (float(key.rsplit("_", 1)[1]), key))
+    groups = sorted({group for key in keys for group, row in budgets[key]["rows"].items()
+                     if row["sigma_mv"] >= floor_mv})
+    lines = [f"The budget's terms of {floor_mv:g} mV or more, in mV, each row a group and its mirror image, named by "
+             f"the first of the two in alphabetical order (A holds both halves of the input pair).", "",
+             "| group | " + " | ".join(key.replace("_vdd_", " at ") + " V" for key in keys) + " |",
+             "|---|" + "---|" * len(keys)]
+    for group in groups:
+        cells = [f"{budgets[key]['rows'][group]['sigma_mv']:.2f}" if group in budgets[key]["rows"] else "none"
+                 for key in keys]
+        lines.append(f"| {group} | " + " | ".join(cells) + " |")
+    return lines + [""]
+
+
 def report(signoff, schematic, long_times, area_um2, picture_path, command, wiring_table="", tree="this tree",
-           noise=None):
+           noise=None, budgets=None):
     lines = [f"<!-- written by {command}; edit the generator, not this file -->", "",
              "# Double-tail comparator, laid out", "",
              f"![layout of double_tail_comparator]({picture_path.name})", "",
@@ -245,11 +266,26 @@ def report(signoff, schematic, long_times, area_um2, picture_path, command, wiri
     for bench in ("decision", "energy", "offset", "yield"):
         own, theirs = schematic.get(bench, {}), signoff.get(bench, {})
         keys = sorted(set(own) | set(theirs), key=lambda key: (float(key[1]), key[0]))
-        lines += [f"## {bench}", "", "| corner | VDD (V) | schematic | extracted |", "|---|---|---|---|"]
+        lines += [f"## {bench}", ""]
+        budgeted = bench == "offset" and budgets is not None
+        if budgeted:
+            lines += [f"The expected sigma is the sizing study's sensitivity budget run on the extracted netlist "
+                      f"(`python3 -m phetile.studies.extraction_budget`, `{extraction_budget.OUT}`). Each group's "
+                      f"threshold is shifted by {extraction_budget.SHIFT * 1000:g} mV either way on every extracted "
+                      f"finger that stands for it, and the sensitivities are weighted by the kit's mismatch "
+                      f"coefficients. It is a second estimate of the 40-sample sigma beside it, from no random "
+                      f"draw.", "", "| corner | VDD (V) | schematic | extracted | expected from the budget |",
+                      "|---|---|---|---|---|"]
+        else:
+            lines += ["| corner | VDD (V) | schematic | extracted |", "|---|---|---|---|"]
         for key in keys:
             cells = [describe(bench, group[key]) if key in group else "not run" for group in (own, theirs)]
-            lines.append(f"| {key[0]} | {key[1]} | {cells[0]} | {cells[1]} |")
+            if budgeted:
+                cells.append(expected(budgets, *key))
+            lines.append(f"| {key[0]} | {key[1]} | " + " | ".join(cells) + " |")
         lines.append("")
+        if budgeted:
+            lines += group_table(budgets)
     if noise is not None:
         own, theirs = noise
         keys = sorted(set(own) | set(theirs), key=lambda key: (float(key[1]), key[0]))
@@ -270,9 +306,7 @@ def report(signoff, schematic, long_times, area_um2, picture_path, command, wiri
                   "the drains' load slows the first stage and the latch's slows regeneration, which lengthens the "
                   "decision and the time that the tail currents flow, and so raises the energy. The two offset "
                   "columns draw their 40 samples on devices listed in another order, so part of the offset gap "
-                  "is the draw. The expected sigma from the sensitivity budget was not computed on the "
-                  "extraction, because the study's budget shifts the thresholds of the schematic's named groups "
-                  "and the extracted netlist does not carry those names.", "",
+                  "is the draw.", "",
                   "| row | schematic | extracted | gap |", "|---|---|---|---|"]
         for name, first, second, unit in gaps:
             cells = [f"{value:.2f} {unit}".strip() if value is not None else "no value" for value in (first, second)]
@@ -294,6 +328,7 @@ def main(argv=None):
     parser.add_argument("--schematic-noise", default=str(SCHEMATIC_NOISE))
     parser.add_argument("--gds", default="build/double_tail_comparator/double_tail_comparator.gds")
     parser.add_argument("--picture", default=str(PICTURE))
+    parser.add_argument("--budget", default=str(extraction_budget.OUT))
     args = parser.parse_args(argv)
     command = "python3 -m phetile.studies.comparator_layout " + " ".join(sys.argv[1:] if argv is None else argv)
     try:
@@ -305,12 +340,13 @@ def main(argv=None):
         area_um2 = area(args.signoff)
         wired = budget_table(Path(args.signoff) / "netlists" / "double_tail_comparator.spice")
         noise = (read_noise(args.schematic_noise), read_noise(args.signoff))
+        budgets = extraction_budget.load(args.budget, Path(args.signoff) / "netlists" / "double_tail_comparator.spice")
         picture(args.gds, Path(args.picture))
-    except (ReportError, ngspice.SimulationError, wiring.WiringError) as error:
+    except (ReportError, ngspice.SimulationError, wiring.WiringError, extraction_budget.BudgetError) as error:
         print(f"comparator_layout: {error}", file=sys.stderr)
         return 1
     print(report(signoff, schematic, long_times, area_um2, Path(args.picture), command.strip(), wired, revision(),
-                 noise), end="")
+                 noise, budgets["budgets"]), end="")
     return 0
 
 

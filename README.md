@@ -28,7 +28,8 @@ The times are wall times on a machine of 8 cores, each target run alone in a bui
 | `make check-wiring` | holds each net of the comparator's extracted netlist to the compact wiring model, so it runs after `make signoff`; both checks print a miss that `signoff/pending` lists and do not fail on it | 0.3 s |
 | `make check` | `make test`, `make check-layout`, `make signoff`, `make check-symmetry` and `make check-wiring` in that order | about 5 min |
 | `make netlists` | copies the built netlist of every signed-off cell to `netlists/`, where `[[rebuilt]]` compares it with the build | under 1 s |
-| `make layout-report` | `runs/comparator_layout.md`: every row on the schematic beside the last `make signoff`, the noise bench on both, the gap of each row, the wiring per net against its budget and a picture | 1.5 min (11 CPU min) for the deck benches, and 2 min more for the noise bench on the schematic, timed beside other work |
+| `make extraction-budget` | the offset sensitivity budget on the last `make signoff`'s extraction at every corner and supply, into `build/extraction_budget/budget.json` | 2.1 min on 7 workers (14 CPU min) |
+| `make layout-report` | `runs/comparator_layout.md`: every row on the schematic beside the last `make signoff`, the expected offset sigma from `make extraction-budget`, which it runs first, the noise bench on both, the gap of each row, the wiring per net against its budget and a picture | 1.5 min (11 CPU min) for the deck benches, and 2 min more for the noise bench on the schematic, timed beside other work |
 | `make trip` | `runs/trip_point.md`: the sense inverter's trip point against the latch's balance point at every corner; it fails while the rule is missed | 20 s |
 | `make noise` | `runs/noise.md`: the noise bench on the schematic and on the last `make signoff`'s extraction at every corner and supply, and the share of each device group | 4.5 min on 7 workers (27 CPU min) |
 | `make noise-probit` | adds to `runs/noise.md` a probit fit of decision counts at tt and 1.2 V beside the noise figure | 1 min on 7 workers (4 CPU min) |
