@@ -56,12 +56,15 @@ def junctions(w, nf, left_shared=False, right_shared=False, mirrored=False):
 
 
 def draw_unit(cell, kind, w, l, nf, drain, gate, source, body, x, y, name,
-              left_shared=False, right_shared=False, mirrored=False, split=False):
+              left_shared=False, right_shared=False, mirrored=False, split=False, pads=None):
     """Draw a unit with its left diffusion edge at x and its diffusion bottom at y.
 
     w is the unit's total width over all fingers.  Returns the device and its terminals,
     whose met1 the caller carries on to the tracks.  split contacts each drain near the
     diffusion's bottom edge and each source near its top edge, under the gate head.
+    pads maps a role to "low" or "high": that role's met1 covers only its contact row
+    nearest the diffusion's bottom or top edge, and its li joins the other rows, so that
+    less met1 runs beside the other terminal.
     """
     spec = tech.device(kind)
     if nf < 1:
@@ -131,6 +134,17 @@ def draw_unit(cell, kind, w, l, nf, drain, gate, source, body, x, y, name,
         for row in licon_rows:
             cell.add("licon", centre - half, row, centre + half, row + R["licon.1"])
         cell.add("li", centre - half, li_y0, centre + half, li_y1)
+        pad = (pads or {}).get(role)
+        if pad:
+            mcon_rows = mcon_rows[:1] if pad == "low" else mcon_rows[-1:]
+            strap_y0 = mcon_rows[0] - R["m1.5"]
+            strap_y1 = mcon_rows[0] + R["ct.1"] + R["m1.5"]
+            # one contact's met1 is under m1.6's area, so it grows away from the diffusion's edge
+            length = -(-R["m1.6"] // (STRAP * tech.GRID)) * tech.GRID
+            if pad == "low":
+                strap_y1 = max(strap_y1, strap_y0 + length)
+            else:
+                strap_y0 = min(strap_y0, strap_y1 - length)
         for row in mcon_rows:
             cell.add("mcon", centre - half, row, centre + half, row + R["ct.1"])
         cell.add("met1", centre - STRAP // 2, strap_y0, centre + STRAP // 2, strap_y1)
