@@ -33,7 +33,7 @@ LATCHUP_REACH = 14500
 
 @dataclass
 class Tiling:
-    """What the steps of Array.build share: unit places, strap places, tracks and source and drain regions."""
+    """What the steps of Array.build share: unit and strap places, tracks, joins, drain columns and diffusion."""
 
     mirrored: list
     unit_x: list
@@ -44,6 +44,8 @@ class Tiling:
     tracks: dict = field(default_factory=dict)
     diffusion: list = field(default_factory=list)
     joins: dict = field(default_factory=dict)
+    links: dict = field(default_factory=dict)
+    columns: list = field(default_factory=list)
 
     def straps(self):
         return list(zip(self.strap_left, self.x_strap_left)) + list(zip(self.strap_right, self.x_strap_right))
@@ -184,12 +186,16 @@ class Array:
         return left + [self.body]
 
     def pitches(self, order, pitch=TRACK_PITCH):
-        """Offsets of tracks or straps in this order from the first, a pitch apart and drain_spacing more beside a drain."""
+        """Offsets of tracks or straps in this order from the first.
+
+        Neighbours lie a pitch apart, and drain_spacing more where a drain meets another net.
+        """
         drains = {self.nets[letter]["drain"] for letter in self.pattern.groups} - {self.body}
         offsets, offset = [], 0
         for index, net in enumerate(order):
             if index:
-                offset += pitch + (self.drain_spacing if {net, order[index - 1]} & drains else 0)
+                apart = net != order[index - 1] and {net, order[index - 1]} & drains
+                offset += pitch + (self.drain_spacing if apart else 0)
             offsets.append(offset)
         return offsets
 
@@ -354,7 +360,8 @@ class Array:
         The lower row is drawn upside down, so both rows have their gate heads on their outer side.
         Each outer side holds, from the heads outward, the row's source tracks, its gate tracks and
         the body track; a dummy's drain runs outward through its gate contact to the body track.
-        Contacts are split (draw_unit), so no drain wire runs beside a source wire.
+        Contacts are split (draw_unit), so no drain wire runs beside a source wire. A drain's lines
+        are joined inside the channel (join_drain) and a source's tracks beside it (join_sources).
         """
         rows = self.pattern.rows
         finger = self.w // self.nf
@@ -374,25 +381,27 @@ class Array:
             offsets = self.pitches(order)
             return {net: start + step * offset for net, offset in zip(order, offsets)}, start + step * offsets[-1]
 
-        # heights, bottom up; each row's drains take lines of their own in the channel, the upper
-        # row's in the mirrored order, so no drain strap passes another
+        # heights, bottom up; each row's drains take lines of their own in the channel, the upper row's
+        # nested round the lower row's, so that a net drained in both rows has its two lines side by side
         def present(row):
             return {self.nets[letter]["drain"] for letter in set(row) if letter != DUMMY}
 
         below = outer(bottom)
         outer_y, last = lines(list(reversed(below)), TRACK // 2, 1)
         y_low = last + TRACK // 2 + 300 + GATE_HEAD + GATE_HEAD_GAP
-        channel = [(net, len(rows) - 1) for net in drains if net in present(bottom)]
+        lower = [net for net in drains if net in present(bottom)]
+        channel = [(net, len(rows) - 1) for net in lower]
         if len(rows) == 2:
             upper = self.row_order(drains, letter_map(bottom, rows[0]), present(rows[0]))
-            channel += [(net, 0) for net in reversed(upper)]
+            upper.sort(key=lambda net: -lower.index(net) if net in lower else len(upper))
+            channel += [(net, 0) for net in upper]
         offsets = self.pitches([net for net, _ in channel])
-        start = y_low + finger + ENDCAP + 300 + TRACK // 2
+        start = y_low + finger + ENDCAP + TRACK // 2
         channel_y = {(net, r): start + offset for (net, r), offset in zip(channel, offsets)}
         last = start + offsets[-1]
         places = [(len(rows) - 1, y_low, True)]
         if len(rows) == 2:
-            y_high = last + TRACK // 2 + 300 + ENDCAP
+            y_high = last + TRACK // 2 + ENDCAP
             above = outer(rows[0])
             top_y, _ = lines(above, y_high + finger + GATE_HEAD_GAP + GATE_HEAD + 300 + TRACK // 2, 1)
             places.append((0, y_high, False))
@@ -400,6 +409,7 @@ class Array:
             top_y = {}
 
         row_devices = {}
+        columns = []
         for r, y_diff, flipped in places:
             row = rows[r]
             section = outer_y if flipped else top_y
@@ -431,31 +441,112 @@ class Array:
                         gate_npc.append(npc)
                     inward = terminal.kind == "sd" and terminal.net == nets["drain"] and letter != DUMMY
                     ty = channel_y[(terminal.net, r)] if inward else section[terminal.net]
-                    cell.add("met1", terminal.x - STRAP // 2, min(y0, ty - VIA_REACH),
-                             terminal.x + STRAP // 2, max(y1, ty + VIA_REACH))
+                    foot, head = min(y0, ty - VIA_REACH), max(y1, ty + VIA_REACH)
+                    cell.add("met1", terminal.x - STRAP // 2, foot, terminal.x + STRAP // 2, head)
+                    if inward:
+                        columns.append((terminal.x, terminal.net, foot, head))
                     via1(cell, terminal.x, ty)
                     tiling.tracks.setdefault((terminal.net, ty), set()).add(terminal.x)
             for bridge in gap_bridges(gate_npc, R["npc.2"]):
                 cell.add("npc", *bridge)
 
-        # one met3 join a drain net between its two lines, on its own strap farthest from the middle and
-        # m3.2 clear of every other join, the middle kept for a source's join
-        middle = self.axis(tiling)
-        taken = [(middle, min(channel_y.values()), max(channel_y.values()))]
+        tiling.columns = columns
+        self.join_sources(cell, tiling, channel_y)
         for net in drains:
-            ys = sorted(y for (name, _), y in channel_y.items() if name == net)
-            if len(ys) < 2:
-                continue
-            straps = sorted((-abs(x - middle), -ty, x) for (name, ty), xs in tiling.tracks.items()
-                            if name == net and ty in ys for x in xs)
-            free = [x for _, _, x in straps if all(abs(x - other) >= JOIN + R["m3.2"] or high < ys[0] or ys[1] < low
-                                                    for other, low, high in taken)]
-            if not free:
-                raise tech.TechError(f"facing rows: no strap of {net} leaves room for its met3 join")
-            self.join(cell, tiling, net, free[0], ys, ys[0], ys[1])
-            taken.append((free[0], ys[0], ys[1]))
+            self.join_drain(cell, tiling, net, channel_y)
 
         self.number(cell, row_devices)
+
+    def join_sources(self, cell, tiling, channel_y):
+        """Join each source net's rows on a column of its own beside the drain channel.
+
+        The join is met2 where no other net's track lies between the rows' tracks, else met3. With
+        no column clear of the channel, a net takes the axis where it has a column there on every
+        track, and otherwise a side strap (strap).
+        """
+        middle = self.axis(tiling)
+        ends = [x for (net, y), xs in tiling.tracks.items() if y in channel_y.values() for x in xs]
+        clear = JOIN // 2 + VIA_REACH + R["m3.2"]
+        for net in self.source_nets():
+            ys = sorted(y for name, y in tiling.tracks if name == net)
+            if len(ys) < 2:
+                continue
+            common = set.intersection(*(tiling.tracks[(net, y)] for y in ys))
+            outside = [x for x in common if not ends or x < min(ends) - clear or x > max(ends) + clear]
+            if not outside:
+                if middle in common:
+                    self.join(cell, tiling, net, middle, ys, ys[0], ys[-1])
+                continue
+            column = min(outside, key=lambda x: (abs(x - middle), x))
+            gap = self.island_gap(tiling, column)
+            x = column if gap is None else gap
+            crossed = any(name != net and ys[0] < y < ys[-1] and min(xs) - clear <= x <= max(xs) + clear
+                          for (name, y), xs in tiling.tracks.items())
+            if crossed:
+                self.join(cell, tiling, net, column, ys, ys[0], ys[-1])
+                continue
+            for y in ys:
+                tiling.tracks[(net, y)].add(x)
+            cell.add("met2", x - TRACK // 2, ys[0], x + TRACK // 2, ys[-1])
+            tiling.links[net] = (x, ys[0], ys[-1])
+
+    def island_gap(self, tiling, x):
+        """The middle of the gap between the unit with its end column at x and its outer neighbour."""
+        spans = [(x0, x0 + sum(region_widths(self.nf, left, right)) + self.nf * self.l)
+                 for x0, left, right in tiling.unit_x]
+        for column, (x0, x1) in enumerate(spans):
+            if not x0 <= x <= x1:
+                continue
+            if x < (x0 + x1) / 2 and column > 0 and spans[column - 1][1] < x0:
+                return tech.snap((spans[column - 1][1] + x0) / 2)
+            if x > (x0 + x1) / 2 and column < len(spans) - 1 and x1 < spans[column + 1][0]:
+                return tech.snap((x1 + spans[column + 1][0]) / 2)
+        return None
+
+    def join_drain(self, cell, tiling, net, channel_y):
+        """Join a drain's line in each row: in met1 where the lines lie side by side, else in met3.
+
+        The met3 join is placed where no other net's column runs between the lines, then where the
+        lines need the least extension, then nearest the axis, m3.2 clear of every other join.
+        """
+        ys = sorted(y for (name, _), y in channel_y.items() if name == net)
+        if len(ys) < 2:
+            return
+        low, high = ys
+        channel, columns = channel_y.values(), tiling.columns
+        middle = self.axis(tiling)
+        spans = {y: (min(tiling.tracks[(net, y)]), max(tiling.tracks[(net, y)])) for y in (low, high)}
+
+        def crossed(x, bottom, top):
+            return any(cx == x and name != net and y1 > bottom and y0 < top for cx, name, y0, y1 in columns)
+
+        def reach(x):
+            return sum(max(first - x, x - last, 0) for first, last in spans.values())
+
+        if not any(low < y < high for y in channel):
+            links = sorted((abs(x - middle), x) for y in (low, high) for x in tiling.tracks[(net, y)]
+                           if not reach(x) and not crossed(x, low - VIA_REACH, high + VIA_REACH))
+            if links:
+                x = links[0][1]
+                cell.add("met1", x - STRAP // 2, low - VIA_REACH, x + STRAP // 2, high + VIA_REACH)
+                for y in (low, high):
+                    if x not in tiling.tracks[(net, y)]:
+                        via1(cell, x, y)
+                        tiling.tracks[(net, y)].add(x)
+                tiling.links[net] = (x, low, high)
+                return
+        # a line stretched to its join must stay clear of a source's met2 join beside the channel
+        walls = [x for name, (x, _, _) in tiling.links.items() if name in self.source_nets()]
+        clear = TRACK // 2 + VIA_REACH + R["m2.2"]
+        places = {x for xs in tiling.tracks.values() for x in xs} | {middle}
+        free = [x for x in places if all(abs(x - other) >= JOIN + R["m3.2"] or top < low or high < bottom
+                                         for other, bottom, top in tiling.joins.values())
+                and not any(min(x, *(span[0] for span in spans.values())) - clear <= wall
+                            <= max(x, *(span[1] for span in spans.values())) + clear for wall in walls)]
+        if not free:
+            raise tech.TechError(f"facing rows: no place for the met3 join of {net}")
+        x = min(free, key=lambda x: (crossed(x, low, high), reach(x), abs(x - middle), x))
+        self.join(cell, tiling, net, x, [low, high], low, high)
 
     def strap(self, cell, tiling):
         """Side straps that join the rows, and each track from its first to its last via.
@@ -474,7 +565,7 @@ class Array:
         middle = self.middle_joins(tiling) if self.facing else {}
         for net, sx in tiling.straps():
             ys = sorted(ty for track_net, ty in tracks if track_net == net)
-            if not ys or net in middle:
+            if not ys or net in middle or net in tiling.joins or net in tiling.links:
                 continue
             low, high = span[net]
             partner = image.get(net)
@@ -509,7 +600,9 @@ class Array:
         found = {}
         for net, _ in tiling.straps():
             ys = [ty for track_net, ty in tiling.tracks if track_net == net]
-            if net != self.body and len(ys) > 1 and all(middle in tiling.tracks[(net, ty)] for ty in ys):
+            if net == self.body or net in tiling.joins or net in tiling.links:
+                continue
+            if len(ys) > 1 and all(middle in tiling.tracks[(net, ty)] for ty in ys):
                 found[net] = middle
         return found
 
@@ -521,7 +614,7 @@ class Array:
         self.labelled = {}
         for net, sx in tiling.straps():
             ys = sorted(ty for track_net, ty in tracks if track_net == net)
-            if ys and net not in self.labelled and net not in tiling.joins:
+            if ys and net not in self.labelled and net not in tiling.joins and net not in tiling.links:
                 self.labelled[net] = ("met1", sx, tech.snap((ys[0] + ys[-1]) / 2))
         for (net, ty), xs in sorted(tracks.items(), key=lambda item: item[0][1]):
             if net not in self.labelled:

@@ -42,7 +42,7 @@ def test_the_clocks_and_drains_enter_the_core_on_mirrored_or_axis_joins():
     assert 0 < tail < comparator.unit_width(next(d for d in comparator.direct(comparator.Sizes()) if d.name == "T1"))
 
 
-def test_the_drains_and_tail_rise_from_the_pairs_joins_to_the_cores_exits(drawn):
+def test_the_drains_and_tail_rise_from_the_pairs_exit_points_to_the_cores_exits(drawn):
     array, _, dx = comparator.pair_array(comparator.Sizes())
     core = comparator.core_row(comparator.Sizes())
     core.build()
@@ -50,8 +50,15 @@ def test_the_drains_and_tail_rise_from_the_pairs_joins_to_the_cores_exits(drawn)
     for net in comparator.EXITS:
         (x,) = core.exit_x[net]
         assert any(box.x0 < x < box.x1 and box.y0 < 0 <= box.y1 for box in met3), net
-        x = array.tiling.joins[net][0] + dx
+        x = comparator.exit_point(array.tiling, net, x - dx)[0] + dx
         assert any(box.x0 < x < box.x1 and box.y1 < 0 for box in met3), net
+
+
+def test_both_drains_leave_the_pair_at_one_height_off_the_channel():
+    array, _, _ = comparator.pair_array(comparator.Sizes())
+    lines = [y for (net, y) in array.tiling.tracks if net in ("dip", "din")]
+    exits = [comparator.exit_point(array.tiling, net, 0)[1] for net in ("dip", "din")]
+    assert exits[0] == exits[1] > max(lines)
 
 
 def test_an_off_grid_tail_is_refused():

@@ -3,7 +3,7 @@ from dataclasses import fields
 import pytest
 
 from phetile import tech
-from phetile.array import JOIN, Array
+from phetile.array import JOIN, TRACK, VIA_REACH, Array
 from phetile.cell import Cell
 from phetile.primitives.mos import SPLIT_FINGER, draw_unit
 
@@ -85,3 +85,33 @@ def test_the_drains_and_gates_face_away_from_each_other():
     rows = sorted({d.y for d in cell.devices})
     assert rows[0] < min(channel) and max(channel) < rows[-1]
     assert all(y < rows[0] or y > rows[-1] for y in outer)
+
+
+def channel_lines(array):
+    drains = {net["drain"] for net in array.nets.values()} - {array.body}
+    return {(net, y): xs for (net, y), xs in array.tiling.tracks.items() if net in drains}
+
+
+@pytest.mark.parametrize("pattern", ["DABABD/DBABAD", "DABBAD/DBAABD"])
+def test_each_drain_line_runs_only_between_its_own_columns(pattern):
+    array, _ = facing(pattern)
+    for (net, y), xs in channel_lines(array).items():
+        columns = [x for x, name, foot, head in array.tiling.columns if name == net and foot <= y <= head]
+        assert (min(xs), max(xs)) == (min(columns), max(columns)), (net, y)
+
+
+def test_a_drain_whose_lines_lie_side_by_side_is_linked_without_met3():
+    array, _ = facing()
+    assert "din" in array.tiling.links and "din" not in array.tiling.joins
+    low, high = sorted(y for (net, y) in channel_lines(array) if net == "din")
+    assert not [y for (net, y) in channel_lines(array) if low < y < high]
+
+
+@pytest.mark.parametrize("pattern", ["DABABD/DBABAD", "DABBAD/DBAABD", "ABBA/BAAB", "DABCCBAD/DCBAABCD"])
+def test_the_source_joins_its_rows_clear_of_the_channel(pattern):
+    nets = dict(NETS, C={"drain": "dc", "gate": "gc", "source": "tail"})
+    array, _ = facing(pattern, nets=nets)
+    x, _, _ = array.tiling.links["tail"]
+    reach = TRACK // 2 + tech.RULES["m2.2"] + VIA_REACH
+    for xs in channel_lines(array).values():
+        assert x + reach <= min(xs) or x - reach >= max(xs)

@@ -5,8 +5,9 @@ import os
 import sys
 
 from .. import tech
-from ..array import RING_CLEARANCE, check_latchup
+from ..array import RING_CLEARANCE, VIA_REACH, check_latchup
 from ..cell import Cell
+from ..primitives.contact import via1, via2
 from ..primitives.guard_ring import guard_ring
 from ..primitives.wire import port_label
 from ..rows import JOIN, Placement, RowCell, unit_width
@@ -18,6 +19,7 @@ from .comparator_schematic import (DRAWN, NAME, NMOS, PMOS, PORTS, Sizes, Unit, 
                                    release, schematic, two_inverter_outputs, unit)
 
 R_PSD = tech.RULES["psd.5a"]
+R_M3 = tech.RULES["m3.2"]
 
 # the input pair inside the block, for the centroid check, which leaves the other devices out
 PATTERN = input_pair.PATTERN
@@ -28,8 +30,9 @@ PAIR_ONLY = True
 
 # layout
 
-PAIR_GAP = 1000
+PAIR_GAP = 400
 EXITS = ["dip", "din", "tail"]
+EXIT_ON_TRACK = ["tail"]
 
 CLOCKS = ["clk", "clkb"]
 
@@ -59,6 +62,29 @@ def pair_array(sizes):
     if (left + right) % (2 * tech.GRID):
         raise tech.TechError("the input pair's axis is off the grid")
     return array, cell, -(left + right) // 2
+
+
+def exit_point(tiling, net, toward):
+    """Where a net leaves the pair for the core: x, y and the metal that the via stack starts on.
+
+    A drain leaves from the head of its upper-row drain column nearest x = toward, so that both drains
+    start their met3 at one height and none of it lies over the channel. The tail leaves its highest
+    track at toward, or at its own join where that lies within m3.2.
+    """
+    if net in EXIT_ON_TRACK:
+        y = max(ty for name, ty in tiling.tracks if name == net)
+        xs = tiling.tracks[(net, y)]
+        x = min(max(toward, min(xs)), max(xs))
+        join = tiling.joins.get(net)
+        if join and abs(join[0] - x) < JOIN + R_M3:
+            x = join[0]
+        return x, y, "met2"
+    line = max(ty for name, ty in tiling.tracks if name == net)
+    heads = [(x, head) for x, name, _, head in tiling.columns if name == net and head > line + VIA_REACH]
+    if not heads:
+        return min(tiling.tracks[(net, line)], key=lambda x: (abs(x - toward), x)), line, "met2"
+    x, head = min(heads, key=lambda column: (abs(column[0] - toward), column[0]))
+    return x, head - VIA_REACH, "met1"
 
 
 def core_row(sizes):
@@ -116,19 +142,17 @@ def layout(sizes=None):
     cell.place(clock, 0, clock_dy, flip_y=True)
     cell.place(pair, dx, dy)
 
-    # each drain's join reaches down to the lowest drain line, so that both cross two lines of the other
-    lowest = min(tiling.joins[net][1] for net in ("dip", "din"))
-    for net in ("dip", "din"):
-        x, low, _ = tiling.joins[net]
-        cell.add("met3", x + dx - JOIN // 2, lowest + dy - JOIN // 2, x + dx + JOIN // 2, low + dy)
-
-    # the pair's joins rise to the core's exits, jogging across in the gap between the two
-    jog = -tech.snap((R_PSD + PAIR_GAP) / 2)
+    # the drains and the tail climb to the core's exits, jogging across m3.2 below the core's edge so
+    # that the jogs keep clear of whatever met3 the core starts there
+    jog = -(R_M3 + JOIN // 2)
     for net in EXITS:
-        x, _, high = tiling.joins[net]
         (core_x,) = core_cell.exit_x[net]
-        x += dx
-        cell.add("met3", x - JOIN // 2, high + dy, x + JOIN // 2, jog + JOIN // 2)
+        x, y, metal = exit_point(tiling, net, core_x - dx)
+        x, y = x + dx, y + dy
+        if metal == "met1":
+            via1(cell, x, y)
+        via2(cell, x, y)
+        cell.add("met3", x - JOIN // 2, y - JOIN // 2, x + JOIN // 2, jog + JOIN // 2)
         cell.add("met3", min(x, core_x) - JOIN // 2, jog - JOIN // 2, max(x, core_x) + JOIN // 2, jog + JOIN // 2)
         cell.add("met3", core_x - JOIN // 2, jog - JOIN // 2, core_x + JOIN // 2, 0)
 
