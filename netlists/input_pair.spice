@@ -1,6 +1,6 @@
 * written by python3 -m phetile.cells.input_pair build/input_pair
 * pattern DABABD/DBABAD
-* common centroid: A at x 6.490 y 6.330 um, B at x 6.490 y 6.330 um
+* common centroid: A at x 6.490 y 5.900 um, B at x 6.490 y 5.900 um
 .subckt input_pair dip din inp inn tail vss
 XD1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.56 as=1.16 pd=4.56 ps=9.16
 XA1 dip inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.56 as=0.86 pd=4.56 ps=6.86

@@ -388,7 +388,7 @@ class Array:
 
         below = outer(bottom)
         outer_y, last = lines(list(reversed(below)), TRACK // 2, 1)
-        y_low = last + TRACK // 2 + 300 + GATE_HEAD + GATE_HEAD_GAP
+        y_low = last + TRACK // 2 + GATE_HEAD + GATE_HEAD_GAP
         lower = [net for net in drains if net in present(bottom)]
         channel = [(net, len(rows) - 1) for net in lower]
         if len(rows) == 2:
@@ -396,14 +396,14 @@ class Array:
             upper.sort(key=lambda net: -lower.index(net) if net in lower else len(upper))
             channel += [(net, 0) for net in upper]
         offsets = self.pitches([net for net, _ in channel])
-        start = y_low + finger + ENDCAP + TRACK // 2
+        start = y_low + finger + TRACK // 2
         channel_y = {(net, r): start + offset for (net, r), offset in zip(channel, offsets)}
         last = start + offsets[-1]
         places = [(len(rows) - 1, y_low, True)]
         if len(rows) == 2:
-            y_high = last + TRACK // 2 + ENDCAP
+            y_high = last + TRACK // 2
             above = outer(rows[0])
-            top_y, _ = lines(above, y_high + finger + GATE_HEAD_GAP + GATE_HEAD + 300 + TRACK // 2, 1)
+            top_y, _ = lines(above, y_high + finger + GATE_HEAD_GAP + GATE_HEAD + TRACK // 2, 1)
             places.append((0, y_high, False))
         else:
             top_y = {}
