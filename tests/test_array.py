@@ -414,3 +414,22 @@ def test_drain_spacing_moves_only_the_drains_neighbours():
     spaced = Array("DABABD/DBABAD", drain_spacing=500).build()
     assert spaced.bbox()[2] - plain.bbox()[2] > 0 and spaced.bbox()[3] - plain.bbox()[3] > 0
     assert [d.w for d in plain.devices] == [d.w for d in spaced.devices]
+
+
+@pytest.mark.parametrize("pad", ["low", "high"])
+def test_a_padded_strap_keeps_only_its_end_of_the_full_strap(pad):
+    def drain_strap(pads):
+        _, terminals, _ = draw_unit(Cell("unit"), "nfet_01v8_lvt", 2000, 350, 1, "d", "g", "s", "vss", 0, 0, "N1",
+                                    pads=pads)
+        (terminal,) = [terminal for terminal in terminals if terminal.net == "d"]
+        return terminal.y0, terminal.y1
+
+    full, padded = drain_strap(None), drain_strap({"drain": pad})
+    assert padded[1] - padded[0] < (full[1] - full[0]) / 3
+    assert padded[0] == full[0] if pad == "low" else padded[1] == full[1]
+
+
+@pytest.mark.parametrize("pads", [{"drain": "middle"}, {"gate": "low"}])
+def test_a_pad_of_another_role_or_end_is_refused(pads):
+    with pytest.raises(tech.TechError, match="pads"):
+        draw_unit(Cell("unit"), "nfet_01v8_lvt", 2000, 350, 1, "d", "g", "s", "vss", 0, 0, "N1", pads=pads)

@@ -73,6 +73,9 @@ def draw_unit(cell, kind, w, l, nf, drain, gate, source, body, x, y, name,
         raise tech.TechError(f"{name}: W = {w} nm does not split into {nf} fingers on the {tech.GRID} nm grid")
     finger = w // nf
     tech.check_size(finger, l)
+    for role, pad in (pads or {}).items():
+        if role not in ("drain", "source") or pad not in ("low", "high"):
+            raise tech.TechError(f"{name}: pads takes drain or source, each low or high, not {role} {pad}")
 
     widths = region_widths(nf, left_shared, right_shared)
     total = sum(widths) + nf * l
