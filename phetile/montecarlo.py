@@ -541,7 +541,7 @@ def seed_ranges(seeds):
     return ", ".join(str(first) if first == last else f"{first}-{last}" for first, last in spans) or "none"
 
 
-def rebuilt_command(config, folder, bench, groups):
+def rebuilt_command(config, folder, bench, groups, schematic=False):
     corners = ",".join(dict.fromkeys(group.corner for group in groups))
     supplies = ",".join(sorted({group.vdd for group in groups}, key=float))
     seeds = groups[0].seeds
@@ -552,7 +552,8 @@ def rebuilt_command(config, folder, bench, groups):
     except ValueError:
         pass
     return (f"signoff sim {config} {bench} --corner {corners} --at vdd={supplies} --samples {len(seeds)}"
-            + (f" --seed {base}" if base else "") + f" --out {Path(folder) / bench}")
+            + (f" --seed {base}" if base else "") + (" --schematic" if schematic else "")
+            + f" --out {Path(folder) / bench}")
 
 
 def milli(value):
@@ -634,11 +635,37 @@ def failed_lines(benches):
     return lines
 
 
-def report(benches, comparisons, limits, commands, writer, pictures):
+def netlist_kind(folder):
+    """Which netlist a signoff sim run simulated, from the netlist it left in its folder."""
+    netlists = Path(folder) / "netlists"
+    if (netlists / "double_tail_comparator.schematic.spice").is_file():
+        return "schematic"
+    path = netlists / "double_tail_comparator.spice"
+    try:
+        first = path.read_text().split("\n", 1)[0]
+    except OSError:
+        return None
+    if "extracted by Magic" not in first:
+        raise ReadError(f"{path} is neither the schematic nor an extraction by Magic")
+    return "extracted netlist"
+
+
+def netlist_sentence(kinds):
+    known = set(kinds.values())
+    if known == {"schematic"}:
+        return "the comparator's schematic"
+    if known == {"extracted netlist"}:
+        return "the comparator's extracted netlist from its sign-off layout"
+    return ("a netlist of the comparator that the run folders do not name ("
+            + ", ".join(f"{bench}: {kind or 'no netlist kept'}" for bench, kind in kinds.items()) + ")")
+
+
+def report(benches, comparisons, limits, commands, writer, pictures, kinds=None):
     offset, chances = benches["offset"], benches["yield"]
+    simulated = netlist_sentence(kinds or {bench: None for bench in benches})
     parts = [f"<!-- written by {writer}; edit the generator, not this file -->", "",
              "# Monte Carlo of the double-tail comparator", "",
-             "Each sample is one ngspice run of the comparator's schematic with the PDK's mismatch models, drawn from "
+             f"Each sample is one ngspice run of {simulated} with the PDK's mismatch models, drawn from "
              "the seed that signoff gives the run. The same seeds are drawn at every corner and supply of a testbench. "
              "The runs were made by these commands, as rebuilt from their folders:", "", "```", *commands.values(),
              "```", "",
@@ -689,14 +716,15 @@ def main(argv=None):
         if not args.folder.is_dir():
             raise ReadError(f"{args.folder} is missing")
         corners, limits = read_config(args.config)
-        benches, comparisons, commands, problems = {}, {}, {}, []
+        benches, comparisons, commands, kinds, problems = {}, {}, {}, {}, []
         for bench in BENCHES:
             groups = read_bench(args.folder / bench, bench, corners)
             rows = read_values(args.folder / bench)
             benches[bench] = groups
             comparisons[bench], found = compare(groups, rows)
             problems += found
-            commands[bench] = rebuilt_command(args.config, args.folder, bench, groups)
+            kinds[bench] = netlist_kind(args.folder / bench)
+            commands[bench] = rebuilt_command(args.config, args.folder, bench, groups, kinds[bench] == "schematic")
     except ReadError as error:
         print(f"montecarlo: {error}", file=sys.stderr)
         return 1
@@ -707,7 +735,7 @@ def main(argv=None):
             title = f"offset at {group.corner}, {group.vdd} V, {len(group.good)} samples"
             (args.pictures / picture_name(group)).write_text(histogram(group.values, title, "input offset (mV)"))
 
-    print(report(benches, comparisons, limits, commands, writer, args.pictures), end="")
+    print(report(benches, comparisons, limits, commands, writer, args.pictures, kinds), end="")
     for problem in problems:
         print(f"montecarlo: {problem}", file=sys.stderr)
     return 1 if problems else 0

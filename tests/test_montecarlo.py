@@ -177,3 +177,34 @@ def test_unreadable_input_fails(copy, tmp_path, change, message):
     result = run(copy, "--pictures", tmp_path / "pictures", "--config", CONFIG)
     assert result.returncode == 1 and result.stdout == ""
     assert result.stderr.startswith("montecarlo: ")
+
+
+# which netlist the runs simulated
+
+def test_the_netlist_kind_comes_from_the_runs_folder(tmp_path):
+    netlists = tmp_path / "netlists"
+    assert montecarlo.netlist_kind(tmp_path) is None
+    netlists.mkdir()
+    (netlists / "double_tail_comparator.spice").write_text("* double_tail_comparator, extracted by Magic\n")
+    assert montecarlo.netlist_kind(tmp_path) == "extracted netlist"
+    (netlists / "double_tail_comparator.schematic.spice").write_text("* written by the test\n")
+    assert montecarlo.netlist_kind(tmp_path) == "schematic"
+
+
+def test_a_netlist_of_unknown_origin_fails(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "double_tail_comparator.spice").write_text("* written by nokit\n")
+    with pytest.raises(ReadError, match="neither"):
+        montecarlo.netlist_kind(tmp_path)
+
+
+def test_the_report_names_the_netlist_only_where_every_folder_agrees():
+    assert montecarlo.netlist_sentence({"offset": "schematic", "yield": "schematic"}) == "the comparator's schematic"
+    mixed = montecarlo.netlist_sentence({"offset": "extracted netlist", "yield": None})
+    assert "do not name" in mixed and "yield: no netlist kept" in mixed
+
+
+def test_a_schematic_run_is_rebuilt_with_its_flag(copy):
+    groups = montecarlo.read_bench(copy / "offset", "offset")
+    assert montecarlo.rebuilt_command(CONFIG, copy, "offset", groups, schematic=True).count(" --schematic ") == 1
+    assert "--schematic" not in montecarlo.rebuilt_command(CONFIG, copy, "offset", groups)
