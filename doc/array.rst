@@ -64,7 +64,7 @@ Each row has its source and drain tracks in met2 below the diffusion and its gat
 Facing rows
 ~~~~~~~~~~~
 
-``facing=True`` (``--facing``) draws one or two rows of two-finger units for a pair whose drains must carry little wiring. The lower row is drawn upside down, so both rows have their gate heads on their outer side and turn their drains into one channel between them. Each row's drains take lines of their own in the channel, the first over the poly end caps, and each line runs only between its own row's columns. The upper row's lines are nested round the lower row's, so a net drained in both rows has its two lines side by side in the middle of the channel. Those two are linked in met1 on one of the net's own columns. Any other drain with a line in each row is joined in met3 at the place where no other net's column runs between its lines, then where its lines need the least extension, then nearest the axis, and m3.2 clear of every other join. Each outer side holds, from the heads outward, the row's source tracks, the first just past the heads, its gate tracks and the body track, and a dummy's drain runs outward through its own gate contact. Contacts are split: a drain is contacted over the 40 % of the finger away from the gate head and a source over the 40 % next to it, so the drain and source contact columns never run side by side. A source joins its two rows beside the channel, on its column nearest the axis that lies clear of every channel line, moved out into the gap between that unit and its neighbour where there is one. The join is met2 where no other net's track lies between the source's tracks, and met3 otherwise. A source with no column clear of the channel is joined in met3 on the axis where it has a column there on every track, and the gates are joined in met3 at their side places, which are a join and m3.2 apart. ``Array.tiling`` gives each met3 join's x and span (``joins``), each met1 or met2 link (``links``) and each drain column's x, net and extent (``columns``), from which a parent cell carries the drains and the source on.
+``facing=True`` (``--facing``) draws one or two rows of two-finger units for a pair whose drains must carry little wiring. The lower row is drawn upside down, so both rows have their gate heads on their outer side and turn their drains into one channel between them. Each row's drains take lines of their own in the channel, the first over the poly end caps, and each line runs only between its own row's columns. The upper row's lines are nested round the lower row's, so a net drained in both rows has its two lines side by side in the middle of the channel. Those two are linked in met1 on one of the net's own columns. Any other drain with a line in each row is joined in met3 at the place where no other net's column runs between its lines, then where its lines need the least extension, then nearest the axis, and m3.2 clear of every other join. Each outer side holds, from the heads outward, the row's source tracks, the first just past the heads, its gate tracks and the body track, and a dummy's drain runs outward through its own gate contact. Contacts are split: a drain is contacted over the 40 % of the finger away from the gate head and a source over the 40 % next to it, so the drain and source contact columns never run side by side. A source joins its two rows beside the channel, on its column nearest the axis that lies clear of every channel line, moved out into the gap between that unit and its neighbour where there is one. The join is met2 where no other net's track lies between the source's tracks, and met3 otherwise. A source with no column clear of the channel is joined in met3 on the axis where it has a column there on every track, and the gates are joined in met3 at their side places, which are a join and m3.2 apart. A gate is never joined on the axis, even where it has a column there on every track, because that join would cross the drain channel. Each drain's lines span only its own columns, so where the groups do not lie alike about the channel, as in a single row, the two drains carry unequal wiring. In the review of the redrawn facing rows (``doc/design_review.rst``) a single row ``DABBAD`` of 2/0.35 um nMOS units extracted 0.86 fF on the outer group's drain against 0.69 fF on the inner one's. ``Array.tiling`` gives each met3 join's x and span (``joins``), each met1 or met2 link (``links``) and each drain column's x, net and extent (``columns``), from which a parent cell carries the drains and the source on.
 
 The compiler refuses facing rows of other than two fingers a unit (the sources must lie at the unit's ends, clear of the gate contact), of more than two rows, with fingers under 1 um, and where a group's drain is shared with another group or with a gate or source net. The contacts cover less of each region than a full contact column, which adds series resistance that the extraction does not see: about 150 ohm a 2 um nMOS region against 31 ohm fully contacted, from n+ diffusion at 120 ohm a square and 185 ohm a licon cut (an estimate from those figures, not simulated). The facing size cases of ``tests/cases/array_sizes.tsv`` (``array_facing`` to ``array_facing_pmos``) hold one and two rows, three groups, rows of one group each and pMOS to DRC and LVS.
 

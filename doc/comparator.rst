@@ -81,7 +81,7 @@ The block is the core, the clock inverter and the input pair in one p-tap guard 
 
 The input pair's facing rows turn their drains into one channel between the rows, with the sources and gates outward and split contacts, so no drain wire runs beside a source or gate wire. Bottom up, the channel holds ``dip``'s lower-row line, ``din``'s two lines side by side and ``dip``'s upper-row line. ``din``'s lines are linked in met1 and ``dip``'s are joined in met3 on the axis. Each drain climbs in met3 from the head of its outer upper-row drain column, so that both start at the same height and neither runs over the channel, and jogs across just below the core to the core's entry over the reset switch's drain. The jogs lie m3.2 below the core's lower edge, and the pair's top sits 0.4 um plus psd.5a below that edge. The tail's two tracks are joined in met2 in the gap between the left dummy and the first unit, clear of the channel, and the tail climbs in met3 from its upper track straight to ``T1``'s drain. The guard ring is tied in met1 to the pair's outer body straps and to both p-tap strips, whose ends are filled with tap up to the ring so that their implants merge with it. Every port is labelled on metal in the top cell: ``clk`` on the clock inverter's track, ``outp``, ``outn`` and ``vdd`` in the core, ``inp`` and ``inn`` on the pair's tracks and ``vss`` on the ring.
 
-``layout`` refuses, with ``TechError``, a tail that cannot be centred on the grid and a pair diffusion more than 14.5 um inside the ring, and the core refuses a device of more than one finger, one wider than its rows' 2 um and a schematic that lacks one of its devices. The core's and clock inverter's own strips tie their devices within that reach, and signoff's DRC holds LU.2 and LU.3 on the whole block. The area, a picture, every row on the schematic and on the extracted netlist and the wiring against its budget are in ``runs/comparator_layout.md``, written by ``make layout-report`` with ``python3 -m phetile.studies.comparator_layout`` after ``make signoff``.
+``layout`` refuses, with ``TechError``, a tail that cannot be centred on the grid and a pair diffusion more than 14.5 um inside the ring, and the core refuses a device of more than one finger, one wider than its rows' 2 um, a schematic that lacks one of its devices, and release devices or sense nMOS narrower than 0.81 um, whose contacts do not reach the latch node's join under the drains' vias. A terminal that the core draws with met1 at one contact row only (``PADS``) is drawn with its whole strap where that row would miss the height at which it is joined, so wider release and sense devices and a latch tail narrower than the latch pMOS are drawn too. On fingers of about 1 um the drain's exit from the pair lies within m2.2 of its own upper channel line, and the gap is filled with met2. The core's and clock inverter's own strips tie their devices within that reach, and signoff's DRC holds LU.2 and LU.3 on the whole block. The area, a picture, every row on the schematic and on the extracted netlist and the wiring against its budget are in ``runs/comparator_layout.md``, written by ``make layout-report`` with ``python3 -m phetile.studies.comparator_layout`` after ``make signoff``.
 
 Sizes
 -----

@@ -595,12 +595,16 @@ class Array:
         tiling.joins[net] = (x, low, high)
 
     def middle_joins(self, tiling):
-        """Nets with a strap on the array's axis on every one of their tracks, joined there."""
+        """Drains and sources with a strap on the array's axis on every one of their tracks, joined there.
+
+        A gate keeps to its side places, because on the axis its join would cross the drain channel.
+        """
         middle = self.axis(tiling)
+        gates = {nets["gate"] for nets in self.nets.values()}
         found = {}
         for net, _ in tiling.straps():
             ys = [ty for track_net, ty in tiling.tracks if track_net == net]
-            if net == self.body or net in tiling.joins or net in tiling.links:
+            if net == self.body or net in gates or net in tiling.joins or net in tiling.links:
                 continue
             if len(ys) > 1 and all(middle in tiling.tracks[(net, ty)] for ty in ys):
                 found[net] = middle

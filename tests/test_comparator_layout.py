@@ -1,6 +1,7 @@
 import os
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from phetile import ngspice, tech
@@ -60,6 +61,16 @@ def test_both_drains_leave_the_pair_at_one_height_off_the_channel():
     lines = [y for (net, y) in array.tiling.tracks if net in ("dip", "din")]
     exits = [comparator.exit_point(array.tiling, net, 0)[1] for net in ("dip", "din")]
     assert exits[0] == exits[1] > max(lines)
+
+
+@pytest.mark.parametrize("pair", ["2/0.35x2", "2.4/0.35x2", "2/0.5x2"])
+def test_a_narrow_pair_keeps_its_exits_clear_of_the_channel_in_met2(pair):
+    # on 1 um fingers the exit's via stack lies 55 nm above the drain's own upper line
+    cell = comparator.layout(comparator.Sizes().changed(pair=pair))
+    boxes = [box for box in cell.boxes if box.layer == "met2"]
+    met2 = kdb.Region([kdb.Box(box.x0, box.y0, box.x1, box.y1) for box in boxes]).merged()
+    assert met2.space_check(tech.RULES["m2.2"]).is_empty()
+    assert met2.notch_check(tech.RULES["m2.2"]).is_empty()
 
 
 def test_an_off_grid_tail_is_refused():

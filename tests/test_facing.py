@@ -115,3 +115,22 @@ def test_the_source_joins_its_rows_clear_of_the_channel(pattern):
     reach = TRACK // 2 + tech.RULES["m2.2"] + VIA_REACH
     for xs in channel_lines(array).values():
         assert x + reach <= min(xs) or x - reach >= max(xs)
+
+
+def test_a_gate_with_a_column_on_the_axis_is_still_joined_at_its_side_place():
+    nets = {"A": {"drain": "da", "gate": "ga", "source": "s"}, "B": {"drain": "db", "gate": "gb", "source": "s"}}
+    array, _ = facing("DDABBAD/DABBADD", w=5000, nets=nets)
+    middle = array.axis(array.tiling)
+    for gate in ("ga", "gb"):
+        x, _, _ = array.tiling.joins[gate]
+        assert abs(x - middle) >= SPACE, gate
+
+
+def test_drain_spacing_parts_other_nets_but_not_a_drains_own_two_lines():
+    array, _ = facing(drain_spacing=500)
+    lines = sorted(channel_lines(array), key=lambda key: key[1])
+    steps = [(first[0], second[0], second[1] - first[1]) for first, second in zip(lines, lines[1:])]
+    own = [step for first, second, step in steps if first == second]
+    other = [step for first, second, step in steps if first != second]
+    assert own and other
+    assert max(own) + 500 <= min(other)

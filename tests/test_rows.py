@@ -293,7 +293,9 @@ def test_the_core_refuses_what_it_cannot_draw():
 
 CORE_SIZES = [{"tail": "0.42/0.35"}, {"latch_p": "1.5/0.5"}, {"latch_tail": "2/0.5"}, {"output_n": "0.42/0.5"},
               {"latch_n": "0.42/0.6"}, {"latch_p": "1.005/0.35"},
-              {"sense_p": "0.84/0.5", "output_p": "1.2/0.5", "latch_n": "0.84/0.35"}]
+              {"sense_p": "0.84/0.5", "output_p": "1.2/0.5", "latch_n": "0.84/0.35"},
+              {"release": "1/0.35"}, {"sense_n": "1.2/0.35", "release": "2/0.35"}, {"latch_tail": "0.84/0.35"},
+              {"latch_tail": "0.42/0.35"}, {"release": "0.81/0.35"}]
 
 
 @pytest.mark.parametrize("changes", CORE_SIZES, ids=lambda changes: ",".join(f"{k}={v}" for k, v in changes.items()))
@@ -308,3 +310,21 @@ def test_the_core_keeps_its_diffusions_apart_at_other_sizes(changes):
     vias = [box for box in cell.boxes if box.layer == "via" and box.x0 < x < box.x1 and box.y1 <= comparator_core.YN]
     assert len(vias) == 1
     assert (diffusion & kdb.Region(kdb.Box(vias[0].x0, vias[0].y0, vias[0].x1, vias[0].y1))).area() > 0
+
+
+@pytest.mark.parametrize("role", ["release", "sense_n"])
+def test_a_release_or_sense_device_too_narrow_for_the_latch_join_is_refused(role):
+    core = comparator_core.Core(double_tail_comparator.direct(double_tail_comparator.Sizes().changed(**{role: "0.8/0.35"})))
+    with pytest.raises(tech.TechError, match="latp join"):
+        core.build()
+
+
+@pytest.mark.parametrize("changes", [{"release": "1/0.35"}, {"latch_tail": "0.84/0.35"}])
+def test_a_pad_that_would_miss_its_join_is_drawn_as_a_full_strap(changes):
+    sizes = double_tail_comparator.Sizes().changed(**changes)
+    core = comparator_core.Core(double_tail_comparator.direct(sizes))
+    cell = core.build()
+    vias = region(cell, "via")
+    met1 = region(cell, "met1")
+    # every via1 sits on met1 and under met2
+    assert (vias - met1).is_empty() and (vias - region(cell, "met2")).is_empty()

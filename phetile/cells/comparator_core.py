@@ -1,5 +1,6 @@
 """The comparator's core: latch, release devices, reset switches, both tails and the crossed sense and output stages."""
 
+import functools
 import sys
 
 from .. import rows, tech
@@ -106,12 +107,23 @@ class Core:
 
     # drawing
 
-    def unit(self, cell, name, x_left, side, drain_left, below, head_up=False):
+    def unit(self, cell, name, x_left, side, drain_left, below, head_up=False, levels=None):
         """One device, for side -1 at x_left, for side +1 its mirror image; returns its terminals by kind.
 
         A unit of another length than the device below it is shifted so that their gate centres line up.
-        A pMOS unit turns its head down to the gap unless head_up is set.
+        A pMOS unit turns its head down to the gap unless head_up is set. levels, given the unit's terminals,
+        returns the height at which each padded terminal is joined, and a pad of PADS that would miss that
+        height is drawn as a full strap.
         """
+        pads = dict(PADS.get(name, {}))
+        found, _ = self.draw(Cell("unit"), name, x_left, side, drain_left, below, head_up, pads)
+        for role, level in (levels(found) if levels else {}).items():
+            _, y0, y1, _ = found[role]
+            if role in pads and not y0 <= level - R["via.1a"] // 2 < level + R["via.1a"] // 2 <= y1:
+                del pads[role]
+        return self.draw(cell, name, x_left, side, drain_left, below, head_up, pads)
+
+    def draw(self, cell, name, x_left, side, drain_left, below, head_up, pads):
         device = self.devices[name if side < 0 else IMAGE[name]]
         pmos = tech.device(device.kind)["polarity"] == "p"
         width = self.unit_width(device)
@@ -119,7 +131,7 @@ class Core:
         scratch = Cell("unit")
         drawn, terminals, _ = draw_unit(scratch, device.kind, device.w, device.l, device.nf, device.drain,
                                         device.gate, device.source, device.body, 0, 0, device.name,
-                                        mirrored=drain_left, pads=PADS.get(name))
+                                        mirrored=drain_left, pads=pads or None)
         scratch.devices.append(drawn)
         finger = device.w
         if side < 0:
@@ -164,7 +176,8 @@ class Core:
             for x, (n_name, p_name, drain_left, _) in zip(self.columns(), LEFT):
                 n_device = self.devices[n_name]
                 for name in (n_name, p_name):
-                    found, span = self.unit(cell, name, x, side, drain_left, n_device)
+                    levels = functools.partial(self.levels, name, terminals)
+                    found, span = self.unit(cell, name, x, side, drain_left, n_device, levels=levels)
                     terminals[(name, side)] = found
                     device = self.devices[name]
                     diffusion["p" if tech.device(device.kind)["polarity"] == "p" else "n"].append((span, device.w))
@@ -253,6 +266,16 @@ class Core:
             cell.add("met1", x - STRAP // 2, STRIP // 2, x + STRAP // 2, y1)
         else:
             cell.add("met1", x - STRAP // 2, y0, x + STRAP // 2, TOP_STRIP + STRIP // 2)
+
+    @staticmethod
+    def levels(name, terminals, found):
+        """The heights at which the core joins a unit's padded terminals: the latch node's join in the
+        nMOS row, and tail2 below the lower top of T2's drain and the latch pMOS's source."""
+        if name in ("QP", "SNN"):
+            return {"drain" if name == "QP" else "source": YN + ROW_JOIN}
+        if name == "LPP":
+            return {"source": min(terminals["T2"]["drain"][2], found["source"][2]) - WIRE // 2}
+        return {}
 
     @staticmethod
     def check_join(terminal, y):

@@ -5,7 +5,7 @@ import os
 import sys
 
 from .. import tech
-from ..array import RING_CLEARANCE, VIA_REACH, check_latchup
+from ..array import RING_CLEARANCE, TRACK, VIA_REACH, check_latchup
 from ..cell import Cell
 from ..primitives.contact import via1, via2
 from ..primitives.guard_ring import guard_ring
@@ -20,6 +20,9 @@ from .comparator_schematic import (DRAWN, NAME, NMOS, PMOS, PORTS, Sizes, Unit, 
 
 R_PSD = tech.RULES["psd.5a"]
 R_M3 = tech.RULES["m3.2"]
+R_M2 = tech.RULES["m2.2"]
+R_VIA = tech.RULES["via.1a"] // 2
+R_VIA2 = tech.RULES["via2.1a"] // 2
 
 # the input pair inside the block, for the centroid check, which leaves the other devices out
 PATTERN = input_pair.PATTERN
@@ -87,6 +90,23 @@ def exit_point(tiling, net, toward):
     return x, head - VIA_REACH, "met1"
 
 
+# met2 of a via stack, half its height and half its width
+PAD_HALF = max(R_VIA + tech.RULES["via.4a"], R_VIA2 + tech.RULES["via2.4"])
+PAD_WIDTH = 2 * max(R_VIA + tech.RULES["via.5a"], R_VIA2 + tech.RULES["via2.5"])
+
+
+def bridge(cell, tiling, net, x, y, dy):
+    """Fill the met2 between a drain's exit and its upper channel line when they lie closer than m2.2.
+
+    On narrow fingers the exit's via stack sits just above the line, and both are the drain's own met2,
+    so the gap is filled rather than kept.
+    """
+    line = max(ty for name, ty in tiling.tracks if name == net)
+    gap = (y - PAD_HALF) - (line + max(TRACK // 2, PAD_HALF))
+    if 0 < gap < R_M2:
+        cell.add("met2", x - PAD_WIDTH // 2, line + dy, x + PAD_WIDTH // 2, y + dy)
+
+
 def core_row(sizes):
     """The core, drawn device by device (phetile.cells.comparator_core)."""
     return Core(direct(sizes))
@@ -148,6 +168,8 @@ def layout(sizes=None):
     for net in EXITS:
         (core_x,) = core_cell.exit_x[net]
         x, y, metal = exit_point(tiling, net, core_x - dx)
+        if metal == "met1":
+            bridge(cell, tiling, net, x + dx, y, dy)
         x, y = x + dx, y + dy
         if metal == "met1":
             via1(cell, x, y)
