@@ -257,4 +257,4 @@ Decision time and energy come from the decks in ``benches/``. The offset of one 
 
 The offset budget shifts the kit's own ``delvto`` of one group by plus and minus 10 mV with ``alter`` and takes the change of offset as the group's sensitivity. Each group then adds its sensitivity times sqrt(2) times the kit's mismatch coefficient over the root of its area a side, and the groups add in quadrature. A gate source is not used, because in ``pfet_01v8_lvt`` a ``delvto`` shift moves the gate voltage at fixed current by only 0.81 of itself (0.97 in ``nfet_01v8_lvt``, at 1 uA and tt, ``test_pmos_threshold_term_is_not_a_gate_shift``). To draw mismatch on some groups only, the others get ``mult=1e12``, since the kit divides its mismatch term by the root of ``mult`` and uses ``mult`` nowhere else.
 
-``python3 -m phetile.studies.extraction_budget`` (``make extraction-budget``) runs the same budget on the extracted netlist of the last sign-off, at every corner and both supplies. Magic writes one device a finger and names it by number, so each extracted device is given to the schematic group of the same kind, gate and channel nets, with source and drain taken either way round. A device on supplies alone is a dummy. The study fails on a device that matches no group or two, on a group without a device and on a group whose fingers do not add up to the schematic's gate area. Its result holds the hash of the netlist it ran on, and ``runs/comparator_layout.md`` refuses a result of another extraction. ``test_sensitivity_on_a_netlist_matches_the_study_on_its_schematic`` runs the pair's shift through this path on the schematic written a finger a line, with source and drain swapped, and holds it to the study's own figure within 2 %.
+``python3 -m phetile.studies.extraction_budget`` (``make extraction-budget``) runs the same budget on the extracted netlist of the last sign-off, at every corner and both supplies. Magic writes one device a finger and names it by number, so each extracted device is given to the schematic group of the same kind, gate and channel nets, with source and drain taken either way round. A device on supplies alone is a dummy. The study fails on a device that matches no group or two, on a group without a device and on a group whose fingers do not add up to the schematic's gate area. Its result holds the hash of the netlist it ran on, and ``runs/comparator_layout.md`` refuses a result of another extraction. ``test_sensitivity_on_a_netlist_matches_the_study_on_its_schematic`` runs the pair's shift through this path on the schematic written a finger a line, with source and drain swapped, and holds it to the study's own figure within 2 %. On the layout at 521f29d the budget expects 4.76, 4.61, 6.04 and 5.19 mV at tt, ss_cold, ss_hot and ff_hot and 1.0 V, and 500 samples of ``make montecarlo`` on the same extraction read 4.73, 4.59, 6.04 and 5.15 mV (``runs/comparator_layout.md``, ``runs/montecarlo.md``).

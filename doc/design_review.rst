@@ -407,3 +407,48 @@ A second fresh reviewer was given the requirements, the architecture, ``phetile/
      - serious
      - None in this change. The misses stand in ``signoff/pending`` as ``wiring:*``.
      - ``make check-wiring``.
+
+Review of the redrawn core and facing rows
+------------------------------------------
+
+To cut the extracted wiring, the core was redrawn with its rows 1.66 um apart, the latch crossings on via stacks over the gate contacts, ``T2`` head up and met1 at one contact row on straps that meet a single via (``PADS``). The facing rows nest their drain lines, link a drain's two side-by-side lines in met1 and join the source in met2 beside the channel, and the block's drains climb from their upper-row columns. A third fresh reviewer was given the diff from 4477cc1. It drew 28 facing arrays outside the project's cases (patterns of one to three groups in one or two rows, with and without dummies, 1 to 6 um fingers, L of 0.35 to 1 um, nMOS and pMOS) and 16 sizes of the block, and held each to DRC, LVS and extraction with scratch sign-off configurations. It also ran the centroid check on the arrays and drew 11 mutants of the compiler, the core and the block, each judged by four test files and by DRC and LVS. It did not run ``make check``, a whole sign-off, the benches, the symmetry or wiring checks, or extraction in the mutant runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Redraw 1
+     - A pair of 2/0.35, 2.4/0.35 or 2/0.5 um units of two fingers failed m2.2 in the block, because each drain's exit via stack sat 55 nm above the drain's own upper channel line. At 4477cc1 the 2/0.35 um pair was clean.
+     - serious
+     - The gap is filled with met2 where it is under m2.2, since both shapes are the drain's own.
+     - ``test_a_narrow_pair_keeps_its_exits_clear_of_the_channel_in_met2``, and DRC and LVS of the three sizes after the fix.
+   * - Redraw 2
+     - The core refused release devices and sense nMOS of any width but 0.84 um, and a latch tail under 1.5 um, because a single-row pad missed the fixed height of its join. At 4477cc1 all of these widths were drawn.
+     - serious
+     - A pad that would miss its join is drawn as a full strap. Release devices and sense nMOS narrower than 0.81 um are still refused, because their contacts do not reach the latch node's join under the drains' vias, and ``doc/comparator.rst`` says so.
+     - ``test_a_pad_that_would_miss_its_join_is_drawn_as_a_full_strap``, the core size cases of ``tests/test_rows.py`` and ``test_a_release_or_sense_device_too_narrow_for_the_latch_join_is_refused``. DRC and LVS of 16 widths after the fix.
+   * - Redraw 3
+     - In ``DDABBAD/DABBADD`` at 5/0.35 um the gate ``gb`` was joined in met3 on the axis across the drain channel, 0.45 fF from ``da``. The same join was made at 4477cc1.
+     - serious
+     - Gates are never joined on the axis. ``da`` to ``gb`` is now 0.13 fF.
+     - ``test_a_gate_with_a_column_on_the_axis_is_still_joined_at_its_side_place``.
+   * - Redraw 4
+     - A single facing row carries unequal drain wiring, 0.86 against 0.69 fF in ``DABBAD`` at 2/0.35 um, because each drain's line spans only its own columns.
+     - minor
+     - None. ``doc/array.rst`` states it.
+     - None.
+   * - Redraw 5
+     - No test saw the rule that a drain's own two lines skip the drain spacing. Without it the input pair grew 0.5 um and stayed clean.
+     - minor
+     - A test holds the rule.
+     - ``test_drain_spacing_parts_other_nets_but_not_a_drains_own_two_lines``.
+   * - Redraw 6
+     - Of the 11 mutants, six passed the four test files, DRC and LVS, each still drawing a clean layout that matches its netlist: the drain spacing applied between a drain's own lines (Redraw 5), the source join without its m3.2 clearance, the met1 link without its reach, the island gap ignored, the pair 0.25 um nearer the core and the jog without its m3.2 clearance. A gate tap offset of 40 nm and a latch crossed the wrong way passed the tests and were caught by DRC and by LVS.
+     - minor
+     - Apart from Redraw 5, no surviving mutant was turned into a test, because each drew a layout that is legal and correct.
+     - Sign-off's DRC and LVS.
