@@ -59,7 +59,7 @@ The comparator's layout places the ``input_pair`` array bare, the core and the c
 
 The core has one nMOS row with its gate heads up and one pMOS row with its heads down, and four columns a side from the axis outward: the latch inverter (``LNP`` under ``LPP``), the release device under the reset switch (``QP`` under ``RP``), the sense inverter (``SNN`` under ``SNP``) and the output inverter (``ONN`` under ``ONP``). The ``latp`` side holds the sense and output stage of ``senn`` and ``outn``, whose sense nMOS has its source on ``latp``, so every terminal of a latch node but the gates it drives lies on its own side. Where a column's two gates are one net, a poly strip joins the heads. The gap between the rows sets the length of every poly strip and of every wire that crosses it, so it holds only the two rows of gate contacts and one met1 track between them, for 1.66 um in all. A latch node joins its drains and the sense source in met2 0.655 um below the top of the nMOS diffusions, rises in met2 to its pMOS drain, and crosses the axis in met3 to the other side's two gates. ``latp`` crosses over the nMOS gate contacts and ``latn`` over the pMOS ones, each on via stacks at the contacts, so neither needs a met2 drop and the two crossings lie 0.83 um apart. The met3 that enters the gap stops one met3 pitch short of the crossings, at 0.215 um inside the rows, where ``dip`` and ``din`` rise from the pair and the clock climbs start. A source or drain strap that meets one via or rail is drawn in met1 only at the contact row nearest it, and its li joins the other contacts, so that neighbouring straps run side by side for less length. Each column keeps 0.34 um from its neighbours and from the tails in both rows, and a pMOS of another length than its nMOS is shifted so that their gate centres line up. ``T1`` and ``T2`` sit on the axis, one contact column each side of it. ``T2`` alone turns its head up to the n-tap strip, so ``clkb`` comes down onto it in met3 from the clock inverter without entering the gap. The reset switch and the release device have their drains on the outer side, away from the latch node's met2, and the pair's join still enters the core at the inner contact and jogs out in met3 along the p-tap strip. ``tail2`` joins the latch pMOS sources and ``T2``'s drain at the far end of the latch pMOS from their drains' vias. The met1 track, halfway between the crossings, carries ``clk`` to ``T1``'s gate and both reset switches and ``senn`` from its drains to the output inverter's gate. ``clk`` climbs to the clock inverter in met3 over the reset switches' sources.
 
-The rule of *Cases from a second review of the plan*, case 2, asks the output buffers to trip above the latch's balance point. The default sense inverter (0.42/0.35 nMOS, 0.42/0.5 pMOS) misses it by 71 to 111 mV at every corner, with the balance point taken as the latch's operating point with the tail on, the release devices off and the two nodes tied. The losing latch node turns back before it reaches the balance point, so for 1 mV of either sign the losing output of the schematic stays below VDD/2 at every corner, 10.3 mV at most (ff_hot, 1.2 V). There the losing latch node passes the trip point by 10 mV. Near the trip point, where the latch stays balanced for longer, both outputs can rise, and the offset search fails such samples (``runs/montecarlo.md``, ``runs/comparator_layout.md``). A plain inverter clears the balance point at ss_cold and 1.0 V only with about three times the gate area on each latch node, and then by 1 to 4 mV. ``make trip`` writes these figures to ``runs/trip_point.md`` with ``python3 -m phetile.studies.trip``, and the miss stays pending for the third sizing attempt.
+The rule of *Cases from a second review of the plan*, case 2, asks the output buffers to trip above the latch's balance point. The default sense inverter (0.42/0.35 nMOS, 0.42/0.5 pMOS) misses it by 71 to 111 mV at every corner, with the balance point taken as the latch's operating point with the tail on, the release devices off and the two nodes tied. The losing latch node turns back before it reaches the balance point, so for 1 mV of either sign the losing output of the schematic stays below VDD/2 at every corner, 10.3 mV at most (ff_hot, 1.2 V). There the losing latch node passes the trip point by 10 mV. Near the trip point, where the latch stays balanced for longer, both outputs can rise, and the offset search fails such samples. None of the 4000 offset samples of ``make montecarlo`` on the extraction of the layout at 521f29d failed (``runs/montecarlo.md``). A plain inverter clears the balance point at ss_cold and 1.0 V only with about three times the gate area on each latch node, and then by 1 to 4 mV. ``make trip`` writes these figures to ``runs/trip_point.md`` with ``python3 -m phetile.studies.trip``, and the miss stays pending for the third sizing attempt.
 
 Layout
 ------

@@ -38,3 +38,5 @@ At commit ea3a79c, which adds the noise bench to sign-off at all four corners an
 At commit e9252b2, which makes the third sizing attempt's point the default schematic, adds its netlist to `[[rebuilt]]` and lets the noise bench put a channel source on a switch in deep triode, `bash .ci/run` in a fresh clone beside a copy of the shared folder, with an empty HOME, took 403.4 s of wall time and 1707.6 s of CPU (user + sys), timed as one with the shell's `time`, with 645 pytest tests and one expected failure taking 165.5 s. The comparator sign-off reported 167 s for `spec` and 49 s for `faults`. Sign-off still measures the layout of the second attempt's point, and the figures of its failed rows and its eight noise figures were the same as in the run at ea3a79c. Nothing else ran on the machine during that run.
 
 At commit 83f0de6, which draws the comparator at the third attempt's point with the input pair in facing rows and a core drawn device by device, adds five facing size cases to sign-off and the wiring check after it, `bash .ci/run` in a fresh clone with an empty HOME, without a copy of the shared folder, took 452.3 s of wall time and 1789 s of CPU (user + sys), timed as one with the shell's `time`, with 689 pytest tests and one expected failure taking 207.1 s. The comparator sign-off reported 171 s for `spec` and 51 s for `faults`. Nothing else ran on the machine during that run.
+
+At commit 1285ca4, which redraws the core and the facing rows to cut their wiring, adds the offset budget on the extraction outside CI and the fixes of the redraw's review, `bash .ci/run` in a fresh clone with an empty HOME, without a copy of the shared folder, took 455.6 s of wall time and 1786 s of CPU (user + sys), timed as one with the shell's `time`, with 741 pytest tests and one expected failure taking 205.8 s. The comparator sign-off reported 169 s for `spec` and 57 s for `faults`. Nothing else ran on the machine during that run.
