@@ -116,11 +116,12 @@ class Core:
         height is drawn as a full strap.
         """
         pads = dict(PADS.get(name, {}))
-        found, _ = self.draw(Cell("unit"), name, x_left, side, drain_left, below, head_up, pads)
-        for role, level in (levels(found) if levels else {}).items():
-            _, y0, y1, _ = found[role]
-            if role in pads and not y0 <= level - R["via.1a"] // 2 < level + R["via.1a"] // 2 <= y1:
-                del pads[role]
+        if pads and levels:
+            found, _ = self.draw(Cell("unit"), name, x_left, side, drain_left, below, head_up, pads)
+            for role, level in levels(found).items():
+                _, y0, y1, _ = found[role]
+                if role in pads and not y0 <= level - R["via.1a"] // 2 < level + R["via.1a"] // 2 <= y1:
+                    del pads[role]
         return self.draw(cell, name, x_left, side, drain_left, below, head_up, pads)
 
     def draw(self, cell, name, x_left, side, drain_left, below, head_up, pads):

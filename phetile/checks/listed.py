@@ -25,14 +25,24 @@ def pending_keys(path=PENDING):
     return keys
 
 
-def judge(failures, prefix, keys):
+def judge(failures, prefix, keys, pending=PENDING):
     """Split failures (key to message) into listed misses and failures; a listed row of this check
     under which nothing fails is a failure too, as signoff holds its own rows."""
     listed = {key: message for key, message in failures.items() if key in keys}
     failing = [message for key, message in failures.items() if key not in keys]
-    failing += [f"{key} is listed in {PENDING} but nothing fails under it" for key in keys
+    failing += [f"{key} is listed in {pending} but nothing fails under it" for key in keys
                 if key.startswith(prefix + ":") and key not in failures]
     return listed, failing
+
+
+def run(name, measure, pending, errors):
+    """Measure, judge the failures against the pending rows and report; an error of errors fails."""
+    try:
+        lines, failures = measure()
+        listed, failing = judge(failures, name, pending_keys(pending), pending)
+    except (PendingError, *errors) as error:
+        lines, listed, failing = [], {}, [f"{name}: {error}"]
+    return report(name, lines, listed, failing, pending)
 
 
 def report(name, lines, listed, failing, pending):

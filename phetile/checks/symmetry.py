@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from ..wiring import WiringError, couplings, totals
-from .listed import PendingError, judge, pending_keys, report
+from .listed import run
 
 PAIRS = [("dip", "din"), ("latp", "latn"), ("outp", "outn"), ("inp", "inn")]
 TOLERANCE_FF = 0.1
@@ -35,12 +35,8 @@ def main(argv=None):
     parser.add_argument("netlist", nargs="?", default=NETLIST)
     parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
-    try:
-        lines, failures = check(args.netlist)
-        listed, failing = judge(failures, "symmetry", pending_keys(args.pending))
-    except (WiringError, PendingError) as error:
-        lines, listed, failing = [], {}, [f"symmetry: {error}"]
-    return report("symmetry", lines, listed, failing, args.pending)
+    return run("symmetry", lambda: check(args.netlist), args.pending, (WiringError,))
+
 
 if __name__ == "__main__":
     sys.exit(main())

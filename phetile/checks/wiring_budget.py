@@ -5,7 +5,7 @@ import sys
 
 from ..cells import double_tail_comparator
 from ..wiring import COMPACT_WIRING, WiringError, couplings, totals
-from .listed import PendingError, judge, pending_keys, report
+from .listed import run
 
 NETLIST = "build/signoff/double_tail_comparator/netlists/double_tail_comparator.spice"
 # no drain wire may run beside the tail
@@ -51,12 +51,8 @@ def main(argv=None):
     parser.add_argument("netlist", nargs="?", default=NETLIST)
     parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
-    try:
-        lines, failures = check(args.netlist, budgets())
-        listed, failing = judge(failures, "wiring", pending_keys(args.pending))
-    except (WiringError, PendingError) as error:
-        lines, listed, failing = [], {}, [f"wiring: {error}"]
-    return report("wiring", lines, listed, failing, args.pending)
+    return run("wiring", lambda: check(args.netlist, budgets()), args.pending, (WiringError,))
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -122,8 +122,7 @@ def extracted_netlist(folder):
         text = path.read_text()
     except OSError as error:
         raise ReportError(f"cannot read {path}: {error.strerror or error}") from None
-    lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
-    return "\n".join(lines) + "\n"
+    return extraction_budget.subcircuit(text)
 
 
 def fresh(signoff, gds):

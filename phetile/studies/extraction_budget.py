@@ -110,10 +110,7 @@ def shift_lines(extracted, members, shifts):
     for group, shift in shifts.items():
         if not members.get(group):
             raise BudgetError(f"no extracted device stands for group {group}")
-        for name in members[group]:
-            model = tech.device(kinds[name])["model"]
-            parameter = f"@m.xdut.x{name.lower()}.m{model}[delvto]"
-            lines.append(f"let shifted = {parameter} + ({shift:g})\nalter {parameter} = $&shifted\n")
+        lines += [sizing.shift_line(name, kinds[name], shift) for name in members[group]]
     return "".join(lines)
 
 
@@ -124,13 +121,11 @@ def subcircuit(text):
 
 def offset(text, extracted, members, corner, vdd, folder, shifts, bracket=0.05, steps=16):
     """Input offset in mV of the extracted netlist with the shifts applied, from the study's bisection."""
-    deck = (ngspice.header(corner, vdd) + subcircuit(text)
-            + sizing.OFFSET_SEARCH.format(vdd=vdd, bracket=bracket, steps=steps,
-                                          shifts=shift_lines(extracted, members, shifts)))
-    found = ngspice.simulate(deck, folder, ["input_mv", "bracket_mv", "ties"])
-    if int(found["ties"][0]):
+    lines = shift_lines(extracted, members, shifts)
+    value, _, ties = sizing.offset_search(subcircuit(text), lines, corner, vdd, folder, bracket=bracket, steps=steps)
+    if ties:
         raise BudgetError(f"the offset search in {folder} ended undecided")
-    return found["input_mv"][0]
+    return value
 
 
 def sensitivity_job(arguments):

@@ -279,20 +279,28 @@ def threshold_shifts(candidate, shifts):
         members = [device for device in cell.devices if group_of(device.name) == group]
         if not members:
             raise StudyError(f"no device {group} in {candidate.name}")
-        for device in members:
-            model = tech.device(device.kind)["model"]
-            parameter = f"@m.xdut.x{device.name.lower()}.m{model}[delvto]"
-            lines.append(f"let shifted = {parameter} + ({shift:g})\nalter {parameter} = $&shifted\n")
+        lines += [shift_line(device.name, device.kind, shift) for device in members]
     return "".join(lines)
+
+
+def shift_line(name, kind, shift):
+    """Control lines that add shift (V) to the delvto of the dut's device instance Xname."""
+    parameter = f"@m.xdut.x{name.lower()}.m{tech.device(kind)['model']}[delvto]"
+    return f"let shifted = {parameter} + ({shift:g})\nalter {parameter} = $&shifted\n"
+
+
+def offset_search(subcircuit, shifts, corner, vdd, folder, seed=None, bracket=0.2, steps=14):
+    """Input offset in mV, bracket and ties of the bisection on a subcircuit, with shift lines applied."""
+    deck = header(corner, vdd, seed) + subcircuit + OFFSET_SEARCH.format(vdd=vdd, bracket=bracket, steps=steps,
+                                                                         shifts=shifts)
+    found = simulate(deck, folder, ["input_mv", "bracket_mv", "ties"])
+    return found["input_mv"][0], found["bracket_mv"][0], int(found["ties"][0])
 
 
 def offset(candidate, corner, vdd, folder, seed=None, shifts=None, bracket=0.2, steps=14, matched=None):
     """Input offset in mV from a bisection, one ngspice run; seed draws the kit's mismatch."""
-    deck = (header(corner, vdd, seed) + netlist(candidate, matched=matched)
-            + OFFSET_SEARCH.format(vdd=vdd, bracket=bracket, steps=steps,
-                                   shifts=threshold_shifts(candidate, shifts or {})))
-    found = simulate(deck, folder, ["input_mv", "bracket_mv", "ties"])
-    return found["input_mv"][0], found["bracket_mv"][0], int(found["ties"][0])
+    return offset_search(netlist(candidate, matched=matched), threshold_shifts(candidate, shifts or {}), corner, vdd,
+                  folder, seed, bracket, steps)
 
 
 # offset budget
