@@ -1,7 +1,7 @@
 Comparator testbenches
 ======================
 
-The double-tail comparator is measured by four ngspice decks in ``benches/`` and one bench command, ``python3 -m phetile.noise``. Signoff runs each of them on the extracted netlist at the corners, supplies and mismatch samples that the specification names, and holds the printed figures to the specification's limits. The ``decision``, ``energy``, ``offset`` and ``yield`` decks are built. Signoff runs them on the comparator's extracted netlist, the first two at every corner of the locked table and the other two at the corners, supplies and 40 fixed-seed mismatch samples that their rows name. Signoff runs a row with samples at tt alone unless the row names its corners, and the locked offset rows name none, so ``signoff/double_tail_comparator.toml`` adds ``offset_sigma_every_corner`` and ``offset_sigma_nominal_every_corner``, which hold the same limits at all four corners at 1.0 V and 1.2 V. The gate thus runs 320 offset searches. ``signoff sim ... --schematic`` runs them on the schematic (``build/double_tail_comparator/double_tail_comparator.spice``). The ``noise`` bench command runs on the extracted netlist at every corner at 1.0 V and 1.2 V.
+The double-tail comparator is measured by four ngspice decks in ``benches/`` and one bench command, ``python3 -m phetile.noise``. Signoff runs each of them on the extracted netlist at the corners, supplies and mismatch samples that the specification names, and holds the printed figures to the specification's limits. The ``decision``, ``energy``, ``offset`` and ``yield`` decks are built. Signoff runs them on the comparator's extracted netlist, the first two at every corner of the locked table and the other two at the corners, supplies and 40 fixed-seed mismatch samples that their rows name. The offset rows name all four corners at 1.0 V and 1.2 V, so the gate runs 320 offset searches. ``signoff sim ... --schematic`` runs them on the schematic (``build/double_tail_comparator/double_tail_comparator.spice``). The ``noise`` bench command runs on the extracted netlist at every corner at 1.0 V and 1.2 V.
 
 Stimulus
 --------
