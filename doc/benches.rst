@@ -1,7 +1,7 @@
 Comparator testbenches
 ======================
 
-The double-tail comparator is measured by four ngspice decks in ``benches/`` and one bench command, ``python3 -m phetile.noise``. Signoff runs each of them on the extracted netlist at the corners, supplies and mismatch samples that the specification names, and holds the printed figures to the specification's limits. The ``decision``, ``energy``, ``offset`` and ``yield`` decks are built. Signoff runs them on the comparator's extracted netlist, the first two at every corner of the locked table and the other two at the corners, supplies and 40 fixed-seed mismatch samples that their rows name. The offset rows name all four corners at 1.0 V and 1.2 V, so the gate runs 320 offset searches. ``signoff sim ... --schematic`` runs them on the schematic (``build/double_tail_comparator/double_tail_comparator.spice``). The ``noise`` bench command runs on the extracted netlist at every corner at 1.0 V and 1.2 V.
+The double-tail comparator is measured by five ngspice decks in ``benches/`` and one bench command, ``python3 -m phetile.noise``. Signoff runs each of them on the extracted netlist at the corners, supplies and mismatch samples that the specification names, and holds the printed figures to the specification's limits. Signoff runs the ``decision``, ``energy`` and ``recovery`` decks at every corner of the locked table and the ``offset`` and ``yield`` decks at the corners, supplies and 40 fixed-seed mismatch samples that their rows name. The offset rows name all four corners at 1.0 V and 1.2 V, so the gate runs 320 offset searches. The ``recovery`` rows are the project's own, in ``signoff/double_tail_comparator.toml``. ``signoff sim ... --schematic`` runs them on the schematic (``build/double_tail_comparator/double_tail_comparator.spice``). The ``noise`` bench command runs on the extracted netlist at every corner at 1.0 V and 1.2 V.
 
 Stimulus
 --------
@@ -61,12 +61,16 @@ Benches
      - deck
      - ``resolved``
      - 1 when +20 mV and -20 mV are each decided correctly within 5 ns of the rising clock edge, otherwise 0. Each sign is one transient with the decision deck's timing, so the judged evaluation follows a decision of the other sign. The winner must be above VDD/2 5 ns after ``clk`` crosses VDD/2, and the loser below VDD/2 from that edge to reset. A wrong, late or missing decision is echoed and counts 0, and it never voids the run.
+   * - ``recovery``
+     - deck
+     - ``edge_fraction``, ``correct``, ``time_ns``
+     - A full-scale input (``inp`` at VDD and ``inn`` at 0 V, or the mirror) through the first evaluation and 2 ns of reset, then 20 mV or 1 mV of the other sign, switched as the decision deck switches its input. One transient for each of the four cases. ``edge_fraction`` is the higher output at ``clk``'s rising crossing of VDD/2, as a share of VDD, over the four cases, and ``correct`` is 1 when the next evaluation of every case is decided for the new sign under the decision rule. ``time_ns`` is printed for each case that is, and is not judged. A missed case is echoed and never voids the run.
    * - ``noise``
      - command
      - ``input_mv``
      - An input-referred figure from transient noise (see below).
 
-Every built deck is tested with stand-in comparators wrapped around the real schematic, or with ideal clocked comparators, in ``tests/test_benches.py``. Swapped outputs, outputs pinned to one side, a clock held low and a copy of ``outp`` on ``outn`` each fail the decision deck for the sign they break, and the energy deck fails on an undecided cycle. A capacitor of 95 fF, charged from ``vdd`` once a period by ideal switches and loaded by the deck's own 5 fF, gives C V^2 = 144 fJ at 1.2 V, and the energy deck reads it within 2 %. A capacitor of 10 fF from ``clk`` to ``vss`` inside the block adds C V^2 = 14.4 fJ at 1.2 V, within 2 %.
+Every built deck is tested with stand-in comparators wrapped around the real schematic, or with ideal clocked comparators, in ``tests/test_benches.py``. Swapped outputs, outputs pinned to one side, a clock held low and a copy of ``outp`` on ``outn`` each fail the decision deck for the sign they break, and the energy deck fails on an undecided cycle. A capacitor of 95 fF, charged from ``vdd`` once a period by ideal switches and loaded by the deck's own 5 fF, gives C V^2 = 144 fJ at 1.2 V, and the energy deck reads it within 2 %. A capacitor of 10 fF from ``clk`` to ``vss`` inside the block adds C V^2 = 14.4 fJ at 1.2 V, within 2 %. An ideal comparator whose outputs fall through an RC of 7.0 ns or 7.45 ns after ``clk`` falls stands at exp(-5 ns / RC) of VDD at the next edge, 0.490 or 0.511, and the recovery deck reads it within 0.003 and passes the first and fails the second.
 
 Offset search
 -------------

@@ -1,7 +1,7 @@
 Double-tail comparator
 ======================
 
-``phetile.cells.double_tail_comparator.schematic`` writes the comparator at the third sizing attempt's point, the default of ``Sizes``, and ``layout`` draws it. ``python3 -m phetile.cells.double_tail_comparator OUTDIR`` writes the layout's GDS, netlist and position record, ``make`` builds them under ``build/double_tail_comparator`` and ``make netlists`` commits the netlist as ``netlists/double_tail_comparator.spice``. The drawn netlist carries the schematic's devices, device for device (``tests/test_comparator_layout.py``). Signoff holds the layout to DRC, LVS and extraction and runs every bench on its extracted netlist.
+``phetile.cells.double_tail_comparator.schematic`` writes the comparator at the default of ``Sizes``, and ``layout`` draws it. ``python3 -m phetile.cells.double_tail_comparator OUTDIR`` writes the layout's GDS, netlist and position record, ``make`` builds them under ``build/double_tail_comparator`` and ``make netlists`` commits the netlist as ``netlists/double_tail_comparator.spice``. The drawn netlist carries the schematic's devices, device for device (``tests/test_comparator_layout.py``). Signoff holds the layout to DRC, LVS and extraction and runs every bench on its extracted netlist.
 
 Ports
 -----
@@ -31,6 +31,8 @@ Circuit
 
 The schematic (topology ``direct``) keeps the double tail of Phetile architecture, section "Double-tail comparator", and changes its clocking and its sense stage. ``clk`` drives the first-stage tail switch ``T1`` and the pMOS reset switches ``RP`` and ``RN`` directly, and one inverter ``CK1`` makes ``clkb`` (low while evaluating) for the second-stage pMOS tail ``T2``. The input pair is the compiler's ``DABABD/DBABAD`` array with its dummies, and its junctions are those that the compiler draws for the pair's unit. ``T2`` feeds the cross-coupled latch (``LPP``, ``LPN``, ``LNP``, ``LNN``) on ``latp`` and ``latn``. The release devices ``QP`` and ``QN``, gated by ``dip`` and ``din``, hold the latch nodes low until their gate falls, and the side whose drain falls first is released first. Each latch node drives a sense inverter and an output inverter in series (``SP`` then ``OP``, ``SN`` then ``ON``). The sense nMOS sources sit on the opposite latch node (``SPN`` on ``latn``, ``SNN`` on ``latp``), so a sense output falls only once its latch node stands a threshold above the other, and equal latch nodes leave both outputs low.
 
+The reset phase must undo a full-scale comparison before the next rising edge. While ``clk`` is low and a large input still holds one side of the pair on, that side's reset switch charges ``tail`` and the pair's channel through it before its own drain can rise, and its drain must then pass the release device's threshold so that the latch node and, through the sense and output inverters, the output fall. ``RP`` and ``RN`` (0.6/0.35) and the sense pMOS (0.42/0.35) are sized for this at ss and 1.0 V, with the input switched 3 ns before the edge, and the latch nMOS (0.55/0.35) wins back the decision time that the wider reset switches cost.
+
 The first layout drew the architecture's own topology (``release``) at ``DRAWN``, the second attempt's point. There a clock buffer of two inverters made ``clkb`` and ``clkd``, a copy of ``clk``, which drove ``T1``, ``RP`` and ``RN``, and the sense inverters' nMOS sources sat on ``vss``.
 
 Every device is one kit instance with ``nf`` fingers and no ``m=``. Its ``ad``, ``as``, ``pd`` and ``ps`` come from ``phetile.primitives.mos.junctions``, the function that ``draw_unit`` uses, for an unshared unit. A pMOS device takes the same regions, because the pMOS unit is the same diffusion drawn in an n-well.
@@ -59,7 +61,7 @@ The comparator's layout places the ``input_pair`` array bare, the core and the c
 
 The core has one nMOS row with its gate heads up and one pMOS row with its heads down, and four columns a side from the axis outward: the latch inverter (``LNP`` under ``LPP``), the release device under the reset switch (``QP`` under ``RP``), the sense inverter (``SNN`` under ``SNP``) and the output inverter (``ONN`` under ``ONP``). The ``latp`` side holds the sense and output stage of ``senn`` and ``outn``, whose sense nMOS has its source on ``latp``, so every terminal of a latch node but the gates it drives lies on its own side. Where a column's two gates are one net, a poly strip joins the heads. The gap between the rows sets the length of every poly strip and of every wire that crosses it, so it holds only the two rows of gate contacts and one met1 track between them, for 1.66 um in all. A latch node joins its drains and the sense source in met2 0.655 um below the top of the nMOS diffusions, rises in met2 to its pMOS drain, and crosses the axis in met3 to the other side's two gates. ``latp`` crosses over the nMOS gate contacts and ``latn`` over the pMOS ones, each on via stacks at the contacts, so neither needs a met2 drop and the two crossings lie 0.83 um apart. The met3 that enters the gap stops one met3 pitch short of the crossings, at 0.215 um inside the rows, where ``dip`` and ``din`` rise from the pair and the clock climbs start. A source or drain strap that meets one via or rail is drawn in met1 only at the contact row nearest it, and its li joins the other contacts, so that neighbouring straps run side by side for less length. Each column keeps 0.34 um from its neighbours and from the tails in both rows, and a pMOS of another length than its nMOS is shifted so that their gate centres line up. ``T1`` and ``T2`` sit on the axis, one contact column each side of it. ``T2`` alone turns its head up to the n-tap strip, so ``clkb`` comes down onto it in met3 from the clock inverter without entering the gap. The reset switch and the release device have their drains on the outer side, away from the latch node's met2, and the pair's join still enters the core at the inner contact and jogs out in met3 along the p-tap strip. ``tail2`` joins the latch pMOS sources and ``T2``'s drain at the far end of the latch pMOS from their drains' vias. The met1 track, halfway between the crossings, carries ``clk`` to ``T1``'s gate and both reset switches and ``senn`` from its drains to the output inverter's gate. ``clk`` climbs to the clock inverter in met3 over the reset switches' sources.
 
-The rule of *Cases from a second review of the plan*, case 2, asks the output buffers to trip above the latch's balance point. The default sense inverter (0.42/0.35 nMOS, 0.42/0.5 pMOS) misses it by 71 to 111 mV at every corner, with the balance point taken as the latch's operating point with the tail on, the release devices off and the two nodes tied. The losing latch node turns back before it reaches the balance point, so for 1 mV of either sign the losing output of the schematic stays below VDD/2 at every corner, 10.3 mV at most (ff_hot, 1.2 V). There the losing latch node passes the trip point by 10 mV. Near the trip point, where the latch stays balanced for longer, both outputs can rise, and the offset search fails such samples. None of the 4000 offset samples of ``make montecarlo`` on the extraction of the layout at 521f29d failed (``runs/montecarlo.md``). A plain inverter clears the balance point at ss_cold and 1.0 V only with about three times the gate area on each latch node, and then by 1 to 4 mV. ``make trip`` writes these figures to ``runs/trip_point.md`` with ``python3 -m phetile.studies.trip``, and the miss stays pending for the third sizing attempt.
+The rule of *Cases from a second review of the plan*, case 2, asks the output buffers to trip above the latch's balance point. The sense inverter of ``DRAWN``, which the trip study takes (0.42/0.35 nMOS, 0.42/0.5 pMOS), misses it by 71 to 111 mV at every corner, with the balance point taken as the latch's operating point with the tail on, the release devices off and the two nodes tied. The losing latch node turns back before it reaches the balance point, so for 1 mV of either sign the losing output of the schematic stays below VDD/2 at every corner, 10.3 mV at most (ff_hot, 1.2 V). There the losing latch node passes the trip point by 10 mV. Near the trip point, where the latch stays balanced for longer, both outputs can rise, and the offset search fails such samples. None of the 4000 offset samples of ``make montecarlo`` on the extraction of the drawn layout failed (``runs/montecarlo.md``). A plain inverter clears the balance point at ss_cold and 1.0 V only with about three times the gate area on each latch node, and then by 1 to 4 mV. ``make trip`` writes these figures to ``runs/trip_point.md`` with ``python3 -m phetile.studies.trip``, and the miss stays pending for the third sizing attempt.
 
 Layout
 ------
@@ -86,7 +88,7 @@ The input pair's facing rows turn their drains into one channel between the rows
 Sizes
 -----
 
-``Sizes`` holds one unit a device role, and a mirrored pair takes the same unit on both sides. A unit is written W/L in um, with the finger count after ``x`` (``2/0.35x2``), and ``Sizes.changed`` takes that text. The defaults are the third attempt's point, ``third_direct_mid`` in the sizing study (``runs/sizing.md``, section "Third attempt"). ``DRAWN`` is the point that the first layout drew, ``drawn`` in the sizing study: the second attempt's choice ``second_reset_min`` with the reset switches and ``CK2N``, the device that pulls ``clkd`` low at the start of reset, widened from 0.42 to 0.84 um.
+``Sizes`` holds one unit a device role, and a mirrored pair takes the same unit on both sides. A unit is written W/L in um, with the finger count after ``x`` (``2/0.35x2``), and ``Sizes.changed`` takes that text. The defaults are ``third_direct_reset`` in the sizing study, the third attempt's point ``third_direct_mid`` (``runs/sizing.md``, section "Third attempt") with wider reset switches and latch nMOS and a shorter sense pMOS. ``DRAWN`` is the point that the first layout drew, ``drawn`` in the sizing study: the second attempt's choice ``second_reset_min`` with the reset switches and ``CK2N``, the device that pulls ``clkd`` low at the start of reset, widened from 0.42 to 0.84 um.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +108,7 @@ Sizes
      - 2/0.35
    * - ``reset``
      - ``RP``, ``RN``
-     - 0.42/0.35
+     - 0.6/0.35
      - 0.84/0.35
    * - ``latch_tail``
      - ``T2``
@@ -118,7 +120,7 @@ Sizes
      - 1.5/0.35
    * - ``latch_n``
      - ``LNP``, ``LNN``
-     - 0.42/0.35
+     - 0.55/0.35
      - 0.42/0.35
    * - ``release``
      - ``QP``, ``QN``
@@ -134,7 +136,7 @@ Sizes
      - 0.84/0.35 and 1.5/0.35
    * - ``sense_n``, ``sense_p``
      - ``SPN``, ``SPP``, ``SNN``, ``SNP``
-     - 0.84/0.35 and 0.42/0.5
+     - 0.84/0.35 and 0.42/0.35
      - 0.42/0.35 and 0.42/0.5
    * - ``output_n``, ``output_p``
      - ``OPN``, ``OPP``, ``ONN``, ``ONP``
@@ -257,4 +259,4 @@ Decision time and energy come from the decks in ``benches/``. The offset of one 
 
 The offset budget shifts the kit's own ``delvto`` of one group by plus and minus 10 mV with ``alter`` and takes the change of offset as the group's sensitivity. Each group then adds its sensitivity times sqrt(2) times the kit's mismatch coefficient over the root of its area a side, and the groups add in quadrature. A gate source is not used, because in ``pfet_01v8_lvt`` a ``delvto`` shift moves the gate voltage at fixed current by only 0.81 of itself (0.97 in ``nfet_01v8_lvt``, at 1 uA and tt, ``test_pmos_threshold_term_is_not_a_gate_shift``). To draw mismatch on some groups only, the others get ``mult=1e12``, since the kit divides its mismatch term by the root of ``mult`` and uses ``mult`` nowhere else.
 
-``python3 -m phetile.studies.extraction_budget`` (``make extraction-budget``) runs the same budget on the extracted netlist of the last sign-off, at every corner and both supplies. Magic writes one device a finger and names it by number, so each extracted device is given to the schematic group of the same kind, gate and channel nets, with source and drain taken either way round. A device on supplies alone is a dummy. The study fails on a device that matches no group or two, on a group without a device and on a group whose fingers do not add up to the schematic's gate area. Its result holds the hash of the netlist it ran on, and ``runs/comparator_layout.md`` refuses a result of another extraction. ``test_sensitivity_on_a_netlist_matches_the_study_on_its_schematic`` runs the pair's shift through this path on the schematic written a finger a line, with source and drain swapped, and holds it to the study's own figure within 2 %. On the layout at 521f29d the budget expects 4.76, 4.61, 6.04 and 5.19 mV at tt, ss_cold, ss_hot and ff_hot and 1.0 V, and 500 samples of ``make montecarlo`` on the same extraction read 4.73, 4.59, 6.04 and 5.15 mV (``runs/comparator_layout.md``, ``runs/montecarlo.md``).
+``python3 -m phetile.studies.extraction_budget`` (``make extraction-budget``) runs the same budget on the extracted netlist of the last sign-off, at every corner and both supplies. Magic writes one device a finger and names it by number, so each extracted device is given to the schematic group of the same kind, gate and channel nets, with source and drain taken either way round. A device on supplies alone is a dummy. The study fails on a device that matches no group or two, on a group without a device and on a group whose fingers do not add up to the schematic's gate area. Its result holds the hash of the netlist it ran on, and ``runs/comparator_layout.md`` refuses a result of another extraction. ``test_sensitivity_on_a_netlist_matches_the_study_on_its_schematic`` runs the pair's shift through this path on the schematic written a finger a line, with source and drain swapped, and holds it to the study's own figure within 2 %. On the drawn layout the budget expects 4.70, 4.58, 5.93 and 5.11 mV at tt, ss_cold, ss_hot and ff_hot and 1.0 V, and 500 samples of ``make montecarlo`` on the same extraction read 4.89, 4.78, 6.13 and 5.26 mV (``runs/comparator_layout.md``, ``runs/montecarlo.md``).

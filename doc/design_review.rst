@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table is the project's record of *Design review of the plan* (findings 1 to 13) and of *Cases from a second review of the plan* (cases 1 to 4). Each row gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
+The first table is the project's record of *Design review of the plan* (findings 1 to 13) and of *Cases from a second review of the plan* (cases 1 to 4), with one row for a fault found on the extraction (Recovery). Each row gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
 
 The fixes built so far are the input pair's placement pattern (finding 7), the planted centroid fault with its check (finding 6), the decision rule of the built benches (case 2), the sizing study's offset budget, junctions and wiring (findings 3, 4 and 11), and the noise bench (findings 1, 2 and 13, case 4). Every other fix below is a decision for parts that are not built yet or is built as its row states, and a row whose test or run is missing names the key that holds it in ``signoff/pending``.
 
@@ -99,6 +99,11 @@ The fixes built so far are the input pair's placement pattern (finding 7), the p
      - serious
      - Each noise cycle starts from independent random offsets on ``dip`` and ``din`` of variance kT/C, with C from the extracted node capacitance. The reset devices get no gate sources.
      - ``phetile.noise`` puts a fresh Gaussian charge of standard deviation sqrt(kT C) on ``dip`` and on ``din`` in a 20 ps window once a cycle, as the reset switches open, with C measured on the same netlist by a known 1 fC charge, and the reset switches get no gate sources. On the extraction at tt and 1.2 V the nodes read 20.3 and 20.4 fF, for 0.45 mV rms each (``noise_sources.txt`` of ``signoff sim signoff/double_tail_comparator.toml noise --corner tt --at vdd=1.2``).
+   * - Recovery
+     - After a full-scale input, 1 mV of the other sign was decided wrongly at ss and 1.0 to 1.08 V.
+     - serious
+     - Reset switches 0.6/0.35, sense pMOS 0.42/0.35, latch nMOS 0.55/0.35.
+     - The ``recovery`` rows of ``signoff/double_tail_comparator.toml``.
 
 Review of the compiler's ring, reach and junctions
 --------------------------------------------------

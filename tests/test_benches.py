@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import os
 import subprocess
 import sys
@@ -331,7 +332,7 @@ def faulted_layout(tmp_path):
 
 @pytest.mark.xfail(strict=True, reason=(
     "the redrawn core lists its devices in another order, so sample 1's draws land on other devices "
-    "and its clean offset is 8.15 mV, past the 5 mV limit without the fault"))
+    "and its clean offset is 8.06 mV, past the 5 mV limit without the fault"))
 def test_half_width_fault_moves_the_offset_past_the_limit(tmp_path):
     faulted = offset(faulted_layout(tmp_path), tmp_path / "faulted", seed=1)["input_mv"][0]
     clean = offset(comparator.layout().spice("the test"), tmp_path / "clean", seed=1)["input_mv"][0]
@@ -342,3 +343,49 @@ def test_half_width_fault_moves_the_nominal_offset_past_the_limit(tmp_path):
     faulted = offset(faulted_layout(tmp_path), tmp_path / "faulted")["input_mv"][0]
     clean = offset(comparator.layout().spice("the test"), tmp_path / "clean")["input_mv"][0]
     assert abs(clean) < 5 < faulted - clean
+
+
+# recovery after a full-scale input
+
+def recovery(netlist, folder, corner="tt", vdd=1.08):
+    return run("recovery", netlist, folder, corner, vdd)
+
+
+# an ideal comparator whose outputs rise at once and fall through an RC of tau after the clock falls
+def held(tau_ns):
+    return f""".subckt double_tail_comparator clk inp inn outp outn vdd vss
+bplus drivep vss v = v(clk) * ((v(inp) - v(inn)) > 0 ? 1 : 0)
+bminus driven vss v = v(clk) * ((v(inp) - v(inn)) < 0 ? 1 : 0)
+bchargep vss outp i = v(drivep) > v(outp) ? (v(drivep) - v(outp)) / 10 : (v(drivep) - v(outp)) / {tau_ns}k
+bchargen vss outn i = v(driven) > v(outn) ? (v(driven) - v(outn)) / 10 : (v(driven) - v(outn)) / {tau_ns}k
+cplus outp vss 1p
+cminus outn vss 1p
+.ends double_tail_comparator
+"""
+
+
+def test_recovery_passes_on_the_comparator(tmp_path):
+    found = recovery(comparator.schematic().spice("the test"), tmp_path)
+    assert found["correct"] == [1] and found["edge_fraction"][0] < 0.05
+    assert len(found["time_ns"]) == 4 and all(0.2 < value < 5 for value in found["time_ns"])
+
+
+@pytest.mark.parametrize("tau_ns, expected", [(7.0, 1), (7.45, 0)])
+def test_recovery_holds_the_outputs_at_the_next_edge(tmp_path, tau_ns, expected):
+    # the decay starts halfway down the clock's fall, at 7.025 ns, and the edge is timed at 12.025 ns, so the
+    # winner stands at exp(-5 / tau) of VDD there, 0.490 or 0.511; the deck's 5 fF adds 0.5 % to tau
+    found = recovery(held(tau_ns / 1.005), tmp_path)
+    assert found["edge_fraction"][0] == pytest.approx(math.exp(-5 / tau_ns), abs=0.003)
+    assert found["correct"] == [expected]
+
+
+@pytest.mark.parametrize("tau_ns, expected", [(7.0, 1), (7.4, 0)])
+def test_recovery_holds_the_next_decision_to_the_evaluation(tmp_path, tau_ns, expected):
+    # the winner crosses VDD/2 at tau ln 2 after the edge, 4.86 ns or 5.13 ns, against 5 ns to reset
+    assert recovery(slow(tau_ns - 0.005), tmp_path)["correct"] == [expected]
+
+
+@pytest.mark.parametrize("body", [SWAPPED, ALWAYS_OUTP, NEVER, BOTH], ids=["swapped", "always_outp", "never", "both"])
+def test_recovery_counts_a_wrong_decision_without_voiding_the_run(tmp_path, body):
+    found = recovery(wrapped(body), tmp_path)
+    assert found["correct"] == [0] and "edge_fraction" in found

@@ -49,7 +49,7 @@ def test_pmos_pair_dummies_sit_on_vdd():
 TOPOLOGY_CASES = Path(__file__).parent / "cases" / "topologies"
 
 # the sets that make sizing reports (first and second), the drawn point and the third attempt
-CASE_SETS = ("first", "second", "layout", "third", "third_review")
+CASE_SETS = ("first", "second", "layout", "third", "third_review", "recovery")
 
 
 def topology_cases():
@@ -396,7 +396,7 @@ def test_second_attempt_twins_differ_only_in_wiring():
         drawn, floor = sizing.CANDIDATES[name], sizing.CANDIDATES[name + "_2ff"]
         assert (drawn.topology, drawn.sizes) == (floor.topology, floor.sizes)
         assert drawn.wiring == sizing.WIRING and floor.wiring == sizing.FLOOR_WIRING
-    sets = [set(sizing.SETS[name]) for name in ("first", "second", "layout", "third", "third_review", "third_layout")]
+    sets = [set(sizing.SETS[name]) for name in ("first", "second", "layout", "third", "third_review", "third_layout", "recovery")]
     assert sum(len(each) for each in sets) == len(set.union(*sets)) == len(sizing.CANDIDATES)
 
 

@@ -1,4 +1,4 @@
-"""The double-tail latch comparator's schematic at the third sizing attempt's point, and its device roles."""
+"""The double-tail latch comparator's schematic at its default sizes, and its device roles."""
 
 from dataclasses import dataclass, field, fields, replace
 
@@ -47,24 +47,24 @@ def unit(text):
 class Sizes:
     """One unit a device role; a mirrored pair takes the same unit on each side.
 
-    The defaults are the third attempt's point (third_direct_mid in runs/sizing.md), which the
-    layout draws.
+    The defaults are third_direct_reset of the sizing study, the third attempt's point with reset
+    switches that recover from a full-scale input, which the layout draws.
     """
 
     pair: Unit = field(default_factory=lambda: Unit(4000, 350, 2))
     tail: Unit = field(default_factory=lambda: Unit(2000))
-    reset: Unit = field(default_factory=lambda: Unit(420))
+    reset: Unit = field(default_factory=lambda: Unit(600))
     latch_tail: Unit = field(default_factory=lambda: Unit(2000))
     trigger: Unit = field(default_factory=lambda: Unit(840))
     latch_p: Unit = field(default_factory=lambda: Unit(1500))
-    latch_n: Unit = field(default_factory=lambda: Unit(420))
+    latch_n: Unit = field(default_factory=lambda: Unit(550))
     release: Unit = field(default_factory=lambda: Unit(840))
     clock_n: Unit = field(default_factory=lambda: Unit(420))
     clock_p: Unit = field(default_factory=lambda: Unit(420, 500))
     driver_n: Unit = field(default_factory=lambda: Unit(840))
     driver_p: Unit = field(default_factory=lambda: Unit(1500))
     sense_n: Unit = field(default_factory=lambda: Unit(840))
-    sense_p: Unit = field(default_factory=lambda: Unit(420, 500))
+    sense_p: Unit = field(default_factory=lambda: Unit(420))
     output_n: Unit = field(default_factory=lambda: Unit(420))
     output_p: Unit = field(default_factory=lambda: Unit(840, 500))
     bias_stack: Unit = field(default_factory=lambda: Unit(420, 8000))
@@ -87,8 +87,8 @@ class Sizes:
 
 # the point that the first layout drew: the second attempt's choice, second_reset_min in runs/sizing.md,
 # with reset switches and the clkd pull-down (driver_n) of 0.84/0.35
-DRAWN = Sizes().changed(reset="0.84/0.35", latch_tail="1.5/0.35", release="0.6/0.35", clock_p="0.84/0.5",
-                        sense_n="0.42/0.35")
+DRAWN = Sizes().changed(reset="0.84/0.35", latch_tail="1.5/0.35", latch_n="0.42/0.35", release="0.6/0.35",
+                        clock_p="0.84/0.5", sense_n="0.42/0.35", sense_p="0.42/0.5")
 
 
 def device(name, kind, size, drain, gate, source):
@@ -182,7 +182,7 @@ def direct(sizes):
 
 
 def schematic(sizes=None):
-    """The comparator's schematic at the third attempt's point; phetile.studies.topologies builds the study's variants."""
+    """The comparator's schematic at the default sizes; phetile.studies.topologies builds the study's variants."""
     cell = Cell(NAME, ports=list(PORTS))
     cell.devices = direct(sizes or Sizes())
     cell.notes.append("topology direct, schematic only")

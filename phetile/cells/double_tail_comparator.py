@@ -1,4 +1,4 @@
-"""The double-tail latch comparator's layout at the third sizing attempt's point."""
+"""The double-tail latch comparator's layout at its default sizes."""
 
 import argparse
 import os

@@ -253,8 +253,8 @@ def report(signoff, schematic, long_times, area_um2, picture_path, command, wiri
     lines = [f"<!-- written by {command}; edit the generator, not this file -->", "",
              "# Double-tail comparator, laid out", "",
              f"![layout of double_tail_comparator]({picture_path.name})", "",
-             f"The comparator is drawn at the sizing study's point `{sizing.CHOSEN}`, the third attempt's choice "
-             f"and the default of `Sizes`: topology `direct`, with the input pair in facing rows. This report was "
+             f"The comparator is drawn at the sizing study's point `{sizing.CHOSEN}`, the default of `Sizes`: "
+             f"topology `direct`, with the input pair in facing rows. This report was "
              f"written at {tree}, from the runs that the commands below left in `build/`.", "",
              f"The block's bounding box, guard ring included, is {area_um2:.1f} um2 (signoff's "
              f"`double_tail_comparator.area_um2`). The extracted column is the last `signoff run "

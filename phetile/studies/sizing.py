@@ -707,15 +707,22 @@ for _candidate in _third_attempt():
     CANDIDATES[_candidate.name + "_layout"] = replace(_candidate, name=_candidate.name + "_layout",
                                                      wiring=dict(LAYOUT_WIRING))
 THIRD_ATTEMPT = [candidate.name for candidate in _third_attempt()]
-# the third attempt's point, with the smallest largest relative miss (runs/sizing.md), and the default of Sizes
-CHOSEN = "third_direct_mid"
+
+# the third attempt's point, with the smallest largest relative miss (runs/sizing.md), and its repair: wider
+# reset switches carry the pair's channel charge after a full-scale input, a sense pMOS of 0.35 um clears the
+# outputs in time at ss_cold and 1.0 V, and a wider latch nMOS wins back the decision time
+RECOVERED = CANDIDATES["third_direct_mid"].with_sizes("third_direct_reset", reset="0.6/0.35", latch_n="0.55/0.35",
+                                                      sense_p="0.42/0.35")
+CANDIDATES[RECOVERED.name] = RECOVERED
+# the default of Sizes, which the layout draws
+CHOSEN = RECOVERED.name
 
 # named sets of the report
 # the third attempt's candidates before its review, and those that the review's findings added
 AFTER_REVIEW = ["third_direct_mid", "third_direct_mid_latch"]
 SETS = {"second": SECOND_ATTEMPT + [name + "_2ff" for name in SECOND_ATTEMPT], "layout": [DRAWN.name],
         "third": [name for name in THIRD_ATTEMPT if name not in AFTER_REVIEW], "third_review": AFTER_REVIEW,
-        "third_layout": [name + "_layout" for name in THIRD_ATTEMPT]}
+        "third_layout": [name + "_layout" for name in THIRD_ATTEMPT], "recovery": [RECOVERED.name]}
 SETS["first"] = [name for name in CANDIDATES if name not in sum((SETS[key] for key in SETS), [])]
 
 

@@ -13,7 +13,7 @@ from phetile.cells.double_tail_comparator import Sizes  # noqa: E402
 from phetile.studies import bias, sizing, topologies  # noqa: E402
 
 COMMAND = "python3 tests/cases/topologies/generate.py"
-SETS = ("first", "second", "layout", "third", "third_review")
+SETS = ("first", "second", "layout", "third", "third_review", "recovery")
 
 
 def cases():

@@ -20,14 +20,14 @@ XA3 dip inp tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.56 as=0.56
 XB4 din inn tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.56 as=0.56 pd=4.56 ps=4.56
 XA4 dip inp tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.56 as=0.86 pd=4.56 ps=6.86
 XD4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.56 as=1.16 pd=4.56 ps=9.16
-XRP dip clkb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRN din clkb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP dip clkb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XRN din clkb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XIP supp din vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLNP latp latn supp vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNP latp latn supp vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XLPP latp latn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XQP latp din vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN supn dip vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLNN latn latp supn vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNN latn latp supn vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XLPN latn latp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XQN latn dip vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XOPN outp latp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -31,9 +31,9 @@ The times are wall times on a machine of 8 cores, each target run alone in a bui
 | `make extraction-budget` | the offset sensitivity budget on the last `make signoff`'s extraction at every corner and supply, into `build/extraction_budget/budget.json` | 2.1 min on 7 workers (14 CPU min) |
 | `make layout-report` | `runs/comparator_layout.md`: every row on the schematic beside the last `make signoff`, the expected offset sigma from `make extraction-budget`, which it runs first, the noise bench on both, the gap of each row, the wiring per net against its budget and a picture | 1.5 min (11 CPU min) for the deck benches, and 2 min more for the noise bench on the schematic, timed beside other work |
 | `make trip` | `runs/trip_point.md`: the sense inverter's trip point against the latch's balance point at every corner; it fails while the rule is missed | 20 s |
-| `make noise` | `runs/noise.md`: the noise bench on the schematic and on the last `make signoff`'s extraction at every corner and supply, and the share of each device group | 4.8 min on 4 workers (17 CPU min) at 521f29d's layout |
+| `make noise` | `runs/noise.md`: the noise bench on the schematic and on the last `make signoff`'s extraction at every corner and supply, and the share of each device group | 4.7 min with `make noise-probit` after it, on 4 workers (15 CPU min), at the reset repair's layout |
 | `make noise-probit` | adds to `runs/noise.md` a probit fit of decision counts at tt and 1.2 V beside the noise figure | 1.5 min (4 CPU min) |
-| `make montecarlo` | 500 offset samples at every corner and both supplies and 500 yield samples at ss_cold and ss_hot on the extraction into `build/montecarlo`, then `runs/montecarlo.md` and its histograms | 25 min on 8 cores (2.7 CPU hours) on the extraction of the layout at 521f29d |
+| `make montecarlo` | 500 offset samples at every corner and both supplies and 500 yield samples at ss_cold and ss_hot on the extraction into `build/montecarlo`, then `runs/montecarlo.md` and its histograms | 18 min on 8 cores (2.2 CPU hours), beside a pytest run for part of it, on the extraction of the reset repair's layout |
 | `make sizing` | the three attempts of the sizing study on the schematic: `runs/sizing_tables.md`, `runs/sizing_second_tables.md`, `runs/sizing_third_tables.md`, `runs/sizing_third_review_tables.md`, `runs/sizing_third_chosen_tables.md`, `runs/sizing_leakage.md` and `runs/sizing_bias.md` | 29 and 41 min for the first two attempts, run together, and 30 min for the third on 8 workers |
 | `make clean` | removes `build/` | |
 
@@ -71,6 +71,6 @@ The floor of 0.42 um a finger is difftap.2 and 0.35 um is the project's floor on
 python3 -m phetile.cells.double_tail_comparator build/double_tail_comparator
 ```
 
-writes the comparator's layout, its netlist and its position record at the third sizing attempt's point, the default of `Sizes`. Signoff holds that layout to DRC, LVS and extraction and runs every bench on its extracted netlist. The sizes come from the sizing study (`python3 -m phetile.studies.sizing`, `runs/sizing.md`), and the rows on the schematic and on the extraction, with the extracted wiring against its budget, are in `runs/comparator_layout.md`.
+writes the comparator's layout, its netlist and its position record at the default of `Sizes`, the sizing study's point `third_direct_reset`. Signoff holds that layout to DRC, LVS and extraction and runs every bench on its extracted netlist. The sizes come from the sizing study (`python3 -m phetile.studies.sizing`, `runs/sizing.md`), and the rows on the schematic and on the extraction, with the extracted wiring against its budget, are in `runs/comparator_layout.md`.
 
 The reference manual is in `doc/`.

@@ -4,27 +4,27 @@
 
 ![layout of double_tail_comparator](comparator_layout.png)
 
-The comparator is drawn at the sizing study's point `third_direct_mid`, the third attempt's choice and the default of `Sizes`: topology `direct`, with the input pair in facing rows. This report was written at commit b6f6257, from the runs that the commands below left in `build/`.
+The comparator is drawn at the sizing study's point `third_direct_reset`, the default of `Sizes`: topology `direct`, with the input pair in facing rows. This report was written at commit 78a4e5f with uncommitted changes, from the runs that the commands below left in `build/`.
 
-The block's bounding box, guard ring included, is 425.1 um2 (signoff's `double_tail_comparator.area_um2`). The extracted column is the last `signoff run signoff/double_tail_comparator.toml` (`build/signoff/double_tail_comparator`), the schematic column `signoff sim signoff/double_tail_comparator.toml decision energy offset yield --schematic --out build/schematic_sim`. Both run the same benches at the same corners and seeds, and a failed run is given with the first reason its log states.
+The block's bounding box, guard ring included, is 419.2 um2 (signoff's `double_tail_comparator.area_um2`). The extracted column is the last `signoff run signoff/double_tail_comparator.toml` (`build/signoff/double_tail_comparator`), the schematic column `signoff sim signoff/double_tail_comparator.toml decision energy offset yield --schematic --out build/schematic_sim`. Both run the same benches at the same corners and seeds, and a failed run is given with the first reason its log states.
 
 ## decision
 
 | corner | VDD (V) | schematic | extracted |
 |---|---|---|---|
-| ff_hot | 1.08 | 1.53, 1.53 ns | 2.03, 2.02 ns |
-| ss_cold | 1.08 | 3.10, 3.10 ns | 4.15, 4.17 ns |
-| ss_hot | 1.08 | 2.21, 2.21 ns | 2.98, 2.99 ns |
-| tt | 1.08 | 1.80, 1.80 ns | 2.42, 2.45 ns |
+| ff_hot | 1.08 | 1.46, 1.46 ns | 1.92, 1.92 ns |
+| ss_cold | 1.08 | 3.12, 3.12 ns | 4.18, 4.19 ns |
+| ss_hot | 1.08 | 2.12, 2.12 ns | 2.81, 2.83 ns |
+| tt | 1.08 | 1.77, 1.77 ns | 2.36, 2.39 ns |
 
 ## energy
 
 | corner | VDD (V) | schematic | extracted |
 |---|---|---|---|
-| ff_hot | 1.2 | 171.80 fJ | 209.69 fJ |
-| ss_cold | 1.2 | 130.05 fJ | 168.13 fJ |
-| ss_hot | 1.2 | 142.96 fJ | 177.78 fJ |
-| tt | 1.2 | 133.88 fJ | 168.73 fJ |
+| ff_hot | 1.2 | 178.24 fJ | 216.26 fJ |
+| ss_cold | 1.2 | 132.61 fJ | 171.26 fJ |
+| ss_hot | 1.2 | 146.01 fJ | 181.03 fJ |
+| tt | 1.2 | 136.62 fJ | 171.85 fJ |
 
 ## offset
 
@@ -32,29 +32,29 @@ The expected sigma is the sizing study's sensitivity budget run on the extracted
 
 | corner | VDD (V) | schematic | extracted | expected from the budget |
 |---|---|---|---|---|
-| ff_hot | 1.0 | sigma 4.90 mV, mean 0.04 mV over 40 | sigma 5.75 mV, mean -2.16 mV over 40 | 5.19 mV |
-| ss_cold | 1.0 | sigma 4.49 mV, mean 0.04 mV over 40 | sigma 5.10 mV, mean -1.90 mV over 40 | 4.61 mV |
-| ss_hot | 1.0 | sigma 5.50 mV, mean -0.07 mV over 40 | sigma 6.68 mV, mean -2.63 mV over 40 | 6.04 mV |
-| tt | 1.0 | sigma 4.52 mV, mean 0.05 mV over 40 | sigma 5.25 mV, mean -2.10 mV over 40 | 4.76 mV |
-| ff_hot | 1.2 | sigma 4.85 mV, mean 0.03 mV over 40 | sigma 5.75 mV, mean -1.93 mV over 40 | 5.08 mV |
-| ss_cold | 1.2 | sigma 4.23 mV, mean 0.06 mV over 40 | sigma 4.85 mV, mean -1.75 mV over 40 | 4.31 mV |
-| ss_hot | 1.2 | sigma 5.31 mV, mean -0.08 mV over 40 | sigma 6.44 mV, mean -2.30 mV over 40 | 5.72 mV |
-| tt | 1.2 | sigma 4.52 mV, mean 0.02 mV over 40 | sigma 5.35 mV, mean -1.96 mV over 40 | 4.75 mV |
+| ff_hot | 1.0 | sigma 4.83 mV, mean 0.05 mV over 40 | sigma 5.34 mV, mean 0.28 mV over 40 | 5.11 mV |
+| ss_cold | 1.0 | sigma 4.45 mV, mean 0.04 mV over 40 | sigma 4.78 mV, mean 0.30 mV over 40 | 4.58 mV |
+| ss_hot | 1.0 | sigma 5.43 mV, mean -0.07 mV over 40 | sigma 6.21 mV, mean 0.45 mV over 40 | 5.93 mV |
+| tt | 1.0 | sigma 4.47 mV, mean 0.05 mV over 40 | sigma 4.94 mV, mean 0.20 mV over 40 | 4.70 mV |
+| ff_hot | 1.2 | sigma 4.75 mV, mean 0.04 mV over 40 | sigma 5.16 mV, mean 0.42 mV over 40 | 4.96 mV |
+| ss_cold | 1.2 | sigma 4.22 mV, mean 0.06 mV over 40 | sigma 4.42 mV, mean 0.28 mV over 40 | 4.28 mV |
+| ss_hot | 1.2 | sigma 5.21 mV, mean -0.05 mV over 40 | sigma 5.79 mV, mean 0.56 mV over 40 | 5.60 mV |
+| tt | 1.2 | sigma 4.47 mV, mean 0.02 mV over 40 | sigma 4.84 mV, mean 0.33 mV over 40 | 4.67 mV |
 
 The budget's terms of 0.3 mV or more, in mV, each row a group and its mirror image, named by the first of the two in alphabetical order (A holds both halves of the input pair).
 
 | group | ff_hot at 1 V | ss_cold at 1 V | ss_hot at 1 V | tt at 1 V | ff_hot at 1.2 V | ss_cold at 1.2 V | ss_hot at 1.2 V | tt at 1.2 V |
 |---|---|---|---|---|---|---|---|---|
-| A | 3.19 | 3.24 | 3.21 | 3.22 | 3.19 | 3.24 | 3.21 | 3.22 |
-| LNN | 0.45 | 0.00 | 0.10 | 0.02 | 0.64 | 0.01 | 0.24 | 0.13 |
-| LPN | 3.26 | 2.58 | 4.31 | 2.74 | 3.35 | 2.39 | 4.22 | 3.02 |
-| QN | 2.44 | 2.02 | 2.74 | 2.18 | 2.00 | 1.54 | 2.13 | 1.75 |
+| A | 3.19 | 3.24 | 3.21 | 3.22 | 3.19 | 3.24 | 3.22 | 3.22 |
+| LNN | 0.40 | 0.00 | 0.09 | 0.02 | 0.57 | 0.01 | 0.23 | 0.11 |
+| LPN | 3.15 | 2.54 | 4.20 | 2.67 | 3.20 | 2.35 | 4.07 | 2.91 |
+| QN | 2.40 | 1.99 | 2.69 | 2.13 | 1.97 | 1.52 | 2.09 | 1.72 |
 
 ## yield
 
 | corner | VDD (V) | schematic | extracted |
 |---|---|---|---|
-| ss_cold | 1.0 | 36 of 40 resolved (0.900) | 0 of 40 resolved (0.000) |
+| ss_cold | 1.0 | 28 of 40 resolved (0.700) | 0 of 40 resolved (0.000) |
 | ss_hot | 1.0 | 40 of 40 resolved (1.000) | 40 of 40 resolved (1.000) |
 
 ## noise
@@ -63,16 +63,16 @@ The noise bench (`python3 -m phetile.noise`) on the schematic (`signoff sim sign
 
 | corner | VDD (V) | schematic | extracted |
 |---|---|---|---|
-| ff_hot | 1.0 | 0.566 mV | 0.554 mV |
-| ss_cold | 1.0 | no value: noise: XLNP (latch, gm 5.73e-07 S): a source of 29.36 mV rms is over the 10 mV bound | no value: noise: X19 (latch, gm 1.51e-10 S): a source of 4459.14 mV rms is over the 10 mV bound |
-| ss_hot | 1.0 | 0.652 mV | 0.676 mV |
-| tt | 1.0 | 0.523 mV | 0.481 mV |
-| ff_hot | 1.2 | 0.545 mV | 0.601 mV |
-| ss_cold | 1.2 | 0.298 mV | 0.327 mV |
-| ss_hot | 1.2 | 0.569 mV | 0.564 mV |
-| tt | 1.2 | 0.446 mV | 0.473 mV |
+| ff_hot | 1.0 | 0.557 mV | 0.633 mV |
+| ss_cold | 1.0 | no value: noise: XLNP (latch, gm 1.15e-06 S): a source of 20.71 mV rms is over the 10 mV bound | no value: noise: X14 (latch, gm 2.23e-11 S): a source of 33835.08 mV rms is over the 10 mV bound |
+| ss_hot | 1.0 | 0.642 mV | 0.599 mV |
+| tt | 1.0 | 0.509 mV | 0.476 mV |
+| ff_hot | 1.2 | 0.543 mV | 0.542 mV |
+| ss_cold | 1.2 | 0.294 mV | 0.372 mV |
+| ss_hot | 1.2 | 0.557 mV | 0.602 mV |
+| tt | 1.2 | 0.436 mV | 0.372 mV |
 
-With the sizing study's 20 ns evaluation (`sizing.stretched`), the extracted netlist decides 1 mV at ss_cold and 1.08 V in 4.25 and 4.28 ns (+1 mV and -1 mV).
+With the sizing study's 20 ns evaluation (`sizing.stretched`), the extracted netlist decides 1 mV at ss_cold and 1.08 V in 4.27 and 4.29 ns (+1 mV and -1 mV).
 
 ## Gap between schematic and extraction
 
@@ -80,10 +80,10 @@ The worst figure of each row over its corners and supplies, as the two columns a
 
 | row | schematic | extracted | gap |
 |---|---|---|---|
-| decision_time | 3.10 ns | 4.17 ns | +1.07 ns |
-| energy | 171.80 fJ | 209.69 fJ | +37.89 fJ |
-| offset sigma | 5.50 mV | 6.68 mV | +1.18 mV |
-| yield | 0.90 | 0.00 | -0.90 |
+| decision_time | 3.12 ns | 4.19 ns | +1.07 ns |
+| energy | 178.24 fJ | 216.26 fJ | +38.01 fJ |
+| offset sigma | 5.43 mV | 6.21 mV | +0.77 mV |
+| yield | 0.70 | 0.00 | -0.70 |
 
 ## Wiring
 
@@ -91,17 +91,17 @@ The coupling capacitors of the extracted netlist that the sign-off run simulated
 
 | net | extracted (fF) | budget (fF) |
 |---|---|---|
-| `dip` | 4.003 | 3.0 |
-| `din` | 4.000 | 3.0 |
-| `latp` | 3.640 | 2.0 |
-| `latn` | 3.639 | 2.0 |
-| `senp` | 1.257 | 1.5 |
-| `senn` | 1.258 | 1.5 |
-| `outp` | 0.506 | 1.5 |
-| `outn` | 0.506 | 1.5 |
+| `dip` | 4.103 | 3.0 |
+| `din` | 4.099 | 3.0 |
+| `latp` | 3.604 | 2.0 |
+| `latn` | 3.612 | 2.0 |
+| `senp` | 1.260 | 1.5 |
+| `senn` | 1.260 | 1.5 |
+| `outp` | 0.508 | 1.5 |
+| `outn` | 0.508 | 1.5 |
 | `tail` | 6.247 | 5.0 |
-| `tail2` | 1.187 | none |
-| `clk` | 4.741 | none |
+| `tail2` | 1.188 | none |
+| `clk` | 4.797 | none |
 | `clkb` | 1.972 | 2.0 |
 | `dip` to `tail` | 0.580 | 0.5 |
 | `din` to `tail` | 0.474 | 0.5 |

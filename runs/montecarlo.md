@@ -17,67 +17,49 @@ The offset of a sample is the centre of the testbench's final bisection bracket 
 
 | Row | Statistic | Limit |
 |---|---|---|
-| offset_sigma_every_corner | sigma | at most 5 mV |
-| offset_sigma_nominal_every_corner | sigma | at most 5 mV |
 | offset_sigma | sigma | at most 5 mV |
 | offset_sigma_nominal | sigma | at most 5 mV |
 | offset_mean | mean | at least -5 and at most 5 mV |
 
 | Corner | VDD (V) | Seeds | Samples | Failed | Mean (mV) | Sigma (mV) | Sigma, 95 % interval (mV) | Least (mV) | Greatest (mV) | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.0 | 1-500 | 500 | 0 | -0.417 | 4.733 | 4.456 to 5.046 | -15.088 (seed 9) | 13.818 (seed 15) | met |
-| tt | 1.2 | 1-500 | 500 | 0 | -0.262 | 4.751 | 4.474 to 5.065 | -15.283 (seed 9) | 13.818 (seed 15) | met |
-| ss_cold | 1.0 | 1-500 | 500 | 0 | -0.289 | 4.586 | 4.319 to 4.890 | -14.502 (seed 9) | 13.428 (seed 15) | met |
-| ss_cold | 1.2 | 1-500 | 500 | 0 | -0.232 | 4.319 | 4.067 to 4.605 | -13.916 (seed 9) | 12.451 (seed 15) | met |
-| ss_hot | 1.0 | 1-500 | 500 | 0 | -0.451 | 6.035 | 5.683 to 6.435 | -18.408 (seed 9) | 17.139 (seed 15) | missed (offset_sigma_every_corner, offset_sigma_nominal_every_corner, offset_sigma, offset_sigma_nominal) |
-| ss_hot | 1.2 | 1-500 | 500 | 0 | -0.238 | 5.736 | 5.401 to 6.115 | -17.822 (seed 9) | 16.260 (seed 15) | missed (offset_sigma_every_corner, offset_sigma_nominal_every_corner, offset_sigma, offset_sigma_nominal) |
-| ff_hot | 1.0 | 1-500 | 500 | 0 | -0.349 | 5.146 | 4.846 to 5.487 | -16.748 (seed 9) | 15.283 (seed 15) | missed (offset_sigma_every_corner, offset_sigma_nominal_every_corner, offset_sigma, offset_sigma_nominal) |
-| ff_hot | 1.2 | 1-500 | 500 | 0 | -0.162 | 5.052 | 4.757 to 5.387 | -16.650 (seed 9) | 15.088 (seed 15) | missed (offset_sigma_every_corner, offset_sigma_nominal_every_corner, offset_sigma, offset_sigma_nominal) |
+| tt | 1.0 | 1-500 | 500 | 0 | -0.282 | 4.891 | 4.606 to 5.215 | -14.111 (seed 429) | 11.963 (seed 175) | met |
+| tt | 1.2 | 1-500 | 500 | 0 | -0.214 | 4.861 | 4.577 to 5.183 | -13.818 (seed 429) | 12.842 (seed 175) | met |
+| ss_cold | 1.0 | 1-500 | 500 | 0 | -0.158 | 4.783 | 4.504 to 5.100 | -13.721 (seed 45) | 11.670 (seed 175) | met |
+| ss_cold | 1.2 | 1-500 | 500 | 0 | -0.142 | 4.470 | 4.209 to 4.766 | -13.037 (seed 45) | 10.889 (seed 175) | met |
+| ss_hot | 1.0 | 1-500 | 500 | 0 | -0.401 | 6.125 | 5.768 to 6.530 | -17.236 (seed 44) | 17.236 (seed 175) | missed (offset_sigma, offset_sigma_nominal) |
+| ss_hot | 1.2 | 1-500 | 500 | 0 | -0.271 | 5.781 | 5.444 to 6.164 | -15.869 (seed 429) | 16.943 (seed 175) | missed (offset_sigma, offset_sigma_nominal) |
+| ff_hot | 1.0 | 1-500 | 500 | 0 | -0.229 | 5.262 | 4.954 to 5.610 | -14.307 (seed 429) | 13.623 (seed 175) | missed (offset_sigma, offset_sigma_nominal) |
+| ff_hot | 1.2 | 1-500 | 500 | 0 | -0.127 | 5.128 | 4.828 to 5.467 | -13.525 (seed 410) | 14.111 (seed 175) | missed (offset_sigma, offset_sigma_nominal) |
 
 Figures from the logs beside those in signoff's values.csv:
 
 | Row | Where | From the logs | values.csv | Difference | Agrees |
 |---|---|---|---|---|---|
-| offset_sigma | tt vdd=1.0, sigma of 500 samples | 4.73254125 | 4.73254125 | 0.0e+00 | yes |
-| offset_sigma | tt vdd=1.2, sigma of 500 samples | 4.75091898 | 4.75091898 | 0.0e+00 | yes |
-| offset_sigma | ss_cold vdd=1.0, sigma of 500 samples | 4.5862302 | 4.5862302 | 0.0e+00 | yes |
-| offset_sigma | ss_cold vdd=1.2, sigma of 500 samples | 4.31889487 | 4.31889487 | 0.0e+00 | yes |
-| offset_sigma | ss_hot vdd=1.0, sigma of 500 samples | 6.0354781 | 6.0354781 | 0.0e+00 | yes |
-| offset_sigma | ss_hot vdd=1.2, sigma of 500 samples | 5.7360481 | 5.7360481 | 0.0e+00 | yes |
-| offset_sigma | ff_hot vdd=1.0, sigma of 500 samples | 5.14640742 | 5.14640742 | -8.9e-16 | yes |
-| offset_sigma | ff_hot vdd=1.2, sigma of 500 samples | 5.05234925 | 5.05234925 | 0.0e+00 | yes |
-| offset_sigma_nominal | tt vdd=1.0, sigma of 500 samples | 4.73254125 | 4.73254125 | 0.0e+00 | yes |
-| offset_sigma_nominal | tt vdd=1.2, sigma of 500 samples | 4.75091898 | 4.75091898 | 0.0e+00 | yes |
-| offset_sigma_nominal | ss_cold vdd=1.0, sigma of 500 samples | 4.5862302 | 4.5862302 | 0.0e+00 | yes |
-| offset_sigma_nominal | ss_cold vdd=1.2, sigma of 500 samples | 4.31889487 | 4.31889487 | 0.0e+00 | yes |
-| offset_sigma_nominal | ss_hot vdd=1.0, sigma of 500 samples | 6.0354781 | 6.0354781 | 0.0e+00 | yes |
-| offset_sigma_nominal | ss_hot vdd=1.2, sigma of 500 samples | 5.7360481 | 5.7360481 | 0.0e+00 | yes |
-| offset_sigma_nominal | ff_hot vdd=1.0, sigma of 500 samples | 5.14640742 | 5.14640742 | -8.9e-16 | yes |
-| offset_sigma_nominal | ff_hot vdd=1.2, sigma of 500 samples | 5.05234925 | 5.05234925 | 0.0e+00 | yes |
-| offset_mean | tt vdd=1.0, mean of 500 samples | -0.416992188 | -0.416992188 | 0.0e+00 | yes |
-| offset_mean | tt vdd=1.2, mean of 500 samples | -0.26171875 | -0.26171875 | 0.0e+00 | yes |
-| offset_mean | ss_cold vdd=1.0, mean of 500 samples | -0.288671875 | -0.288671875 | 0.0e+00 | yes |
-| offset_mean | ss_cold vdd=1.2, mean of 500 samples | -0.232421875 | -0.232421875 | 0.0e+00 | yes |
-| offset_mean | ss_hot vdd=1.0, mean of 500 samples | -0.450976563 | -0.450976563 | 0.0e+00 | yes |
-| offset_mean | ss_hot vdd=1.2, mean of 500 samples | -0.238476563 | -0.238476563 | 0.0e+00 | yes |
-| offset_mean | ff_hot vdd=1.0, mean of 500 samples | -0.349023438 | -0.349023438 | 0.0e+00 | yes |
-| offset_mean | ff_hot vdd=1.2, mean of 500 samples | -0.161523438 | -0.161523438 | 0.0e+00 | yes |
-| offset_sigma_every_corner | tt vdd=1.0, sigma of 500 samples | 4.73254125 | 4.73254125 | 0.0e+00 | yes |
-| offset_sigma_every_corner | tt vdd=1.2, sigma of 500 samples | 4.75091898 | 4.75091898 | 0.0e+00 | yes |
-| offset_sigma_every_corner | ss_cold vdd=1.0, sigma of 500 samples | 4.5862302 | 4.5862302 | 0.0e+00 | yes |
-| offset_sigma_every_corner | ss_cold vdd=1.2, sigma of 500 samples | 4.31889487 | 4.31889487 | 0.0e+00 | yes |
-| offset_sigma_every_corner | ss_hot vdd=1.0, sigma of 500 samples | 6.0354781 | 6.0354781 | 0.0e+00 | yes |
-| offset_sigma_every_corner | ss_hot vdd=1.2, sigma of 500 samples | 5.7360481 | 5.7360481 | 0.0e+00 | yes |
-| offset_sigma_every_corner | ff_hot vdd=1.0, sigma of 500 samples | 5.14640742 | 5.14640742 | -8.9e-16 | yes |
-| offset_sigma_every_corner | ff_hot vdd=1.2, sigma of 500 samples | 5.05234925 | 5.05234925 | 0.0e+00 | yes |
-| offset_sigma_nominal_every_corner | tt vdd=1.0, sigma of 500 samples | 4.73254125 | 4.73254125 | 0.0e+00 | yes |
-| offset_sigma_nominal_every_corner | tt vdd=1.2, sigma of 500 samples | 4.75091898 | 4.75091898 | 0.0e+00 | yes |
-| offset_sigma_nominal_every_corner | ss_cold vdd=1.0, sigma of 500 samples | 4.5862302 | 4.5862302 | 0.0e+00 | yes |
-| offset_sigma_nominal_every_corner | ss_cold vdd=1.2, sigma of 500 samples | 4.31889487 | 4.31889487 | 0.0e+00 | yes |
-| offset_sigma_nominal_every_corner | ss_hot vdd=1.0, sigma of 500 samples | 6.0354781 | 6.0354781 | 0.0e+00 | yes |
-| offset_sigma_nominal_every_corner | ss_hot vdd=1.2, sigma of 500 samples | 5.7360481 | 5.7360481 | 0.0e+00 | yes |
-| offset_sigma_nominal_every_corner | ff_hot vdd=1.0, sigma of 500 samples | 5.14640742 | 5.14640742 | -8.9e-16 | yes |
-| offset_sigma_nominal_every_corner | ff_hot vdd=1.2, sigma of 500 samples | 5.05234925 | 5.05234925 | 0.0e+00 | yes |
+| offset_sigma | tt vdd=1.0, sigma of 500 samples | 4.89131963 | 4.89131963 | 0.0e+00 | yes |
+| offset_sigma | tt vdd=1.2, sigma of 500 samples | 4.86116623 | 4.86116623 | 0.0e+00 | yes |
+| offset_sigma | ss_cold vdd=1.0, sigma of 500 samples | 4.78342556 | 4.78342556 | -8.9e-16 | yes |
+| offset_sigma | ss_cold vdd=1.2, sigma of 500 samples | 4.46993648 | 4.46993648 | 0.0e+00 | yes |
+| offset_sigma | ss_hot vdd=1.0, sigma of 500 samples | 6.12512823 | 6.12512823 | 0.0e+00 | yes |
+| offset_sigma | ss_hot vdd=1.2, sigma of 500 samples | 5.78134164 | 5.78134164 | 0.0e+00 | yes |
+| offset_sigma | ff_hot vdd=1.0, sigma of 500 samples | 5.26153531 | 5.26153531 | 0.0e+00 | yes |
+| offset_sigma | ff_hot vdd=1.2, sigma of 500 samples | 5.12773596 | 5.12773596 | 0.0e+00 | yes |
+| offset_sigma_nominal | tt vdd=1.0, sigma of 500 samples | 4.89131963 | 4.89131963 | 0.0e+00 | yes |
+| offset_sigma_nominal | tt vdd=1.2, sigma of 500 samples | 4.86116623 | 4.86116623 | 0.0e+00 | yes |
+| offset_sigma_nominal | ss_cold vdd=1.0, sigma of 500 samples | 4.78342556 | 4.78342556 | -8.9e-16 | yes |
+| offset_sigma_nominal | ss_cold vdd=1.2, sigma of 500 samples | 4.46993648 | 4.46993648 | 0.0e+00 | yes |
+| offset_sigma_nominal | ss_hot vdd=1.0, sigma of 500 samples | 6.12512823 | 6.12512823 | 0.0e+00 | yes |
+| offset_sigma_nominal | ss_hot vdd=1.2, sigma of 500 samples | 5.78134164 | 5.78134164 | 0.0e+00 | yes |
+| offset_sigma_nominal | ff_hot vdd=1.0, sigma of 500 samples | 5.26153531 | 5.26153531 | 0.0e+00 | yes |
+| offset_sigma_nominal | ff_hot vdd=1.2, sigma of 500 samples | 5.12773596 | 5.12773596 | 0.0e+00 | yes |
+| offset_mean | tt vdd=1.0, mean of 500 samples | -0.28203125 | -0.28203125 | 0.0e+00 | yes |
+| offset_mean | tt vdd=1.2, mean of 500 samples | -0.214453125 | -0.214453125 | 0.0e+00 | yes |
+| offset_mean | ss_cold vdd=1.0, mean of 500 samples | -0.157617188 | -0.157617188 | 0.0e+00 | yes |
+| offset_mean | ss_cold vdd=1.2, mean of 500 samples | -0.141601563 | -0.141601563 | 0.0e+00 | yes |
+| offset_mean | ss_hot vdd=1.0, mean of 500 samples | -0.40078125 | -0.40078125 | 0.0e+00 | yes |
+| offset_mean | ss_hot vdd=1.2, mean of 500 samples | -0.271484375 | -0.271484375 | 0.0e+00 | yes |
+| offset_mean | ff_hot vdd=1.0, mean of 500 samples | -0.229101563 | -0.229101563 | 0.0e+00 | yes |
+| offset_mean | ff_hot vdd=1.2, mean of 500 samples | -0.12734375 | -0.12734375 | 0.0e+00 | yes |
 
 The histograms show the good samples of each group.
 

@@ -50,7 +50,7 @@ Before any stopping lever was sized, the drains were read at the end of evaluati
 
 ### Chosen point
 
-`third_direct_mid` has the smallest largest relative miss of the attempt, 1.311 (energy at ff_hot), against 1.368 for `third_direct` and 1.352 for `third_direct_mid_latch` (table "Largest relative miss"). It is the default of `Sizes` and the comparator's schematic: topology `direct`, the drawn pair of four 4/0.35 um units of two fingers a side, first-stage tail 2/0.35, reset switches 0.42/0.35 on `clk`, one clock inverter of 0.42/0.35 and 0.42/0.5, latch tail 2/0.35, latch pMOS 1.5/0.35, latch nMOS 0.42/0.35, release devices 0.84/0.35, sense nMOS 0.84/0.35 with crossed sources, sense pMOS 0.42/0.5 and output inverters 0.42/0.35 and 0.84/0.5. The layout now draws this point, and its rows on the schematic and on the extraction are in `runs/comparator_layout.md`.
+`third_direct_mid` has the smallest largest relative miss of the attempt, 1.311 (energy at ff_hot), against 1.368 for `third_direct` and 1.352 for `third_direct_mid_latch` (table "Largest relative miss"). Its repair `third_direct_reset` is the default of `Sizes` and the comparator's schematic. `third_direct_mid` is topology `direct`, the drawn pair of four 4/0.35 um units of two fingers a side, first-stage tail 2/0.35, reset switches 0.42/0.35 on `clk`, one clock inverter of 0.42/0.35 and 0.42/0.5, latch tail 2/0.35, latch pMOS 1.5/0.35, latch nMOS 0.42/0.35, release devices 0.84/0.35, sense nMOS 0.84/0.35 with crossed sources, sense pMOS 0.42/0.5 and output inverters 0.42/0.35 and 0.84/0.5. `third_direct_reset` takes reset switches of 0.6/0.35, latch nMOS of 0.55/0.35 and sense pMOS of 0.42/0.35, because after a full-scale input the 0.42/0.35 reset switches did not recharge `dip` or `din` through the pair before the next edge at ss and 1.0 to 1.08 V (the `recovery` rows of the comparator's sign-off, `doc/benches.rst`). The layout draws it, and its rows on the schematic and on the extraction are in `runs/comparator_layout.md`.
 
 At the compact wiring `third_direct_mid` decides 1 mV in 2.22, 3.91, 2.71 and 1.85 ns at tt, ss_cold, ss_hot and ff_hot, draws 157.9, 156.0, 166.2 and 196.6 fJ with the `clk` pin, decides 20 mV at 1.0 V in 6.10 ns at ss_cold and 2.30 ns at ss_hot, and leaves 1 mV or less on either output after the reset that follows a decision of either sign. Its offset sigma over 40 samples is 4.59, 4.37, 5.20 and 4.68 mV at tt, ss_cold, ss_hot and ff_hot at 1.2 V and 4.76, 4.70, 5.60 and 4.90 mV at 1.0 V, against budgets of 4.35 mV at tt and 1.2 V and 5.44 mV at ss_hot and 1.0 V, and its mean at tt and 1.2 V is 0.73 mV. The noise bench reads 0.411 mV at tt and 1.2 V, and 0.469, 0.619 and 0.509 mV at tt, ss_hot and ff_hot at 1.0 V. At ss_cold and 1.0 V it gives no figure, because the latch nMOS at its balance level conducts too little there and its gate source comes out over the 10 mV bound (22 mV, gm 0.97 uS). With the first-stage tail at 0.42/0.35 um it decides in 3.08, 3.80 and 2.55 ns at tt, ss_hot and ff_hot and not at all at ss_cold, so the planted tail fault stays visible.
 
