@@ -19,13 +19,13 @@ Every bench drives the comparator from the ideal sources below. They exist in th
    * - ``clk``
      - pulse from 0 V to VDD at 100 MHz, 50 % duty, with 50 ps rise and fall times
    * - ``inp``
-     - VDD/2 plus half the differential input
+     - VDD/2 plus half the differential input, switched 2 ns into the low phase (at 9 ns), 3 ns before the rising edge at 12 ns
    * - ``inn``
-     - VDD/2 minus half the differential input
+     - VDD/2 minus half the differential input, switched with ``inp``
    * - ``outp``, ``outn``
      - 5 fF to ``vss`` each
 
-The comparator evaluates while ``clk`` is high and resets while it is low. Only the offset bench changes the clock, by holding it high for longer at each step of its search.
+The comparator evaluates while ``clk`` is high and resets while it is low. Only the offset bench changes the clock, by holding it high for longer at each step of its search. The decision, yield and recovery decks switch the inputs as the table gives, the recovery deck from full scale. The energy deck holds the inputs, and the offset deck changes them between steps, each of which starts from the operating point.
 
 Decisions
 ---------

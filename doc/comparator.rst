@@ -18,7 +18,7 @@ Ports
      - evaluation while high, reset while low; drives one inverter
    * - ``inp``, ``inn``
      - input
-     - differential input, common mode VDD/2
+     - differential input of any size within the supply, from 1 mV to full scale (one input at VDD and the other at 0 V), common mode VDD/2, settled at least 3 ns before ``clk`` rises
    * - ``outp``, ``outn``
      - output
      - both low in reset; ``outp`` rises when ``inp`` was above ``inn``
