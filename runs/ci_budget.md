@@ -40,3 +40,5 @@ At commit e9252b2, which makes the third sizing attempt's point the default sche
 At commit 83f0de6, which draws the comparator at the third attempt's point with the input pair in facing rows and a core drawn device by device, adds five facing size cases to sign-off and the wiring check after it, `bash .ci/run` in a fresh clone with an empty HOME, without a copy of the shared folder, took 452.3 s of wall time and 1789 s of CPU (user + sys), timed as one with the shell's `time`, with 689 pytest tests and one expected failure taking 207.1 s. The comparator sign-off reported 171 s for `spec` and 51 s for `faults`. Nothing else ran on the machine during that run.
 
 At commit 1285ca4, which redraws the core and the facing rows to cut their wiring, adds the offset budget on the extraction outside CI and the fixes of the redraw's review, `bash .ci/run` in a fresh clone with an empty HOME, without a copy of the shared folder, took 455.6 s of wall time and 1786 s of CPU (user + sys), timed as one with the shell's `time`, with 741 pytest tests and one expected failure taking 205.8 s. The comparator sign-off reported 169 s for `spec` and 57 s for `faults`. Nothing else ran on the machine during that run.
+
+At commit 1c974b3, which repairs the comparator's reset after a full-scale input and adds the recovery deck with its four rows, and where the locked offset rows name the four corners that the project's own two rows held before (so the gate still runs 320 offset searches), `bash .ci/run` in a fresh clone with an empty HOME, without a copy of the shared folder, took 353.7 s of wall time and 1297 s of CPU (user + sys), timed as one with the shell's `time`, with 751 pytest tests and one expected failure taking 178.6 s. The comparator sign-off reported 120 s for `spec` and 38 s for `faults`. Nothing else ran on the machine during that run.
